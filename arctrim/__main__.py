@@ -1,0 +1,5 @@
+import sys
+
+from arctrim.cli import main
+
+sys.exit(main())

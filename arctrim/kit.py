@@ -1,0 +1,40 @@
+"""Model lines of a corner for ngspice."""
+
+import os
+from pathlib import Path
+
+KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(ValueError):
+    pass
+
+
+def library(kit="sky130"):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}, arctrim knows {', '.join(KITS)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
+    return Path(root, KITS[kit])
+
+
+def section(process, kit="sky130", mismatch=False):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}, arctrim knows {', '.join(KITS)}")
+    if process not in PROCESSES:
+        raise KitError(f"unknown process {process!r} for kit {kit}, one of {' '.join(PROCESSES)}")
+    return process + ("_mm" if mismatch else "")
+
+
+def model_lines(corner, kit="sky130", seed=None):
+    # a seed draws one mismatch sample, as signoff does
+    name = section(corner.process, kit, seed is not None)
+    lines = [f".lib {library(kit)} {name}"]
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise KitError(f"corner {corner.name}: a mismatch seed is a whole number from 1, not {seed!r}")
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return lines

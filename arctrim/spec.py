@@ -1,0 +1,252 @@
+"""The locked limits and the modulator's own inputs, read as they stand."""
+
+import dataclasses
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from arctrim import ROOT
+
+LIMITS = ROOT / "signoff/idsm.limits.toml"
+INPUTS = ROOT / "specs/idsm.toml"
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    figure: str
+    cell: str | None = None
+    min: float | None = None
+    max: float | None = None
+    unit: str | None = None
+    stretch: bool = False
+    samples: int | None = None
+    statistic: str | None = None
+    corners: tuple[str, ...] | None = None
+    at: dict | None = None
+    about: str | None = None
+    reason: str | None = None
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+
+@dataclass(frozen=True)
+class Limits:
+    kind: str
+    kit: str
+    corners: tuple[Corner, ...]
+    specs: tuple[Spec, ...]
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise KeyError(f"no corner {name}")
+
+    def spec(self, name):
+        for spec in self.specs:
+            if spec.name == name:
+                return spec
+        raise KeyError(f"no spec row {name}")
+
+
+@dataclass(frozen=True)
+class Clock:
+    fs_hz: float
+    osr: int
+
+
+@dataclass(frozen=True)
+class Supply:
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    load_f: float
+    trim_target_ua: float
+    trim_temp: float
+    trim_vdd: float
+
+
+@dataclass(frozen=True)
+class Converter:
+    bits: int
+    inputs: tuple[float, ...]
+    calibration: tuple[float, ...]
+
+
+@dataclass(frozen=True)
+class Guard:
+    amp_gain_db: float
+    amp_ugf_fraction: float
+    supply_current_ua: float
+    area_fraction: float
+
+
+@dataclass(frozen=True)
+class Inputs:
+    clock: Clock
+    supply: Supply
+    amplifier: Amplifier
+    converter: Converter
+    guard: Guard
+
+
+# keys the signoff tool reads that arctrim has no use for
+IGNORED_SPEC_KEYS = {"out_of_reach"}
+
+
+def label(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def read_toml(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise SpecError(f"{label(path)}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{label(path)}: not valid TOML ({error})") from None
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def convert(value, kind, where, key):
+    def garbled(wanted):
+        return SpecError(f"{where}: key '{key}' must be {wanted}, not {value!r}")
+
+    if kind in (float, float | None):
+        if not is_number(value):
+            raise garbled("a number")
+        return float(value)
+    if kind in (int, int | None):
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise garbled("an integer")
+        return value
+    if kind in (str, str | None):
+        if not isinstance(value, str) or not value:
+            raise garbled("a string")
+        return value
+    if kind is bool:
+        if not isinstance(value, bool):
+            raise garbled("true or false")
+        return value
+    if kind == tuple[float, ...]:
+        if not isinstance(value, list) or not value or not all(map(is_number, value)):
+            raise garbled("a list of numbers")
+        return tuple(float(item) for item in value)
+    if kind == tuple[str, ...] | None:
+        if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
+            raise garbled("a list of names")
+        return tuple(value)
+    if kind == dict | None:
+        if not isinstance(value, dict) or not value:
+            raise garbled("a table of numbers or lists of numbers")
+        points = {}
+        for name, entry in value.items():
+            entry = entry if isinstance(entry, list) else [entry]
+            if not entry or not all(map(is_number, entry)):
+                raise garbled("a table of numbers or lists of numbers")
+            points[name] = tuple(float(item) for item in entry)
+        return points
+    raise TypeError(f"no reader for {kind}")
+
+
+def build(cls, table, where, ignored=()):
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: must be a table, not {table!r}")
+    fields = {field.name: field for field in dataclasses.fields(cls)}
+    unknown = set(table) - set(fields) - set(ignored)
+    if unknown:
+        raise SpecError(f"{where}: unknown key '{sorted(unknown)[0]}'")
+    values = {}
+    for name, field in fields.items():
+        if name in table:
+            values[name] = convert(table[name], field.type, where, name)
+        elif field.default is dataclasses.MISSING:
+            raise SpecError(f"{where}: missing key '{name}'")
+    return cls(**values)
+
+
+def load_limits(path=LIMITS):
+    text = read_toml(path)
+    file = label(path)
+
+    for key in ("kind", "kit", "corner", "spec"):
+        if key not in text:
+            raise SpecError(f"{file}: missing key '{key}'")
+    for key in ("kind", "kit"):
+        if not isinstance(text[key], str):
+            raise SpecError(f"{file}: key '{key}' must be a string, not {text[key]!r}")
+    for key in ("corner", "spec"):
+        if not isinstance(text[key], list) or not text[key]:
+            raise SpecError(f"{file}: key '{key}' must be an array of tables ([[{key}]])")
+
+    # corners
+    corners = []
+    for index, table in enumerate(text["corner"]):
+        name = table.get("name", index) if isinstance(table, dict) else index
+        corners.append(build(Corner, table, f"{file}: corner {name}"))
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise SpecError(f"{file}: corner names repeat")
+
+    # rows
+    specs = []
+    for index, table in enumerate(text["spec"]):
+        name = table.get("name", index) if isinstance(table, dict) else index
+        where = f"{file}: spec {name}"
+        spec = build(Spec, table, where, IGNORED_SPEC_KEYS)
+        if "." not in spec.figure:
+            raise SpecError(f"{where}: key 'figure' must be BENCH.NAME, not {spec.figure!r}")
+        if spec.min is None and spec.max is None:
+            raise SpecError(f"{where}: missing key 'min' or 'max'")
+        if spec.min is not None and spec.max is not None and spec.min > spec.max:
+            raise SpecError(f"{where}: key 'min' is above 'max'")
+        if spec.samples is not None and spec.samples < 1:
+            raise SpecError(f"{where}: key 'samples' must be at least 1")
+        for corner in spec.corners or ():
+            if corner not in names:
+                raise SpecError(f"{where}: key 'corners' names no corner {corner!r}")
+        specs.append(spec)
+
+    return Limits(text["kind"], text["kit"], tuple(corners), tuple(specs))
+
+
+def load_inputs(path=INPUTS):
+    text = read_toml(path)
+    file = label(path)
+    tables = {field.name: field.type for field in dataclasses.fields(Inputs)}
+
+    unknown = set(text) - set(tables)
+    if unknown:
+        raise SpecError(f"{file}: unknown table '{sorted(unknown)[0]}'")
+    values = {}
+    for name, cls in tables.items():
+        if name not in text:
+            raise SpecError(f"{file}: missing table '{name}'")
+        values[name] = build(cls, text[name], f"{file}: [{name}]")
+    return Inputs(**values)

@@ -1,0 +1,3 @@
+Vsupply vdd 0 {vdd}
+* {{ header }}
+.end

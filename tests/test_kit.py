@@ -1,0 +1,64 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from arctrim import kit, spec
+
+CORNER = spec.Corner("ss_m40", "ss", 1.8, -40.0)
+
+
+def test_corner_lines(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    assert kit.model_lines(CORNER) == [
+        ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss",
+        ".temp -40",
+        ".param vdd=1.8",
+    ]
+
+
+def test_mismatch_sample_lines(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    lines = kit.model_lines(spec.Corner("tt_27", "tt", 1.62, 27.0), seed=7)
+    assert lines == [
+        ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm",
+        ".option seed=7",
+        ".temp 27",
+        ".param vdd=1.62",
+    ]
+
+
+def test_unknown_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.model_lines(CORNER, kit="nokit")
+
+
+def test_unknown_process_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(kit.KitError, match="unknown process 'xx'"):
+        kit.model_lines(spec.Corner("xx_27", "xx", 1.8, 27.0))
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, True])
+def test_bad_seed_fails(monkeypatch, seed):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(kit.KitError, match="seed"):
+        kit.model_lines(CORNER, seed=seed)
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.model_lines(CORNER)
+
+
+def test_kit_has_every_section_the_corners_use():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set to read the kit"
+    limits = spec.load_limits()
+    path = kit.library(limits.kit)
+    sections = set(re.findall(r"^\.lib (\w+)\s*$", Path(path).read_text(), re.M))
+    for corner in limits.corners:
+        assert kit.section(corner.process) in sections
+        assert kit.section(corner.process, mismatch=True) in sections

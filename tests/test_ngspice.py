@@ -1,0 +1,68 @@
+from pathlib import Path
+
+import pytest
+
+from arctrim import ngspice, spec
+
+DECKS = Path(__file__).parent / "cases/decks"
+CORNER = spec.Corner("ff_85", "ff", 1.8, 85.0)
+
+
+def run(name, tmp_path, **options):
+    return ngspice.run(name, (DECKS / f"{name}.sp").read_text(), CORNER, root=tmp_path, **options)
+
+
+def test_passing_deck_gives_its_figures(tmp_path):
+    result = run("divider", tmp_path, figures=["vb", "vmean", "gain_db"])
+    assert result.figures["vb"] == pytest.approx(0.5)
+    assert result.figures["vmean"] == pytest.approx(0.5)
+    assert result.figures["gain_db"] == [40.5, 41.25]
+    assert result.values("vb") == [pytest.approx(0.5)]
+    assert result.misses == []
+
+
+def test_run_folder_and_spiceinit(tmp_path):
+    result = run("divider", tmp_path, header=["* corner lines go here"])
+    folder = tmp_path / "build/runs/divider-ff_85"
+    assert result.folder == folder
+    assert (folder / ".spiceinit").read_text().splitlines()[:3] == [
+        "set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+    assert (folder / "divider.sp").read_text().splitlines()[:2] == [
+        "* divider, a passing deck", "* corner lines go here"]
+    assert "Compatibility modes selected: hs a" in (folder / "run.log").read_text()
+
+
+@pytest.mark.parametrize("name, options, words", [
+    ("error_line", {"figures": ["vb"]}, "ngspice error: Error: argument out of range"),
+    ("failed_measure", {"figures": ["vmean"]}, "measure tcross failed"),
+    ("divider", {"figures": ["vb", "ugf_mhz"]}, "figure ugf_mhz is missing"),
+    ("garbled", {"figures": ["vb"]}, "figure vb is garbled: vb = 0.5V"),
+    ("garbled", {"figures": ["gain_db"]}, "figure gain_db is garbled: gain_db = high"),
+    ("exit_code", {"figures": ["vb"]}, "ngspice exited with 3"),
+    ("slow", {"figures": ["vb"], "timeout": 0.5}, "timed out after 0.5 s"),
+])
+def test_bad_run_names_deck_and_corner(tmp_path, name, options, words):
+    with pytest.raises(ngspice.SimulationError, match=f"deck {name} at corner ff_85: {words}") as caught:
+        run(name, tmp_path, **options)
+    assert (caught.value.deck, caught.value.corner) == (name, "ff_85")
+
+
+def test_expected_miss_is_scored(tmp_path):
+    result = run("failed_measure", tmp_path, figures=["vmean", "tcross"], may_fail=["tcross"])
+    assert result.figures["vmean"] == pytest.approx(0.5)
+    assert result.figures["tcross"] is None
+    assert result.values("tcross") == []
+    assert result.misses == ["tcross"]
+
+
+def test_expected_miss_that_is_met_is_no_miss(tmp_path):
+    result = run("divider", tmp_path, figures=["vmean"], may_fail=["vmean"])
+    assert result.figures["vmean"] == pytest.approx(0.5)
+    assert result.misses == []
+
+
+def test_parse_keeps_measure_tails_and_skips_prose():
+    text = ("vmean               =  5.000000e-01 from=  0.000000e+00 to=  1.000000e-05\n"
+            "Stack = 0 bytes.\nerror = 0.25\n")
+    result = ngspice.parse(text, "parse", "tt_27", figures=["vmean", "error"])
+    assert result.figures == {"vmean": 0.5, "error": 0.25}
