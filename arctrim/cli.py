@@ -3,7 +3,7 @@ import sys
 
 import jinja2
 
-from arctrim import ROOT, benches, netlist, spec, sweep
+from arctrim import ROOT, benches, netlist, spec, study, sweep
 from arctrim.kit import KitError
 from arctrim.ngspice import SimulationError
 
@@ -40,6 +40,14 @@ def step_trim_sweep(arguments):
     show([sweep.trim_sweep()])
 
 
+def step_trim_study(arguments):
+    show([study.trim_study()])
+
+
+def step_hand_check(arguments):
+    study.hand_check()
+
+
 def step_pending(name):
     def step(arguments):
         reason, row = PENDING[name]
@@ -53,6 +61,8 @@ STEPS = {
     "bench": (step_bench, "render templates/benches/ into benches/"),
     "sizing-tcl": (step_sizing_tcl, "write build/sizing.tcl for the layout scripts"),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner"),
+    "trim-study": (step_trim_study, "run the amp bench for sizing variants of sbamp with the trim held"),
+    "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27"),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners"),
     **{name: (step_pending(name), f"not built yet ({row})") for name, (_, row) in PENDING.items()},
 }

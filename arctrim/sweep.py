@@ -1,6 +1,7 @@
 """Trim-range sweep of sbamp and the operating-point count of one trim search."""
 
 import os
+from datetime import date
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -49,7 +50,8 @@ def table(results, codes, target_ua):
     return lines
 
 
-def trim_sweep(run="sweep", root=ROOT):
+def trim_sweep(run=None, root=ROOT):
+    run = run or f"sweep-{date.today()}"
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
@@ -73,8 +75,9 @@ def trim_sweep(run="sweep", root=ROOT):
     return path
 
 
-def bench_trim(corner_names=("tt_27", "ss_m40", "ff_85"), run="bench-trim", root=ROOT):
+def bench_trim(corner_names=("tt_27", "ss_m40", "ff_85"), run=None, root=ROOT):
     """Runs the amp bench's search at a few corners and counts its operating points."""
+    run = run or f"bench-trim-{date.today()}"
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
