@@ -1,0 +1,134 @@
+Design review table
+===================
+
+Each row is a failing case found by reading the plan, with its severity, the fix (or why there
+is none yet), and the test or run that covers it. Rows D1 to D14 come from the first review of
+the plan and rows R1 and R2 from the second. A part that is not built yet is named by its row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The trim criterion could not be measured in ``idsm``, because the flat extracted netlist
+       has one supply, no open-loop AC inside the loop and renumbered devices. Rows 1 and 2 would
+       be judged at one code and rows 3 to 5 at another.
+     - high
+     - ``sbamp`` has its own supply pin VDDA, and the search trims on I(VDDA) in one static state
+       (phi1 high, INV2 amplifying with its DC loop closed). The amplifier rows are judged at the
+       code picked. The target is 8 uA, the middle of the supply_current window less an allowance
+       of 8 uA for the rest of the modulator, until ``idsm`` exists and its share is measured.
+     - The amp bench prints ``code``. The check that amp, power and conv agree on the code comes
+       with the power and conv benches (``arctrim:part:benches``).
+   * - D2
+     - No result was defined where no trim code reaches the target, so a run could be voided by
+       a crash.
+     - high
+     - The search always returns the nearest code and prints ``trim_ok = 0`` where the visited
+       points do not bracket the target. It uses no measure, so it has no expected miss to list
+       in ``may_fail``.
+     - ``tests/test_trim.py`` (every code above the target, every code below it). The
+       ``mn_shrunk`` fault waits for the power bench (``idsm:faults:mn_shrunk``).
+   * - D3
+     - Inner nets could not be probed on a copy whose LVS fails.
+     - high
+     - Every probed net of ``idsm`` is labelled on metal in its top cell. Not built yet.
+     - ``arctrim:part:layout``
+   * - D4
+     - Halving C12 may not move the conversion error, because a 1-bit loop is blind to a common
+       scale of both integrators.
+     - high
+     - C11:C12 and the input range are chosen for honest swing, and C12 and C12/2 are run at the
+       nine inputs at every corner before layout. Not built yet.
+     - ``arctrim:part:benches`` and ``idsm:faults:c12_halved_conversion``
+   * - D5
+     - A trim table per mismatch sample from the project's own seeds need not hold the samples
+       that the sign-off judged.
+     - medium
+     - The table is generated from the ``code`` figures of a named sign-off run, with no seed
+       assumed. Not built yet.
+     - ``arctrim:trim-table``
+   * - D6
+     - The first fed-back bit after reset was undefined, so back-to-back conversions depended on
+       their order.
+     - high
+     - RST forces the comparator's hold and the feedback select. Not built yet.
+     - ``arctrim:part:templates``
+   * - D7
+     - Acceptance never judged mismatch yield or area.
+     - medium
+     - Acceptance runs the nine-input conversions at 15 corners, the 40 mismatch samples and the
+       area estimate. Not built yet.
+     - ``arctrim:optimiser``
+   * - D8
+     - A frame of 65 periods gives 153.8 kHz of bandwidth instead of 156.25 kHz.
+     - medium
+     - C12 and C22 are cleared during phi1 of the first period. Not built yet.
+     - ``arctrim:part:templates``
+   * - D9
+     - A tap charge that follows VIN and the bitstream gives an S-shaped error of about 12 LSB
+       that calibration cannot remove.
+     - high
+     - Each tap delivers a charge per cycle that does not depend on VIN or the bitstream. Not
+       built yet.
+     - ``arctrim:part:hand`` and ``arctrim:cell:ladder``
+   * - D10
+     - The CI tally counted only conversions.
+     - high
+     - ``doc/budget.md`` holds the measured figures of what runs now. The full tally comes with
+       ``make bench-conv`` in part 3.
+     - ``doc/budget.md`` and ``arctrim:part:benches``
+   * - D11
+     - An exhaustive trim search over 4,096 to 65,536 codes with an AC run at each.
+     - high
+     - Two bit-by-bit passes on current only (both legs together, then the MN leg alone), 2n
+       operating points for n bits a leg, and one more only where every visited point lies above
+       the target. The rows are judged only at the pick.
+     - ``tests/test_trim.py`` and ``make bench-trim`` (8 points at tt_27, ss_m40 and ff_85, run
+       bench-trim-2026-12-22)
+   * - D12
+     - The optimiser could not afford the conversion row, and a journal in ``build/`` was lost
+       between sessions.
+     - medium
+     - Cheap rows at 15 corners, the behavioural loop for row 4 and the journal committed with
+       the sizing. Not built yet.
+     - ``arctrim:optimiser``
+   * - D13
+     - The behavioural cross-check compared with a free-running converter.
+     - medium
+     - The incremental loop is held against its closed-form bound. Not built yet.
+     - ``arctrim:part:calibration``
+   * - D14
+     - The gain for the behavioural loop and the noise sources needed inner nodes of the flat
+       ``idsm``.
+     - medium
+     - The gain is measured in place by a held-phase step, and noise is injected at the ports.
+       Not built yet.
+     - ``arctrim:part:benches``
+   * - R1
+     - Benches trimmed again at each temperature, while the trim is set once per die. A die
+       trimmed at 27 C and cooled to -40 C runs at another current, and the trim table would
+       list three codes for one die.
+     - high
+     - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
+       supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
+       tt code gave 2.7 uA and 118 MHz at -40 C against 8.05 uA at 27 C (run
+       study-2026-12-22), so the legs moved to lvt devices, which keep the UGF at or above 286
+       MHz at the cold corners at 1.8 V. Every later bench and the optimiser use the same loop.
+     - ``tests/test_trim.py::test_trims_at_27_and_holds_at_corner`` and the amp bench at 15
+       corners
+   * - R2
+     - After a pause with RST held, the reference taps recover, so the next conversion starts
+       with too large a reference where the decimator weights are highest (about 1.8 LSB at 89%
+       of the span). Back-to-back bench conversions hide it.
+     - high
+     - The reference loads keep switching during RST long enough to settle the taps, and the
+       conv bench also converts the test inputs after a pause with the same calibration. Not
+       built yet, since the ladder and the conv bench do not exist.
+     - ``arctrim:review:reference-pause``

@@ -7,26 +7,36 @@ lower of the two roles.
 
 | variant | point | code | trim_ok | I(VDDA) uA | gain dB | UGF MHz |
 |---|---|---|---|---|---|---|
-| chosen | tt_27_1v8 | 101 | 1 | 8.10 | 42.7 | 330 |
-| chosen | tt_m40_1v8 | 101 | 1 | 5.32 | 43.4 | 300 |
-| chosen | ss_m40_1v8 | 168 | 1 | 4.93 | 43.7 | 286 |
-| chosen | fs_m40_1v8 | 100 | 1 | 5.30 | 43.4 | 294 |
-| chosen | ff_85_1v8 | 82 | 1 | 9.75 | 41.7 | 320 |
-| chosen | ss_m40_1v62 | 168 | 1 | 1.68 | 43.6 | 84 |
-| chosen | ss_27_1v62 | 168 | 1 | 4.07 | 42.9 | 159 |
-| chosen | fs_m40_1v62 | 100 | 1 | 1.77 | 43.2 | 90 |
-| chosen | ff_85_1v98 | 82 | 1 | 14.26 | 41.9 | 469 |
-| chosen | sf_85_1v98 | 135 | 1 | 15.69 | 42.3 | 547 |
-| regular legs | tt_27_1v8 | 394 | 1 | 8.05 | 42.7 | 280 |
-| regular legs | tt_m40_1v8 | 394 | 1 | 2.70 | 43.3 | 118 |
-| regular legs | ss_m40_1v8 | 593 | 1 | 2.45 | 43.7 | 111 |
-| regular legs | fs_m40_1v8 | 396 | 1 | 2.85 | 43.3 | 121 |
-| regular legs | ff_85_1v8 | 229 | 1 | 13.35 | 41.8 | 365 |
-| regular legs | ss_m40_1v62 | 593 | 1 | 0.30 | 43.7 | 12 |
-| regular legs | ss_27_1v62 | 593 | 1 | 2.00 | 42.9 | 67 |
-| regular legs | fs_m40_1v62 | 396 | 1 | 0.39 | 43.3 | 15 |
-| regular legs | ff_85_1v98 | 229 | 1 | 25.79 | 42.0 | 724 |
-| regular legs | sf_85_1v98 | 363 | 1 | 28.31 | 42.3 | 908 |
+| chosen | tt_27_1v8 | 102 | 1 | 7.96 | 43.0 | 411 |
+| chosen | tt_m40_1v8 | 102 | 1 | 4.64 | 43.6 | 302 |
+| chosen | ss_m40_1v8 | 220 | 1 | 4.24 | 43.9 | 286 |
+| chosen | fs_m40_1v8 | 152 | 1 | 4.19 | 43.6 | 273 |
+| chosen | ff_85_1v8 | 50 | 1 | 9.98 | 41.9 | 422 |
+| chosen | ss_m40_1v62 | 220 | 1 | 1.06 | 43.6 | 70 |
+| chosen | ss_27_1v62 | 220 | 1 | 3.37 | 43.1 | 177 |
+| chosen | fs_m40_1v62 | 152 | 1 | 0.89 | 43.3 | 55 |
+| chosen | ff_85_1v98 | 50 | 1 | 15.24 | 42.0 | 626 |
+| chosen | sf_85_1v98 | 152 | 1 | 17.25 | 42.3 | 754 |
+| regular legs | tt_27_1v8 | 495 | 1 | 8.02 | 43.0 | 387 |
+| regular legs | tt_m40_1v8 | 495 | 1 | 2.85 | 43.5 | 179 |
+| regular legs | ss_m40_1v8 | 858 | 1 | 2.67 | 43.8 | 175 |
+| regular legs | fs_m40_1v8 | 759 | 1 | 2.94 | 43.5 | 180 |
+| regular legs | ff_85_1v8 | 264 | 1 | 12.75 | 41.9 | 464 |
+| regular legs | ss_m40_1v62 | 858 | 1 | 0.36 | 43.6 | 23 |
+| regular legs | ss_27_1v62 | 858 | 1 | 2.14 | 43.0 | 109 |
+| regular legs | fs_m40_1v62 | 759 | 1 | 0.46 | 43.2 | 27 |
+| regular legs | ff_85_1v98 | 264 | 1 | 24.76 | 41.9 | 839 |
+| regular legs | sf_85_1v98 | 493 | 1 | 27.99 | 42.2 | 1082 |
+| wide inverters | tt_27_1v8 | 101 | 1 | 8.10 | 42.7 | 330 |
+| wide inverters | tt_m40_1v8 | 101 | 1 | 5.32 | 43.4 | 300 |
+| wide inverters | ss_m40_1v8 | 168 | 1 | 4.93 | 43.7 | 286 |
+| wide inverters | fs_m40_1v8 | 100 | 1 | 5.30 | 43.4 | 294 |
+| wide inverters | ff_85_1v8 | 82 | 1 | 9.75 | 41.7 | 320 |
+| wide inverters | ss_m40_1v62 | 168 | 1 | 1.68 | 43.6 | 84 |
+| wide inverters | ss_27_1v62 | 168 | 1 | 4.07 | 42.9 | 159 |
+| wide inverters | fs_m40_1v62 | 100 | 1 | 1.77 | 43.2 | 90 |
+| wide inverters | ff_85_1v98 | 82 | 1 | 14.26 | 41.9 | 469 |
+| wide inverters | sf_85_1v98 | 135 | 1 | 15.69 | 42.3 | 547 |
 | VCM 0.64 V | tt_27_1v8 | 100 | 1 | 8.09 | 42.7 | 319 |
 | VCM 0.64 V | tt_m40_1v8 | 100 | 1 | 4.99 | 43.3 | 270 |
 | VCM 0.64 V | ss_m40_1v8 | 170 | 1 | 4.20 | 43.7 | 202 |
@@ -37,42 +47,43 @@ lower of the two roles.
 | VCM 0.64 V | fs_m40_1v62 | 135 | 1 | 0.76 | 43.2 | 37 |
 | VCM 0.64 V | ff_85_1v98 | 33 | 1 | 14.09 | 41.9 | 440 |
 | VCM 0.64 V | sf_85_1v98 | 85 | 1 | 14.99 | 42.2 | 479 |
-| VCM 0.72 V | tt_27_1v8 | 101 | 1 | 8.04 | 42.8 | 330 |
-| VCM 0.72 V | tt_m40_1v8 | 101 | 1 | 4.82 | 43.4 | 261 |
-| VCM 0.72 V | ss_m40_1v8 | 168 | 1 | 4.48 | 43.7 | 256 |
-| VCM 0.72 V | fs_m40_1v8 | 68 | 1 | 5.46 | 43.4 | 299 |
-| VCM 0.72 V | ff_85_1v8 | 51 | 1 | 9.83 | 41.8 | 313 |
-| VCM 0.72 V | ss_m40_1v62 | 168 | 1 | 1.39 | 43.6 | 67 |
-| VCM 0.72 V | ss_27_1v62 | 168 | 1 | 4.12 | 43.0 | 167 |
-| VCM 0.72 V | fs_m40_1v62 | 68 | 1 | 2.20 | 43.2 | 109 |
-| VCM 0.72 V | ff_85_1v98 | 51 | 1 | 14.32 | 41.9 | 457 |
-| VCM 0.72 V | sf_85_1v98 | 152 | 1 | 16.44 | 42.3 | 607 |
-| lvt pfet inverters | tt_27_1v8 | 51 | 1 | 7.96 | 36.5 | 256 |
-| lvt pfet inverters | tt_m40_1v8 | 51 | 1 | 6.21 | 36.8 | 230 |
-| lvt pfet inverters | ss_m40_1v8 | 118 | 1 | 5.79 | 37.0 | 223 |
-| lvt pfet inverters | fs_m40_1v8 | 67 | 1 | 5.72 | 36.5 | 226 |
-| lvt pfet inverters | ff_85_1v8 | 32 | 1 | 8.88 | 35.4 | 248 |
-| lvt pfet inverters | ss_m40_1v62 | 118 | 1 | 2.07 | 36.7 | 84 |
-| lvt pfet inverters | ss_27_1v62 | 118 | 1 | 4.22 | 36.5 | 142 |
-| lvt pfet inverters | fs_m40_1v62 | 67 | 1 | 1.88 | 35.9 | 82 |
-| lvt pfet inverters | ff_85_1v98 | 32 | 1 | 12.62 | 35.9 | 349 |
-| lvt pfet inverters | sf_85_1v98 | 83 | 1 | 13.54 | 36.9 | 388 |
-| lvt inverters | tt_27_1v8 | 101 | 1 | 8.19 | 38.6 | 395 |
-| lvt inverters | tt_m40_1v8 | 101 | 1 | 7.26 | 38.3 | 344 |
-| lvt inverters | ss_m40_1v8 | 135 | 1 | 6.62 | 38.2 | 312 |
-| lvt inverters | fs_m40_1v8 | 84 | 1 | 7.37 | 38.3 | 376 |
-| lvt inverters | ff_85_1v8 | 83 | 1 | 8.68 | 38.1 | 459 |
-| lvt inverters | ss_m40_1v62 | 135 | 1 | 3.32 | 37.5 | 143 |
-| lvt inverters | ss_27_1v62 | 135 | 1 | 4.69 | 38.2 | 198 |
-| lvt inverters | fs_m40_1v62 | 84 | 1 | 4.21 | 37.7 | 192 |
-| lvt inverters | ff_85_1v98 | 83 | 1 | 11.97 | 38.6 | 898 |
-| lvt inverters | sf_85_1v98 | 134 | 1 | 12.95 | 39.2 | 786 |
+| VCM 0.72 V | tt_27_1v8 | 117 | 1 | 7.99 | 43.0 | 416 |
+| VCM 0.72 V | tt_m40_1v8 | 117 | 1 | 3.98 | 43.5 | 256 |
+| VCM 0.72 V | ss_m40_1v8 | 202 | 1 | 3.60 | 43.9 | 240 |
+| VCM 0.72 V | fs_m40_1v8 | 84 | 1 | 4.88 | 43.6 | 314 |
+| VCM 0.72 V | ff_85_1v8 | 50 | 1 | 10.22 | 41.9 | 435 |
+| VCM 0.72 V | ss_m40_1v62 | 202 | 1 | 0.76 | 43.6 | 49 |
+| VCM 0.72 V | ss_27_1v62 | 202 | 1 | 3.59 | 43.1 | 194 |
+| VCM 0.72 V | fs_m40_1v62 | 84 | 1 | 1.51 | 43.3 | 98 |
+| VCM 0.72 V | ff_85_1v98 | 50 | 1 | 15.51 | 42.0 | 641 |
+| VCM 0.72 V | sf_85_1v98 | 218 | 1 | 19.10 | 42.4 | 860 |
+| lvt pfet inverters | tt_27_1v8 | 50 | 1 | 7.97 | 37.6 | 308 |
+| lvt pfet inverters | tt_m40_1v8 | 50 | 1 | 5.49 | 37.6 | 254 |
+| lvt pfet inverters | ss_m40_1v8 | 136 | 1 | 4.72 | 37.7 | 228 |
+| lvt pfet inverters | fs_m40_1v8 | 101 | 1 | 4.30 | 37.5 | 211 |
+| lvt pfet inverters | ff_85_1v8 | 0 | 0 | 9.58 | 36.6 | 315 |
+| lvt pfet inverters | ss_m40_1v62 | 136 | 1 | 1.19 | 36.8 | 65 |
+| lvt pfet inverters | ss_27_1v62 | 136 | 1 | 3.36 | 37.0 | 143 |
+| lvt pfet inverters | fs_m40_1v62 | 101 | 1 | 1.05 | 37.0 | 65 |
+| lvt pfet inverters | ff_85_1v98 | 0 | 0 | 14.24 | 37.1 | 443 |
+| lvt pfet inverters | sf_85_1v98 | 50 | 1 | 14.28 | 37.8 | 468 |
+| lvt inverters | tt_27_1v8 | 117 | 1 | 8.13 | 39.8 | 289 |
+| lvt inverters | tt_m40_1v8 | 117 | 1 | 7.20 | 39.6 | 298 |
+| lvt inverters | ss_m40_1v8 | 136 | 1 | 6.59 | 39.6 | 285 |
+| lvt inverters | fs_m40_1v8 | 85 | 1 | 7.20 | 39.7 | 295 |
+| lvt inverters | ff_85_1v8 | 68 | 1 | 8.53 | 39.3 | 256 |
+| lvt inverters | ss_m40_1v62 | 136 | 1 | 3.23 | 38.7 | 149 |
+| lvt inverters | ss_27_1v62 | 136 | 1 | 4.58 | 39.3 | 181 |
+| lvt inverters | fs_m40_1v62 | 85 | 1 | 3.90 | 38.9 | 172 |
+| lvt inverters | ff_85_1v98 | 68 | 1 | 11.82 | 39.6 | 335 |
+| lvt inverters | sf_85_1v98 | 119 | 1 | 12.87 | 40.2 | 388 |
 
 Variants:
 
 - chosen: design/sizing.toml as committed.
 - regular legs: MP 2/4 and MN 1/4 of nfet_01v8 and pfet_01v8, base 12, 5 bits (the trim probe's legs).
-- VCM 0.64 V: VCM at 0.3556 VDD and base 8, the first choice.
+- wide inverters: INV pfets of 24 fingers and nfets of 8, base 6, the trim probe's widths.
+- VCM 0.64 V: wide inverters with VCM at 0.3556 VDD and base 8, the first choice.
 - VCM 0.72 V: VCM at 0.4 VDD, the trim probe's 0.72 V.
 - lvt pfet inverters: INV pfets of pfet_01v8_lvt at L = 1 um.
 - lvt inverters: INV pfets and nfets of the lvt devices at L = 1.5 um, base 2.
