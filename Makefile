@@ -53,9 +53,9 @@ bench-trim:
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))')
 
 crossings: views
-	@for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml amp --corner $$corner || exit 1; \
-	done
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml amp --corner $$corner || status=1; \
+	done; exit $$status
 
 size:
 	$(PYTHON) -m arctrim size
