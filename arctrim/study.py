@@ -38,6 +38,9 @@ VARIANTS = [
     ("lvt inverters", "INV pfets and nfets of the lvt devices at L = 1.5 um, base 2",
      {"sbamp.inv_p_l": 1.5, "sbamp.inv_n_l": 1.5, "sbamp.leg_base": 2},
      [(INVERTERS_P, "pfet_01v8 ", "pfet_01v8_lvt "), (INVERTERS_N, "nfet_01v8 ", "nfet_01v8_lvt ")]),
+    ("lvt inverters at 2 um", "INV pfets and nfets of the lvt devices at L = 2 um, base 2",
+     {"sbamp.inv_p_l": 2.0, "sbamp.inv_n_l": 2.0, "sbamp.leg_base": 2},
+     [(INVERTERS_P, "pfet_01v8 ", "pfet_01v8_lvt "), (INVERTERS_N, "nfet_01v8 ", "nfet_01v8_lvt ")]),
 ]
 
 
@@ -75,6 +78,22 @@ def worst(value):
     return min(value) if isinstance(value, list) else value
 
 
+def gate_capacitance(sizing, inputs, overrides, swaps, folder, root=ROOT):
+    """Gate capacitance of the amplifying inverter at tt 27 C, the load it puts on an integrator."""
+    corner = Corner("tt_27", "tt", 1.8, 27)
+    devices = dict(DEVICES)
+    for pattern, old, new in swaps:
+        for side in devices:
+            if re.match(pattern, f"XM2{side.upper()} "):
+                devices[side] = devices[side].replace(old.strip(), new.strip())
+    extra = []
+    for side, device in devices.items():
+        extra += [f"let gate_{side} = @m.{device}[cgg]", f'echo "gate_{side} = $&gate_{side}"']
+    text = variant_deck(sizing, inputs, overrides, swaps, root, extra)
+    result = ngspice.run("gate", text, corner, ["gate_p", "gate_n"], header=kit.model_lines(corner), folder=folder)
+    return (result.figures["gate_p"] + result.figures["gate_n"]) * 1e15
+
+
 def trim_study(run=None, root=ROOT):
     run = run or f"study-{date.today()}"
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
@@ -96,7 +115,8 @@ def trim_study(run=None, root=ROOT):
         text = variant_deck(sizing, inputs, overrides, swaps, root)
         tag = re.sub(r"\W+", "-", name)
         results = run_corners("amp", text, corners, ["code", "trim_ok", "idda_ua", "gain_db", "ugf_mhz"], f"{run}/{tag}")
-        notes.append(f"- {name}: {about}.")
+        gate = gate_capacitance(sizing, inputs, overrides, swaps, Path(root, "build/runs", run, tag, "gate"), root)
+        notes.append(f"- {name}: {about}. Gate capacitance of the amplifying inverter at tt 27 C: {gate:.0f} fF.")
         for result in results:
             figures = result.figures
             lines.append(f"| {name} | {result.corner} | {int(figures['code'])} | {int(figures['trim_ok'])} | "
@@ -108,7 +128,7 @@ def trim_study(run=None, root=ROOT):
 
 
 DEVICES = {"p": "xb.xm2p.msky130_fd_pr__pfet_01v8", "n": "xb.xm2n.msky130_fd_pr__nfet_01v8"}
-QUANTITIES = ["gm", "gds", "capbd", "cgdo"]
+QUANTITIES = ["gm", "gds", "capbd", "cgdo", "cgg"]
 
 
 def hand(figures, load_f):
@@ -149,4 +169,6 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
     print(f"UGF with the load alone: hand {estimate['ugf_load_mhz']:.0f} MHz")
     print(f"UGF with the drain junctions and overlaps ({estimate['own_ff']:.1f} fF): hand {estimate['ugf_mhz']:.0f} MHz, "
           f"AC {simulated['ugf_mhz']:.0f} MHz, AC/hand {simulated['ugf_mhz'] / estimate['ugf_mhz']:.3f}")
+    gate = (result.figures["hand_cgg_p"] + result.figures["hand_cgg_n"]) * 1e15
+    print(f"gate capacitance of the amplifying inverter: {gate:.1f} fF")
     return estimate, simulated

@@ -23,10 +23,10 @@ in phi2 the roles swap.
 
 | device | kit device | W/L (um) | count |
 |---|---|---|---|
-| INV1, INV2 pfet | pfet_01v8 | 5/0.5 | 24 fingers |
-| INV1, INV2 nfet | nfet_01v8 | 3/0.5 | 8 fingers |
-| MP unit | pfet_01v8_lvt | 1/8 | 6 base units, plus 1, 2, 4 and 8 switched |
-| MN unit | nfet_01v8_lvt | 1/8 | 6 base units, plus 1, 2, 4 and 8 switched |
+| INV1, INV2 pfet | pfet_01v8 | 5/0.5 | 8 fingers |
+| INV1, INV2 nfet | nfet_01v8 | 3/0.5 | 3 fingers |
+| MP unit | pfet_01v8_lvt | 1/8 | 9 base units, plus 1, 2, 4 and 8 switched |
+| MN unit | nfet_01v8_lvt | 1/8 | 9 base units, plus 1, 2, 4 and 8 switched |
 | role switches and trim selectors | nfet_01v8, pfet_01v8 | 0.42/0.15 and 0.84/0.15 | transmission gates |
 | trim inverters and tie-offs | nfet_01v8, pfet_01v8 | 0.42/0.15 and 0.84/0.15 | one inverter a bit, on VDDA |
 
@@ -37,47 +37,69 @@ binary ratios come from `m` on the kit's device, never from `m=` on a subcircuit
 ## What changed from the trim probe, and why
 
 We started from the trim probe (inverters of 120/0.5 and 24/0.5, MP 2/4 and MN 1/4 repeated,
-VCM near 0.72 V). Its sizing trims well when the code is searched at each corner. The trim is set
-once per die, though, at 27 C and 1.8 V, and then held (design review R1). With that rule the
-probe's regular-Vt legs fail. Their gates sit near threshold, so the held tt code gives 2.7 uA
-and 118 MHz at -40 C against 8.05 uA at 27 C, and 13.4 uA at ff 85 C (run study-2026-12-22,
-`doc/trim-study.md`, variant "regular legs").
+VCM near 0.72 V). Three changes were needed, and each was checked by a run.
 
-We moved the legs to lvt devices of W/L = 1/8. Their gate overdrive is larger, so the legs act
-more like resistors and the current follows temperature much less. The inverters stay regular-Vt
-at L = 0.5 um, because the lvt variants lose the gain. The lvt pfet inverters at L = 1 um gave
-35.4 to 37.0 dB, and lvt inverters at L = 1.5 um gave 37.5 to 39.2 dB, against the 38 dB row
-(same run).
+**Legs of lvt devices.** The trim is set once per die, at 27 C and 1.8 V, and then held (design
+review R1). The probe's regular-Vt legs sit near threshold, so with the code held their current
+follows temperature. The held tt code gives 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C,
+and 12.75 uA at ff 85 C (run study-2026-12-22, `doc/trim-study.md`, variant "regular legs"). Legs
+of lvt devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow
+temperature much less (4.24 to 9.98 uA over the same points).
 
-VCM was then swept with the legs fixed. At 0.3556 VDD (0.64 V) the cold fs corner fell to 178 MHz
-and at 0.4 VDD the codes crowded the bottom of the range at ff. We took 0.38 VDD, with the
-leg base lowered from 8 to 6 units to keep the codes centred.
+**VCM at 0.38 VDD.** With the legs fixed we swept VCM. At 0.3556 VDD (0.64 V) the cold fs corner
+fell to 178 MHz, and at 0.4 VDD the codes crowded the bottom of the range at ff (same run,
+variants "VCM 0.64 V" and "VCM 0.72 V"). We took 0.38 VDD (0.684 V at 1.8 V).
 
-| variant (run study-2026-12-22) | worst held UGF at 1.8 V | worst held gain at 1.8 V | I(VDDA) at 1.8 V |
-|---|---|---|---|
-| chosen: lvt legs, VCM 0.38 VDD | 286 MHz (ss -40 C) | 41.7 dB (ff 85 C) | 4.93 to 9.75 uA |
-| VCM 0.64 V, base 8 | 178 MHz (fs -40 C) | 41.7 dB | 3.69 to 9.53 uA |
-| regular legs | 111 MHz (ss -40 C) | 41.8 dB | 2.45 to 13.35 uA |
-| lvt pfet inverters at L = 1 um | 223 MHz | 35.4 dB | 5.72 to 8.88 uA |
-| lvt inverters at L = 1.5 um | 312 MHz | 38.1 dB | 6.62 to 8.68 uA |
+**Narrow inverters.** The first layout, with the probe's wide inverters (24 and 8 fingers, leg
+base 6), met the gain row on the extracted cell but left the UGF at 121.1 MHz at sf -40 C (sign-off
+run signoff-wide-2026-12-22, 30 values from 121.1 to 185.1 MHz). The schematic had shown 286 MHz
+or more. The inverters' own drain junctions, overlaps and wiring roughly doubled the 45 fF load,
+while their gm is set by the current, because they run in weak inversion. We drew narrower
+inverters in scratch copies and ran the sign-off's spec check on each (run layout-scan-2026-12-22).
+At 12 and 4 fingers the worst extracted UGF rose to 164 MHz and at 8 and 3 fingers to 173 MHz,
+with the gain unchanged. Six and two fingers gave no more (170 MHz at fs -40 C), because the held current at the cold
+corners fell further.
+We took 8 and 3 fingers, raised the leg base to 9 units to keep the codes centred, and the
+re-flowed layout brought the worst case to 178.0 MHz (sign-off run signoff-2026-12-22). The narrow
+inverters also cut the gate capacitance that the amplifier puts on an integrator from 242 fF to
+95 fF at tt 27 C (run study-2026-12-22).
 
-The gain margin at ff 85 C is now 3.7 dB over the 38 dB row, against 2.4 dB in the probe. The
-wide inverters stay as they were. The input capacitance that they put on the integrators is a
-trade-off for part 1, where the capacitor budget is set.
+| sizing | worst UGF at 1.8 V | worst gain at 1.8 V | I(VDDA) at 1.8 V | gate capacitance |
+|---|---|---|---|---|
+| chosen, extracted (signoff-2026-12-22) | 178.0 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 95 fF |
+| wide inverters, extracted (signoff-wide-2026-12-22) | 121.1 MHz (sf -40 C) | 41.7 dB | not kept | 242 fF |
+| chosen, schematic (study-2026-12-22) | 273 MHz | 41.9 dB | 4.19 to 9.98 uA | 95 fF |
+| regular legs, schematic | 175 MHz | 41.9 dB | 2.67 to 12.75 uA | 95 fF |
+
+The gain margin at ff 85 C is 3.9 dB over the 38 dB row, against 2.4 dB in the probe.
+
+## The lvt inverter alternative
+
+Inverters of lvt devices at L = 2 um (8 and 3 fingers, leg base 2) follow temperature and supply
+far less. Drawn and extracted in a scratch copy (run layout-scan-2026-12-22), they gave 41.2 to
+42.4 dB, 232 to 270 MHz and 6.56 to 8.99 uA with the code held over the 15 corners, and 122 MHz
+at sf -40 C and 1.62 V, in 1356 um2. The cost is the gate capacitance, 295 fF at tt 27 C against
+95 fF (run study-2026-12-22). That load lowers the integrators' feedback factor, which the
+open-loop AC bench does not see, so the choice belongs to part 1, where the capacitor budget and
+the required UGF are set with the amplifier's input capacitance. Until then the regular-Vt
+inverters stay, because their held current spread is the one figure that threatens a binding
+row (see Trim range below), and that row is not measured yet.
 
 ## Trim range
 
 `doc/trim-sweep.md` (run sweep-2026-12-22) gives I(VDDA) of the schematic in the static state of
 the search for every code with both legs at one code, at every corner's own temperature. At
-27 C the codes nearest the 8 uA target run from 3 (ff) to 9 (ss) out of 0 to 15, so four bits a
-leg with six base units leave at least three codes of margin at each end. The target sits in
-every corner's range at 27 C. At -40 C the held code gives 4.9 to 5.3 uA at the worst corners and
-at 85 C it gives up to 9.75 uA, which is what the amp rows below are judged on.
+27 C the codes nearest the 8 uA target run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits a
+leg with nine base units leave at least two codes of margin at each end. The same table is a
+second simulation of the amp bench's search: at tt 27 C the bench picks 6 on both legs and reads
+7.96 uA, the sweep's figure for code 6.
 
-Note that this spread matters for the supply_current row once `idsm` exists. The amplifier's
-held current moves between about 4.9 and 9.8 uA over the corners at 1.8 V, which uses most of the
-8 uA window of 12 to 20 uA. The 8 uA allowance for the rest of the modulator is an estimate until
-part 2 measures it (`arctrim:amp-target` in `signoff/pending`).
+With the code held, the extracted amplifier draws 3.61 uA at sf -40 C and up to 10.89 uA at
+sf 85 C (sign-off run signoff-2026-12-22). Note that this spread matters for the supply_current
+row once `idsm` exists. It uses 7.3 uA of the 8 uA window of 12 to 20 uA, so with a constant 8 uA
+for the rest of the modulator the total would sit at 11.6 uA at sf -40 C, under the 12 uA
+minimum. The 8 uA allowance is an estimate until part 2 measures it (`arctrim:amp-target` in
+`signoff/pending`), and the lvt inverter alternative above holds the spread to 2.4 uA.
 
 ## Trim search
 
@@ -104,31 +126,32 @@ the Python twin in `arctrim/trim.py`.
 ## Hand check of gain and UGF
 
 At tt 27 C, with the code that the search picks (run hand-2026-12-22, `python3 -m arctrim
-hand-check`), the amplifying inverter's operating point gives gm = 162 uS in total and gds =
-1.19 uS.
+hand-check`), the amplifying inverter's operating point gives gm = 153 uS in total and gds =
+1.09 uS on the schematic.
 
 | figure | hand | AC | AC/hand |
 |---|---|---|---|
-| DC gain, (gmn + gmp)/(gdsn + gdsp) | 42.75 dB | 42.75 dB | 1.000 |
-| UGF with the 45 fF load alone | 575 MHz | 330 MHz | 0.57 |
-| UGF with the drain junctions and gate-drain overlaps (35.3 fF) added | 322 MHz | 330 MHz | 1.02 |
+| DC gain, (gmn + gmp)/(gdsn + gdsp) | 42.95 dB | 42.95 dB | 1.000 |
+| UGF with the 45 fF load alone | 541 MHz | 411 MHz | 0.76 |
+| UGF with the drain junctions and gate-drain overlaps (12.2 fF) added | 426 MHz | 411 MHz | 0.965 |
 
-The load alone overestimates the UGF by 1.7 times. The inverter's own drain junctions and
-overlaps add 35 fF to the 45 fF load, and with them the hand figure lands within 3% of the AC.
+The load alone overestimates the UGF by a third. With the inverter's own drain junctions and
+overlaps the hand figure lands within 4% of the AC. The extracted cell adds the wiring and the
+couplings of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C
+on the extracted netlist (sign-off run signoff-2026-12-22).
 
 ## Low supply
 
 The stretch rows at 1.62 V are not met. The amplifier stack needs Vtn + |Vtp| of the regular-Vt
-inverters plus the drop across the legs, and at ss -40 C with the 27 C code held the current falls
-to 1.7 uA and the UGF to 84 MHz (fs -40 C: 90 MHz). Three attempts are recorded in run
-study-2026-12-22.
+inverters plus the drop across the legs, and with the 27 C code held the extracted UGF falls to
+36.4 MHz at sf -40 C and 53.6 MHz at ss -40 C (sign-off run signoff-2026-12-22 and run
+crossings-2026-12-22). Three attempts are recorded.
 
-| attempt | worst held UGF at 1.62 V | why it was not kept |
+| attempt | worst UGF at 1.62 V | why it was not kept |
 |---|---|---|
-| VCM 0.38 VDD (chosen) | 84 MHz | best gain and UGF at 1.8 V |
-| lvt pfet inverters at L = 1 um | 82 MHz | gain 35.4 to 37.0 dB |
-| lvt inverters at L = 1.5 um | 143 MHz | gain 37.5 to 39.2 dB, on or under the 38 dB row |
+| regular-Vt inverters, VCM 0.38 VDD (chosen) | 55 MHz schematic (study-2026-12-22), 36.4 MHz extracted | best input capacitance and gain margin |
+| lvt pfet inverters at L = 1 um | 65 MHz schematic (study-2026-12-22) | gain 36.6 to 37.8 dB |
+| lvt inverters at L = 2 um | 169 MHz schematic (study-2026-12-22), 122 MHz extracted (layout-scan-2026-12-22) | three times the gate capacitance, for part 1 to weigh |
 
-The lvt inverters come closest on both figures, and a longer L would buy their gain back at the
-cost of input capacitance. That trade belongs to part 1, where the integrators' capacitance is
-set. This miss stays in `signoff/pending`.
+This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1.62 V
+(`doc/crossings.md`).

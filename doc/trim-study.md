@@ -77,13 +77,24 @@ lower of the two roles.
 | lvt inverters | fs_m40_1v62 | 85 | 1 | 3.90 | 38.9 | 172 |
 | lvt inverters | ff_85_1v98 | 68 | 1 | 11.82 | 39.6 | 335 |
 | lvt inverters | sf_85_1v98 | 119 | 1 | 12.87 | 40.2 | 388 |
+| lvt inverters at 2 um | tt_27_1v8 | 117 | 1 | 8.02 | 42.2 | 351 |
+| lvt inverters at 2 um | tt_m40_1v8 | 117 | 1 | 7.11 | 42.2 | 347 |
+| lvt inverters at 2 um | ss_m40_1v8 | 152 | 1 | 6.74 | 42.2 | 347 |
+| lvt inverters at 2 um | fs_m40_1v8 | 85 | 1 | 7.06 | 42.2 | 333 |
+| lvt inverters at 2 um | ff_85_1v8 | 68 | 1 | 8.39 | 41.5 | 310 |
+| lvt inverters at 2 um | ss_m40_1v62 | 152 | 1 | 3.30 | 41.3 | 169 |
+| lvt inverters at 2 um | ss_27_1v62 | 152 | 1 | 4.67 | 41.8 | 214 |
+| lvt inverters at 2 um | fs_m40_1v62 | 85 | 1 | 3.80 | 41.4 | 184 |
+| lvt inverters at 2 um | ff_85_1v98 | 68 | 1 | 11.65 | 41.8 | 431 |
+| lvt inverters at 2 um | sf_85_1v98 | 119 | 1 | 12.68 | 42.5 | 526 |
 
 Variants:
 
-- chosen: design/sizing.toml as committed.
-- regular legs: MP 2/4 and MN 1/4 of nfet_01v8 and pfet_01v8, base 12, 5 bits (the trim probe's legs).
-- wide inverters: INV pfets of 24 fingers and nfets of 8, base 6, the trim probe's widths.
-- VCM 0.64 V: wide inverters with VCM at 0.3556 VDD and base 8, the first choice.
-- VCM 0.72 V: VCM at 0.4 VDD, the trim probe's 0.72 V.
-- lvt pfet inverters: INV pfets of pfet_01v8_lvt at L = 1 um.
-- lvt inverters: INV pfets and nfets of the lvt devices at L = 1.5 um, base 2.
+- chosen: design/sizing.toml as committed. Gate capacitance of the amplifying inverter at tt 27 C: 95 fF.
+- regular legs: MP 2/4 and MN 1/4 of nfet_01v8 and pfet_01v8, base 12, 5 bits (the trim probe's legs). Gate capacitance of the amplifying inverter at tt 27 C: 95 fF.
+- wide inverters: INV pfets of 24 fingers and nfets of 8, base 6, the trim probe's widths. Gate capacitance of the amplifying inverter at tt 27 C: 242 fF.
+- VCM 0.64 V: wide inverters with VCM at 0.3556 VDD and base 8, the first choice. Gate capacitance of the amplifying inverter at tt 27 C: 241 fF.
+- VCM 0.72 V: VCM at 0.4 VDD, the trim probe's 0.72 V. Gate capacitance of the amplifying inverter at tt 27 C: 95 fF.
+- lvt pfet inverters: INV pfets of pfet_01v8_lvt at L = 1 um. Gate capacitance of the amplifying inverter at tt 27 C: 106 fF.
+- lvt inverters: INV pfets and nfets of the lvt devices at L = 1.5 um, base 2. Gate capacitance of the amplifying inverter at tt 27 C: 207 fF.
+- lvt inverters at 2 um: INV pfets and nfets of the lvt devices at L = 2 um, base 2. Gate capacitance of the amplifying inverter at tt 27 C: 295 fF.
