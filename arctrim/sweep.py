@@ -1,5 +1,6 @@
 """Trim-range sweep of sbamp and the operating-point count of one trim search."""
 
+import math
 import os
 from datetime import date
 from concurrent.futures import ProcessPoolExecutor
@@ -43,7 +44,9 @@ def table(results, codes, target_ua):
     head = "| corner | " + " | ".join(str(code) for code in codes) + " |"
     lines = [head, "|---" * (len(codes) + 1) + "|"]
     for result in results:
-        currents = [result.figures[f"sweep_{code}"] for code in codes]
+        currents = [result.figures.get(f"sweep_{code}") for code in codes]
+        if not all(isinstance(value, float) and math.isfinite(value) for value in currents):
+            raise ValueError(f"the sweep at {result.corner} printed no single number for some code: {currents}")
         nearest = min(range(len(codes)), key=lambda index: (abs(currents[index] - target_ua), index))
         cells = [f"**{value:.2f}**" if index == nearest else f"{value:.2f}" for index, value in enumerate(currents)]
         lines.append(f"| {result.corner} | " + " | ".join(cells) + " |")
@@ -85,12 +88,23 @@ def bench_trim(corner_names=("tt_27", "ss_m40", "ff_85"), run=None, root=ROOT):
     text = with_cell(deck("amp", sizing, inputs, root), sizing, root)
     corners = [limits.corner(name) for name in corner_names]
     results = run_corners("amp", text, corners, ["code", "trim_ok", "trim_points"], run)
-    bound = most_points(bits)
-    worst = 0
     for result in results:
-        points = int(result.figures["trim_points"])
-        worst = max(worst, points)
         print(f"{result.corner}: code {int(result.figures['code'])}, trim_ok {int(result.figures['trim_ok'])}, "
-              f"{points} operating points")
-    print(f"most operating points {worst}, bound {bound} ({bits} bits a leg)")
-    return worst <= bound
+              f"{int(result.figures['trim_points'])} operating points")
+    worst, within = count_points(results, bits)
+    print(f"most operating points {worst}, bound {most_points(bits)} ({bits} bits a leg)")
+    return within
+
+
+def count_points(results, bits):
+    """The most operating points any search took, and whether that is within the bound."""
+    if not results:
+        raise ValueError("no search was run")
+    counts = []
+    for result in results:
+        value = result.figures.get("trim_points")
+        if not isinstance(value, float) or value != int(value) or value < 1:
+            raise ValueError(f"{result.corner}: trim_points is {value!r}, not a count")
+        counts.append(int(value))
+    worst = max(counts)
+    return worst, worst <= most_points(bits)

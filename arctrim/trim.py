@@ -44,33 +44,27 @@ def pick(points, target_ua, bits):
     return Pick(chosen.code_p, chosen.code_n, chosen.current_ua, below and above, len(points))
 
 
-def trials(bits):
-    """Operating points in the order the search visits them, as (leg, bit) steps."""
-    joint = [("both", bit) for bit in reversed(range(bits))]
-    alone = [("n", bit) for bit in reversed(range(bits))]
-    return joint, alone
+def bit_by_bit(measure, target_ua, bits, legs, points):
+    """Keeps each bit, from the top, while the current stays at or below the target."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        code_p, code_n = legs(trial)
+        points.append(Point(code_p, code_n, measure(code_p, code_n)))
+        if points[-1].current_ua <= target_ua:
+            code = trial
+    return code
 
 
 def search(measure, target_ua, bits):
     """Both legs together bit by bit, then the MN leg alone with the MP code held.
 
-    A bit is kept while the current stays at or below the target, and the nearest
-    visited point wins. Where every point lies above the target the lowest code has
-    not been seen, so it is measured as one more point.
+    The nearest visited point wins. Where every point lies above the target the lowest
+    code has not been seen, so it is measured as one more point.
     """
     points = []
-    joint = 0
-    for bit in reversed(range(bits)):
-        trial = joint | (1 << bit)
-        points.append(Point(trial, trial, measure(trial, trial)))
-        if points[-1].current_ua <= target_ua:
-            joint = trial
-    code_n = 0
-    for bit in reversed(range(bits)):
-        trial = code_n | (1 << bit)
-        points.append(Point(joint, trial, measure(joint, trial)))
-        if points[-1].current_ua <= target_ua:
-            code_n = trial
+    joint = bit_by_bit(measure, target_ua, bits, lambda trial: (trial, trial), points)
+    bit_by_bit(measure, target_ua, bits, lambda trial: (joint, trial), points)
     if all(point.current_ua > target_ua for point in points):
         points.append(Point(0, 0, measure(0, 0)))
     return pick(points, target_ua, bits)
