@@ -130,5 +130,9 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - high
      - The reference loads keep switching during RST long enough to settle the taps, and the
        conv bench also converts the test inputs after a pause with the same calibration. Not
-       built yet, since the ladder and the conv bench do not exist.
+       built yet, since the ladder and the conv bench do not exist. The case's arithmetic holds
+       for the D9 design too, which keeps the charge per cycle constant only while it switches:
+       50 fF switched at 20 MHz is 1 MOhm, so a 100 kOhm tap drops 9.1% and recovers with
+       (100 kOhm parallel 1 MOhm) times 1 pF, or 91 ns, about two periods. Nothing was simulated
+       for it yet.
      - ``arctrim:review:reference-pause``
