@@ -157,8 +157,11 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
         for quantity in QUANTITIES:
             extra += [f"let hand_{quantity}_{side} = @m.{device}[{quantity}]",
                       f'echo "hand_{quantity}_{side} = $&hand_{quantity}_{side}"']
+    for name, node in NODES.items():
+        extra += [f"let hand_{name} = v({node})", f'echo "hand_{name} = $&hand_{name}"']
     text = variant_deck(sizing, inputs, {}, [], root, extra)
     names = [f"hand_{quantity}_{side}" for side in DEVICES for quantity in QUANTITIES]
+    names += [f"hand_{name}" for name in NODES]
     result = ngspice.run("hand", text, corner, names + ["gain_inv2", "ugf_inv2"],
                          header=kit.model_lines(corner), folder=Path(root, "build/runs", run, corner.name))
     estimate = hand(result.figures, inputs.amplifier.load_f)
@@ -170,5 +173,40 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
     print(f"UGF with the drain junctions and overlaps ({estimate['own_ff']:.1f} fF): hand {estimate['ugf_mhz']:.0f} MHz, "
           f"AC {simulated['ugf_mhz']:.0f} MHz, AC/hand {simulated['ugf_mhz'] / estimate['ugf_mhz']:.3f}")
     gate = (result.figures["hand_cgg_p"] + result.figures["hand_cgg_n"]) * 1e15
-    print(f"gate capacitance of the amplifying inverter: {gate:.1f} fF")
+    cell = netlist.render_cell("sbamp", sizing, "numbers", root)
+    gate_ac = gate_by_ac(cell, result.figures, corner, Path(root, "build/runs", run, f"{corner.name}-gate"))
+    print(f"gate capacitance of the amplifying inverter: operating point {gate:.1f} fF, "
+          f"AC at the same bias {gate_ac:.1f} fF, ratio {gate_ac / gate:.3f}")
     return estimate, simulated
+
+
+NODES = {"vin": "inb2", "vout": "outb2", "vsp": "xb.vsp", "vsn": "xb.vsn", "vdda": "vdda_b"}
+
+
+def gate_by_ac(cell, figures, corner, folder):
+    """Gate capacitance of INV2 from the imaginary part of its gate current, as a second simulation."""
+    devices = {}
+    for line in cell.split("\n"):
+        words = line.split()
+        if words and words[0] in ("XM2P", "XM2N"):
+            devices[words[0]] = " ".join(words[5:])
+    if set(devices) != {"XM2P", "XM2N"}:
+        raise ValueError("the sbamp netlist has no XM2P and XM2N to measure")
+    text = "\n".join([
+        "* gate capacitance of INV2 at its operating point",
+        f"Vdda vdda 0 {figures['hand_vdda']}",
+        f"Vsp vsp 0 {figures['hand_vsp']}",
+        f"Vsn vsn 0 {figures['hand_vsn']}",
+        f"Vout out 0 {figures['hand_vout']}",
+        f"Vin in 0 dc {figures['hand_vin']} ac 1",
+        f"XM2P out in vsp vdda {devices['XM2P']}",
+        f"XM2N out in vsn 0 {devices['XM2N']}",
+        ".control",
+        "ac lin 1 1e6 1e6",
+        "let gate_ac = abs(imag(i(vin))) / (2 * pi * 1e6)",
+        'echo "gate_ac = $&gate_ac"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    result = ngspice.run("gate", text, corner, ["gate_ac"], header=kit.model_lines(corner), folder=folder)
+    return result.figures["gate_ac"] * 1e15

@@ -129,16 +129,19 @@ At tt 27 C, with the code that the search picks (run hand-2026-12-22, `python3 -
 hand-check`), the amplifying inverter's operating point gives gm = 153 uS in total and gds =
 1.09 uS on the schematic.
 
-| figure | hand | AC | AC/hand |
+| figure | hand or operating point | AC | ratio |
 |---|---|---|---|
 | DC gain, (gmn + gmp)/(gdsn + gdsp) | 42.95 dB | 42.95 dB | 1.000 |
 | UGF with the 45 fF load alone | 541 MHz | 411 MHz | 0.76 |
 | UGF with the drain junctions and gate-drain overlaps (12.2 fF) added | 426 MHz | 411 MHz | 0.965 |
+| gate capacitance of INV2, op parameter cgg against the gate current in AC at the same bias | 95.1 fF | 105.4 fF | 1.108 |
 
 The load alone overestimates the UGF by a third. With the inverter's own drain junctions and
 overlaps the hand figure lands within 4% of the AC. The extracted cell adds the wiring and the
 couplings of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C
-on the extracted netlist (sign-off run signoff-2026-12-22).
+on the extracted netlist (sign-off run signoff-2026-12-22). The operating point's cgg, which
+`doc/trim-study.md` quotes for each variant, reads about 10% under the gate current in AC, so
+those figures compare variants but understate the load a little.
 
 ## Low supply
 
