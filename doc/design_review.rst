@@ -118,9 +118,10 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - high
      - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
        supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
-       tt code gave 2.7 uA and 118 MHz at -40 C against 8.05 uA at 27 C (run
-       study-2026-12-22), so the legs moved to lvt devices, which keep the UGF at or above 286
-       MHz at the cold corners at 1.8 V. Every later bench and the optimiser use the same loop.
+       tt code gave 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C on the schematic (run
+       study-2026-12-22), so the legs moved to lvt devices. With them the extracted cell keeps
+       178 MHz or more at every corner (sign-off run signoff-2026-12-22). The later benches and
+       the optimiser must use the same loop, which their pending rows say.
      - ``tests/test_trim.py::test_trims_at_27_and_holds_at_corner`` and the amp bench at 15
        corners
    * - R2
