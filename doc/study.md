@@ -44,22 +44,22 @@ review R1). The probe's regular-Vt legs sit near threshold, so with the code hel
 follows temperature. The held tt code gives 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C,
 and 12.75 uA at ff 85 C (run study-2026-12-22, `doc/trim-study.md`, variant "regular legs"). Legs
 of lvt devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow
-temperature much less (4.24 to 9.98 uA over the same points).
+temperature much less (4.19 to 9.98 uA over the same points).
 
-**VCM at 0.38 VDD.** With the legs fixed we swept VCM. At 0.3556 VDD (0.64 V) the cold fs corner
-fell to 178 MHz, and at 0.4 VDD the codes crowded the bottom of the range at ff (same run,
-variants "VCM 0.64 V" and "VCM 0.72 V"). We took 0.38 VDD (0.684 V at 1.8 V).
+**VCM at 0.38 VDD.** With the legs fixed we swept VCM. At 0.3556 VDD (0.64 V, with the wide
+inverters of the first choice) the cold fs corner fell to 178 MHz, and at 0.4 VDD the cold ss
+corner fell to 240 MHz against 286 MHz at 0.38 VDD (same run, variants "VCM 0.64 V" and "VCM
+0.72 V"). We took 0.38 VDD (0.684 V at 1.8 V).
 
 **Narrow inverters.** The first layout, with the probe's wide inverters (24 and 8 fingers, leg
 base 6), met the gain row on the extracted cell but left the UGF at 121.1 MHz at sf -40 C (sign-off
 run signoff-wide-2026-12-22, 30 values from 121.1 to 185.1 MHz). The schematic had shown 286 MHz
-or more. The inverters' own drain junctions, overlaps and wiring roughly doubled the 45 fF load,
+or more at the study's points. The inverters' own drain junctions, overlaps and wiring roughly doubled the 45 fF load,
 while their gm is set by the current, because they run in weak inversion. We drew narrower
 inverters in scratch copies and ran the sign-off's spec check on each (run layout-scan-2026-12-22).
 At 12 and 4 fingers the worst extracted UGF rose to 164 MHz and at 8 and 3 fingers to 173 MHz,
-with the gain unchanged. Six and two fingers gave no more (170 MHz at fs -40 C), because the held current at the cold
-corners fell further.
-We took 8 and 3 fingers, raised the leg base to 9 units to keep the codes centred, and the
+with the gain unchanged. Six and two fingers gave no more (170 MHz at fs -40 C), because the
+held current at the cold corners fell further. We took 8 and 3 fingers, raised the leg base to 9 units to keep the codes centred, and the
 re-flowed layout brought the worst case to 178.0 MHz (sign-off run signoff-2026-12-22). The narrow
 inverters also cut the gate capacitance that the amplifier puts on an integrator from 242 fF to
 95 fF at tt 27 C (run study-2026-12-22).
