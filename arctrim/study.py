@@ -57,6 +57,7 @@ def swap_models(text, swaps):
 
 
 def variant_deck(sizing, inputs, overrides, swaps, root=ROOT, extra=()):
+    """The amp deck and the variant's schematic cell, which goes under the deck's title."""
     sizing = {table: dict(sizes) for table, sizes in sizing.items()}
     for key, value in overrides.items():
         table, _, size = key.partition(".")
@@ -70,8 +71,7 @@ def variant_deck(sizing, inputs, overrides, swaps, root=ROOT, extra=()):
         if anchor not in text:
             raise ValueError("the amp deck has no idda_ua line to add the hand-check prints after")
         text = text.replace(anchor, anchor + "".join(line + "\n" for line in extra))
-    title, _, body = text.partition("\n")
-    return f"{title}\n{cell}{body}"
+    return text, cell
 
 
 def worst(value):
@@ -89,8 +89,9 @@ def gate_capacitance(sizing, inputs, overrides, swaps, folder, root=ROOT):
     extra = []
     for side, device in devices.items():
         extra += [f"let gate_{side} = @m.{device}[cgg]", f'echo "gate_{side} = $&gate_{side}"']
-    text = variant_deck(sizing, inputs, overrides, swaps, root, extra)
-    result = ngspice.run("gate", text, corner, ["gate_p", "gate_n"], header=kit.model_lines(corner), folder=folder)
+    text, cell = variant_deck(sizing, inputs, overrides, swaps, root, extra)
+    result = ngspice.run("gate", text, corner, ["gate_p", "gate_n"], header=[*kit.model_lines(corner), cell],
+                         folder=folder)
     return (result.figures["gate_p"] + result.figures["gate_n"]) * 1e15
 
 
@@ -112,9 +113,10 @@ def trim_study(run=None, root=ROOT):
     ]
     notes = []
     for name, about, overrides, swaps in VARIANTS:
-        text = variant_deck(sizing, inputs, overrides, swaps, root)
+        text, cell = variant_deck(sizing, inputs, overrides, swaps, root)
         tag = re.sub(r"\W+", "-", name)
-        results = run_corners("amp", text, corners, ["code", "trim_ok", "idda_ua", "gain_db", "ugf_mhz"], f"{run}/{tag}")
+        results = run_corners("amp", text, corners, ["code", "trim_ok", "idda_ua", "gain_db", "ugf_mhz"],
+                              f"{run}/{tag}", cell)
         gate = gate_capacitance(sizing, inputs, overrides, swaps, Path(root, "build/runs", run, tag, "gate"), root)
         notes.append(f"- {name}: {about}. Gate capacitance of the amplifying inverter at tt 27 C: {gate:.0f} fF.")
         for result in results:
@@ -159,11 +161,11 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
                       f'echo "hand_{quantity}_{side} = $&hand_{quantity}_{side}"']
     for name, node in NODES.items():
         extra += [f"let hand_{name} = v({node})", f'echo "hand_{name} = $&hand_{name}"']
-    text = variant_deck(sizing, inputs, {}, [], root, extra)
+    text, cell = variant_deck(sizing, inputs, {}, [], root, extra)
     names = [f"hand_{quantity}_{side}" for side in DEVICES for quantity in QUANTITIES]
     names += [f"hand_{name}" for name in NODES]
     result = ngspice.run("hand", text, corner, names + ["gain_inv2", "ugf_inv2"],
-                         header=kit.model_lines(corner), folder=Path(root, "build/runs", run, corner.name))
+                         header=[*kit.model_lines(corner), cell], folder=Path(root, "build/runs", run, corner.name))
     estimate = hand(result.figures, inputs.amplifier.load_f)
     simulated = {"gain_db": result.figures["gain_inv2"], "ugf_mhz": result.figures["ugf_inv2"] / 1e6}
     print(f"hand check at {corner.name}, INV2 amplifying, run {run}")
@@ -173,7 +175,6 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
     print(f"UGF with the drain junctions and overlaps ({estimate['own_ff']:.1f} fF): hand {estimate['ugf_mhz']:.0f} MHz, "
           f"AC {simulated['ugf_mhz']:.0f} MHz, AC/hand {simulated['ugf_mhz'] / estimate['ugf_mhz']:.3f}")
     gate = (result.figures["hand_cgg_p"] + result.figures["hand_cgg_n"]) * 1e15
-    cell = netlist.render_cell("sbamp", sizing, "numbers", root)
     gate_ac = gate_by_ac(cell, result.figures, corner, Path(root, "build/runs", run, f"{corner.name}-gate"))
     print(f"gate capacitance of the amplifying inverter: operating point {gate:.1f} fF, "
           f"AC at the same bias {gate_ac:.1f} fF, ratio {gate_ac / gate:.3f}")
