@@ -6,6 +6,9 @@ from pathlib import Path
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# transistors a sizing may name, without the sky130_fd_pr__ prefix
+DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+
 
 class KitError(ValueError):
     pass

@@ -3,18 +3,18 @@
 .subckt sbamp VDDA VSS VCM PHI1 PHI1B PHI2 PHI2B{% for k in range(bits) %} TP{{ k }}{% endfor %}{% for k in range(bits) %} TN{{ k }}{% endfor %} IN1 OUT1 IN2 OUT2
 
 * inverters, INV1 and INV2
-XM1P OUT1 IN1 VSP VDDA sky130_fd_pr__pfet_01v8 W={{ value("inv_p_w") }} L={{ value("inv_p_l") }} m={{ value("inv_p_fingers") }}
-XM1N OUT1 IN1 VSN VSS sky130_fd_pr__nfet_01v8 W={{ value("inv_n_w") }} L={{ value("inv_n_l") }} m={{ value("inv_n_fingers") }}
-XM2P OUT2 IN2 VSP VDDA sky130_fd_pr__pfet_01v8 W={{ value("inv_p_w") }} L={{ value("inv_p_l") }} m={{ value("inv_p_fingers") }}
-XM2N OUT2 IN2 VSN VSS sky130_fd_pr__nfet_01v8 W={{ value("inv_n_w") }} L={{ value("inv_n_l") }} m={{ value("inv_n_fingers") }}
+XM1P OUT1 IN1 VSP VDDA sky130_fd_pr__{{ value("inv_p_device") }} W={{ value("inv_p_w") }} L={{ value("inv_p_l") }} m={{ value("inv_p_fingers") }}
+XM1N OUT1 IN1 VSN VSS sky130_fd_pr__{{ value("inv_n_device") }} W={{ value("inv_n_w") }} L={{ value("inv_n_l") }} m={{ value("inv_n_fingers") }}
+XM2P OUT2 IN2 VSP VDDA sky130_fd_pr__{{ value("inv_p_device") }} W={{ value("inv_p_w") }} L={{ value("inv_p_l") }} m={{ value("inv_p_fingers") }}
+XM2N OUT2 IN2 VSN VSS sky130_fd_pr__{{ value("inv_n_device") }} W={{ value("inv_n_w") }} L={{ value("inv_n_l") }} m={{ value("inv_n_fingers") }}
 
 * MP and MN legs, base units
-XMP VSP VB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W={{ value("leg_p_w") }} L={{ value("leg_p_l") }} m={{ value("leg_base") }}
-XMN VSN VB VSS VSS sky130_fd_pr__nfet_01v8_lvt W={{ value("leg_n_w") }} L={{ value("leg_n_l") }} m={{ value("leg_base") }}
+XMP VSP VB VDDA VDDA sky130_fd_pr__{{ value("leg_p_device") }} W={{ value("leg_p_w") }} L={{ value("leg_p_l") }} m={{ value("leg_base") }}
+XMN VSN VB VSS VSS sky130_fd_pr__{{ value("leg_n_device") }} W={{ value("leg_n_w") }} L={{ value("leg_n_l") }} m={{ value("leg_base") }}
 {% for k in range(bits) %}
 * trim bit {{ k }}, weight {{ 2 ** k }}
-XMPS{{ k }} VSP GP{{ k }} VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W={{ value("leg_p_w") }} L={{ value("leg_p_l") }} m={{ 2 ** k }}
-XMNS{{ k }} VSN GN{{ k }} VSS VSS sky130_fd_pr__nfet_01v8_lvt W={{ value("leg_n_w") }} L={{ value("leg_n_l") }} m={{ 2 ** k }}
+XMPS{{ k }} VSP GP{{ k }} VDDA VDDA sky130_fd_pr__{{ value("leg_p_device") }} W={{ value("leg_p_w") }} L={{ value("leg_p_l") }} m={{ 2 ** k }}
+XMNS{{ k }} VSN GN{{ k }} VSS VSS sky130_fd_pr__{{ value("leg_n_device") }} W={{ value("leg_n_w") }} L={{ value("leg_n_l") }} m={{ 2 ** k }}
 XIPP{{ k }} TPB{{ k }} TP{{ k }} VDDA VDDA sky130_fd_pr__pfet_01v8 W={{ value("logic_p_w") }} L={{ value("logic_l") }}
 XIPN{{ k }} TPB{{ k }} TP{{ k }} VSS VSS sky130_fd_pr__nfet_01v8 W={{ value("logic_n_w") }} L={{ value("logic_l") }}
 XINP{{ k }} TNB{{ k }} TN{{ k }} VDDA VDDA sky130_fd_pr__pfet_01v8 W={{ value("logic_p_w") }} L={{ value("logic_l") }}
