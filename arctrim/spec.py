@@ -107,10 +107,6 @@ class Inputs:
     guard: Guard
 
 
-# keys the signoff tool reads that arctrim has no use for
-IGNORED_SPEC_KEYS = {"out_of_reach"}
-
-
 def label(path):
     path = Path(path)
     try:
@@ -175,12 +171,13 @@ def convert(value, kind, where, key):
     raise TypeError(f"no reader for {kind}")
 
 
-def build(cls, table, where, ignored=()):
+def build(cls, table, where, strict=True):
+    """A dataclass from a TOML table; keys it has no field for are an error only where strict."""
     if not isinstance(table, dict):
         raise SpecError(f"{where}: must be a table, not {table!r}")
     fields = {field.name: field for field in dataclasses.fields(cls)}
-    unknown = set(table) - set(fields) - set(ignored)
-    if unknown:
+    unknown = set(table) - set(fields)
+    if strict and unknown:
         raise SpecError(f"{where}: unknown key '{sorted(unknown)[0]}'")
     values = {}
     for name, field in fields.items():
@@ -192,6 +189,7 @@ def build(cls, table, where, ignored=()):
 
 
 def load_limits(path=LIMITS):
+    """Reads the corners and rows as they stand. Their meaning is signoff's to check."""
     text = read_toml(path)
     file = label(path)
 
@@ -202,37 +200,17 @@ def load_limits(path=LIMITS):
         if not isinstance(text[key], str):
             raise SpecError(f"{file}: key '{key}' must be a string, not {text[key]!r}")
     for key in ("corner", "spec"):
-        if not isinstance(text[key], list) or not text[key]:
+        if not isinstance(text[key], list):
             raise SpecError(f"{file}: key '{key}' must be an array of tables ([[{key}]])")
 
-    # corners
     corners = []
     for index, table in enumerate(text["corner"]):
         name = table.get("name", index) if isinstance(table, dict) else index
-        corners.append(build(Corner, table, f"{file}: corner {name}"))
-    names = [corner.name for corner in corners]
-    if len(set(names)) != len(names):
-        raise SpecError(f"{file}: corner names repeat")
-
-    # rows
+        corners.append(build(Corner, table, f"{file}: corner {name}", strict=False))
     specs = []
     for index, table in enumerate(text["spec"]):
         name = table.get("name", index) if isinstance(table, dict) else index
-        where = f"{file}: spec {name}"
-        spec = build(Spec, table, where, IGNORED_SPEC_KEYS)
-        if "." not in spec.figure:
-            raise SpecError(f"{where}: key 'figure' must be BENCH.NAME, not {spec.figure!r}")
-        if spec.min is None and spec.max is None:
-            raise SpecError(f"{where}: missing key 'min' or 'max'")
-        if spec.min is not None and spec.max is not None and spec.min > spec.max:
-            raise SpecError(f"{where}: key 'min' is above 'max'")
-        if spec.samples is not None and spec.samples < 1:
-            raise SpecError(f"{where}: key 'samples' must be at least 1")
-        for corner in spec.corners or ():
-            if corner not in names:
-                raise SpecError(f"{where}: key 'corners' names no corner {corner!r}")
-        specs.append(spec)
-
+        specs.append(build(Spec, table, f"{file}: spec {name}", strict=False))
     return Limits(text["kind"], text["kit"], tuple(corners), tuple(specs))
 
 

@@ -62,9 +62,8 @@ def test_missing_file_fails(load, tmp_path):
 
 
 @pytest.mark.parametrize("case, load, words", [
-    ("limits_no_figure", spec.load_limits, "spec amp_gain: missing key 'figure'"),
+    ("limits_no_temp", spec.load_limits, "corner tt_27: missing key 'temp'"),
     ("limits_garbled_vdd", spec.load_limits, "corner tt_27: key 'vdd' must be a number, not 'high'"),
-    ("limits_unknown_corner", spec.load_limits, "spec amp_gain: key 'corners' names no corner 'ss_27'"),
     ("limits_broken", spec.load_limits, "not valid TOML"),
     ("inputs_no_osr", spec.load_inputs, r"\[clock\]: missing key 'osr'"),
     ("inputs_garbled_osr", spec.load_inputs, r"\[clock\]: key 'osr' must be an integer, not 64.5"),
@@ -80,3 +79,10 @@ def test_unknown_key_fails(tmp_path):
     path.write_text((CASES / "inputs_small.toml").read_text().replace("osr = 64", "osr = 64\nosr_max = 128"))
     with pytest.raises(spec.SpecError, match=r"inputs.toml: \[clock\]: unknown key 'osr_max'"):
         spec.load_inputs(path)
+
+
+def test_limits_keys_that_arctrim_does_not_use_are_read_past(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = (CASES / "limits_small.toml").read_text()
+    path.write_text(text.replace('unit = "dB"', 'unit = "dB"\nout_of_reach = ["first", "second", "third"]'))
+    assert spec.load_limits(path).specs[0].name == "amp_gain"

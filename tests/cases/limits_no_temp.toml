@@ -5,12 +5,11 @@ kit = "sky130"
 name = "tt_27"
 process = "tt"
 vdd = 1.8
-temp = 27
+
 
 [[spec]]
 name = "amp_gain"
 figure = "amp.gain_db"
 cell = "sbamp"
 min = 38
-corners = ["ss_27"]
 unit = "dB"
