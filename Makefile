@@ -1,10 +1,7 @@
 SHELL := /bin/bash
 PYTHON := python3
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := $(patsubst templates/cells/%.spice.j2,%,$(wildcard templates/cells/*.spice.j2))
-DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard layout/$(cell).tcl),$(cell)))
 
-.PHONY: all netlist views signoff test install bench-trim crossings size clean
+.PHONY: all netlist views signoff test install bench-trim variant crossings size clean
 
 all: netlist views signoff
 
@@ -12,17 +9,10 @@ netlist:
 	$(PYTHON) -m arctrim netlist
 	$(PYTHON) -m arctrim bench
 
+# arctrim draw checks for Magic and its start-up file under PDK_ROOT before it draws.
 views: netlist
 	$(PYTHON) -m arctrim sizing-tcl
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	mkdir -p build/gds
-	@for cell in $(DRAWN); do \
-	  echo "magic layout/$$cell.tcl"; \
-	  rm -f build/gds/$$cell.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/gds/$$cell.log 2>&1 \
-	    || { tail -20 build/gds/$$cell.log; exit 1; }; \
-	  test -s build/gds/$$cell.gds || { tail -20 build/gds/$$cell.log; echo "layout/$$cell.tcl wrote no build/gds/$$cell.gds"; exit 1; }; \
-	done
+	$(PYTHON) -m arctrim draw
 
 # The verdict is the last line of build/signoff.out, and the exit code goes to build/signoff.rc.
 signoff:
@@ -49,13 +39,20 @@ test: install
 bench-trim:
 	$(PYTHON) -m arctrim bench-trim
 
+# make variant NAME=wide draws and judges design/variants/wide.toml; without NAME, every variant.
+variant:
+	$(PYTHON) -m arctrim variant $(NAME)
+
 # The crossings run once outside CI, on the extracted cells, before the corners count as closed.
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))')
 
+# Each crossing's runs go to build/crossings/NAME. A missed row makes signoff sim exit non-zero,
+# and the crossings that missed are named at the end.
 crossings: views
-	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml amp --corner $$corner || status=1; \
-	done; exit $$status
+	@missed=""; for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml amp --corner $$corner --out build/crossings/$$corner || missed="$$missed $$corner"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings missed:$$missed"; exit 1; fi; echo "every crossing met"
 
 size:
 	$(PYTHON) -m arctrim size

@@ -20,7 +20,20 @@ def library(kit="sky130"):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
-    return Path(root, KITS[kit])
+    path = Path(root, KITS[kit])
+    if not path.is_file():
+        raise KitError(f"the kit {kit} is not under PDK_ROOT ({root}): there is no $PDK_ROOT/{KITS[kit]}")
+    return path
+
+
+def magicrc(kit="sky130"):
+    """Magic's start-up file for the kit, which every layout script needs."""
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}, arctrim knows {', '.join(KITS)}")
+    path = library(kit).parents[2] / "libs.tech/magic/sky130A.magicrc"
+    if not path.is_file():
+        raise KitError(f"the kit {kit} has no Magic start-up file $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
+    return path
 
 
 def section(process, kit="sky130", mismatch=False):

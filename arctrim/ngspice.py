@@ -28,6 +28,11 @@ class SimulationError(RuntimeError):
         self.deck = deck
         self.corner = corner
         self.problem = problem
+        self.folder = folder
+
+    # A process pool sends the error back pickled, which rebuilds it from these.
+    def __reduce__(self):
+        return type(self), (self.deck, self.corner, self.problem, self.folder)
 
 
 @dataclass
@@ -116,9 +121,12 @@ def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folde
     (folder / f"{deck}.sp").write_text("\n".join([title, *header, body]))
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    process = subprocess.Popen(
-        ["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment, text=True,
-        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        process = subprocess.Popen(
+            ["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment, text=True,
+            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+    except FileNotFoundError:
+        raise SimulationError(deck, corner, "ngspice is not on the PATH") from None
     try:
         output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
