@@ -1,10 +1,10 @@
 import argparse
 import sys
+from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, benches, netlist, spec, study, sweep
-from arctrim.kit import KitError
+from arctrim import ROOT, benches, draw, netlist, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -32,20 +32,34 @@ def step_sizing_tcl(arguments):
     show([netlist.write_sizing_tcl()])
 
 
+def step_draw(arguments):
+    show(draw.draw())
+
+
 def step_bench_trim(arguments):
-    return 0 if sweep.bench_trim() else 1
+    return 0 if sweep.bench_trim(run=arguments.run) else 1
 
 
 def step_trim_sweep(arguments):
-    show([sweep.trim_sweep()])
+    show([sweep.trim_sweep(run=arguments.run)])
 
 
 def step_trim_study(arguments):
-    show([study.trim_study()])
+    show([study.trim_study(run=arguments.run)])
 
 
 def step_hand_check(arguments):
-    study.hand_check()
+    study.hand_check(run=arguments.run)
+
+
+def step_variant(arguments):
+    names = arguments.names or variant.names()
+    if not names:
+        raise variant.VariantError(f"{variant.VARIANTS} holds no variant")
+    if arguments.run and len(names) > 1:
+        raise variant.VariantError("--run names one variant's run, so give one variant with it")
+    for name in names:
+        show([variant.run_variant(name, arguments.run, jobs=arguments.jobs)])
 
 
 def step_pending(name):
@@ -56,28 +70,40 @@ def step_pending(name):
     return step
 
 
+# name: (function, help, takes --run)
 STEPS = {
-    "netlist": (step_netlist, "render templates/cells/ into cells/ from design/sizing.toml"),
-    "bench": (step_bench, "render templates/benches/ into benches/"),
-    "sizing-tcl": (step_sizing_tcl, "write build/sizing.tcl for the layout scripts"),
-    "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner"),
-    "trim-study": (step_trim_study, "run the amp bench for sizing variants of sbamp with the trim held"),
-    "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27"),
-    "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners"),
-    **{name: (step_pending(name), f"not built yet ({row})") for name, (_, row) in PENDING.items()},
+    "netlist": (step_netlist, "render templates/cells/ into cells/ from design/sizing.toml", False),
+    "bench": (step_bench, "render templates/benches/ into benches/", False),
+    "sizing-tcl": (step_sizing_tcl, "write build/sizing.tcl for the layout scripts", False),
+    "draw": (step_draw, "draw build/gds/CELL.gds with Magic from build/sizing.tcl", False),
+    "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner", True),
+    "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
+    "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27", True),
+    "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
+    "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),
+    **{name: (step_pending(name), f"not built yet ({row})", False) for name, (_, row) in PENDING.items()},
 }
+
+ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, jinja2.TemplateError, BrokenProcessPool)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arctrim", description="Sizing and trim of the idsm modulator on SKY130.")
     steps = parser.add_subparsers(dest="step", metavar="STEP", required=True)
-    for name, (_, about) in STEPS.items():
-        steps.add_parser(name, help=about, description=about)
+    for name, (_, about, named) in STEPS.items():
+        command = steps.add_parser(name, help=about, description=about)
+        if named:
+            command.add_argument("--run", help="the run's name (default: the step, date and minute)")
+        if name == "variant":
+            command.add_argument("names", nargs="*", metavar="NAME", help="variants to run (default: all)")
+            command.add_argument("--jobs", type=int, help="cores that signoff may use")
     arguments = parser.parse_args(argv)
 
     try:
         code = STEPS[arguments.step][0](arguments)
-    except (spec.SpecError, netlist.NetlistError, KitError, SimulationError, jinja2.TemplateError) as error:
-        print(f"arctrim {arguments.step}: {error}", file=sys.stderr)
+    except ERRORS as error:
+        # KeyError quotes its message, so it is unwrapped here
+        text = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"arctrim {arguments.step}: {text}", file=sys.stderr)
         return 1
     return code or 0

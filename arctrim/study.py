@@ -2,10 +2,9 @@
 
 import math
 import re
-from datetime import date
 from pathlib import Path
 
-from arctrim import ROOT, kit, netlist, ngspice, spec
+from arctrim import ROOT, kit, netlist, ngspice, run_name, spec, variant
 from arctrim.sweep import deck, run_corners
 from arctrim.spec import Corner
 
@@ -17,31 +16,8 @@ POINTS = [
     ("ss", -40, 1.62), ("ss", 27, 1.62), ("fs", -40, 1.62), ("ff", 85, 1.98), ("sf", 85, 1.98),
 ]
 
-INVERTERS_P = r"^XM[12]P "
-INVERTERS_N = r"^XM[12]N "
-
-# (name, what changes, size overrides, model swaps as (line pattern, old model, new model))
-VARIANTS = [
-    ("chosen", "design/sizing.toml as committed", {}, []),
-    ("regular legs", "MP 2/4 and MN 1/4 of nfet_01v8 and pfet_01v8, base 12, 5 bits (the trim probe's legs)",
-     {"sbamp.leg_base": 12, "sbamp.trim_bits": 5, "sbamp.leg_p_w": 2, "sbamp.leg_p_l": 4, "sbamp.leg_n_w": 1,
-      "sbamp.leg_n_l": 4},
-     [(r"^XMP", "pfet_01v8_lvt", "pfet_01v8"), (r"^XMN", "nfet_01v8_lvt", "nfet_01v8")]),
-    ("wide inverters", "INV pfets of 24 fingers and nfets of 8, base 6, the trim probe's widths",
-     {"sbamp.inv_p_fingers": 24, "sbamp.inv_n_fingers": 8, "sbamp.leg_base": 6}, []),
-    ("VCM 0.64 V", "wide inverters with VCM at 0.3556 VDD and base 8, the first choice",
-     {"sbamp.inv_p_fingers": 24, "sbamp.inv_n_fingers": 8, "bias.vcm_ratio": 0.3556, "sbamp.leg_base": 8}, []),
-    ("VCM 0.72 V", "VCM at 0.4 VDD, the trim probe's 0.72 V", {"bias.vcm_ratio": 0.4}, []),
-    ("lvt pfet inverters", "INV pfets of pfet_01v8_lvt at L = 1 um",
-     {"sbamp.inv_p_l": 1.0},
-     [(INVERTERS_P, "pfet_01v8 ", "pfet_01v8_lvt ")]),
-    ("lvt inverters", "INV pfets and nfets of the lvt devices at L = 1.5 um, base 2",
-     {"sbamp.inv_p_l": 1.5, "sbamp.inv_n_l": 1.5, "sbamp.leg_base": 2},
-     [(INVERTERS_P, "pfet_01v8 ", "pfet_01v8_lvt "), (INVERTERS_N, "nfet_01v8 ", "nfet_01v8_lvt ")]),
-    ("lvt inverters at 2 um", "INV pfets and nfets of the lvt devices at L = 2 um, base 2",
-     {"sbamp.inv_p_l": 2.0, "sbamp.inv_n_l": 2.0, "sbamp.leg_base": 2},
-     [(INVERTERS_P, "pfet_01v8 ", "pfet_01v8_lvt "), (INVERTERS_N, "nfet_01v8 ", "nfet_01v8_lvt ")]),
-]
+# variants of design/variants/ in the order of the study's table
+STUDIED = ["chosen", "regular-legs", "wide", "vcm-0v64", "vcm-0v72", "lvt-pfet-1um", "lvt-1v5um", "lvt-2um"]
 
 
 def point_corner(process, temp, vdd):
@@ -49,27 +25,14 @@ def point_corner(process, temp, vdd):
     return Corner(f"{process}_{temperature}_{vdd:g}".replace(".", "v"), process, vdd, temp)
 
 
-def swap_models(text, swaps):
-    lines = text.split("\n")
-    for pattern, old, new in swaps:
-        lines = [line.replace(old, new) if re.match(pattern, line) else line for line in lines]
-    return "\n".join(lines)
-
-
-def variant_deck(sizing, inputs, overrides, swaps, root=ROOT, extra=()):
-    """The amp deck and the variant's schematic cell, which goes under the deck's title."""
-    sizing = {table: dict(sizes) for table, sizes in sizing.items()}
-    for key, value in overrides.items():
-        table, _, size = key.partition(".")
-        if size not in sizing.get(table, {}):
-            raise KeyError(f"variant size {key} is not in design/sizing.toml")
-        sizing[table][size] = value
-    cell = swap_models(netlist.render_cell("sbamp", sizing, "numbers", root), swaps)
+def variant_deck(sizing, inputs, root=ROOT, extra=(), source="design/sizing.toml"):
+    """The amp deck and the sizing's schematic cell, which goes under the deck's title."""
+    cell = netlist.render_cell("sbamp", sizing, "numbers", root, source)
     text = deck("amp", sizing, inputs, root)
     if extra:
         anchor = 'echo "idda_ua = $&idda"\n'
         if anchor not in text:
-            raise ValueError("the amp deck has no idda_ua line to add the hand-check prints after")
+            raise ValueError("the amp deck has no idda_ua line to add the extra prints after")
         text = text.replace(anchor, anchor + "".join(line + "\n" for line in extra))
     return text, cell
 
@@ -78,51 +41,52 @@ def worst(value):
     return min(value) if isinstance(value, list) else value
 
 
-def gate_capacitance(sizing, inputs, overrides, swaps, folder, root=ROOT):
+def amplifying(sizing):
+    """Instance paths of INV2's devices in the amp bench, where INV2 amplifies in the static state."""
+    return {side: f"xb.xm2{side}.msky130_fd_pr__{sizing['sbamp'][f'inv_{side}_device']}" for side in ("p", "n")}
+
+
+def gate_capacitance(sizing, inputs, folder, root=ROOT, source="design/sizing.toml"):
     """Gate capacitance of the amplifying inverter at tt 27 C, the load it puts on an integrator."""
     corner = Corner("tt_27", "tt", 1.8, 27)
-    devices = dict(DEVICES)
-    for pattern, old, new in swaps:
-        for side in devices:
-            if re.match(pattern, f"XM2{side.upper()} "):
-                devices[side] = devices[side].replace(old.strip(), new.strip())
     extra = []
-    for side, device in devices.items():
+    for side, device in amplifying(sizing).items():
         extra += [f"let gate_{side} = @m.{device}[cgg]", f'echo "gate_{side} = $&gate_{side}"']
-    text, cell = variant_deck(sizing, inputs, overrides, swaps, root, extra)
+    text, cell = variant_deck(sizing, inputs, root, extra, source)
     result = ngspice.run("gate", text, corner, ["gate_p", "gate_n"], header=[*kit.model_lines(corner), cell],
                          folder=folder)
     return (result.figures["gate_p"] + result.figures["gate_n"]) * 1e15
 
 
-def trim_study(run=None, root=ROOT):
-    run = run or f"study-{date.today()}"
+def trim_study(run=None, root=ROOT, names=None):
+    run = run or run_name("study")
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
     corners = [point_corner(*point) for point in POINTS]
     lines = [
         f"<!-- generated by arctrim trim-study (python3 -m arctrim trim-study), run {run} -->",
         "# Sizing variants of sbamp with the trim held",
         "",
-        "Each variant runs the amp bench on the schematic. The code is searched at 27 C and 1.8 V for",
-        "the point's process and then held at the point's temperature and supply. Gain and UGF are the",
-        "lower of the two roles.",
+        "Each variant of `design/variants/` runs the amp bench on the schematic. The code is searched at",
+        "27 C and 1.8 V for the point's process and then held at the point's temperature and supply.",
+        "Gain and UGF are the lower of the two roles.",
         "",
         "| variant | point | code | trim_ok | I(VDDA) uA | gain dB | UGF MHz |",
         "|---|---|---|---|---|---|---|",
     ]
     notes = []
-    for name, about, overrides, swaps in VARIANTS:
-        text, cell = variant_deck(sizing, inputs, overrides, swaps, root)
-        tag = re.sub(r"\W+", "-", name)
+    names = names or STUDIED
+    for count, name in enumerate(names, 1):
+        about, sizing = variant.load(name, root)
+        text, cell = variant_deck(sizing, inputs, root, source=variant.source(name))
         results = run_corners("amp", text, corners, ["code", "trim_ok", "idda_ua", "gain_db", "ugf_mhz"],
-                              f"{run}/{tag}", cell)
-        gate = gate_capacitance(sizing, inputs, overrides, swaps, Path(root, "build/runs", run, tag, "gate"), root)
+                              f"{run}/{name}", cell, root)
+        gate = gate_capacitance(sizing, inputs, Path(root, "build/runs", run, name, "gate"), root, variant.source(name))
         notes.append(f"- {name}: {about}. Gate capacitance of the amplifying inverter at tt 27 C: {gate:.0f} fF.")
         for result in results:
             figures = result.figures
             lines.append(f"| {name} | {result.corner} | {int(figures['code'])} | {int(figures['trim_ok'])} | "
                          f"{figures['idda_ua']:.2f} | {worst(figures['gain_db']):.1f} | {worst(figures['ugf_mhz']):.0f} |")
+        print(f"{run}: variant {name} done, {count} of {len(names)}", flush=True)
     lines += ["", "Variants:", "", *notes]
     path = Path(root, STUDY_DOC)
     path.write_text("\n".join(lines) + "\n")
@@ -149,7 +113,7 @@ def hand(figures, load_f):
 
 
 def hand_check(corner_name="tt_27", run=None, root=ROOT):
-    run = run or f"hand-{date.today()}"
+    run = run or run_name("hand")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
@@ -161,7 +125,7 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT):
                       f'echo "hand_{quantity}_{side} = $&hand_{quantity}_{side}"']
     for name, node in NODES.items():
         extra += [f"let hand_{name} = v({node})", f'echo "hand_{name} = $&hand_{name}"']
-    text, cell = variant_deck(sizing, inputs, {}, [], root, extra)
+    text, cell = variant_deck(sizing, inputs, root, extra)
     names = [f"hand_{quantity}_{side}" for side in DEVICES for quantity in QUANTITIES]
     names += [f"hand_{name}" for name in NODES]
     result = ngspice.run("hand", text, corner, names + ["gain_inv2", "ugf_inv2"],
