@@ -32,6 +32,10 @@ failed is listed in `signoff/pending`.
 | `crossings` | runs the amp bench on the extracted cell at the crossings of `signoff/crossings.toml`, outside CI |
 | `size` | the optimiser, not built yet |
 
+A layout script reads `sizing.tcl` from the folder named by `ARCTRIM_BUILD` (`build` when it is unset)
+and writes `gds/CELL.gds` there, so another sizing can be drawn into a folder of its own, such as
+`build/variants/NAME/`. Magic is started from the project's root, as in `views`.
+
 ## Study steps
 
 `python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) also runs the steps
@@ -52,7 +56,7 @@ below. Each writes a generated file that names its run.
 | `cells/`, `benches/` | netlists and decks rendered from the templates (generated, committed) |
 | `design/sizing.toml` | the sizing in use |
 | `specs/idsm.toml` | the modulator's inputs besides the locked limits |
-| `layout/` | Magic Tcl layout scripts |
+| `layout/` | Magic Tcl layout scripts, one per cell, and the helpers they share in `lib.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the study, the crossings, the budget and the design review table |
 | `tests/` | pytest, with `tests/faults/` for planted faults, `tests/cases/` for inputs the project writes and `tests/fixtures/` for files taken from elsewhere |
