@@ -6,8 +6,14 @@ from pathlib import Path
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-# transistors a sizing may name, without the sky130_fd_pr__ prefix
-DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+# transistors a sizing may name, without the sky130_fd_pr__ prefix, with the least W and L in um
+# that the models bin and the layout generators draw
+DEVICES = {
+    "nfet_01v8": (0.42, 0.15),
+    "pfet_01v8": (0.42, 0.15),
+    "nfet_01v8_lvt": (0.42, 0.15),
+    "pfet_01v8_lvt": (0.42, 0.35),
+}
 
 
 class KitError(ValueError):

@@ -57,7 +57,21 @@ def load_sizing(path=SIZING):
             if not re.fullmatch(r"[A-Za-z]\w*", key):
                 raise NetlistError(f"{file}: key '{name}.{key}' can't be a SPICE or Tcl name")
             check_size(file, name, key, value)
+        check_devices(file, name, table)
     return text
+
+
+def check_devices(file, where, table):
+    """Each named device's W and L against the least that the kit draws."""
+    for key, device in table.items():
+        if not key.endswith("_device"):
+            continue
+        stem = key.removesuffix("_device")
+        for suffix, least in zip(("_w", "_l"), kit.DEVICES[device]):
+            size = table.get(stem + suffix)
+            if size is not None and size < least - 1e-9:
+                raise NetlistError(f"{file}: key '{where}.{stem}{suffix}' is {size:g} um, under the {least:g} um "
+                                   f"that {device} takes")
 
 
 def environment(root=ROOT):

@@ -139,6 +139,10 @@ def sizing_with(tmp_path, old, new):
     ("n_w = 1.5", 'n_w = 1.5\nn_device = 3', "key 'tiny.n_device' must name a kit device"),
     ("n_w = 1.5", 'n_w = 1.5\ninv_p_device = "nfet_01v8"', "key 'tiny.inv_p_device' must name a pfet, not nfet_01v8"),
     ("n_w = 1.5", 'n_w = 1.5\nleg_n_device = "pfet_01v8_lvt"', "key 'tiny.leg_n_device' must name an nfet"),
+    ("n_l = 0.15", 'n_l = 0.149\nn_device = "nfet_01v8"', "key 'tiny.n_l' is 0.149 um, under the 0.15 um that nfet_01v8"),
+    ("n_w = 1.5", 'n_w = 0.41\nn_device = "nfet_01v8"', "key 'tiny.n_w' is 0.41 um, under the 0.42 um"),
+    ("n_w = 1.5", 'n_w = 1.5\np_device = "pfet_01v8_lvt"\np_l = 0.34',
+     "key 'tiny.p_l' is 0.34 um, under the 0.35 um that pfet_01v8_lvt"),
 ])
 def test_size_out_of_range_fails_naming_its_key(tmp_path, old, new, words):
     with pytest.raises(netlist.NetlistError, match=re.escape(words)):
@@ -151,6 +155,8 @@ def test_size_out_of_range_fails_naming_its_key(tmp_path, old, new, words):
     ("r = 10e3", "r = 10e3\nvcm_ratio = 0.999"),
     ("r = 10e3", "r = 10e3\nvcm_ratio = 0.001"),
     ("n_w = 1.5", 'n_w = 1.5\nn_device = "nfet_01v8_lvt"\ninv_p_device = "pfet_01v8_lvt"'),
+    ("n_w = 1.5", 'n_w = 0.42\nn_device = "nfet_01v8"'),
+    ("n_w = 1.5", 'n_w = 1.5\np_device = "pfet_01v8_lvt"\np_l = 0.35'),
 ])
 def test_size_just_inside_its_range_reads(tmp_path, old, new):
     netlist.load_sizing(sizing_with(tmp_path, old, new))
