@@ -3,7 +3,7 @@ import sys
 
 import jinja2
 
-from arctrim import ROOT, benches, netlist, spec, study, sweep
+from arctrim import ROOT, benches, handcheck, netlist, spec, study, sweep
 from arctrim.kit import KitError
 from arctrim.ngspice import SimulationError
 
@@ -45,7 +45,10 @@ def step_trim_study(arguments):
 
 
 def step_hand_check(arguments):
-    study.hand_check()
+    outside = handcheck.hand_check()
+    if outside:
+        print(f"arctrim hand-check: {handcheck.verdict(outside)}", file=sys.stderr)
+        return 1
 
 
 def step_pending(name):
@@ -62,7 +65,7 @@ STEPS = {
     "sizing-tcl": (step_sizing_tcl, "write build/sizing.tcl for the layout scripts"),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner"),
     "trim-study": (step_trim_study, "run the amp bench for sizing variants of sbamp with the trim held"),
-    "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27"),
+    "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27"),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners"),
     **{name: (step_pending(name), f"not built yet ({row})") for name, (_, row) in PENDING.items()},
 }
@@ -77,7 +80,8 @@ def main(argv=None):
 
     try:
         code = STEPS[arguments.step][0](arguments)
-    except (spec.SpecError, netlist.NetlistError, KitError, SimulationError, jinja2.TemplateError) as error:
+    except (spec.SpecError, netlist.NetlistError, KitError, SimulationError, handcheck.HandCheckError,
+            jinja2.TemplateError) as error:
         print(f"arctrim {arguments.step}: {error}", file=sys.stderr)
         return 1
     return code or 0

@@ -1,40 +1,12 @@
-import math
-
 import pytest
 
 from arctrim import study, sweep
 from arctrim.ngspice import Result
 from arctrim.trim import most_points
 
-OPERATING_POINT = {
-    "hand_gm_p": 70e-6, "hand_gm_n": 80e-6, "hand_gds_p": 0.5e-6, "hand_gds_n": 0.5e-6,
-    "hand_capbd_p": 5e-15, "hand_capbd_n": 1e-15, "hand_cgdo_p": 3e-15, "hand_cgdo_n": 1e-15,
-}
-
 
 def sweep_result(corner, currents):
     return Result("sweep", corner, {f"sweep_{code}": value for code, value in enumerate(currents)})
-
-
-def test_hand_figures():
-    estimate = study.hand(OPERATING_POINT, 45e-15)
-    assert estimate["gain_db"] == pytest.approx(20 * math.log10(150))
-    assert estimate["ugf_load_mhz"] == pytest.approx(150e-6 / (2 * math.pi * 45e-15) / 1e6)
-    assert estimate["ugf_mhz"] == pytest.approx(150e-6 / (2 * math.pi * 55e-15) / 1e6)
-    assert estimate["own_ff"] == pytest.approx(10)
-
-
-@pytest.mark.parametrize("key, value", [("hand_gm_p", -200e-6), ("hand_gds_n", -0.5e-6), ("hand_capbd_p", -20e-15)])
-def test_hand_refuses_an_impossible_operating_point(key, value):
-    with pytest.raises(ValueError):
-        study.hand(dict(OPERATING_POINT, **{key: value}), 45e-15)
-
-
-def test_hand_needs_every_quantity():
-    figures = dict(OPERATING_POINT)
-    del figures["hand_cgdo_n"]
-    with pytest.raises(KeyError):
-        study.hand(figures, 45e-15)
 
 
 def test_worst_of_two_roles_in_both_orders():

@@ -35,13 +35,14 @@ failed is listed in `signoff/pending`.
 ## Study steps
 
 `python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) also runs the steps
-below. Each writes a generated file that names its run.
+below. `trim-sweep` and `trim-study` write a generated file that names its run, and
+`hand-check` prints its run.
 
 | step | output |
 |---|---|
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code |
 | `trim-study` | `doc/trim-study.md`, sizing variants of sbamp with the trim held |
-| `hand-check` | the hand estimate of gain and UGF against the AC at tt 27 C |
+| `hand-check` | the hand gain, UGF and gate capacitance against simulation at tt 27 C, non-zero exit outside the bounds in `doc/study.md` |
 
 ## Layout of the tree
 

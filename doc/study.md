@@ -125,23 +125,42 @@ the Python twin in `arctrim/trim.py`.
 
 ## Hand check of gain and UGF
 
-At tt 27 C, with the code that the search picks (run hand-2026-12-22, `python3 -m arctrim
-hand-check`), the amplifying inverter's operating point gives gm = 153 uS in total and gds =
-1.09 uS on the schematic.
+`python3 -m arctrim hand-check` sets up the amp bench at tt 27 C with the code that the search
+picks and compares three figures of the amplifying inverter (INV2, phi1 high) with simulation.
+Each ratio of simulation to hand figure has a bound, and the step exits non-zero with one line
+naming any figure outside its bound. In run hand-2026-12-22 the operating point gives gm = 153 uS
+in total and gds = 1.09 uS on the schematic.
 
-| figure | hand or operating point | AC | ratio |
-|---|---|---|---|
-| DC gain, (gmn + gmp)/(gdsn + gdsp) | 42.95 dB | 42.95 dB | 1.000 |
-| UGF with the 45 fF load alone | 541 MHz | 411 MHz | 0.76 |
-| UGF with the drain junctions and gate-drain overlaps (12.2 fF) added | 426 MHz | 411 MHz | 0.965 |
-| gate capacitance of INV2, op parameter cgg against the gate current in AC at the same bias | 95.1 fF | 105.4 fF | 1.108 |
+| figure | hand or operating point | simulation | ratio | bound |
+|---|---|---|---|---|
+| DC gain, (gmn + gmp)/(gdsn + gdsp), against the AC at 1 kHz | 42.95 dB | 42.95 dB | 1.000 in V/V | 0.99 to 1.01 |
+| UGF, gm / 2 pi C with the 45 fF load alone | 541 MHz | 411 MHz | 0.76 | none |
+| UGF, with the drain junctions and gate-drain overlaps (12.2 fF) added to the load | 426 MHz | 411 MHz | 0.965 | 0.90 to 1.01 |
+| gate capacitance of INV2, op parameter cgg against the gate current in AC at the same bias | 95.1 fF | 105.4 fF | 1.108 | 1.00 to 1.20 |
 
-The load alone overestimates the UGF by a third. With the inverter's own drain junctions and
-overlaps the hand figure lands within 4% of the AC. The extracted cell adds the wiring and the
-couplings of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C
-on the extracted netlist (sign-off run signoff-2026-12-22). The operating point's cgg, which
-`doc/trim-study.md` quotes for each variant, reads about 10% under the gate current in AC, so
-those figures compare variants but understate the load a little.
+The bounds follow from what each hand figure leaves out.
+
+- **Gain.** At 1 kHz the AC and the operating point linearise INV2 at the same point, and apart
+  from the off role switches nothing else loads OUT2, so the two gains agree to the third decimal.
+  We allow 1%.
+- **UGF.** The hand figure takes VSP and VSN as still. At the UGF the output current returns
+  through them, so they move and take some of the drive, and the AC lands 3.5% under the hand
+  figure. This loss grows with the output current and so with the load. A second 45 fF load on
+  OUT2 brings the AC to 192 MHz and the ratio to 0.452 (the second-load case in
+  `tests/test_handcheck.py`), where gm over the doubled load and the drain junctions gives 238 MHz.
+  The lower bound of 0.90 leaves room for that loss at other sizings. The only effect that speeds
+  the AC is feed-forward through the gate-drain overlaps, which is well under 1%, so the upper
+  bound is 1.01 and a hand figure with too much capacitance fails.
+- **Gate capacitance.** cgg is the intrinsic gate capacitance. The gate current in AC also
+  carries the gate-source and gate-drain overlaps, 10.3 fF here, which is the whole gap
+  (95.1 + 10.3 = 105.4 fF). The AC must therefore read above cgg, and we allow the overlaps up to
+  a fifth of cgg.
+
+A factor of 2 in any figure fails its bound. The extracted cell adds the wiring and the couplings
+of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C on the
+extracted netlist (sign-off run signoff-2026-12-22). The hand check runs on the schematic only.
+The gate capacitance that `doc/trim-study.md` quotes for each variant is the operating point's
+cgg, so those figures compare variants but understate the load by the overlaps, a tenth here.
 
 ## Low supply
 
