@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, benches, draw, netlist, study, sweep, variant
+from arctrim import ROOT, benches, draw, handcheck, netlist, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -49,7 +49,10 @@ def step_trim_study(arguments):
 
 
 def step_hand_check(arguments):
-    study.hand_check(run=arguments.run)
+    outside = handcheck.hand_check(run=arguments.run)
+    if outside:
+        print(f"arctrim hand-check: {handcheck.verdict(outside)}", file=sys.stderr)
+        return 1
 
 
 def step_variant(arguments):
@@ -78,13 +81,14 @@ STEPS = {
     "draw": (step_draw, "draw build/gds/CELL.gds with Magic from build/sizing.tcl", False),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner", True),
     "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
-    "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27", True),
+    "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27", True),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),
     **{name: (step_pending(name), f"not built yet ({row})", False) for name, (_, row) in PENDING.items()},
 }
 
-ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, jinja2.TemplateError, BrokenProcessPool)
+ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, handcheck.HandCheckError, jinja2.TemplateError,
+          BrokenProcessPool)
 
 
 def main(argv=None):

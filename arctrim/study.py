@@ -1,7 +1,5 @@
-"""Sizing variants of sbamp against the held-trim points, and the hand check of gain and UGF."""
+"""Sizing variants of sbamp against the held-trim points."""
 
-import math
-import re
 from pathlib import Path
 
 from arctrim import ROOT, kit, netlist, ngspice, run_name, spec, variant
@@ -91,87 +89,3 @@ def trim_study(run=None, root=ROOT, names=None):
     path = Path(root, STUDY_DOC)
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-DEVICES = {"p": "xb.xm2p.msky130_fd_pr__pfet_01v8", "n": "xb.xm2n.msky130_fd_pr__nfet_01v8"}
-QUANTITIES = ["gm", "gds", "capbd", "cgdo", "cgg"]
-
-
-def hand(figures, load_f):
-    """Gain and UGF of the amplifying inverter from its operating point."""
-    gm = figures["hand_gm_p"] + figures["hand_gm_n"]
-    gds = figures["hand_gds_p"] + figures["hand_gds_n"]
-    own = figures["hand_capbd_p"] + figures["hand_capbd_n"] + figures["hand_cgdo_p"] + figures["hand_cgdo_n"]
-    if gm <= 0 or gds <= 0 or own < 0:
-        raise ValueError(f"operating point out of range: gm {gm}, gds {gds}, own capacitance {own}")
-    return {
-        "gain_db": 20 * math.log10(gm / gds),
-        "ugf_load_mhz": gm / (2 * math.pi * load_f) / 1e6,
-        "ugf_mhz": gm / (2 * math.pi * (load_f + own)) / 1e6,
-        "own_ff": own * 1e15,
-    }
-
-
-def hand_check(corner_name="tt_27", run=None, root=ROOT):
-    run = run or run_name("hand")
-    limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
-    inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
-    corner = limits.corner(corner_name)
-    extra = []
-    for side, device in DEVICES.items():
-        for quantity in QUANTITIES:
-            extra += [f"let hand_{quantity}_{side} = @m.{device}[{quantity}]",
-                      f'echo "hand_{quantity}_{side} = $&hand_{quantity}_{side}"']
-    for name, node in NODES.items():
-        extra += [f"let hand_{name} = v({node})", f'echo "hand_{name} = $&hand_{name}"']
-    text, cell = variant_deck(sizing, inputs, root, extra)
-    names = [f"hand_{quantity}_{side}" for side in DEVICES for quantity in QUANTITIES]
-    names += [f"hand_{name}" for name in NODES]
-    result = ngspice.run("hand", text, corner, names + ["gain_inv2", "ugf_inv2"],
-                         header=[*kit.model_lines(corner), cell], folder=Path(root, "build/runs", run, corner.name))
-    estimate = hand(result.figures, inputs.amplifier.load_f)
-    simulated = {"gain_db": result.figures["gain_inv2"], "ugf_mhz": result.figures["ugf_inv2"] / 1e6}
-    print(f"hand check at {corner.name}, INV2 amplifying, run {run}")
-    print(f"gain: hand {estimate['gain_db']:.2f} dB, AC {simulated['gain_db']:.2f} dB, "
-          f"AC/hand {10 ** ((simulated['gain_db'] - estimate['gain_db']) / 20):.3f} in V/V")
-    print(f"UGF with the load alone: hand {estimate['ugf_load_mhz']:.0f} MHz")
-    print(f"UGF with the drain junctions and overlaps ({estimate['own_ff']:.1f} fF): hand {estimate['ugf_mhz']:.0f} MHz, "
-          f"AC {simulated['ugf_mhz']:.0f} MHz, AC/hand {simulated['ugf_mhz'] / estimate['ugf_mhz']:.3f}")
-    gate = (result.figures["hand_cgg_p"] + result.figures["hand_cgg_n"]) * 1e15
-    gate_ac = gate_by_ac(cell, result.figures, corner, Path(root, "build/runs", run, f"{corner.name}-gate"))
-    print(f"gate capacitance of the amplifying inverter: operating point {gate:.1f} fF, "
-          f"AC at the same bias {gate_ac:.1f} fF, ratio {gate_ac / gate:.3f}")
-    return estimate, simulated
-
-
-NODES = {"vin": "inb2", "vout": "outb2", "vsp": "xb.vsp", "vsn": "xb.vsn", "vdda": "vdda_b"}
-
-
-def gate_by_ac(cell, figures, corner, folder):
-    """Gate capacitance of INV2 from the imaginary part of its gate current, as a second simulation."""
-    devices = {}
-    for line in cell.split("\n"):
-        words = line.split()
-        if words and words[0] in ("XM2P", "XM2N"):
-            devices[words[0]] = " ".join(words[5:])
-    if set(devices) != {"XM2P", "XM2N"}:
-        raise ValueError("the sbamp netlist has no XM2P and XM2N to measure")
-    text = "\n".join([
-        "* gate capacitance of INV2 at its operating point",
-        f"Vdda vdda 0 {figures['hand_vdda']}",
-        f"Vsp vsp 0 {figures['hand_vsp']}",
-        f"Vsn vsn 0 {figures['hand_vsn']}",
-        f"Vout out 0 {figures['hand_vout']}",
-        f"Vin in 0 dc {figures['hand_vin']} ac 1",
-        f"XM2P out in vsp vdda {devices['XM2P']}",
-        f"XM2N out in vsn 0 {devices['XM2N']}",
-        ".control",
-        "ac lin 1 1e6 1e6",
-        "let gate_ac = abs(imag(i(vin))) / (2 * pi * 1e6)",
-        'echo "gate_ac = $&gate_ac"',
-        ".endc",
-        ".end",
-    ]) + "\n"
-    result = ngspice.run("gate", text, corner, ["gate_ac"], header=kit.model_lines(corner), folder=folder)
-    return result.figures["gate_ac"] * 1e15
