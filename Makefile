@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(patsubst templates/cells/%.spice.j2,%,$(wildcard templates/cells/*.spice.j2))
 DRAWN := $(foreach cell,$(CELLS),$(if $(wildcard layout/$(cell).tcl),$(cell)))
 
-.PHONY: all netlist views signoff test install bench-trim crossings size clean
+.PHONY: all netlist views signoff test install bench-trim bench-accuracy crossings size clean
 
 all: netlist views signoff
 
@@ -48,6 +48,9 @@ test: install
 
 bench-trim:
 	$(PYTHON) -m arctrim bench-trim
+
+bench-accuracy:
+	$(PYTHON) -m arctrim bench-accuracy $(if $(RUN),--run $(RUN))
 
 # The crossings run once outside CI, on the extracted cells, before the corners count as closed.
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))')

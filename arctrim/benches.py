@@ -1,6 +1,6 @@
 """What each bench template needs besides the sizing and the inputs."""
 
-from arctrim.trim import Loop
+from arctrim.trim import TOLERANCES, Loop
 
 # sources of the amp bench that follow the corner's supply, the trimmed one last
 AMP_SUPPLIES = ["vsupply", "vdda_a", "vdda_b"]
@@ -25,6 +25,7 @@ def amp(sizing, inputs):
         "vcm_ratio": f"{sizing['bias']['vcm_ratio']:g}",
         "trim_ports": trim_ports(bits),
         "trim_loop": trim_loop(sizing, inputs).text(),
+        "tolerances": TOLERANCES,
     }
 
 

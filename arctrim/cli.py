@@ -3,7 +3,7 @@ import sys
 
 import jinja2
 
-from arctrim import ROOT, benches, netlist, spec, study, sweep
+from arctrim import ROOT, accuracy, benches, netlist, spec, study, sweep
 from arctrim.kit import KitError
 from arctrim.ngspice import SimulationError
 
@@ -36,6 +36,18 @@ def step_bench_trim(arguments):
     return 0 if sweep.bench_trim() else 1
 
 
+def step_bench_accuracy(arguments):
+    try:
+        return 0 if accuracy.bench_accuracy(arguments.run) else 1
+    except ValueError as error:
+        print(f"arctrim bench-accuracy: {error}", file=sys.stderr)
+        return 1
+
+
+def with_run(parser):
+    parser.add_argument("--run", help="name of the run folder under build/runs/")
+
+
 def step_trim_sweep(arguments):
     show([sweep.trim_sweep()])
 
@@ -64,6 +76,8 @@ STEPS = {
     "trim-study": (step_trim_study, "run the amp bench for sizing variants of sbamp with the trim held"),
     "hand-check": (step_hand_check, "compare the hand gain and UGF of sbamp with its AC at tt_27"),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners"),
+    "bench-accuracy": (step_bench_accuracy, "compare the amp bench's operating points with tight-tolerance ones",
+                       with_run),
     **{name: (step_pending(name), f"not built yet ({row})") for name, (_, row) in PENDING.items()},
 }
 
@@ -71,8 +85,10 @@ STEPS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arctrim", description="Sizing and trim of the idsm modulator on SKY130.")
     steps = parser.add_subparsers(dest="step", metavar="STEP", required=True)
-    for name, (_, about) in STEPS.items():
-        steps.add_parser(name, help=about, description=about)
+    for name, (_, about, *options) in STEPS.items():
+        step_parser = steps.add_parser(name, help=about, description=about)
+        for add in options:
+            add(step_parser)
     arguments = parser.parse_args(argv)
 
     try:

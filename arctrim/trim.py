@@ -4,6 +4,9 @@ from dataclasses import dataclass
 
 RESOLUTION_UA = 1e-6
 
+# An option control line outranks the runner's .option line, so a looser one never reaches the search.
+TOLERANCES = "reltol=1e-4 abstol=1e-12 vntol=1e-6"
+
 
 @dataclass(frozen=True)
 class Point:
@@ -82,6 +85,8 @@ class Loop:
     corner's supply, a node that reads the supply and a node that reads `temper`.
     The corner's temperature and supply are read first and restored after the
     search, because trim is set once per die at the trim conditions and then held.
+    The search's tolerances stay in force after it, so a bench sets its own for the
+    analyses that follow.
     """
 
     def __init__(self, bits, target_ua, state_supply, supplies, trim_temp, trim_vdd,
@@ -149,6 +154,13 @@ class Loop:
     def restore(self, level):
         return [f"alter {source} dc={level}" for source in self.supplies]
 
+    def hold(self, temp, vdd):
+        """Moves the bench to temp and vdd with the picked code on the TRIM sources."""
+        out = [f"option temp={temp}", *self.restore(vdd)]
+        for name in self.legs():
+            out += [f"if $best_{name}", f"  alter v{name} dc={vdd}", "else", f"  alter v{name} dc=0", "end"]
+        return out
+
     def lines(self):
         out = [
             "* corner conditions, restored after the search",
@@ -160,6 +172,7 @@ class Loop:
             "",
             f"* trim conditions, {self.trim_temp} C and {self.trim_vdd} V",
             f"option temp={self.trim_temp}",
+            f"option {TOLERANCES}",
             *self.restore(self.trim_vdd),
             "set trim_points = 0",
             "set trim_below = 0",
@@ -181,9 +194,7 @@ class Loop:
         for name in self.legs():
             out += ["  " + line for line in self.set_bit(name, 0)]
         out += ["  " + line for line in self.point()]
-        out += ["end", "", "* the pick, held at the corner", "option temp=$corner_temp", *self.restore("$corner_vdd")]
-        for name in self.legs():
-            out += [f"if $best_{name}", f"  alter v{name} dc=$corner_vdd", "else", f"  alter v{name} dc=0", "end"]
+        out += ["end", "", "* the pick, held at the corner", *self.hold("$corner_temp", "$corner_vdd")]
         code_p = " + ".join(f"$best_tp{bit}*{1 << bit}" for bit in range(self.bits))
         code_n = " + ".join(f"$best_tn{bit}*{1 << bit}" for bit in range(self.bits))
         out += [

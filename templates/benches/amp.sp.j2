@@ -32,6 +32,7 @@ Vsrc src 0 dc 0 ac 1
 .control
 {{ trim_loop }}
 * amplifier at the corner with the code held
+option {{ tolerances }}
 op
 let idda = -i(vdda_b) * 1e6
 echo "idda_ua = $&idda"

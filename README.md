@@ -29,6 +29,7 @@ failed is listed in `signoff/pending`.
 | `signoff` | `signoff run signoff/idsm.toml`, with its output in `build/signoff.out` |
 | `test` | installs the Python packages, runs pytest, then `views` and `signoff` |
 | `bench-trim` | runs the amp bench at three corners and counts the trim search's operating points |
+| `bench-accuracy` | runs the amp bench at every corner and compares its currents with tight-tolerance operating points (`RUN=name` names the run) |
 | `crossings` | runs the amp bench on the extracted cell at the crossings of `signoff/crossings.toml`, outside CI |
 | `size` | the optimiser, not built yet |
 

@@ -107,7 +107,8 @@ The search runs in one static state: phi1 high, INV1 setting the bias and INV2 a
 its DC loop closed. It reads I(VDDA) at each step and changes the TRIM sources with `alter`, so
 the netlist is never parsed again and a mismatch sample keeps its mismatch.
 
-1. The corner's temperature and supply are read, and the bench moves to 27 C and 1.8 V.
+1. The corner's temperature and supply are read, and the bench moves to 27 C and 1.8 V with
+   the search's own tolerances (`doc/budget.md`, Bench tolerances).
 2. Both legs are set together, bit by bit from the top. A bit stays on while the current is at
    or below the target.
 3. With the MP code held, the MN leg is searched again from zero in the same way. This gives
