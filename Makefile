@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON := python3
 
-.PHONY: all netlist views signoff test install bench-trim variant crossings size clean
+.PHONY: all netlist views signoff test install bench-trim bench-accuracy variant crossings size clean
 
 all: netlist views signoff
 
@@ -37,9 +37,12 @@ test: install
 	  if [ "$$pytest" != 0 ]; then echo "pytest exited with $$pytest"; exit 1; fi; exit $$status
 
 bench-trim:
-	$(PYTHON) -m arctrim bench-trim
+	$(PYTHON) -m arctrim bench-trim $(if $(RUN),--run $(RUN))
 
-# make variant NAME=wide draws and judges design/variants/wide.toml; without NAME, every variant.
+bench-accuracy:
+	$(PYTHON) -m arctrim bench-accuracy $(if $(RUN),--run $(RUN))
+
+# make variant NAME=wide draws and judges design/variants/wide.toml (NAME may list several).
 variant:
 	$(PYTHON) -m arctrim variant $(NAME)
 

@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, benches, draw, handcheck, netlist, study, sweep, variant
+from arctrim import ROOT, accuracy, benches, draw, handcheck, netlist, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -40,6 +40,10 @@ def step_bench_trim(arguments):
     return 0 if sweep.bench_trim(run=arguments.run) else 1
 
 
+def step_bench_accuracy(arguments):
+    return 0 if accuracy.bench_accuracy(arguments.run) else 1
+
+
 def step_trim_sweep(arguments):
     show([sweep.trim_sweep(run=arguments.run)])
 
@@ -56,9 +60,9 @@ def step_hand_check(arguments):
 
 
 def step_variant(arguments):
-    names = arguments.names or variant.names()
+    names = arguments.names
     if not names:
-        raise variant.VariantError(f"{variant.VARIANTS} holds no variant")
+        raise variant.VariantError(f"name one or more variants of {variant.VARIANTS}: {' '.join(variant.names())}")
     if arguments.run and len(names) > 1:
         raise variant.VariantError("--run names one variant's run, so give one variant with it")
     for name in names:
@@ -83,6 +87,8 @@ STEPS = {
     "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
     "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27", True),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
+    "bench-accuracy": (step_bench_accuracy, "compare the amp bench's operating points with tight-tolerance ones",
+                       True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),
     **{name: (step_pending(name), f"not built yet ({row})", False) for name, (_, row) in PENDING.items()},
 }
@@ -99,7 +105,7 @@ def main(argv=None):
         if named:
             command.add_argument("--run", help="the run's name (default: the step, date and minute)")
         if name == "variant":
-            command.add_argument("names", nargs="*", metavar="NAME", help="variants to run (default: all)")
+            command.add_argument("names", nargs="*", metavar="NAME", help="variants to run")
             command.add_argument("--jobs", type=int, help="cores that signoff may use")
     arguments = parser.parse_args(argv)
 
