@@ -4,9 +4,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from arctrim import ROOT, netlist, run_name, spec
+from arctrim import ROOT, netlist, ngspice, run_name, spec
 from arctrim.benches import AMP_STATE, trim_loop
 from arctrim.sweep import deck, run_corners, schematic
+from arctrim.trim import TOLERANCES
 
 TIGHT = "reltol=1e-6 abstol=1e-15 vntol=1e-10"
 LIMIT = 1e-3
@@ -98,17 +99,45 @@ def largest(rows):
     return best
 
 
-def bench_accuracy(run=None, root=ROOT):
+def with_tolerances(text, tolerances):
+    """The deck with the bench's own option lines set to other tolerances."""
+    line = f"option {TOLERANCES}\n"
+    if text.count(line) != 2:
+        raise ValueError(f"the amp deck has {text.count(line)} lines '{line.strip()}', not the search's and the held point's")
+    return text.replace(line, f"option {tolerances}\n")
+
+
+def spiceinit(behavior):
+    """The runner's start-up lines with another ngbehavior, or none where behavior is 'none'."""
+    lines = [line for line in ngspice.SPICEINIT if not line.startswith("set ngbehavior=")]
+    if behavior == "none":
+        return lines
+    if not behavior or not behavior.isalnum():
+        raise ValueError(f"ngbehavior must be a mode such as hsa, or none, not {behavior!r}")
+    return [*lines, f"set ngbehavior={behavior}"]
+
+
+def bench_accuracy(run=None, root=ROOT, tolerances=None, behavior="hsa"):
+    """The bench at every corner, each operating point against a tight rerun.
+
+    tolerances and behavior replace the bench's own option lines and the runner's ngbehavior,
+    to show how far either moves the figures.
+    """
     run = run or run_name("bench-accuracy")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
     text = insert(deck("amp", sizing, inputs, root), tight_lines(trim_loop(sizing, inputs)))
-    results = run_corners("amp", text, limits.corners, FIGURES, run, schematic(sizing, root), root)
+    if tolerances:
+        text = with_tolerances(text, tolerances)
+    results = run_corners("amp", text, limits.corners, FIGURES, run, schematic(sizing, root), root,
+                          spiceinit(behavior))
     rows = compare_all(results)
-    print(f"amp bench against {TIGHT}, run {run}")
+    print(f"amp bench at {tolerances or TOLERANCES} and ngbehavior {behavior}, against {TIGHT}, run {run}")
     for row in rows:
         print(row.line())
+    seconds = sum(result.core_seconds for result in results)
+    print(f"ngspice CPU time {seconds:.1f} core-s over {len(results)} corners, with the tight reruns")
     error, corner, name = largest(rows)
     print(f"largest difference {100 * error:+.4f}% ({name} at {corner}), limit {100 * LIMIT:g}%")
     return all(row.ok for row in rows)

@@ -41,7 +41,8 @@ def step_bench_trim(arguments):
 
 
 def step_bench_accuracy(arguments):
-    return 0 if accuracy.bench_accuracy(arguments.run) else 1
+    return 0 if accuracy.bench_accuracy(arguments.run, tolerances=arguments.tolerances,
+                                        behavior=arguments.ngbehavior) else 1
 
 
 def step_trim_sweep(arguments):
@@ -107,6 +108,9 @@ def main(argv=None):
         if name == "variant":
             command.add_argument("names", nargs="*", metavar="NAME", help="variants to run")
             command.add_argument("--jobs", type=int, help="cores that signoff may use")
+        if name == "bench-accuracy":
+            command.add_argument("--tolerances", help="option line for the bench's own analyses, such as 'reltol=1e-2'")
+            command.add_argument("--ngbehavior", default="hsa", help="compatibility mode of the runs, or none")
     arguments = parser.parse_args(argv)
 
     try:

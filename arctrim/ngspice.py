@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import signal
 import subprocess
 from dataclasses import dataclass, field
@@ -42,6 +43,7 @@ class Result:
     figures: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     folder: Path | None = None
+    core_seconds: float | None = None
 
     def values(self, name):
         value = self.figures[name]
@@ -110,17 +112,19 @@ def parse(text, deck, corner, figures=(), may_fail=(), folder=None):
     return result
 
 
-def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folder=None, timeout=TIMEOUT):
+def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folder=None, timeout=TIMEOUT,
+        spiceinit=SPICEINIT):
     corner = corner_name(corner)
     folder = Path(folder) if folder else run_folder(deck, corner, root)
     folder.mkdir(parents=True, exist_ok=True)
 
     # the header (models, temperature, supply) goes right under the title line
     title, _, body = text.partition("\n")
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
     (folder / f"{deck}.sp").write_text("\n".join([title, *header, body]))
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         process = subprocess.Popen(
             ["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment, text=True,
@@ -140,4 +144,9 @@ def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folde
         lines = [line.strip() for line in output.splitlines() if ERROR.search(line)]
         detail = f" ({lines[0]})" if lines else ""
         raise SimulationError(deck, corner, f"ngspice exited with {process.returncode}{detail}", folder)
-    return parse(output, deck, corner, figures, may_fail, folder)
+    result = parse(output, deck, corner, figures, may_fail, folder)
+
+    # CPU time of the children this process has waited for, which is this one ngspice
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.core_seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return result

@@ -26,13 +26,14 @@ def schematic(sizing, root=ROOT):
 
 
 def run_corner(job):
-    name, text, corner, figures, folder, cell = job
-    return ngspice.run(name, text, corner, figures, header=[*kit.model_lines(corner), cell], folder=folder)
+    name, text, corner, figures, folder, cell, spiceinit = job
+    return ngspice.run(name, text, corner, figures, header=[*kit.model_lines(corner), cell], folder=folder,
+                       spiceinit=spiceinit)
 
 
-def run_corners(name, text, corners, figures, run, cell, root=ROOT):
+def run_corners(name, text, corners, figures, run, cell, root=ROOT, spiceinit=ngspice.SPICEINIT):
     """One ngspice a corner in a process pool, with a line printed as each corner ends."""
-    jobs = [(name, text, corner, figures, Path(root, "build/runs", run, f"{name}-{corner.name}"), cell)
+    jobs = [(name, text, corner, figures, Path(root, "build/runs", run, f"{name}-{corner.name}"), cell, spiceinit)
             for corner in corners]
     if not jobs:
         raise ValueError(f"run {run}: no corner to run {name} at")

@@ -102,3 +102,27 @@ def test_bench_sets_its_tolerances_before_the_search_and_the_ac():
     corner, *searches, held = points
     assert corner < settings[0] < searches[0]
     assert searches[-1] < settings[1] < held < analyses[0]
+
+
+def test_other_tolerances_replace_both_option_lines():
+    line = f"option {accuracy.TOLERANCES}\n"
+    text = f"* deck\n{line}op\n{line}ac dec 1 1 2\n"
+    changed = accuracy.with_tolerances(text, "reltol=1e-2")
+    assert changed.count("option reltol=1e-2\n") == 2 and accuracy.TOLERANCES not in changed
+
+
+@pytest.mark.parametrize("count", [0, 1, 3])
+def test_other_tolerances_need_both_option_lines(count):
+    text = "* deck\n" + f"option {accuracy.TOLERANCES}\n" * count
+    with pytest.raises(ValueError, match=f"has {count} lines"):
+        accuracy.with_tolerances(text, "reltol=1e-2")
+
+
+def test_ngbehavior_is_replaced_or_dropped():
+    assert accuracy.spiceinit("hsa") == [*[line for line in ngspice.SPICEINIT if "ngbehavior" not in line],
+                                         "set ngbehavior=hsa"]
+    assert not any("ngbehavior" in line for line in accuracy.spiceinit("none"))
+    assert "set num_threads=1" in accuracy.spiceinit("none")
+    for garbled in ("", "hs a", "hsa;quit"):
+        with pytest.raises(ValueError, match="ngbehavior"):
+            accuracy.spiceinit(garbled)

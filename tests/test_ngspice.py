@@ -19,6 +19,7 @@ def test_passing_deck_gives_its_figures(tmp_path):
     assert result.figures["gain_db"] == [40.5, 41.25]
     assert result.values("vb") == [pytest.approx(0.5)]
     assert result.misses == []
+    assert 0 < result.core_seconds < 30
 
 
 def test_run_folder_and_spiceinit(tmp_path):
@@ -66,3 +67,8 @@ def test_parse_keeps_measure_tails_and_skips_prose():
             "Stack = 0 bytes.\nerror = 0.25\n")
     result = ngspice.parse(text, "parse", "tt_27", figures=["vmean", "error"])
     assert result.figures == {"vmean": 0.5, "error": 0.25}
+
+
+def test_run_writes_the_start_up_lines_it_is_given(tmp_path):
+    run("divider", tmp_path, figures=["vb"], spiceinit=["set num_threads=1"])
+    assert (tmp_path / "build/runs/divider-ff_85/.spiceinit").read_text() == "set num_threads=1\n"
