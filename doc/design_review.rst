@@ -91,7 +91,7 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
        operating points for n bits a leg, and one more only where every visited point lies above
        the target. The rows are judged only at the pick.
      - ``tests/test_trim.py`` and ``make bench-trim`` (8 points at tt_27, ss_m40 and ff_85, run
-       bench-trim-2026-12-22)
+       bench-trim-2026-12-22-2002)
    * - D12
      - The optimiser could not afford the conversion row, and a journal in ``build/`` was lost
        between sessions.
@@ -119,8 +119,8 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
        supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
        tt code gave 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C on the schematic (run
-       study-2026-12-22), so the legs moved to lvt devices. With them the extracted cell keeps
-       178 MHz or more at every corner (sign-off run signoff-2026-12-22). The later benches and
+       study-2026-12-22-1959), so the legs moved to lvt devices. With them the extracted cell keeps
+       178 MHz or more at every corner (run variant-chosen-2026-12-22-2002). The later benches and
        the optimiser must use the same loop, which their pending rows say.
      - ``tests/test_trim.py::test_trims_at_27_and_holds_at_corner`` and the amp bench at 15
        corners

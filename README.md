@@ -15,39 +15,93 @@ On a fresh machine, from the project's root:
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice,
-Magic and netgen, with the SKY130 kit under `$PDK_ROOT/sky130A`. The last line that `signoff run`
-prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`.
+The project needs Python 3.11 or later (for `tomllib`) and these tools on the PATH: `signoff`
+(the project's sign-off command), ngspice, Magic and netgen, with the SKY130 kit under
+`$PDK_ROOT/sky130A`. The sign-off compares the locked specification with `../shared/lock`, so it
+expects the project's shared folder beside the checkout. Without it the lock check is not
+applicable and says so.
+
+## The verdict
+
+The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off.
+
+| verdict | meaning | exit |
+|---|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge | 0 |
+| SIGNOFF OPEN | everything that failed is listed in `signoff/pending`; not signed off | 0 |
+| SIGNOFF PARTIAL | `--only` left checks out, as in the variant step; not signed off | 0 |
+| SIGNOFF FAIL | a check failed that is not listed | 1 |
+| SIGNOFF ERROR | the configuration could not be read | 2 |
+
+Today's result is SIGNOFF OPEN, because most of the modulator is not built yet.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `netlist` | renders `cells/*.spice` from `templates/cells/` and `design/sizing.toml`, and `benches/*.sp` from `templates/benches/` |
-| `views` | the netlists, then `build/sizing.tcl` and the GDS of every cell with a script in `layout/` |
+| `views` | the netlists, then `build/sizing.tcl` and the GDS of every cell with a script in `layout/` (`arctrim draw`) |
 | `signoff` | `signoff run signoff/idsm.toml`, with its output in `build/signoff.out` |
 | `test` | installs the Python packages, runs pytest, then `views` and `signoff` |
 | `bench-trim` | runs the amp bench at three corners and counts the trim search's operating points |
-| `bench-accuracy` | runs the amp bench at every corner and compares its currents with tight-tolerance operating points (`RUN=name` names the run) |
+| `bench-accuracy` | runs the amp bench at every corner and compares its currents with tight-tolerance operating points |
+| `variant NAME=...` | draws and judges one or more sizing variants of `design/variants/` (see below) |
 | `crossings` | runs the amp bench on the extracted cell at the crossings of `signoff/crossings.toml`, outside CI |
 | `size` | the optimiser, not built yet |
+| `clean` | removes `build/` |
 
-A layout script reads `sizing.tcl` from the folder named by `ARCTRIM_BUILD` (`build` when it is unset)
-and writes `gds/CELL.gds` there, so another sizing can be drawn into a folder of its own, such as
-`build/variants/NAME/`. Magic is started from the project's root, as in `views`.
+`RUN=name` names the run of `bench-trim` and `bench-accuracy`. `make crossings` exits non-zero
+where a crossing misses a binding row and ends with a line that names the crossings that missed.
+Today it names `x_ss_m40_1v62`, which is listed in `signoff/pending`.
+
+A layout script reads `sizing.tcl` from the folder named by `ARCTRIM_BUILD` (`build` when it is
+unset) and writes `gds/CELL.gds` there. `arctrim draw` sets it, checks for Magic and its start-up
+file under `$PDK_ROOT` first, and fails where a script writes no GDS.
+
+## Outputs
+
+| where | what |
+|---|---|
+| `build/signoff/idsm/` | the sign-off's `report.json` (verdict, figures and items), and each tool's script, command line and log |
+| `build/signoff.out` | what `make signoff` printed, whose last line is the verdict |
+| `build/gds/` | the GDS of each drawn cell, with Magic's log |
+| `build/runs/RUN/` | one folder per ngspice run of the study steps, with its deck, `.spiceinit` and log |
+| `build/variants/NAME/` | a variant's cells, benches, GDS, sign-off run and schematic sim |
+| `build/crossings/NAME/` | the runs of each crossing |
 
 ## Study steps
 
-`python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) also runs the steps
-below. `trim-sweep` and `trim-study` write a generated file that names its run, and
-`hand-check` prints its run.
+`python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) runs the steps below.
+Each prints one line as each corner or variant ends, and `--run NAME` names its run (by default
+the step, the date and the minute). Steps that write a document rewrite a committed file, which
+names its run in its first line, so commit it together with the change that it reflects. The
+times are those of 2026-12-22 on this project's 8-core machine.
 
-| step | output |
-|---|---|
-| `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code |
-| `trim-study` | `doc/trim-study.md`, sizing variants of sbamp with the trim held |
-| `hand-check` | the hand gain, UGF and gate capacitance against simulation at tt 27 C, non-zero exit outside the bounds in `doc/study.md` |
+| step | output | time |
+|---|---|---|
+| `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
+| `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
+| `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
+| `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s |
+| `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
+| `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
+
+A variant is a partial sizing, `design/variants/NAME.toml`, with an `about` line and the tables
+and keys of `design/sizing.toml` that it changes, device names included. For example:
+
+    about = "Inverters of the lvt devices at L = 2 um with a leg base of 2"
+    [sbamp]
+    inv_p_device = "pfet_01v8_lvt"
+    inv_n_device = "nfet_01v8_lvt"
+    inv_p_l = 2.0
+    inv_n_l = 2.0
+    leg_base = 2
+
+The variant step lays it over the committed sizing, renders and draws it into
+`build/variants/NAME/`, runs `signoff run signoff/idsm.toml --only drc,lvs,pex,spec` and `signoff
+sim ... amp --schematic` on those views (through the `[vars]` of `signoff/idsm.toml`), and writes
+its figures to `doc/variants/NAME.md`. A variant must keep the committed number of trim bits,
+because `signoff/idsm.toml` lists sbamp's ports. The trim study reads the same files.
 
 ## Layout of the tree
 
@@ -56,12 +110,12 @@ below. `trim-sweep` and `trim-study` write a generated file that names its run, 
 | `arctrim/` | the Python package |
 | `templates/cells/`, `templates/benches/` | Jinja2 templates of cells and testbenches |
 | `cells/`, `benches/` | netlists and decks rendered from the templates (generated, committed) |
-| `design/sizing.toml` | the sizing in use |
+| `design/sizing.toml`, `design/variants/` | the sizing in use, and the variants that the study quotes |
 | `specs/idsm.toml` | the modulator's inputs besides the locked limits |
 | `layout/` | Magic Tcl layout scripts, one per cell, and the helpers they share in `lib.tcl` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the study, the crossings, the budget and the design review table |
-| `tests/` | pytest, with `tests/faults/` for planted faults, `tests/cases/` for inputs the project writes and `tests/fixtures/` for files taken from elsewhere |
+| `signoff/` | the sign-off configuration, the locked limits, the crossings and the pending list |
+| `doc/` | the study, the variants, the crossings, the budget and the design review table |
+| `tests/` | pytest, with `tests/faults/` for planted faults and `tests/cases/` for inputs the project writes |
 
 ## Packages
 

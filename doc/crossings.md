@@ -1,8 +1,10 @@
 # Crossings of sbamp
 
 The amp bench ran once outside CI at each crossing of the specification's ranges, on the
-extracted `sbamp` (run crossings-2026-12-22, `make crossings`, which calls `signoff sim
-signoff/crossings.toml amp --corner NAME` for each corner of `signoff/crossings.toml`). As at every
+extracted `sbamp` (`make crossings`, run on 2026-12-22 at 20:04, which calls `signoff sim
+signoff/crossings.toml amp --corner NAME --out build/crossings/NAME` for each corner of
+`signoff/crossings.toml`, exits non-zero where a binding row is missed and names the crossings that
+missed). As at every
 corner, the code is searched at 27 C and 1.8 V for the crossing's process and then held at the
 crossing's temperature and supply. Gain and UGF are the lower of the two roles.
 
@@ -22,10 +24,12 @@ differ from ss_27 and ff_27 only through the extraction.
 At ss -40 C and 1.62 V the held code leaves 1.06 uA in the amplifier and the UGF at 53.6 MHz. The
 regular-Vt inverters and the legs need more headroom than 1.62 V leaves at -40 C, and the code
 cannot follow, because it was set at 27 C and 1.8 V. The cell is not mended for it in this
-release. The schematic attempts in `doc/study.md` (run study-2026-12-22) show that lvt inverters
-would bring the UGF to about 143 MHz there but take the gain row under 38 dB at 1.8 V. The miss
-stands in `signoff/pending` as `arctrim:crossing:ss_m40_1v62`, with the stretch row
-amp_ugf_supply, and the crossing is not kept as a corner of `signoff/idsm.toml` until it is met.
+release. The schematic attempts in `doc/study.md` (run study-2026-12-22-1959) show that lvt
+inverters at L = 1.5 um bring the UGF there to 149 MHz, with 39.3 to 39.8 dB of gain at 1.8 V, and
+at L = 2 um to 169 MHz with 41.3 dB at that point, at the cost of two to three times the gate
+capacitance. The miss stands in `signoff/pending` as `arctrim:crossing:ss_m40_1v62`, with the
+stretch row amp_ugf_supply, and the crossing is not kept as a corner of `signoff/idsm.toml` until it
+is met.
 
 The high-supply crossing shows the other side of the same sensitivity. At ff 85 C and 1.98 V the
 amplifier draws 15.2 uA, which leaves under 5 uA for the rest of the modulator in the stretch row

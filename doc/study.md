@@ -42,52 +42,67 @@ VCM near 0.72 V). Three changes were needed, and each was checked by a run.
 **Legs of lvt devices.** The trim is set once per die, at 27 C and 1.8 V, and then held (design
 review R1). The probe's regular-Vt legs sit near threshold, so with the code held their current
 follows temperature. The held tt code gives 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C,
-and 12.75 uA at ff 85 C (run study-2026-12-22, `doc/trim-study.md`, variant "regular legs"). Legs
-of lvt devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow
-temperature much less (4.19 to 9.98 uA over the same points).
+and 12.75 uA at ff 85 C (run study-2026-12-22-1959, `doc/trim-study.md`, variant regular-legs). Legs of lvt
+devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow temperature much
+less (4.19 to 9.98 uA over the same points, variant chosen).
 
 **VCM at 0.38 VDD.** With the legs fixed we swept VCM. At 0.3556 VDD (0.64 V, with the wide
 inverters of the first choice) the cold fs corner fell to 178 MHz, and at 0.4 VDD the cold ss
-corner fell to 240 MHz against 286 MHz at 0.38 VDD (same run, variants "VCM 0.64 V" and "VCM
-0.72 V"). We took 0.38 VDD (0.684 V at 1.8 V).
+corner fell to 240 MHz against 286 MHz at 0.38 VDD (same run, variants vcm-0v64 and vcm-0v72).
+We took 0.38 VDD (0.684 V at 1.8 V).
 
 **Narrow inverters.** The first layout, with the probe's wide inverters (24 and 8 fingers, leg
-base 6), met the gain row on the extracted cell but left the UGF at 121.1 MHz at sf -40 C (sign-off
-run signoff-wide-2026-12-22, 30 values from 121.1 to 185.1 MHz). The schematic had shown 286 MHz
-or more at the study's points. The inverters' own drain junctions, overlaps and wiring roughly doubled the 45 fF load,
-while their gm is set by the current, because they run in weak inversion. We drew narrower
-inverters in scratch copies and ran the sign-off's spec check on each (run layout-scan-2026-12-22).
-At 12 and 4 fingers the worst extracted UGF rose to 164 MHz and at 8 and 3 fingers to 173 MHz,
-with the gain unchanged. Six and two fingers gave no more (170 MHz at fs -40 C), because the
-held current at the cold corners fell further. We took 8 and 3 fingers, raised the leg base to 9 units to keep the codes centred, and the
-re-flowed layout brought the worst case to 178.0 MHz (sign-off run signoff-2026-12-22). The narrow
-inverters also cut the gate capacitance that the amplifier puts on an integrator from 242 fF to
-95 fF at tt 27 C (run study-2026-12-22).
+base 6), met the gain row on the extracted cell but left the UGF at 129.1 MHz at sf -40 C, where
+the schematic gives 249.5 MHz (run variant-wide-2026-12-22-2002, `doc/variants/wide.md`). The
+inverters' own drain junctions, overlaps and wiring roughly double the 45 fF load, while their gm
+is set by the current, because they run in weak inversion. Narrower inverters at the same leg base
+of 6 raise the worst extracted UGF to 170.9 MHz at 12 and 4 fingers and to 177.6 MHz at 8 and 3
+fingers, with the gain unchanged (variants narrow-12-4 and narrow-8-3, runs of 2026-12-22 at
+20:03). Six and two fingers give 174.1 MHz at fs -40 C (variant narrow-6-2), because the held
+current at the cold corners falls further. We took 8 and 3 fingers and raised the leg base to 9
+units to keep the codes centred, which gives 178.0 MHz at sf -40 C (variant chosen, run
+variant-chosen-2026-12-22-2002). The narrow inverters also cut the gate capacitance that the
+amplifier puts on an integrator from 242 fF to 95 fF at tt 27 C (run study-2026-12-22-1959).
 
-| sizing | worst UGF at 1.8 V | worst gain at 1.8 V | I(VDDA) at 1.8 V | gate capacitance |
-|---|---|---|---|---|
-| chosen, extracted (signoff-2026-12-22) | 178.0 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 95 fF |
-| wide inverters, extracted (signoff-wide-2026-12-22) | 121.1 MHz (sf -40 C) | 41.7 dB | not kept | 242 fF |
-| chosen, schematic (study-2026-12-22) | 273 MHz | 41.9 dB | 4.19 to 9.98 uA | 95 fF |
-| regular legs, schematic | 175 MHz | 41.9 dB | 2.67 to 12.75 uA | 95 fF |
+Each figure in the table comes from `python3 -m arctrim variant NAME` (or `make variant
+NAME=...`), which lays `design/variants/NAME.toml` over the committed sizing, draws it, runs
+signoff's drc, lvs, pex and spec checks on it and a schematic sim, and writes
+`doc/variants/NAME.md`. Runs of 2026-12-22 at 20:02 and 20:03.
+
+| sizing | worst UGF at 1.8 V, schematic | extracted | worst gain at 1.8 V | I(VDDA) at 1.8 V | area | gate capacitance |
+|---|---|---|---|---|---|---|
+| chosen (8 and 3 fingers, base 9) | 237.8 MHz (sf -40 C) | 178.0 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 1224.5 um2 | 95 fF |
+| wide (24 and 8, base 6) | 249.5 MHz (sf -40 C) | 129.1 MHz (sf -40 C) | 41.7 dB (ff 85 C) | 4.47 to 10.18 uA | 1384.8 um2 | 242 fF |
+| narrow-12-4 (base 6) | 249.0 MHz (sf -40 C) | 170.9 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.98 to 10.71 uA | 1276.8 um2 | |
+| narrow-8-3 (base 6) | 237.5 MHz (sf -40 C) | 177.6 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 1224.5 um2 | 95 fF |
+| narrow-6-2 (base 6) | 213.9 MHz (fs -40 C) | 174.1 MHz (fs -40 C) | 41.9 dB (ff 85 C) | 3.30 to 11.11 uA | 1120.2 um2 | |
+| lvt-2um (lvt inverters at L = 2 um, base 2) | 309.4 MHz (sf -40 C) | 232.4 MHz (ff 85 C) | 41.2 dB (fs 85 C) | 6.56 to 8.99 uA | 1356.4 um2 | 295 fF |
+
+The gate capacitances come from `doc/trim-study.md` (run study-2026-12-22-1959), which does not run the
+narrow-12-4 and narrow-6-2 steps. The extracted UGF is 0.74 to 0.76 times the schematic's at
+every corner of the chosen sizing, and the gain and current are the same, since the extraction
+adds capacitance only. narrow-8-3 differs from chosen only in its leg base. Its figures nearly
+repeat the chosen ones, but the ss code is 255, both legs at the top of their range, which is why
+the leg base went to 9.
 
 The gain margin at ff 85 C is 3.9 dB over the 38 dB row, against 2.4 dB in the probe.
 
 ## The lvt inverter alternative
 
 Inverters of lvt devices at L = 2 um (8 and 3 fingers, leg base 2) follow temperature and supply
-far less. Drawn and extracted in a scratch copy (run layout-scan-2026-12-22), they gave 41.2 to
-42.4 dB, 232 to 270 MHz and 6.56 to 8.99 uA with the code held over the 15 corners, and 122 MHz
-at sf -40 C and 1.62 V, in 1356 um2. The cost is the gate capacitance, 295 fF at tt 27 C against
-95 fF (run study-2026-12-22). That load lowers the integrators' feedback factor, which the
-open-loop AC bench does not see, so the choice belongs to part 1, where the capacitor budget and
-the required UGF are set with the amplifier's input capacitance. Until then the regular-Vt
-inverters stay, because their held current spread is the one figure that threatens a binding
+far less. Drawn and extracted (run variant-lvt-2um-2026-12-22-2003, `doc/variants/lvt-2um.md`),
+they give 41.2 to 42.4 dB, 232.4 to 268.7 MHz and 6.56 to 8.99 uA with the code held over the
+15 corners, and 122.0 MHz at sf -40 C and 1.62 V, in 1356.4 um2. The cost is the gate
+capacitance, 295 fF at tt 27 C against 95 fF (run study-2026-12-22-1959). That load lowers the
+integrators' feedback factor, which the open-loop AC bench does not see, so the choice belongs to
+part 1, where the capacitor budget and the required UGF are set with the amplifier's input
+capacitance. Until then the regular-Vt inverters stay, because their held current spread is the
+one figure that threatens a binding
 row (see Trim range below), and that row is not measured yet.
 
 ## Trim range
 
-`doc/trim-sweep.md` (run sweep-2026-12-22) gives I(VDDA) of the schematic in the static state of
+`doc/trim-sweep.md` (run sweep-2026-12-22-2002) gives I(VDDA) of the schematic in the static state of
 the search for every code with both legs at one code, at every corner's own temperature. At
 27 C the codes nearest the 8 uA target run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits a
 leg with nine base units leave at least two codes of margin at each end. The same table is a
@@ -95,7 +110,7 @@ second simulation of the amp bench's search: at tt 27 C the bench picks 6 on bot
 7.96 uA, the sweep's figure for code 6.
 
 With the code held, the extracted amplifier draws 3.61 uA at sf -40 C and up to 10.89 uA at
-sf 85 C (sign-off run signoff-2026-12-22). Note that this spread matters for the supply_current
+sf 85 C (run variant-chosen-2026-12-22-2002). Note that this spread matters for the supply_current
 row once `idsm` exists. It uses 7.3 uA of the 8 uA window of 12 to 20 uA, so with a constant 8 uA
 for the rest of the modulator the total would sit at 11.6 uA at sf -40 C, under the 12 uA
 minimum. The 8 uA allowance is an estimate until part 2 measures it (`arctrim:amp-target` in
@@ -120,7 +135,7 @@ the netlist is never parsed again and a mismatch sample keeps its mismatch.
 6. The bench returns to the corner's temperature and supply with the code held.
 
 So one search takes 2n operating points for n bits a leg (8 here), and 2n + 1 only in step 4.
-`make bench-trim` counted 8 at tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-22).
+`make bench-trim` counted 8 at tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-22-2002).
 `tests/test_trim.py` runs the rendered loop in ngspice on a stand-in circuit and checks it against
 the Python twin in `arctrim/trim.py`.
 
@@ -129,7 +144,7 @@ the Python twin in `arctrim/trim.py`.
 `python3 -m arctrim hand-check` sets up the amp bench at tt 27 C with the code that the search
 picks and compares three figures of the amplifying inverter (INV2, phi1 high) with simulation.
 Each ratio of simulation to hand figure has a bound, and the step exits non-zero with one line
-naming any figure outside its bound. In run hand-2026-12-22 the operating point gives gm = 153 uS
+naming any figure outside its bound. In run hand-2026-12-22-2002 the operating point gives gm = 153 uS
 in total and gds = 1.09 uS on the schematic.
 
 | figure | hand or operating point | simulation | ratio | bound |
@@ -159,7 +174,7 @@ The bounds follow from what each hand figure leaves out.
 
 A factor of 2 in any figure fails its bound. The extracted cell adds the wiring and the couplings
 of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C on the
-extracted netlist (sign-off run signoff-2026-12-22). The hand check runs on the schematic only.
+extracted netlist (run variant-chosen-2026-12-22-2002). The hand check runs on the schematic only.
 The gate capacitance that `doc/trim-study.md` quotes for each variant is the operating point's
 cgg, so those figures compare variants but understate the load by the overlaps, a tenth here.
 
@@ -167,14 +182,16 @@ cgg, so those figures compare variants but understate the load by the overlaps, 
 
 The stretch rows at 1.62 V are not met. The amplifier stack needs Vtn + |Vtp| of the regular-Vt
 inverters plus the drop across the legs, and with the 27 C code held the extracted UGF falls to
-36.4 MHz at sf -40 C and 53.6 MHz at ss -40 C (sign-off run signoff-2026-12-22 and run
-crossings-2026-12-22). Three attempts are recorded.
+36.4 MHz at sf -40 C (run variant-chosen-2026-12-22-2002) and 53.6 MHz at ss -40 C at the
+crossing of `doc/crossings.md`. Three attempts are recorded, each from `doc/trim-study.md` (run
+study-2026-12-22-1959, at the study's points) and, where drawn, from `doc/variants/`.
 
-| attempt | worst UGF at 1.62 V | why it was not kept |
-|---|---|---|
-| regular-Vt inverters, VCM 0.38 VDD (chosen) | 55 MHz schematic (study-2026-12-22), 36.4 MHz extracted | best input capacitance and gain margin |
-| lvt pfet inverters at L = 1 um | 65 MHz schematic (study-2026-12-22) | gain 36.6 to 37.8 dB |
-| lvt inverters at L = 2 um | 169 MHz schematic (study-2026-12-22), 122 MHz extracted (layout-scan-2026-12-22) | three times the gate capacitance, for part 1 to weigh |
+| attempt | worst UGF at 1.62 V | gain at 1.8 V | why it was not kept |
+|---|---|---|---|
+| regular-Vt inverters, VCM 0.38 VDD (chosen) | 55 MHz schematic at fs -40 C; 47.4 MHz schematic and 36.4 MHz extracted at sf -40 C (variant chosen) | 41.9 to 43.9 dB | best input capacitance and gain margin |
+| lvt pfet inverters at L = 1 um (lvt-pfet-1um) | 65 MHz schematic | 36.6 to 37.7 dB | misses the gain row |
+| lvt inverters at L = 1.5 um (lvt-1v5um) | 149 MHz schematic at ss -40 C | 39.3 to 39.8 dB | keeps the gain row by 1.3 dB, with 207 fF of gate capacitance |
+| lvt inverters at L = 2 um (lvt-2um) | 169 MHz schematic at ss -40 C; 156.0 MHz schematic and 122.0 MHz extracted at sf -40 C (variant lvt-2um) | 41.2 to 42.4 dB | three times the gate capacitance, for part 1 to weigh |
 
 This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1.62 V
 (`doc/crossings.md`).
