@@ -6,23 +6,23 @@ minutes. This page holds what was measured so far. The full tally of the modulat
 
 ## CI as it stands
 
-`.ci/run` was run on clean clones of main with an empty HOME on this machine (8 cores), once on
-all cores and once held to 2 cores with `taskset -c 0,1` (runs ci-2026-12-22-8 and
-ci-2026-12-22-2). Those clones had no `../shared` beside them, so the lock check was not
-applicable there. A third clone with a copy of `shared/` beside it passed the lock check in under
-a second and took 21 s in all.
+`.ci/run` was run on clean clones of main with an empty HOME on this machine (8 cores) on
+2026-12-22, once on all cores in a folder with no `../shared` beside it, where the lock check is
+not applicable, and once held to 2 cores with `taskset -c 0,1` beside `../shared`, where the lock
+check passed.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 22 s | 42 s |
-| pytest (80 tests) | 1.6 s | 1.3 s |
-| drc (Magic and KLayout) | 5 s | 4 s |
+| whole `.ci/run` | 37 s | 56 s |
+| pytest (248 tests, two of them the hand check in ngspice) | 22 s | 20 s |
+| drc (Magic and KLayout) | 3 s | 4 s |
 | lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 12 s | 33 s |
-| faults (trim_segment_open rebuilt and LVS) | 4 s | 3 s |
+| spec (45 amp runs on the extracted sbamp) | 8 s | 30 s |
+| faults (trim_segment_open rebuilt and LVS) | 3 s | 3 s |
 
-The amp bench costs about 1.5 core-s a point on the extracted cell (33 s for 45 points on 2 cores), most of it the model load, and 45 points run in
-CI (15 corners, and the 30 points at 1.62 and 1.98 V of the stretch rows).
+The amp bench costs about 1.3 core-s a point on the extracted cell (30 s for 45 points on 2 cores),
+most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
+1.98 V of the stretch rows).
 
 ## Trim search
 
