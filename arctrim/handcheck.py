@@ -76,7 +76,11 @@ def probe_deck(text, sizing):
     lines = []
     for name, value in probes.items():
         lines += [f"let {name} = {value}", f'echo "{name} = $&{name}"']
+    return after_held_current(text, lines)
 
+
+def after_held_current(text, lines):
+    """The amp deck with control lines added right after it prints the held current."""
     deck_lines = text.split("\n")
     places = [index for index, line in enumerate(deck_lines) if line.strip() == ANCHOR]
     if not places:

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from arctrim import ROOT, kit, netlist, ngspice, run_name, spec, variant
+from arctrim import ROOT, handcheck, kit, netlist, ngspice, run_name, spec, variant
 from arctrim.sweep import deck, run_corners
 from arctrim.spec import Corner
 
@@ -28,10 +28,7 @@ def variant_deck(sizing, inputs, root=ROOT, extra=(), source="design/sizing.toml
     cell = netlist.render_cell("sbamp", sizing, "numbers", root, source)
     text = deck("amp", sizing, inputs, root)
     if extra:
-        anchor = 'echo "idda_ua = $&idda"\n'
-        if anchor not in text:
-            raise ValueError("the amp deck has no idda_ua line to add the extra prints after")
-        text = text.replace(anchor, anchor + "".join(line + "\n" for line in extra))
+        text = handcheck.after_held_current(text, list(extra))
     return text, cell
 
 
@@ -39,16 +36,11 @@ def worst(value):
     return min(value) if isinstance(value, list) else value
 
 
-def amplifying(sizing):
-    """Instance paths of INV2's devices in the amp bench, where INV2 amplifies in the static state."""
-    return {side: f"xb.xm2{side}.msky130_fd_pr__{sizing['sbamp'][f'inv_{side}_device']}" for side in ("p", "n")}
-
-
 def gate_capacitance(sizing, inputs, folder, root=ROOT, source="design/sizing.toml"):
     """Gate capacitance of the amplifying inverter at tt 27 C, the load it puts on an integrator."""
     corner = Corner("tt_27", "tt", 1.8, 27)
     extra = []
-    for side, device in amplifying(sizing).items():
+    for side, device in handcheck.devices(sizing).items():
         extra += [f"let gate_{side} = @m.{device}[cgg]", f'echo "gate_{side} = $&gate_{side}"']
     text, cell = variant_deck(sizing, inputs, root, extra, source)
     result = ngspice.run("gate", text, corner, ["gate_p", "gate_n"], header=[*kit.model_lines(corner), cell],
