@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, accuracy, benches, draw, handcheck, netlist, study, sweep, variant
+from arctrim import ROOT, accuracy, benches, draw, gmid, handcheck, netlist, start, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -70,6 +70,18 @@ def step_variant(arguments):
         show([variant.run_variant(name, arguments.run, jobs=arguments.jobs)])
 
 
+def step_gmid(arguments):
+    show(gmid.generate(run=arguments.run))
+
+
+def step_gmid_check(arguments):
+    return 0 if gmid.gmid_check(run=arguments.run) else 1
+
+
+def step_start(arguments):
+    start.start(run=arguments.run)
+
+
 def step_pending(name):
     def step(arguments):
         reason, row = PENDING[name]
@@ -90,6 +102,9 @@ STEPS = {
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
     "bench-accuracy": (step_bench_accuracy, "compare the amp bench's operating points with tight-tolerance ones",
                        True),
+    "gmid": (step_gmid, "sweep the kit's 1.8 V transistors at every corner into tables/gmid/", True),
+    "gmid-check": (step_gmid_check, "set the gm/ID tables against direct operating points at tt_27", True),
+    "start": (step_start, "estimate sbamp from the gm/ID tables at three corners against the amp bench", True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),
     **{name: (step_pending(name), f"not built yet ({row})", False) for name, (_, row) in PENDING.items()},
 }
