@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, accuracy, benches, draw, handcheck, netlist, study, sweep, variant
+from arctrim import ROOT, accuracy, benches, draw, handcheck, netlist, spec, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -60,6 +60,26 @@ def step_hand_check(arguments):
         return 1
 
 
+# printed name, field, scale, unit
+DERIVED = (
+    ("bandwidth", "bandwidth_hz", 1e-3, "kHz"),
+    ("output_rate", "output_rate_hz", 1e-3, "kS/s"),
+    ("supply_current_middle", "current_middle_a", 1e6, "uA"),
+    ("power", "power_w", 1e6, "uW"),
+    ("power_min", "power_min_w", 1e6, "uW"),
+    ("power_max", "power_max_w", 1e6, "uW"),
+    ("enob", "enob_bits", 1, "bits"),
+    ("fom", "fom_j", 1e15, "fJ"),
+    ("fom_area", "fom_area_j_mm2", 1e15, "fJ mm2"),
+)
+
+
+def step_derived(arguments):
+    numbers = spec.derived(spec.load_inputs(), spec.load_limits())
+    for name, field, scale, unit in DERIVED:
+        print(f"{name} = {getattr(numbers, field) * scale:.6g} {unit}")
+
+
 def step_variant(arguments):
     names = arguments.names
     if not names:
@@ -84,6 +104,7 @@ STEPS = {
     "bench": (step_bench, "render templates/benches/ into benches/", False),
     "sizing-tcl": (step_sizing_tcl, "write build/sizing.tcl for the layout scripts", False),
     "draw": (step_draw, "draw build/gds/CELL.gds with Magic from build/sizing.tcl", False),
+    "derived": (step_derived, "print the bandwidth, power, ENOB and figures of merit that the inputs give", False),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner", True),
     "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
     "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27", True),

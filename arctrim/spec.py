@@ -1,6 +1,7 @@
-"""The locked limits and the modulator's own inputs, read as they stand."""
+"""The locked limits and the modulator's own inputs, read as they stand, and the numbers derived from them."""
 
 import dataclasses
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -228,3 +229,100 @@ def load_inputs(path=INPUTS):
             raise SpecError(f"{file}: missing table '{name}'")
         values[name] = build(cls, text[name], f"{file}: [{name}]")
     return Inputs(**values)
+
+
+# derived numbers
+
+def number(value, name):
+    if not is_number(value) or not math.isfinite(value):
+        raise SpecError(f"{name} must be a number, not {value!r}")
+    return float(value)
+
+
+def positive(value, name):
+    value = number(value, name)
+    if value <= 0:
+        raise SpecError(f"{name} must be above zero, not {value:g}")
+    return value
+
+
+def bandwidth(fs_hz, osr):
+    fs_hz = positive(fs_hz, "fs")
+    if not is_number(osr) or not float(osr).is_integer() or osr < 1:
+        raise SpecError(f"OSR must be a whole number of at least 1, not {osr!r}")
+    return fs_hz / (2 * osr)
+
+
+def power(current_a, vdd):
+    return positive(current_a, "supply current") * positive(vdd, "VDD")
+
+
+def enob(sndr_db):
+    sndr_db = number(sndr_db, "SNDR")
+    if sndr_db < 1.76:
+        raise SpecError(f"SNDR of {sndr_db:g} dB is under 1.76 dB and would give a negative ENOB")
+    return (sndr_db - 1.76) / 6.02
+
+
+def walden_fom(power_w, enob_bits, bandwidth_hz):
+    """Energy per conversion step in J. Give it the unrounded ENOB, since 0.05 bit moves it by 3.5%."""
+    enob_bits = number(enob_bits, "ENOB")
+    if enob_bits < 0:
+        raise SpecError(f"ENOB must not be negative, not {enob_bits:g}")
+    return positive(power_w, "power") / (2**enob_bits * 2 * positive(bandwidth_hz, "bandwidth"))
+
+
+def fom_area(fom_j, area_mm2):
+    return positive(fom_j, "FOM") * positive(area_mm2, "area")
+
+
+@dataclass(frozen=True)
+class Derived:
+    bandwidth_hz: float
+    output_rate_hz: float
+    current_middle_a: float
+    power_w: float
+    power_min_w: float
+    power_max_w: float
+    enob_bits: float
+    fom_j: float
+    fom_area_j_mm2: float
+
+
+def bound(limits, name, side, unit):
+    try:
+        row = limits.spec(name)
+    except KeyError as error:
+        raise SpecError(f"limits: {error.args[0]}") from None
+    value = getattr(row, side)
+    if value is None:
+        raise SpecError(f"limits: spec {name} has no {side}")
+    if row.unit != unit:
+        raise SpecError(f"limits: spec {name} is in {row.unit}, not {unit}")
+    return value
+
+
+def derived(inputs, limits):
+    """The design's own numbers from its clock and supply and the locked rows that bound them."""
+    low = bound(limits, "supply_current", "min", "uA") * 1e-6
+    high = bound(limits, "supply_current", "max", "uA") * 1e-6
+    if low > high:
+        raise SpecError(f"limits: spec supply_current has min {low * 1e6:g} uA above max {high * 1e6:g} uA")
+    middle = (low + high) / 2
+
+    clock, vdd = inputs.clock, inputs.supply.vdd
+    signal_band = bandwidth(clock.fs_hz, clock.osr)
+    bits = enob(bound(limits, "sndr_behavioural", "min", "dB"))
+    fom = walden_fom(power(middle, vdd), bits, signal_band)
+
+    return Derived(
+        bandwidth_hz=signal_band,
+        output_rate_hz=clock.fs_hz / clock.osr,
+        current_middle_a=middle,
+        power_w=power(middle, vdd),
+        power_min_w=power(low, vdd),
+        power_max_w=power(high, vdd),
+        enob_bits=bits,
+        fom_j=fom,
+        fom_area_j_mm2=fom_area(fom, bound(limits, "area", "max", "um2") * 1e-6),
+    )

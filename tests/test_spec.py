@@ -1,11 +1,16 @@
+import dataclasses
+import decimal
+import math
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from arctrim import ROOT, spec
+from arctrim import ROOT, cli, spec
 
 CASES = Path(__file__).parent / "cases"
+PAPER = CASES / "paper_table3.toml"
 
 
 def raw(path):
@@ -86,3 +91,192 @@ def test_limits_keys_that_arctrim_does_not_use_are_read_past(tmp_path):
     text = (CASES / "limits_small.toml").read_text()
     path.write_text(text.replace('unit = "dB"', 'unit = "dB"\nout_of_reach = ["first", "second", "third"]'))
     assert spec.load_limits(path).specs[0].name == "amp_gain"
+
+
+# derived numbers against the paper
+
+def entry(table, key, where):
+    if key not in table:
+        raise spec.SpecError(f"{where}: missing key '{key}'")
+    return table[key]
+
+
+def printed(table, key, where):
+    text = entry(table, key, where)
+    try:
+        value = decimal.Decimal(text) if isinstance(text, str) else None
+    except decimal.InvalidOperation:
+        value = None
+    if value is None or not value.is_finite():
+        raise spec.SpecError(f"{where}: key '{key}' must be a printed number in quotes, not {text!r}")
+    return value
+
+
+def paper_figures(path=PAPER):
+    """Each printed figure of the case file, as (name, figure from the formulas, printed figure)."""
+    text = spec.read_toml(path)
+    where = spec.label(path)
+    fs_hz = entry(text, "fs_hz", where)
+    power_w = spec.power(entry(text, "current_a", where), entry(text, "vdd", where))
+    area_mm2 = entry(text, "area_mm2", where)
+    figures = [("power", power_w * 1e6, printed(text, "power_uw", where))]
+
+    for mode in entry(text, "mode", where):
+        osr = entry(mode, "osr", where)
+        bandwidth_hz = spec.bandwidth(fs_hz, osr)
+        enob_bits = spec.enob(entry(mode, "sndr_db", where))
+        fom_j = spec.walden_fom(power_w, enob_bits, bandwidth_hz)
+        figures += [
+            (f"bandwidth at OSR {osr}", bandwidth_hz / 1e3, printed(mode, "bandwidth_khz", where)),
+            (f"ENOB at OSR {osr}", enob_bits, printed(mode, "enob_bits", where)),
+            (f"FOM at OSR {osr}", fom_j * 1e15, printed(mode, "fom_fj", where)),
+        ]
+        if "fom_area_fj_mm2" in mode:
+            figures.append((f"FOM_A at OSR {osr}", spec.fom_area(fom_j, area_mm2) * 1e15,
+                            printed(mode, "fom_area_fj_mm2", where)))
+    return figures
+
+
+def at_digits(value, figure):
+    return decimal.Decimal(repr(value)).quantize(figure, rounding=decimal.ROUND_HALF_UP)
+
+
+def test_formulas_give_the_papers_printed_figures():
+    figures = paper_figures()
+    assert [name for name, _, _ in figures] == [
+        "power", "bandwidth at OSR 64", "ENOB at OSR 64", "FOM at OSR 64", "FOM_A at OSR 64",
+        "bandwidth at OSR 128", "ENOB at OSR 128", "FOM at OSR 128"]
+    misses = [(name, value, str(figure)) for name, value, figure in figures if at_digits(value, figure) != figure]
+    assert misses == []
+
+
+def test_fom_takes_the_unrounded_enob():
+    power_w = spec.power(16.4e-6, 1.8)
+    bits = spec.enob(62.3)
+    assert at_digits(bits, decimal.Decimal("0.01")) == decimal.Decimal("10.06")
+    assert at_digits(spec.walden_fom(power_w, bits, 78.125e3) * 1e15, decimal.Decimal("1")) == 177
+    assert at_digits(spec.walden_fom(power_w, 10.1, 78.125e3) * 1e15, decimal.Decimal("1")) == 172
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("current_a = 16.4e-6\n", "", "paper.toml: missing key 'current_a'"),
+    ("osr = 128\n", "", "paper.toml: missing key 'osr'"),
+    ("sndr_db = 62.3", 'sndr_db = "62.3 dB"', "SNDR must be a number, not '62.3 dB'"),
+    ('fom_fj = "177"', 'fom_fj = "about 177"', "key 'fom_fj' must be a printed number in quotes"),
+    ('fom_fj = "177"', "fom_fj = 177", "key 'fom_fj' must be a printed number in quotes"),
+])
+def test_bad_paper_case_fails(old, new, words, tmp_path):
+    path = tmp_path / "paper.toml"
+    text = PAPER.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(spec.SpecError, match=re.escape(words)):
+        paper_figures(path)
+
+
+# limits of the formulas
+
+def test_osr_of_one_is_the_least():
+    assert spec.bandwidth(20e6, 1) == 10e6
+    assert spec.bandwidth(20e6, 64.0) == 156.25e3
+    for osr in (0, -64, 64.5, True, "64", None):
+        with pytest.raises(spec.SpecError, match="OSR must be a whole number of at least 1"):
+            spec.bandwidth(20e6, osr)
+
+
+@pytest.mark.parametrize("fs_hz", [0, -20e6, math.nan, math.inf, "20e6"])
+def test_fs_must_be_a_number_above_zero(fs_hz):
+    with pytest.raises(spec.SpecError, match="^fs must be"):
+        spec.bandwidth(fs_hz, 64)
+
+
+def test_enob_is_zero_at_176_db_and_refused_below():
+    assert spec.enob(1.76) == 0
+    with pytest.raises(spec.SpecError, match="negative ENOB"):
+        spec.enob(math.nextafter(1.76, 0))
+    for sndr_db in (None, "57.7", math.nan):
+        with pytest.raises(spec.SpecError, match="SNDR must be a number"):
+            spec.enob(sndr_db)
+
+
+def test_current_and_area_just_above_zero_pass_and_zero_fails():
+    least = math.nextafter(0, 1)
+    assert spec.power(least, 1.8) > 0
+    assert spec.fom_area(1.0, least) == least
+    for value in (0, -1e-6):
+        with pytest.raises(spec.SpecError, match="supply current must be above zero"):
+            spec.power(value, 1.8)
+        with pytest.raises(spec.SpecError, match="area must be above zero"):
+            spec.fom_area(150e-15, value)
+    with pytest.raises(spec.SpecError, match="VDD must be above zero"):
+        spec.power(16e-6, 0)
+
+
+def test_fom_refuses_a_negative_enob_and_a_zero_bandwidth():
+    assert spec.walden_fom(1.0, 0, 0.5) == 1.0
+    with pytest.raises(spec.SpecError, match="ENOB must not be negative"):
+        spec.walden_fom(1.0, -0.01, 0.5)
+    with pytest.raises(spec.SpecError, match="bandwidth must be above zero"):
+        spec.walden_fom(1.0, 9.3, 0)
+
+
+# the design's own numbers
+
+def with_row(limits, name, **changes):
+    rows = tuple(dataclasses.replace(row, **changes) if row.name == name else row for row in limits.specs)
+    return dataclasses.replace(limits, specs=rows)
+
+
+def test_design_numbers_from_the_inputs_and_limits():
+    numbers = spec.derived(spec.load_inputs(), spec.load_limits())
+    assert numbers.bandwidth_hz == 156.25e3
+    assert numbers.output_rate_hz == 312.5e3
+    assert numbers.current_middle_a == pytest.approx(16e-6)
+    assert numbers.power_w == pytest.approx(28.8e-6)
+    assert (numbers.power_min_w, numbers.power_max_w) == (pytest.approx(21.6e-6), pytest.approx(36e-6))
+    assert numbers.enob_bits == spec.enob(spec.load_limits().spec("sndr_behavioural").min)
+    assert numbers.fom_j == spec.walden_fom(numbers.power_w, numbers.enob_bits, numbers.bandwidth_hz)
+    assert numbers.fom_area_j_mm2 == spec.fom_area(numbers.fom_j, spec.load_limits().spec("area").max * 1e-6)
+
+
+def test_design_numbers_follow_the_limits_they_read():
+    limits = with_row(spec.load_limits(), "supply_current", min=10, max=30)
+    limits = with_row(limits, "area", max=2000)
+    numbers = spec.derived(spec.load_inputs(), limits)
+    assert numbers.current_middle_a == pytest.approx(20e-6)
+    assert (numbers.power_min_w, numbers.power_max_w) == (pytest.approx(18e-6), pytest.approx(54e-6))
+    assert numbers.fom_area_j_mm2 == pytest.approx(numbers.fom_j * 2000e-6)
+
+
+@pytest.mark.parametrize("name, changes, words", [
+    ("supply_current", {"min": 20, "max": 12}, "spec supply_current has min 20 uA above max 12 uA"),
+    ("supply_current", {"max": None}, "spec supply_current has no max"),
+    ("supply_current", {"unit": "mA"}, "spec supply_current is in mA, not uA"),
+    ("sndr_behavioural", {"min": 1.75}, "under 1.76 dB"),
+    ("area", {"max": 0}, "area must be above zero"),
+])
+def test_bad_limits_fail_the_design_numbers(name, changes, words):
+    limits = with_row(spec.load_limits(), name, **changes)
+    with pytest.raises(spec.SpecError, match=words):
+        spec.derived(spec.load_inputs(), limits)
+
+
+def test_missing_row_fails_the_design_numbers():
+    limits = spec.load_limits(CASES / "limits_small.toml")
+    with pytest.raises(spec.SpecError, match="limits: no spec row supply_current"):
+        spec.derived(spec.load_inputs(), limits)
+
+
+def test_derived_step_prints_a_line_a_number(capsys):
+    assert cli.main(["derived"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [name for name, _, _, _ in cli.DERIVED]
+    assert all(re.fullmatch(r"\w+ = [-+.\de]+ \S.*", line) for line in lines), lines
+    for line in ("bandwidth = 156.25 kHz", "supply_current_middle = 16 uA", "power = 28.8 uW"):
+        assert line in lines
+
+
+def test_derived_step_fails_on_bad_limits(capsys, monkeypatch):
+    monkeypatch.setattr(spec, "load_limits", lambda: spec.Limits("analog", "sky130", (), ()))
+    assert cli.main(["derived"]) == 1
+    assert capsys.readouterr().err.strip() == "arctrim derived: limits: no spec row supply_current"

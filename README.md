@@ -72,13 +72,14 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 ## Study steps
 
 `python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) runs the steps below.
-Each prints one line as each corner or variant ends, and `--run NAME` names its run (by default
-the step, the date and the minute). Steps that write a document rewrite a committed file, which
-names its run in its first line, so commit it together with the change that it reflects. The
-times are those of 2026-12-22 on this project's 8-core machine.
+Each step that simulates prints one line as each corner or variant ends, and `--run NAME` names
+its run (by default the step, the date and the minute). Steps that write a document rewrite a
+committed file, which names its run in its first line, so commit it together with the change that
+it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
 
 | step | output | time |
 |---|---|---|
+| `derived` | prints the bandwidth, power, ENOB and figures of merit that `specs/idsm.toml` and the locked limits give, one `name = value unit` line each (see `doc/budget.md`) | under 1 s |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
