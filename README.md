@@ -80,6 +80,9 @@ it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
 | step | output | time |
 |---|---|---|
 | `derived` | prints the bandwidth, power, ENOB and figures of merit that `specs/idsm.toml` and the locked limits give, one `name = value unit` line each (see `doc/budget.md`) | under 1 s |
+| `gmid` | `tables/gmid/DEVICE/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at every corner (see `doc/study.md`) | 11 s on 8 cores |
+| `gmid-check` | prints the tables against direct operating points at tt 27 C, and exits non-zero if gm/ID at the check point is off by more than 2% | 5 s |
+| `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held | 9 s |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
@@ -113,6 +116,8 @@ because `signoff/idsm.toml` lists sbamp's ports. The trim study reads the same f
 | `cells/`, `benches/` | netlists and decks rendered from the templates (generated, committed) |
 | `design/sizing.toml`, `design/variants/` | the sizing in use, and the variants that the study quotes |
 | `specs/idsm.toml` | the modulator's inputs besides the locked limits |
+| `tables/gmid/` | gm/ID tables of the kit's 1.8 V transistors, one file per device and corner (generated, committed) |
+| `templates/gmid/` | the sweep and operating-point decks of `arctrim gmid` and `gmid-check` |
 | `layout/` | Magic Tcl layout scripts, one per cell, and the helpers they share in `lib.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits, the crossings and the pending list |
 | `doc/` | the study, the variants, the crossings, the budget and the design review table |
