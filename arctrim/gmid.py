@@ -214,8 +214,8 @@ def assemble(folder, corner, devices=DEVICES):
                 for quantity in QUANTITIES:
                     data[quantity][length_index, drain_index, bulk_index] = values[quantity]
         for quantity in QUANTITIES:
-            if not np.all(data[quantity] > 0):
-                raise GmidError(f"{where}: {quantity} is zero or negative somewhere, so the sweep is void")
+            if not np.all(np.isfinite(data[quantity]) & (data[quantity] > 0)):
+                raise GmidError(f"{where}: {quantity} is zero, negative or infinite somewhere, so the sweep is void")
         tables[device] = Table(device, corner.name, corner.process, corner.temp, corner.vdd, WIDTHS[device],
                                LENGTHS[device], DRAINS, BULKS, vgs, data)
     return tables
