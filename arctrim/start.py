@@ -10,7 +10,6 @@ from scipy.optimize import least_squares
 from arctrim import ROOT, gmid, handcheck, netlist, run_name, spec
 from arctrim.study import variant_deck
 from arctrim.sweep import run_corners
-from arctrim.trim import word
 
 CORNERS = ("tt_27", "sf_m40", "ff_85")
 
@@ -114,6 +113,11 @@ def amplifier(sizing, corner_name, code, vdd, root=ROOT):
     bias = sizing.get("bias")
     if not isinstance(table, dict) or not isinstance(bias, dict):
         raise StartError("the sizing has no [sbamp] or [bias] table")
+    missing = [key for key in ("trim_bits", "leg_base", "inv_n_fingers", "inv_p_fingers",
+                                *(f"{role}_{part}" for role in ("inv_n", "inv_p", "leg_n", "leg_p")
+                                  for part in ("device", "w", "l"))) if key not in table]
+    if missing or "vcm_ratio" not in bias:
+        raise StartError(f"the sizing has no size {'sbamp.' + missing[0] if missing else 'bias.vcm_ratio'}")
     bits = table["trim_bits"]
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << 2 * bits:
         raise StartError(f"code {code!r} is not a trim word of {bits} bits a leg")

@@ -113,7 +113,7 @@ def test_bias_point_at_tt_27_balances_and_draws_the_bench_current():
     residuals = amplifier.residuals([estimate[name] for name in ("vb", "vsp", "vsn", "vtrip")])
     assert max(abs(residuals)) < 1e-4
 
-    # I(VDDA) of the amp bench at tt_27, run start-2026-12-22
+    # I(VDDA) of the amp bench at tt_27, run start-2026-12-22-2101
     assert estimate["idda_ua"] == pytest.approx(7.96, rel=0.03)
 
 
