@@ -13,14 +13,14 @@ check passed.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 37 s | 56 s |
-| pytest (248 tests, two of them the hand check in ngspice) | 22 s | 20 s |
-| drc (Magic and KLayout) | 3 s | 4 s |
+| whole `.ci/run` | 58 s | 83 s |
+| pytest (504 tests, among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep and the tables' starting point in ngspice) | 37 s | 40 s |
+| drc (Magic and KLayout) | 3 s | 5 s |
 | lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 8 s | 30 s |
-| faults (trim_segment_open rebuilt and LVS) | 3 s | 3 s |
+| spec (45 amp runs on the extracted sbamp) | 8 s | 32 s |
+| faults (trim_segment_open rebuilt and LVS) | 6 s | 5 s |
 
-The amp bench costs about 1.3 core-s a point on the extracted cell (30 s for 45 points on 2 cores),
+The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
 1.98 V of the stretch rows).
 
