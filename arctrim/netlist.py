@@ -12,7 +12,7 @@ MODES = ("numbers", "parameters")
 
 # key endings that carry a rule of their own
 LENGTHS = ("_w", "_l")
-COUNTS = ("_fingers", "_bits", "_base")
+COUNTS = ("_fingers", "_bits", "_base", "_units")
 ARTICLE = {"pfet": "a", "nfet": "an"}
 
 
