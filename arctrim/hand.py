@@ -1,0 +1,405 @@
+"""Hand equations of the modulator around the shared amplifier: gain, swing, kT/C and the ladder."""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from arctrim import spec
+
+BOLTZMANN = 1.380649e-23
+
+# cap_mim_m3_1 at the typical corner: area and fringe capacitance, and the shrink of each drawn edge
+MIM_AREA_F_UM2 = 2.00e-15
+MIM_FRINGE_F_UM = 0.19e-15
+MIM_SHRINK_UM = 0.025
+
+# The loop's second coefficient. With both outputs summed at unit weight by the level shift, it
+# gives NTF = (1 - z^-1)^2 whatever the first coefficient is.
+NTF_A2 = 0.5
+A2_TOLERANCE = 1e-9
+
+# Common offsets of every input in LSB, because the circuit's own offset and gain move the point
+# where each input falls and the error of a 1-bit loop at one point is close to a lottery.
+SHIFTS_LSB = tuple(step / 8 for step in range(-40, 41))
+GAINS_DB = (30, 34, 36, 38, 40, 42, 44, 46, 50, 60)
+DENSE_POINTS = 801
+
+# Greatest of p (1 - p)(1 - 2 p), at p = 1/2 - 1/(2 sqrt 3)
+S_CURVE_PEAK = 1 / (6 * math.sqrt(3))
+
+
+class HandError(ValueError):
+    pass
+
+
+def positive(value, name):
+    if not spec.is_number(value) or not math.isfinite(value) or value <= 0:
+        raise HandError(f"{name} must be a number above zero, not {value!r}")
+    return float(value)
+
+
+def fraction(value, name):
+    if not spec.is_number(value) or not 0 <= value <= 1:
+        raise HandError(f"{name} must be a fraction of the span from 0 to 1, not {value!r}")
+    return float(value)
+
+
+def unit_capacitance(width_um, length_um):
+    """One cap_mim_m3_1 of the drawn size at the typical corner, in farads."""
+    width = positive(width_um, "unit_w") - MIM_SHRINK_UM
+    length = positive(length_um, "unit_l") - MIM_SHRINK_UM
+    if width <= 0 or length <= 0:
+        raise HandError(f"a MiM unit of {width_um:g} by {length_um:g} um has no area")
+    return MIM_AREA_F_UM2 * width * length + MIM_FRINGE_F_UM * 2 * (width + length)
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    c11: float
+    c12: float
+    c21: float
+    c22: float
+    cref: float
+    unit: float
+
+    @property
+    def a1(self):
+        return self.c11 / self.c12
+
+    @property
+    def a2(self):
+        return self.c21 / self.c22
+
+    @property
+    def total(self):
+        return self.c11 + self.c12 + self.c21 + self.c22 + self.cref
+
+    def halved_c12(self):
+        return replace(self, c12=self.c12 / 2)
+
+
+NAMES = ("c11", "c12", "c21", "c22", "cref")
+
+
+def capacitors(sizing):
+    """The capacitors of design/sizing.toml [capbank], in farads."""
+    table = sizing.get("capbank")
+    if not isinstance(table, dict):
+        raise HandError("design/sizing.toml has no table [capbank]")
+    for key in ("unit_w", "unit_l", *(f"{name}_units" for name in NAMES)):
+        if key not in table:
+            raise HandError(f"design/sizing.toml has no size capbank.{key}")
+    unit = unit_capacitance(table["unit_w"], table["unit_l"])
+    values = {}
+    for name in NAMES:
+        count = table[f"{name}_units"]
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise HandError(f"capbank.{name}_units must be a whole number of at least 1, not {count!r}")
+        values[name] = count * unit
+    return Capacitors(**values, unit=unit)
+
+
+def check_ntf(caps):
+    if abs(caps.a2 - NTF_A2) > A2_TOLERANCE:
+        raise HandError(f"C21:C22 is {caps.a2:.4g}, but the loop needs {NTF_A2:g} for NTF = (1 - z^-1)^2")
+
+
+# the incremental loop
+
+def leaks(caps, input_f, gain):
+    """Charge that each integrator loses per period at amplifier gain A (a ratio, not dB).
+
+    Every plate on the summing node except the feedback capacitor is returned to VCM in the other
+    phase (the amplifier's input by its own role switch, C11 and the reference capacitor by
+    sampling), so its share of the error voltage, the output over A, is lost each period.
+    """
+    gain = positive(gain, "gain")
+    input_f = float(input_f)
+    if not math.isfinite(input_f) or input_f < 0:
+        raise HandError(f"the amplifier's input capacitance must be zero or more, not {input_f!r}")
+    first = (caps.c11 + caps.cref + input_f) / (gain * caps.c12 * (1 + 1 / gain))
+    second = (caps.c21 + input_f) / (gain * caps.c22 * (1 + 1 / gain))
+    return 1 - 1 / (1 + first), 1 - 1 / (1 + second)
+
+
+def conversion(level, periods, a2=NTF_A2, leak1=0.0, leak2=0.0, first=0):
+    """Bits fed back and both states of one conversion, the states in units of a1 times the span.
+
+    In each period the second integrator takes the first one's output of the period before
+    (phi1), the first integrator takes the input less the bit decided at the end of the period
+    before (phi2), and the comparator decides on the sum of both outputs. RST forces the first
+    bit fed back, so a conversion never depends on the one before.
+    """
+    x1 = x2 = 0.0
+    bit = first
+    bits = np.empty(periods)
+    first_states = np.empty(periods)
+    second_states = np.empty(periods)
+    for period in range(periods):
+        x2 = (1 - leak2) * x2 + a2 * x1
+        x1 = (1 - leak1) * x1 + (level - bit)
+        bits[period] = bit
+        first_states[period] = x1
+        second_states[period] = x2
+        bit = 1 if x1 + x2 > 0 else 0
+    return bits, first_states, second_states
+
+
+def weights(periods):
+    """Cascade-of-integrators weights of the bits fed back, periods down to 1."""
+    return np.arange(periods, 0, -1, dtype=float)
+
+
+def decimate(bits):
+    return float(weights(len(bits)) @ bits)
+
+
+def noise_weighting(periods):
+    """Sum of the squared weights over the squared sum: how a noise sampled once a period averages."""
+    values = weights(periods)
+    return float(values @ values / values.sum() ** 2)
+
+
+def errors(levels, calibration, periods, bits, leak1=0.0, leak2=0.0, shift=0.0, a2=NTF_A2):
+    """Errors in LSB at each level after the two-point calibration, all inputs moved by shift (in span)."""
+    if len(calibration) != 2 or calibration[0] == calibration[1]:
+        raise HandError(f"the calibration needs two different inputs, not {calibration!r}")
+    low, high = calibration
+
+    def code(level):
+        return decimate(conversion(level + shift, periods, a2, leak1, leak2)[0])
+
+    code_low, code_high = code(low), code(high)
+    if code_low == code_high:
+        raise HandError(f"the calibration inputs {low:g} and {high:g} give the same code")
+    scale = (high - low) / (code_high - code_low)
+    return [((low + (code(level) - code_low) * scale) - level) * (1 << bits) for level in levels]
+
+
+@dataclass(frozen=True)
+class GainRow:
+    gain_db: float | None
+    leak1: float
+    leak2: float
+    exact: float
+    median: float
+    high: float
+
+
+def gain_row(caps, input_f, gain_db, levels, calibration, periods, bits):
+    """Worst error over the levels at no offset, and its median and 90th percentile over the offsets."""
+    if gain_db is None:
+        leak1 = leak2 = 0.0
+    else:
+        leak1, leak2 = leaks(caps, input_f, 10 ** (gain_db / 20))
+    worst = []
+    for shift in SHIFTS_LSB:
+        found = errors(levels, calibration, periods, bits, leak1, leak2, shift / (1 << bits), caps.a2)
+        worst.append(max(abs(value) for value in found))
+    exact = worst[SHIFTS_LSB.index(0.0)]
+    return GainRow(gain_db, leak1, leak2, exact, float(np.median(worst)), float(np.percentile(worst, 90)))
+
+
+def gain_table(caps, input_f, levels, calibration, periods, bits, gains_db=GAINS_DB):
+    check_ntf(caps)
+    return [gain_row(caps, input_f, gain, levels, calibration, periods, bits) for gain in (None, *gains_db)]
+
+
+def required_gain(rows, limit_lsb=1.0):
+    """Least tabulated gain from which the median error stays within the limit at every greater gain."""
+    finite = sorted((row for row in rows if row.gain_db is not None), key=lambda row: row.gain_db)
+    if not finite:
+        raise HandError("no gain in the table")
+    needed = None
+    for row in reversed(finite):
+        if row.median > limit_lsb:
+            break
+        needed = row.gain_db
+    return needed
+
+
+# swing
+
+@dataclass(frozen=True)
+class Swing:
+    name: str
+    first_low: float
+    first_high: float
+    second_low: float
+    second_high: float
+
+    def scaled(self, volts):
+        return Swing(self.name, self.first_low * volts, self.first_high * volts, self.second_low * volts,
+                     self.second_high * volts)
+
+    @property
+    def low(self):
+        return min(self.first_low, self.second_low)
+
+    @property
+    def high(self):
+        return max(self.first_high, self.second_high)
+
+
+def states(level, periods, a2=NTF_A2):
+    _, first, second = conversion(level, periods, a2)
+    return Swing(f"{level:g}", float(first.min()), float(first.max()), float(second.min()), float(second.max()))
+
+
+def worst(swings, name):
+    if not swings:
+        raise HandError("no conversion to take the worst swing of")
+    return Swing(name, min(item.first_low for item in swings), max(item.first_high for item in swings),
+                 min(item.second_low for item in swings), max(item.second_high for item in swings))
+
+
+def swing(caps, span_v, levels, periods, ends=(0.02, 0.98), points=DENSE_POINTS):
+    """Outputs of both integrators in volts from their rest level: each level, the worst over the
+    claimed range and the span's ends."""
+    span_v = positive(span_v, "the reference span")
+    check_ntf(caps)
+    volts = caps.a1 * span_v
+    rows = [states(fraction(level, "an input"), periods, caps.a2).scaled(volts) for level in levels]
+    dense = np.linspace(min(levels), max(levels), points)
+    rows.append(worst([states(level, periods, caps.a2) for level in dense], "claimed range").scaled(volts))
+    rows += [states(fraction(level, "an end"), periods, caps.a2).scaled(volts) for level in ends]
+    return rows
+
+
+def margins(row, low_v, high_v):
+    """Room left under the gain-holding range, below and above the rest level (negative outside)."""
+    if not low_v < 0 < high_v:
+        raise HandError(f"the range where the gain holds must straddle the rest level, not {low_v:g} to {high_v:g} V")
+    return row.low - low_v, high_v - row.high
+
+
+# settling
+
+def allowance(bits, step_fraction):
+    """Error per period, as a fraction of the first integrator's largest step, that moves the
+    conversion by 1 LSB. The decimator's weights sum to one once normalised, so an error of e of
+    the span in every period moves the result by e, and the largest step is step_fraction of the
+    span times a1."""
+    return 1 / ((1 << bits) * fraction(step_fraction, "the largest step"))
+
+
+def asymmetry(delta, levels, calibration, bits):
+    """Worst error in LSB after calibration where a rising step settles delta (a fraction) further
+    than a falling one. The loop then balances p (1 - u)(1 - e_fall) against (1 - p) u (1 - e_rise),
+    so the density bends by about u (1 - u) delta, and calibration takes out only its line."""
+    def bend(level):
+        rise = 1 - delta
+        return level * rise / (level * rise + (1 - level)) - level
+
+    return max(abs(value) for value in calibrated(bend, levels, calibration)) * (1 << bits)
+
+
+def tail(fraction_left, periods, first_peak, bits):
+    """Error in LSB where each step leaves fraction_left of itself to the next period.
+
+    A tail filters the first integrator's input by 1 - t + t z^-1, whose gain at DC is one, so over
+    a conversion only the last step's share is missing: t times the first state over the sum of
+    the weights.
+    """
+    return abs(fraction_left) * abs(first_peak) / weights(periods).sum() * (1 << bits)
+
+
+# kT/C
+
+def temperature_k(temp_c):
+    if not spec.is_number(temp_c) or temp_c < -273.15:
+        raise HandError(f"a temperature in C, not {temp_c!r}")
+    return temp_c + 273.15
+
+
+def sampled_noise(caps, temp_c, periods):
+    """Input-referred rms of kT/C after decimation, in volts, and the rms of one period.
+
+    C11 takes kT/C when it samples and again when it is discharged into the summing node, and the
+    reference capacitor does the same, which is referred to the input through C11.
+    """
+    energy = BOLTZMANN * temperature_k(temp_c)
+    period = math.sqrt(2 * energy / caps.c11 * (1 + caps.cref / caps.c11))
+    return period * math.sqrt(noise_weighting(periods)), period
+
+
+def least_c11(span_v, bits, budget_lsb, temp_c, periods, cref_ratio):
+    """Least C11 whose sampled noise stays within budget_lsb rms."""
+    lsb = positive(span_v, "the reference span") / (1 << bits)
+    allowed = positive(budget_lsb, "the noise budget") * lsb
+    energy = BOLTZMANN * temperature_k(temp_c)
+    return 2 * energy * (1 + cref_ratio) * noise_weighting(periods) / allowed ** 2
+
+
+# the reference ladder (design review D9)
+
+@dataclass(frozen=True)
+class Ladder:
+    current_a: float
+    total_ohm: float
+    taps: dict
+
+    def tap(self, name):
+        if name not in self.taps:
+            raise HandError(f"the ladder has no tap {name}")
+        return self.taps[name]
+
+
+def ladder(vdd, ratios, current_a):
+    """Thevenin resistance of each tap of a ladder from VDD to VSS that draws current_a."""
+    vdd = positive(vdd, "VDD")
+    total = vdd / positive(current_a, "the ladder current")
+    taps = {}
+    for name, ratio in ratios.items():
+        if not spec.is_number(ratio) or not 0 < ratio < 1:
+            raise HandError(f"tap {name} must sit between the rails, not at {ratio!r} VDD")
+        taps[name] = total * ratio * (1 - ratio)
+    return Ladder(current_a, total, taps)
+
+
+def s_curve(level, c11, fs_hz, top_ohm, bottom_ohm):
+    """Error in span of the estimate of a converter whose C11 is discharged onto VREFP or VREFN by the bit.
+
+    VREFP then gives C11 (VREFP - VIN) in the periods of a one and VREFN gives C11 (VIN - VREFN) in
+    the periods of a zero, so each tap sags by its resistance times the mean current, and the loop
+    balances against the sagged levels. With equal taps this is -k p (1 - p)(1 - 2 p), k = R fs C11.
+    """
+    level = fraction(level, "an input")
+    return fs_hz * c11 * level * (1 - level) * (level * top_ohm - (1 - level) * bottom_ohm)
+
+
+def s_curve_loop(level, periods, k_top, k_bottom, rounds=6):
+    """The same error from the loop itself, with the taps sagged by the mean charge of the
+    conversion before, repeated until the bit density settles."""
+    density = level
+    sag_top = sag_bottom = 0.0
+    for _ in range(rounds):
+        sag_top = k_top * density * (1 - level)
+        sag_bottom = k_bottom * (1 - density) * level
+        # a one feeds back VREFP less its sag, a zero VREFN plus its sag, both in span
+        x1 = x2 = 0.0
+        bit = 0
+        bits = np.empty(periods)
+        for period in range(periods):
+            x2 += NTF_A2 * x1
+            feedback = (1 - sag_top) if bit else sag_bottom
+            x1 += level - feedback
+            bits[period] = bit
+            bit = 1 if x1 + x2 > 0 else 0
+        density = float(bits.mean())
+    ideal = decimate(conversion(level, periods)[0])
+    return (decimate(bits) - ideal) / weights(periods).sum()
+
+
+def calibrated(function, levels, calibration):
+    """Values of function at levels less the line through its values at the calibration inputs."""
+    low, high = calibration
+    at_low, at_high = function(low), function(high)
+    return [function(level) - (at_low + (level - low) * (at_high - at_low) / (high - low)) for level in levels]
+
+
+def residue(cref, fs_hz, tap_ohm, error_v, span_v):
+    """Tap error in span once each tap's charge per period is fixed: only the summing node's own
+    error, the output over A, still changes the charge that the reference capacitor takes back."""
+    return tap_ohm * fs_hz * cref * positive(error_v, "the summing node's error") / positive(span_v, "the span")
