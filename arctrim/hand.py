@@ -101,7 +101,7 @@ def capacitors(sizing):
 
 
 def check_ntf(caps):
-    if abs(caps.a2 - NTF_A2) > A2_TOLERANCE:
+    if not abs(caps.a2 - NTF_A2) <= A2_TOLERANCE:
         raise HandError(f"C21:C22 is {caps.a2:.4g}, but the loop needs {NTF_A2:g} for NTF = (1 - z^-1)^2")
 
 
@@ -115,8 +115,7 @@ def leaks(caps, input_f, gain):
     sampling), so its share of the error voltage, the output over A, is lost each period.
     """
     gain = positive(gain, "gain")
-    input_f = float(input_f)
-    if not math.isfinite(input_f) or input_f < 0:
+    if not spec.is_number(input_f) or not math.isfinite(input_f) or input_f < 0:
         raise HandError(f"the amplifier's input capacitance must be zero or more, not {input_f!r}")
     first = (caps.c11 + caps.cref + input_f) / (gain * caps.c12 * (1 + 1 / gain))
     second = (caps.c21 + input_f) / (gain * caps.c22 * (1 + 1 / gain))
@@ -157,6 +156,8 @@ def decimate(bits):
 
 def noise_weighting(periods):
     """Sum of the squared weights over the squared sum: how a noise sampled once a period averages."""
+    if not isinstance(periods, int) or periods < 1:
+        raise HandError(f"a conversion has at least one period, not {periods!r}")
     values = weights(periods)
     return float(values @ values / values.sum() ** 2)
 
@@ -213,6 +214,8 @@ def required_gain(rows, limit_lsb=1.0):
         raise HandError("no gain in the table")
     needed = None
     for row in reversed(finite):
+        if not math.isfinite(row.median):
+            raise HandError(f"the median error at {row.gain_db:g} dB is not a number")
         if row.median > limit_lsb:
             break
         needed = row.gain_db
@@ -259,6 +262,8 @@ def swing(caps, span_v, levels, periods, ends=(0.02, 0.98), points=DENSE_POINTS)
     claimed range and the span's ends."""
     span_v = positive(span_v, "the reference span")
     check_ntf(caps)
+    if not levels:
+        raise HandError("no input to take the swing at")
     volts = caps.a1 * span_v
     rows = [states(fraction(level, "an input"), periods, caps.a2).scaled(volts) for level in levels]
     dense = np.linspace(min(levels), max(levels), points)
@@ -281,13 +286,18 @@ def allowance(bits, step_fraction):
     conversion by 1 LSB. The decimator's weights sum to one once normalised, so an error of e of
     the span in every period moves the result by e, and the largest step is step_fraction of the
     span times a1."""
-    return 1 / ((1 << bits) * fraction(step_fraction, "the largest step"))
+    step_fraction = fraction(step_fraction, "the largest step")
+    if step_fraction == 0:
+        raise HandError("the largest step must be above zero")
+    return 1 / ((1 << bits) * step_fraction)
 
 
 def asymmetry(delta, levels, calibration, bits):
     """Worst error in LSB after calibration where a rising step settles delta (a fraction) further
     than a falling one. The loop then balances p (1 - u)(1 - e_fall) against (1 - p) u (1 - e_rise),
     so the density bends by about u (1 - u) delta, and calibration takes out only its line."""
+    if not spec.is_number(delta) or not math.isfinite(delta) or abs(delta) >= 1:
+        raise HandError(f"the difference of the settling errors must be a fraction under 1, not {delta!r}")
     def bend(level):
         rise = 1 - delta
         return level * rise / (level * rise + (1 - level)) - level
@@ -308,7 +318,7 @@ def tail(fraction_left, periods, first_peak, bits):
 # kT/C
 
 def temperature_k(temp_c):
-    if not spec.is_number(temp_c) or temp_c < -273.15:
+    if not spec.is_number(temp_c) or not math.isfinite(temp_c) or temp_c < -273.15:
         raise HandError(f"a temperature in C, not {temp_c!r}")
     return temp_c + 273.15
 
@@ -326,6 +336,8 @@ def sampled_noise(caps, temp_c, periods):
 
 def least_c11(span_v, bits, budget_lsb, temp_c, periods, cref_ratio):
     """Least C11 whose sampled noise stays within budget_lsb rms."""
+    if not spec.is_number(cref_ratio) or not math.isfinite(cref_ratio) or cref_ratio < 0:
+        raise HandError(f"the reference capacitor's share of C11 must be zero or more, not {cref_ratio!r}")
     lsb = positive(span_v, "the reference span") / (1 << bits)
     allowed = positive(budget_lsb, "the noise budget") * lsb
     energy = BOLTZMANN * temperature_k(temp_c)
@@ -372,6 +384,8 @@ def s_curve(level, c11, fs_hz, top_ohm, bottom_ohm):
 def s_curve_loop(level, periods, k_top, k_bottom, rounds=6):
     """The same error from the loop itself, with the taps sagged by the mean charge of the
     conversion before, repeated until the bit density settles."""
+    if rounds < 1:
+        raise HandError("the loop needs at least one round")
     density = level
     sag_top = sag_bottom = 0.0
     for _ in range(rounds):
@@ -395,6 +409,8 @@ def s_curve_loop(level, periods, k_top, k_bottom, rounds=6):
 def calibrated(function, levels, calibration):
     """Values of function at levels less the line through its values at the calibration inputs."""
     low, high = calibration
+    if low == high:
+        raise HandError(f"the calibration needs two different inputs, not {calibration!r}")
     at_low, at_high = function(low), function(high)
     return [function(level) - (at_low + (level - low) * (at_high - at_low) / (high - low)) for level in levels]
 
@@ -403,3 +419,43 @@ def residue(cref, fs_hz, tap_ohm, error_v, span_v):
     """Tap error in span once each tap's charge per period is fixed: only the summing node's own
     error, the output over A, still changes the charge that the reference capacitor takes back."""
     return tap_ohm * fs_hz * cref * positive(error_v, "the summing node's error") / positive(span_v, "the span")
+
+
+# the report of arctrim hand
+
+def ladder_of(sizing, vdd):
+    table = sizing.get("ladder")
+    if not isinstance(table, dict) or "current_ua" not in table:
+        raise HandError("design/sizing.toml has no size ladder.current_ua")
+    bias = sizing.get("bias", {})
+    ratios = {}
+    for name in ("vrefp", "vcm", "vrefn"):
+        key = f"{name}_ratio"
+        if key not in bias:
+            raise HandError(f"design/sizing.toml has no size bias.{key}")
+        ratios[name] = bias[key]
+    if not ratios["vrefn"] < ratios["vcm"] < ratios["vrefp"]:
+        raise HandError(f"the taps must lie in the order VREFN < VCM < VREFP, not {ratios}")
+    return ladder(vdd, ratios, positive(table["current_ua"], "ladder.current_ua") * 1e-6), ratios
+
+
+def gain_lines(rows, needed, limit_db):
+    lines = ["| gain dB | leak of the first integrator % | of the second % | worst at the nine inputs LSB "
+             "| median over offsets LSB | 90th percentile LSB |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        gain = "no leak" if row.gain_db is None else f"{row.gain_db:g}"
+        lines.append(f"| {gain} | {row.leak1 * 100:.2f} | {row.leak2 * 100:.2f} | {row.exact:.2f} | {row.median:.2f} "
+                     f"| {row.high:.2f} |")
+    lines.append(f"required gain: {needed:g} dB (the median stays within 1 LSB from there up), "
+                 f"the amp_gain row asks {limit_db:g} dB" if needed is not None else
+                 "required gain: none of the tabulated gains keeps the median within 1 LSB")
+    return lines
+
+
+def swing_lines(rows, title):
+    lines = [f"{title}", "| input | first integrator low V | high V | second integrator low V | high V |",
+             "|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.name} | {row.first_low:+.3f} | {row.first_high:+.3f} | {row.second_low:+.3f} "
+                     f"| {row.second_high:+.3f} |")
+    return lines
