@@ -147,8 +147,6 @@ def test_bad_leak_input_fails(input_f, gain, words):
         hand.leaks(CAPS, input_f, gain)
 
 
-@pytest.mark.xfail(strict=True, reason="leaks() converts the input capacitance with float(), so a string or true "
-                                       "is taken as a number and None raises TypeError")
 @pytest.mark.parametrize("input_f", ["110e-15", True, None])
 def test_garbled_input_capacitance_fails(input_f):
     with pytest.raises(HandError):
@@ -176,7 +174,6 @@ def test_ideal_loop_at_half_the_span_gives_half_the_code():
     assert hand.decimate(bits) == 1040
 
 
-@pytest.mark.xfail(strict=True, reason="noise_weighting(0) divides 0 by 0 and returns nan with a RuntimeWarning")
 @pytest.mark.filterwarnings("ignore:invalid value")
 def test_noise_weighting_of_no_period_fails():
     with pytest.raises(HandError):
@@ -248,7 +245,6 @@ def test_table_without_a_gain_fails(rows):
         hand.required_gain(rows)
 
 
-@pytest.mark.xfail(strict=True, reason="required_gain() tests median > limit, so a nan median counts as within 1 LSB")
 def test_nan_median_fails():
     with pytest.raises(HandError):
         hand.required_gain([gain_row(40, math.nan), gain_row(50, 0.5)])
@@ -284,7 +280,6 @@ def test_swing_of_an_input_outside_the_span_fails():
         hand.swing(CAPS, SPAN_V, (0.5, 1.2), PERIODS)
 
 
-@pytest.mark.xfail(strict=True, reason="swing() takes min() of an empty list of levels and raises a bare ValueError")
 def test_swing_without_levels_fails():
     with pytest.raises(HandError):
         hand.swing(CAPS, SPAN_V, (), PERIODS)
@@ -342,8 +337,6 @@ def test_allowance_of_a_step_outside_the_span_fails(step):
         hand.allowance(BITS, step)
 
 
-@pytest.mark.xfail(strict=True, reason="allowance() checks its step with fraction(), which takes 0, and then divides "
-                                       "by it (ZeroDivisionError)")
 def test_allowance_of_no_step_fails():
     with pytest.raises(HandError):
         hand.allowance(BITS, 0)
@@ -368,7 +361,6 @@ def test_asymmetry_of_either_sign(delta):
     assert expected == pytest.approx((0.25 - 0.15 * 0.85) * abs(delta) * 1024, rel=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="asymmetry() takes delta unchecked, so a nan delta returns nan")
 def test_asymmetry_of_nan_fails():
     with pytest.raises(HandError):
         hand.asymmetry(math.nan, LEVELS, CALIBRATION, BITS)
@@ -400,7 +392,6 @@ def test_temperature_down_to_absolute_zero():
             hand.temperature_k(temp_c)
 
 
-@pytest.mark.xfail(strict=True, reason="temperature_k() only tests temp_c < -273.15, which nan passes")
 def test_nan_temperature_fails():
     with pytest.raises(HandError):
         hand.temperature_k(math.nan)
