@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, accuracy, benches, draw, gmid, handcheck, netlist, spec, start, study, sweep, variant
+from arctrim import ROOT, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -51,6 +51,10 @@ def step_trim_sweep(arguments):
 
 def step_trim_study(arguments):
     show([study.trim_study(run=arguments.run)])
+
+
+def step_hand(arguments):
+    hand.hand(run=arguments.run, extracted=arguments.extracted)
 
 
 def step_hand_check(arguments):
@@ -119,6 +123,7 @@ STEPS = {
     "derived": (step_derived, "print the bandwidth, power, ENOB and figures of merit that the inputs give", False),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner", True),
     "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
+    "hand": (step_hand, "print the hand equations of the integrators with the runs that check them", True),
     "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27", True),
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
     "bench-accuracy": (step_bench_accuracy, "compare the amp bench's operating points with tight-tolerance ones",
@@ -144,6 +149,9 @@ def main(argv=None):
         if name == "variant":
             command.add_argument("names", nargs="*", metavar="NAME", help="variants to run")
             command.add_argument("--jobs", type=int, help="cores that signoff may use")
+        if name == "hand":
+            command.add_argument("--extracted", action="store_true",
+                                 help="run the settle bench on the extracted sbamp as well (make views first)")
         if name == "bench-accuracy":
             command.add_argument("--tolerances", help="option line for the bench's own analyses, such as 'reltol=1e-2'")
             command.add_argument("--ngbehavior", default="hsa", help="compatibility mode of the runs, or none")

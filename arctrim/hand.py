@@ -459,3 +459,169 @@ def swing_lines(rows, title):
         lines.append(f"| {row.name} | {row.first_low:+.3f} | {row.first_high:+.3f} | {row.second_low:+.3f} "
                      f"| {row.second_high:+.3f} |")
     return lines
+
+
+def figure(figures, name, where):
+    value = figures.get(name)
+    if not spec.is_number(value) or not math.isfinite(value):
+        raise HandError(f"{where}: figure {name} is missing or garbled ({value!r})")
+    return float(value)
+
+
+def inv2(figures, where):
+    """INV2's input capacitance to AC ground and its input-to-output overlap, from the op."""
+    def both(quantity):
+        return sum(figure(figures, f"settle_{quantity}_{side}", where) for side in ("p", "n"))
+
+    return both("cgg") + both("cgso"), both("cgdo")
+
+
+EDGES = ("rise", "fall")
+SETTLE_FIGURES = ("step_v", "ideal_v", "tau_ns", "half_pct", "period_pct", "final_pct")
+
+
+def settle_figures(figures, where):
+    return {edge: {name: figure(figures, f"settle_{name}_{edge}", where) for name in SETTLE_FIGURES}
+            for edge in EDGES}
+
+
+def hand(run=None, extracted=False, root=None):
+    """Prints the hand equations of the integrators next to the runs that check them."""
+    from pathlib import Path
+
+    from arctrim import ROOT, netlist, run_name, settle
+
+    root = root or ROOT
+    run = run or run_name("hand")
+    limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
+    inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
+    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    caps = capacitors(sizing)
+    check_ntf(caps)
+    vdd = inputs.supply.vdd
+    periods = inputs.clock.osr
+    bits = inputs.converter.bits
+    fs_hz = inputs.clock.fs_hz
+    levels = inputs.converter.inputs
+    calibration = inputs.converter.calibration
+    gain_min = limits.spec("amp_gain").min
+    taps, ratios = ladder_of(sizing, vdd)
+    span = (ratios["vrefp"] - ratios["vrefn"]) * vdd
+    lsb = span / (1 << bits)
+
+    # the runs
+    schematic = settle.settle(run=f"{run}-settle", root=root)
+    layout = settle.settle(run=f"{run}-settle-extracted", extracted=True, root=root) if extracted else []
+    ranges = settle.swing(run=f"{run}-swing", root=root)
+    noise = settle.kt_c(run=f"{run}-ktc", root=root)
+    typical = next((result for result in schematic if result.corner == "tt_27"), None)
+    if typical is None:
+        raise HandError("the settle run has no tt_27 corner to read INV2's capacitances from")
+    input_f, bridge_f = inv2(typical.figures, "settle at tt_27")
+
+    print(f"{run}: hand equations of the integrators, {periods} periods, {bits} bits, span {span:.3f} V "
+          f"(LSB {lsb * 1e3:.3f} mV)")
+    print()
+    print("capacitors, one cap_mim_m3_1 unit of "
+          f"{sizing['capbank']['unit_w']:g} x {sizing['capbank']['unit_l']:g} um = {caps.unit * 1e15:.2f} fF")
+    for name in NAMES:
+        print(f"{name} = {sizing['capbank'][name + '_units']} units, {getattr(caps, name) * 1e15:.1f} fF")
+    print(f"total = {caps.total * 1e15:.1f} fF, a1 = C11/C12 = {caps.a1:.3f}, a2 = C21/C22 = {caps.a2:.3f}")
+    print(f"INV2 at tt_27: input capacitance (cgg + cgso) {input_f * 1e15:.1f} fF, "
+          f"input-to-output overlap (cgdo) {bridge_f * 1e15:.1f} fF")
+
+    # gain
+    print()
+    print("required gain: error after two-point calibration at the nine inputs, integrators leaking "
+          "through C11, the reference capacitor and INV2's input")
+    rows = gain_table(caps, input_f, levels, calibration, periods, bits)
+    for line in gain_lines(rows, required_gain(rows), gain_min):
+        print(line)
+    bridged = replace(caps, c12=caps.c12 + bridge_f, c22=caps.c22 + bridge_f)
+    for gain in (gain_min, 40):
+        row = gain_row(bridged, input_f, gain, levels, calibration, periods, bits)
+        print(f"with the overlap on C12 and C22 (a2 = {bridged.a2:.3f}), {gain:g} dB: median {row.median:.2f} LSB, "
+              f"90th percentile {row.high:.2f} LSB")
+
+    # swing
+    print()
+    nominal = swing(caps, span, levels, periods)
+    halved = swing(caps.halved_c12(), span, levels, periods)
+    for title, found in (("swing from the rest level, committed capacitors", nominal),
+                         ("swing with C12 halved", halved)):
+        for line in swing_lines(found, title):
+            print(line)
+    claimed = next(row for row in nominal if row.name == "claimed range")
+    claimed_half = next(row for row in halved if row.name == "claimed range")
+    print("| corner | rest V | gain holds from V | to V | room below, committed mV | above mV "
+          "| room below, C12 halved mV | above mV |")
+    print("|---|---|---|---|---|---|---|---|")
+    for result in ranges:
+        where = f"swing at {result.corner}"
+        rest = figure(result.figures, "swing_rest_v", where)
+        low = figure(result.figures, "swing_low_v", where) - rest
+        high = figure(result.figures, "swing_high_v", where) - rest
+        below, above = margins(claimed, low, high)
+        below_half, above_half = margins(claimed_half, low, high)
+        print(f"| {result.corner} | {rest:.3f} | {low:+.3f} | {high:+.3f} | {below * 1e3:.0f} | {above * 1e3:.0f} "
+              f"| {below_half * 1e3:.0f} | {above_half * 1e3:.0f} |")
+
+    # settling
+    print()
+    step_fraction = settle.STEP
+    first_peak = max(abs(claimed.first_low), abs(claimed.first_high)) / (caps.a1 * span)
+    print(f"settling budget: an error of {allowance(bits, step_fraction) * 100:.3f}% of the largest step "
+          f"({step_fraction:g} of the span times a1) in every period moves the result by 1 LSB")
+    print("| cell | corner | edge | tau ns | hand tau ns | naive tau ns | at half period % | at one period % "
+          "| final short of C11/C12 % | tail LSB | rise against fall LSB |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for cell, results in (("schematic", schematic), ("extracted", layout)):
+        for result in results:
+            found = settle_figures(result.figures, f"settle at {result.corner}")
+            tau_hand = tau_naive = None
+            if cell == "schematic":
+                tau_hand, tau_naive = settle.hand_tau(result.figures, caps, inputs.amplifier.load_f)
+            delta = (found["rise"]["half_pct"] - found["fall"]["half_pct"]) / 100
+            for edge in EDGES:
+                values = found[edge]
+                hand_text = f"{tau_hand * 1e9:.2f}" if tau_hand else "op on the schematic only"
+                naive_text = f"{tau_naive * 1e9:.2f}" if tau_naive else ""
+                print(f"| {cell} | {result.corner} | {edge} | {values['tau_ns']:.2f} | {hand_text} | {naive_text} "
+                      f"| {values['half_pct']:+.3f} | {values['period_pct']:+.3f} | {values['final_pct']:+.2f} "
+                      f"| {tail(values['period_pct'] / 100, periods, first_peak, bits):.3f} "
+                      f"| {asymmetry(delta, levels, calibration, bits):.2f} |")
+
+    # kT/C
+    print()
+    hot = max(corner.temp for corner in limits.corners)
+    budget = limits.spec("input_noise").max / math.sqrt(2)
+    total, one = sampled_noise(caps, hot, periods)
+    print(f"kT/C at {hot:g} C: {one * 1e6:.1f} uV rms a period, {total * 1e6:.1f} uV rms after decimation "
+          f"({noise_weighting(periods):.5f} of the power), {total / lsb:.3f} LSB")
+    print(f"least C11 for half the input_noise row's power ({budget:.3f} LSB rms): "
+          f"{least_c11(span, bits, budget, hot, periods, caps.cref / caps.c11) * 1e15:.1f} fF")
+    print(f"noise cross-check at {noise['corner']}: .noise {noise['noise_v'] * 1e6:.1f} uV rms, "
+          f"sqrt(kT/C) {noise['hand_v'] * 1e6:.1f} uV rms with C = {noise['capacitance_f'] * 1e15:.2f} fF, "
+          f"ratio {noise['ratio']:.3f}")
+
+    # ladder
+    print()
+    first_error = max(abs(claimed.first_low), abs(claimed.first_high)) / (10 ** (gain_min / 20))
+    print(f"ladder: {taps.current_a * 1e6:g} uA from {vdd:g} V, {taps.total_ohm / 1e3:.0f} kOhm in all")
+    for name in ("vrefp", "vcm", "vrefn"):
+        print(f"tap {name} at {ratios[name]:g} VDD = {ratios[name] * vdd:.3f} V, {taps.tap(name) / 1e3:.0f} kOhm")
+    top, bottom = taps.tap("vrefp"), taps.tap("vrefn")
+    print("| input | S-shaped error, closed form LSB | by the loop LSB | after calibration LSB |")
+    print("|---|---|---|---|")
+    closed = calibrated(lambda level: s_curve(level, caps.c11, fs_hz, top, bottom), levels, calibration)
+    for level, after in zip(levels, closed):
+        loop = s_curve_loop(level, periods, top * fs_hz * caps.c11, bottom * fs_hz * caps.c11)
+        print(f"| {level:g} | {s_curve(level, caps.c11, fs_hz, top, bottom) * (1 << bits):+.2f} "
+              f"| {loop * (1 << bits):+.2f} | {after * (1 << bits):+.2f} |")
+    print(f"equal taps of {top / 1e3:.0f} kOhm: k = R fs C11 = {top * fs_hz * caps.c11:.4f}, "
+          f"peak {top * fs_hz * caps.c11 * S_CURVE_PEAK * (1 << bits):.1f} LSB")
+    print(f"residue with a fixed charge a period: summing node error {first_error * 1e3:.2f} mV at {gain_min:g} dB, "
+          f"{residue(caps.cref, fs_hz, top, first_error, span) * (1 << bits):.3f} LSB on VREFP")
+    sampled = (max(levels) - min(levels)) * span
+    print(f"VCM, were C11 to sample through sbamp's reset switch: {taps.tap('vcm') * fs_hz * caps.c11 * sampled * 1e3:.1f} mV "
+          f"over the claimed range")
