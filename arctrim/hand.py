@@ -9,10 +9,12 @@ from arctrim import spec
 
 BOLTZMANN = 1.380649e-23
 
-# cap_mim_m3_1 at the typical corner: area and fringe capacitance, and the shrink of each drawn edge
+# cap_mim_m3_1 as the kit's combined library models it at every corner of the limits: area capacitance
+# only, on a plate grown by 0.15 um in each direction
 MIM_AREA_F_UM2 = 2.00e-15
-MIM_FRINGE_F_UM = 0.19e-15
-MIM_SHRINK_UM = 0.025
+MIM_GROWTH_UM = 0.15
+# the least side that the kit's layout generator draws
+MIM_LEAST_UM = 2.0
 
 # The loop's second coefficient. With both outputs summed at unit weight by the level shift, it
 # gives NTF = (1 - z^-1)^2 whatever the first coefficient is.
@@ -46,12 +48,12 @@ def fraction(value, name):
 
 
 def unit_capacitance(width_um, length_um):
-    """One cap_mim_m3_1 of the drawn size at the typical corner, in farads."""
-    width = positive(width_um, "unit_w") - MIM_SHRINK_UM
-    length = positive(length_um, "unit_l") - MIM_SHRINK_UM
-    if width <= 0 or length <= 0:
-        raise HandError(f"a MiM unit of {width_um:g} by {length_um:g} um has no area")
-    return MIM_AREA_F_UM2 * width * length + MIM_FRINGE_F_UM * 2 * (width + length)
+    """One cap_mim_m3_1 of the drawn size, in farads."""
+    width = positive(width_um, "unit_w")
+    length = positive(length_um, "unit_l")
+    if min(width, length) < MIM_LEAST_UM:
+        raise HandError(f"a MiM unit of {width:g} by {length:g} um is under the {MIM_LEAST_UM:g} um that the kit draws")
+    return MIM_AREA_F_UM2 * (width + MIM_GROWTH_UM) * (length + MIM_GROWTH_UM)
 
 
 @dataclass(frozen=True)
@@ -461,35 +463,25 @@ def swing_lines(rows, title):
     return lines
 
 
-def figure(figures, name, where):
-    value = figures.get(name)
-    if not spec.is_number(value) or not math.isfinite(value):
-        raise HandError(f"{where}: figure {name} is missing or garbled ({value!r})")
-    return float(value)
-
-
-def inv2(figures, where):
+def inv2(operating_point, where):
     """INV2's input capacitance to AC ground and its input-to-output overlap, from the op."""
     def both(quantity):
-        return sum(figure(figures, f"settle_{quantity}_{side}", where) for side in ("p", "n"))
+        total = 0.0
+        for side in ("p", "n"):
+            value = operating_point.get(f"settle_{quantity}_{side}")
+            if not spec.is_number(value) or not math.isfinite(value) or value < 0:
+                raise HandError(f"{where}: figure settle_{quantity}_{side} is missing or garbled ({value!r})")
+            total += value
+        return total
 
     return both("cgg") + both("cgso"), both("cgdo")
-
-
-EDGES = ("rise", "fall")
-SETTLE_FIGURES = ("step_v", "ideal_v", "tau_ns", "half_pct", "period_pct", "final_pct")
-
-
-def settle_figures(figures, where):
-    return {edge: {name: figure(figures, f"settle_{name}_{edge}", where) for name in SETTLE_FIGURES}
-            for edge in EDGES}
 
 
 def hand(run=None, extracted=False, root=None):
     """Prints the hand equations of the integrators next to the runs that check them."""
     from pathlib import Path
 
-    from arctrim import ROOT, netlist, run_name, settle
+    from arctrim import ROOT, benches, netlist, run_name, settle
 
     root = root or ROOT
     run = run or run_name("hand")
@@ -514,10 +506,10 @@ def hand(run=None, extracted=False, root=None):
     layout = settle.settle(run=f"{run}-settle-extracted", extracted=True, root=root) if extracted else []
     ranges = settle.swing(run=f"{run}-swing", root=root)
     noise = settle.kt_c(run=f"{run}-ktc", root=root)
-    typical = next((result for result in schematic if result.corner == "tt_27"), None)
+    typical = next((record for record in schematic if record.corner == "tt_27"), None)
     if typical is None:
         raise HandError("the settle run has no tt_27 corner to read INV2's capacitances from")
-    input_f, bridge_f = inv2(typical.figures, "settle at tt_27")
+    input_f, bridge_f = inv2(typical.operating_point or {}, "settle at tt_27")
 
     print(f"{run}: hand equations of the integrators, {periods} periods, {bits} bits, span {span:.3f} V "
           f"(LSB {lsb * 1e3:.3f} mV)")
@@ -556,40 +548,47 @@ def hand(run=None, extracted=False, root=None):
     print("| corner | rest V | gain holds from V | to V | room below, committed mV | above mV "
           "| room below, C12 halved mV | above mV |")
     print("|---|---|---|---|---|---|---|---|")
-    for result in ranges:
-        where = f"swing at {result.corner}"
-        rest = figure(result.figures, "swing_rest_v", where)
-        low = figure(result.figures, "swing_low_v", where) - rest
-        high = figure(result.figures, "swing_high_v", where) - rest
+    for found in ranges:
+        low, high = found.low_v - found.rest_v, found.high_v - found.rest_v
         below, above = margins(claimed, low, high)
         below_half, above_half = margins(claimed_half, low, high)
-        print(f"| {result.corner} | {rest:.3f} | {low:+.3f} | {high:+.3f} | {below * 1e3:.0f} | {above * 1e3:.0f} "
+        print(f"| {found.corner} | {found.rest_v:.3f} | {low:+.3f} | {high:+.3f} | {below * 1e3:.0f} | {above * 1e3:.0f} "
               f"| {below_half * 1e3:.0f} | {above_half * 1e3:.0f} |")
 
     # settling
     print()
-    step_fraction = settle.STEP
+    step_fraction = benches.SETTLE_STEP
     first_peak = max(abs(claimed.first_low), abs(claimed.first_high)) / (caps.a1 * span)
     print(f"settling budget: an error of {allowance(bits, step_fraction) * 100:.3f}% of the largest step "
           f"({step_fraction:g} of the span times a1) in every period moves the result by 1 LSB")
-    print("| cell | corner | edge | tau ns | hand tau ns | naive tau ns | at half period % | at one period % "
-          "| final short of C11/C12 % | tail LSB | rise against fall LSB |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
-    for cell, results in (("schematic", schematic), ("extracted", layout)):
-        for result in results:
-            found = settle_figures(result.figures, f"settle at {result.corner}")
-            tau_hand = tau_naive = None
-            if cell == "schematic":
-                tau_hand, tau_naive = settle.hand_tau(result.figures, caps, inputs.amplifier.load_f)
-            delta = (found["rise"]["half_pct"] - found["fall"]["half_pct"]) / 100
-            for edge in EDGES:
-                values = found[edge]
-                hand_text = f"{tau_hand * 1e9:.2f}" if tau_hand else "op on the schematic only"
-                naive_text = f"{tau_naive * 1e9:.2f}" if tau_naive else ""
-                print(f"| {cell} | {result.corner} | {edge} | {values['tau_ns']:.2f} | {hand_text} | {naive_text} "
-                      f"| {values['half_pct']:+.3f} | {values['period_pct']:+.3f} | {values['final_pct']:+.2f} "
-                      f"| {tail(values['period_pct'] / 100, periods, first_peak, bits):.3f} "
-                      f"| {asymmetry(delta, levels, calibration, bits):.2f} |")
+    print("| cell | corner | edge | tau ns | hand tau ns | bench/hand | naive tau ns | at half period % "
+          "| at one period % | final short of C11/C12 % | tail LSB | rise against fall LSB |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    hands = {}
+    for record in schematic:
+        hands[record.corner] = settle.hand_tau(record.operating_point, record.capacitors_f, inputs.amplifier.load_f)
+    for record in [*schematic, *layout]:
+        pair = {item.edge: item for item in (*schematic, *layout)
+                if item.corner == record.corner and item.cell == record.cell}
+        if set(pair) != set(EDGES):
+            raise HandError(f"the settle run at {record.corner} ({record.cell}) lacks an edge")
+        delta = (pair["rise"].half_pct - pair["fall"].half_pct) / 100
+        estimate = hands.get(record.corner)
+        if estimate is None:
+            raise HandError(f"no schematic settle run at {record.corner} to take the hand time constant from")
+        ratio, within = settle.tau_ratio(record.tau_ns, estimate)
+        verdict = "" if record.cell != "schematic" else (" within" if within else " OUTSIDE")
+        print(f"| {record.cell} | {record.corner} | {record.edge} | {record.tau_ns:.2f} | {estimate['tau_ns']:.2f} "
+              f"| {ratio:.2f}{verdict} | {estimate['naive_tau_ns']:.2f} | {record.half_pct:+.3f} "
+              f"| {record.period_pct:+.3f} | {record.final_pct:+.2f} "
+              f"| {tail(record.period_pct / 100, periods, first_peak, bits):.3f} "
+              f"| {asymmetry(delta, levels, calibration, bits):.2f} |")
+    print(f"bench over hand bound on the schematic: {settle.TAU_BOUND[0]:g} to {settle.TAU_BOUND[1]:g}")
+    for corner, estimate in hands.items():
+        print(f"hand at {corner}: gm {estimate['gm_us']:.1f} uS, C_in {estimate['c_in_ff']:.1f} fF, C_f "
+              f"{estimate['c_f_ff']:.1f} fF, C_s {estimate['c_s_ff']:.1f} fF, beta {estimate['beta']:.3f}, C_out "
+              f"{estimate['c_out_ff']:.1f} fF; naive UGF {estimate['naive_ugf_mhz']:.0f} MHz, beta0 "
+              f"{estimate['naive_beta']:.3f}")
 
     # kT/C
     print()
@@ -600,9 +599,9 @@ def hand(run=None, extracted=False, root=None):
           f"({noise_weighting(periods):.5f} of the power), {total / lsb:.3f} LSB")
     print(f"least C11 for half the input_noise row's power ({budget:.3f} LSB rms): "
           f"{least_c11(span, bits, budget, hot, periods, caps.cref / caps.c11) * 1e15:.1f} fF")
-    print(f"noise cross-check at {noise['corner']}: .noise {noise['noise_v'] * 1e6:.1f} uV rms, "
-          f"sqrt(kT/C) {noise['hand_v'] * 1e6:.1f} uV rms with C = {noise['capacitance_f'] * 1e15:.2f} fF, "
-          f"ratio {noise['ratio']:.3f}")
+    print(f"noise cross-check at {noise['corner']}: .noise {noise['noise_uv']:.1f} uV rms, sqrt(kT/C) "
+          f"{noise['kt_c_uv']:.1f} uV rms with C11 measured at {noise['capacitance_ff']:.2f} fF, ratio "
+          f"{noise['ratio']:.3f}, {'within' if noise['within'] else 'OUTSIDE'} {settle.KTC_BOUND:.0%}")
 
     # ladder
     print()

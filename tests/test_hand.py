@@ -41,10 +41,11 @@ def above(value):
 
 # MiM unit and capacitors
 
-def test_unit_of_2_by_2_um_is_9_30_ff():
+def test_unit_of_2_by_2_um_is_9_245_ff():
+    # the combined library's model: 2 fF/um2 on a plate grown by 0.15 um each way
     unit = hand.unit_capacitance(2.0, 2.0)
-    assert unit == pytest.approx((1.975**2 * 2.00 + 2 * 3.95 * 0.19) * 1e-15, rel=1e-12)
-    assert round(unit * 1e15, 2) == 9.30
+    assert unit == pytest.approx(2.15**2 * 2.00e-15, rel=1e-12)
+    assert round(unit * 1e15, 3) == 9.245
 
 
 def test_capacitors_are_whole_units():
@@ -56,16 +57,14 @@ def test_capacitors_are_whole_units():
     assert caps.total == pytest.approx(23 * unit)
 
 
-@pytest.mark.parametrize("width, length", [(0.025, 2.0), (2.0, 0.025), (0.02, 2.0), (2.0, 0.001)])
-def test_unit_of_0_025_um_or_less_has_no_area(width, length):
-    with pytest.raises(HandError, match="has no area"):
+@pytest.mark.parametrize("width, length", [(1.999, 2.0), (2.0, 1.999), (1.0, 3.0)])
+def test_unit_under_the_least_side_fails(width, length):
+    with pytest.raises(HandError, match="under the 2 um"):
         hand.unit_capacitance(width, length)
 
 
-def test_unit_just_over_0_025_um_has_area():
-    width = 0.026 - 0.025
-    expected = (2.00 * width * 1.975 + 0.19 * 2 * (width + 1.975)) * 1e-15
-    assert hand.unit_capacitance(0.026, 2.0) == pytest.approx(expected, rel=1e-9)
+def test_unit_at_the_least_side_is_taken():
+    assert hand.unit_capacitance(2.0, 3.0) == pytest.approx(2.15 * 3.15 * 2.00e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("value", [0, -2.0, math.nan, math.inf, True, "2.0", None])
