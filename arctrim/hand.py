@@ -82,6 +82,7 @@ class Capacitors:
 
 
 NAMES = ("c11", "c12", "c21", "c22", "cref")
+EDGES = ("rise", "fall")
 
 
 def capacitors(sizing):
@@ -545,14 +546,15 @@ def hand(run=None, extracted=False, root=None):
             print(line)
     claimed = next(row for row in nominal if row.name == "claimed range")
     claimed_half = next(row for row in halved if row.name == "claimed range")
-    print("| corner | rest V | gain holds from V | to V | room below, committed mV | above mV "
+    print("| corner | rest V | greatest gain dB | gain holds from V | to V | room below, committed mV | above mV "
           "| room below, C12 halved mV | above mV |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|---|---|")
     for found in ranges:
         low, high = found.low_v - found.rest_v, found.high_v - found.rest_v
         below, above = margins(claimed, low, high)
         below_half, above_half = margins(claimed_half, low, high)
-        print(f"| {found.corner} | {found.rest_v:.3f} | {low:+.3f} | {high:+.3f} | {below * 1e3:.0f} | {above * 1e3:.0f} "
+        print(f"| {found.corner} | {found.rest_v:.3f} | {found.gain_db:.2f} | {low:+.3f} | {high:+.3f} "
+              f"| {below * 1e3:.0f} | {above * 1e3:.0f} "
               f"| {below_half * 1e3:.0f} | {above_half * 1e3:.0f} |")
 
     # settling

@@ -44,9 +44,13 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - Halving C12 may not move the conversion error, because a 1-bit loop is blind to a common
        scale of both integrators.
      - high
-     - C11:C12 and the input range are chosen for honest swing, and C12 and C12/2 are run at the
-       nine inputs at every corner before layout. Not built yet.
-     - ``arctrim:part:benches`` and ``idsm:faults:c12_halved_conversion``
+     - C11:C12 is 1:4 with a span of 0.72 V, so the second integrator's worst swing over the
+       claimed range (315 mV below the rest level) stays inside the range where the gain holds
+       38 dB at all 15 corners, by 46 mV at the least (sf 85 C). Halved, C12 doubles the swing,
+       which leaves that range by 112 to 269 mV at every corner, so the halved C12 clips at the
+       ends of the input range. The nine-input runs of C12 and C12/2 are not built yet.
+     - Hand part: ``arctrim hand``, run hand-2026-12-22-2257 (``doc/study.md``, Swing). The
+       nine-input study: ``arctrim:part:benches`` and ``idsm:faults:c12_halved_conversion``
    * - D5
      - A trim table per mismatch sample from the project's own seeds need not hold the samples
        that the sign-off judged.
@@ -75,9 +79,15 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - A tap charge that follows VIN and the bitstream gives an S-shaped error of about 12 LSB
        that calibration cannot remove.
      - high
-     - Each tap delivers a charge per cycle that does not depend on VIN or the bitstream. Not
-       built yet.
-     - ``arctrim:part:hand`` and ``arctrim:cell:ladder``
+     - The reference capacitor (one unit, half of C11) is precharged across VREFP and VREFN every
+       period and connected with the bit's polarity, so each tap gives the same charge whatever
+       the bit and VIN, and C11 samples against a node of its own rather than VCM. With a ladder
+       of 2.5 uA (taps of 106 to 175 kOhm) a tap whose charge followed the bit would give up to
+       7.2 LSB, 2.8 LSB after calibration; the fixed charge leaves 0.094 LSB. The ladder cell is
+       not built yet.
+     - Hand bound: ``arctrim hand``, run hand-2026-12-22-2257 (``doc/study.md``, The reference
+       ladder), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
+       conversions: ``arctrim:cell:ladder`` and ``arctrim:part:benches``
    * - D10
      - The CI tally counted only conversions.
      - high

@@ -459,3 +459,18 @@ def test_residue_from_its_formula():
     assert hand.residue(9.3e-15, 20e6, 100e3, 2e-3, 0.72) == pytest.approx(100e3 * 20e6 * 9.3e-15 * 2e-3 / 0.72)
     with pytest.raises(HandError, match="the span must be a number above zero"):
         hand.residue(9.3e-15, 20e6, 100e3, 2e-3, 0)
+
+
+# the loop against its own residue
+
+@pytest.mark.parametrize("level", [0.1, 0.137, 0.5, 0.62, 0.9])
+def test_ideal_loop_error_is_its_residue(level):
+    # One more phi1 would leave a2 times the sum of the first states, which is 2080 u - D, so the
+    # error of D/2080 is that state over a2 and 2080, exactly, and within the closed-form bound.
+    bits, first, second = hand.conversion(level, 64)
+    residue = second[-1] + hand.NTF_A2 * first[-1]
+    total = hand.weights(64).sum()
+    error = level - hand.decimate(bits) / total
+    assert error == pytest.approx(residue / (hand.NTF_A2 * total), abs=1e-12)
+    peak = max(abs(value) for value in (*second, residue))
+    assert abs(error) <= peak / (hand.NTF_A2 * total)

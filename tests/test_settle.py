@@ -236,3 +236,21 @@ def test_kt_c_at_tt_27(tree):
     found = settle.kt_c(run="pytest", root=tree)
     assert found["within"], found
     assert abs(found["ratio"] - 1) <= settle.KTC_BOUND
+
+
+def test_swing_gain_against_the_amp_bench_at_tt_27(tree):
+    # A second simulation of the swing deck's derivative: its greatest gain must be the amp bench's
+    # AC gain of INV2 at 1 kHz at the same code. A 1 mV step is coarse for the edges but fine here.
+    from arctrim import ngspice, spec, sweep
+    from arctrim.netlist import load_sizing
+
+    found = settle.swing(("tt_27",), run="pytest", root=tree, step_mv=1.0)
+    sizing = load_sizing(ROOT / "design/sizing.toml")
+    inputs = spec.load_inputs(ROOT / "specs/idsm.toml")
+    corner = spec.load_limits().corner("tt_27")
+    amp = sweep.run_corners("amp", sweep.deck("amp", sizing, inputs, tree), [corner], ["gain_db", "code"],
+                            "pytest-amp", sweep.schematic(sizing, tree), tree)[0]
+    assert found[0].code == amp.figures["code"] == CODE
+    # the amp bench prints INV1's gain first and INV2's second
+    assert abs(found[0].gain_db - amp.values("gain_db")[1]) < 0.5
+    assert found[0].low_v < found[0].rest_v < found[0].high_v

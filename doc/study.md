@@ -281,3 +281,259 @@ The remaining 12% at ff 85 C is most likely the loss through the moving source n
 VSN that the hand check describes, which grows with the output current, but we have not
 measured it there. A sizing read from the tables should therefore add about 12 fF to each
 output's load and keep a tenth of UGF margin at the fast corners.
+
+## The integrators around sbamp
+
+This part fixes the capacitors, the reference span, the swing and the settling that the amplifier
+must serve. Every figure below comes from `python3 -m arctrim hand --extracted`, run
+hand-2026-12-22-2257 (4.0 min on 8 cores), which runs the `settle`, `swing` and kT/C decks
+besides the hand equations. The hand equations are in `arctrim/hand.py`, the decks in
+`arctrim/settle.py`.
+
+### The loop and its capacitors
+
+We take the loop as the paper's Section II describes it. In phi1 the second integrator takes the
+first one's output of the period before, in phi2 the first integrator takes the input less the
+bit decided at the end of the period before, and the comparator decides on Vo1 + Vo2, which the
+level shift through C22 sums at unit weight. With unit weights NTF = (1 - z^-1)^2 needs
+a2 = C21/C22 = 1/2, whatever a1 = C11/C12 is, because a 1-bit loop is blind to a common scale of
+both integrators. The reference capacitor is precharged across VREFP and VREFN and connected with
+the bit's polarity, so the two bits differ by C11 times the span when it is half of C11.
+
+| capacitor | units of 2 x 2 um | fF | set by |
+|---|---|---|---|
+| C11 | 2 | 18.5 | kT/C: 13.8 fF at half the noise row's power, and the least even count |
+| reference | 1 | 9.2 | half of C11, one unit, the least MiM that the kit's generator draws |
+| C12 | 8 | 74.0 | the swing of the second integrator, a1 = 1/4 |
+| C21 | 4 | 37.0 | a2 = 1/2, and the bulk of the 45 fF that the amp rows take as the load |
+| C22 | 8 | 74.0 | a2 = 1/2, large beside INV2's 100 fF input so that the leak stays small |
+| total | 23 | 212.6 | |
+
+One unit is 9.245 fF in the kit's combined library (2 fF/um2 on a plate grown by 0.15 um each
+way, with no corner or temperature dependence), which the `settle` deck confirmed by an AC on
+copies of C11, C12 and the reference capacitor (18.49, 73.96 and 9.245 fF). The capacitors are in
+`design/sizing.toml` ([capbank]).
+
+The reference span is 0.40 VDD (0.72 V at 1.8 V, LSB 0.703 mV), from VREFN at 0.18 VDD to VREFP at
+0.58 VDD, centred on VCM at 0.38 VDD ([bias] of the sizing). A wider span would lower the noise in
+LSB but ask for a larger C12 to keep the swing.
+
+So the 212.6 fF, near the paper's 0.21 pF, is not set by kT/C. Noise sets C11 alone, 9% of the
+total. The other capacitors are ratios to it (the swing and the NTF) or are sized against the
+amplifier's own input capacitance (the leak), and the reference capacitor sits at the MiM minimum.
+Matching does not set any of them, because a ratio error of C11:C12 or of the reference is a gain
+error that the two-point calibration removes, and a2 off by a few per cent only moves the NTF's
+zeros slightly (see the overlap below).
+
+### Required gain
+
+Every plate on the summing node except the feedback capacitor returns to VCM in the other phase:
+the amplifier's input through its own role switch, and C11 and the reference capacitor when they
+sample. Their share of the error voltage, the output over A, is therefore lost each period, and
+each integrator leaks
+
+    mu1 = (C11 + Cref + Cin) / (A C12),    mu2 = (C21 + Cin) / (A C22)
+
+where Cin is INV2's gate capacitance to AC ground (cgg + cgso, 100.3 fF at tt 27 C). Cin makes up
+most of it, so the leak is about four times what the capacitors alone give. The behavioural loop
+of `arctrim.hand` converts the nine inputs with these leaks and the two-point calibration at 0.15
+and 0.85 of the span, as the conversion_error row does. The error of a 1-bit loop at one input is
+close to a lottery, so each input is also moved by a common offset of -5 to +5 LSB in steps of
+1/8 LSB (the circuit's own offset moves it that way), and the table gives the median and the 90th
+percentile of the worst over the nine.
+
+| gain dB | mu1 % | mu2 % | at the nine inputs LSB | median over offsets LSB | 90th percentile LSB |
+|---|---|---|---|---|---|
+| no leak | 0 | 0 | 0.42 | 0.53 | 0.60 |
+| 34 | 3.28 | 3.50 | 1.10 | 1.10 | 1.59 |
+| 36 | 2.63 | 2.81 | 1.17 | 1.17 | 1.66 |
+| 38 | 2.11 | 2.26 | 0.71 | 0.74 | 1.24 |
+| 40 | 1.68 | 1.80 | 0.42 | 0.78 | 1.27 |
+| 42 | 1.35 | 1.44 | 0.60 | 0.81 | 0.85 |
+| 44 | 1.07 | 1.15 | 0.35 | 0.85 | 0.85 |
+| 50 | 0.54 | 0.58 | 0.67 | 0.42 | 0.92 |
+
+The ideal loop alone leaves 0.42 LSB at the nine inputs, and over a fine sweep of the claimed
+range it reaches 1.0 LSB near the range's ends, where the second integrator's state grows. The
+amp_gain row's 38 dB is the least tabulated gain from which the median stays within 1 LSB (0.74
+LSB), and 36 dB is not enough (1.17 LSB). From 38 dB up the medians lie between 0.42 and 0.85 LSB,
+so the paper's 40 dB (0.78 LSB) buys little over the row, and the quantisation of the loop itself
+sets most of what is left. The 90th percentile stays within 1 LSB only from 42 dB. The extracted
+sbamp's worst gain, 41.9 dB at ff 85 C (run variant-chosen-2026-12-22-2002), sits at that point,
+so we keep 42 dB as the design's own aim for any new sbamp, above the row. With INV2's
+input-to-output overlap on C12 and C22 (below), a2 falls to 0.468, and the medians at 38 and 40
+dB stay at 0.74 and 0.78 LSB.
+
+### Swing
+
+The loop's states scale with a1 times the span. `arctrim.hand` takes both integrators' outputs
+over a conversion at the nine inputs, over 801 inputs across the claimed range, and at 0.02 and
+0.98 of the span, in volts from the rest level:
+
+| input | Vo1 low V | Vo1 high V | Vo2 low V | Vo2 high V |
+|---|---|---|---|---|
+| 0.1 | -0.144 | +0.144 | -0.315 | +0.009 |
+| 0.5 | -0.090 | +0.090 | 0.000 | +0.045 |
+| 0.9 | -0.162 | +0.162 | -0.009 | +0.405 |
+| worst over the claimed range | -0.162 | +0.162 | -0.315 | +0.405 |
+| 0.02 (outside the range) | -0.173 | +0.050 | -2.115 | +0.002 |
+| 0.98 (outside the range) | -0.050 | +0.176 | 0.000 | +2.205 |
+
+The second integrator swings more than twice as far as the first at the ends of the range, so it
+sets a1. Outside the claimed range the loop overloads and the second integrator runs into the
+rails, which is expected of a second-order loop near full scale. The conversion then returns an
+end code, and no input there is claimed.
+
+The `swing` deck (`templates/benches/swing.sp.j2`) sweeps INV2's input at the held code and finds
+the output levels where the gain falls through the amp_gain row's 38 dB, on the schematic,
+because extraction adds only capacitance. Its greatest gain at tt 27 C, 43.12 dB, agrees with the
+amp bench's AC gain of INV2 at 1 kHz (42.95 dB in run hand-2026-12-22-2002 of the hand check above)
+within 0.2 dB, which `tests/test_settle.py` holds to 0.5 dB as a second simulation of the deck's
+derivative. The tightest corners, and the room that the worst swing leaves, are:
+
+| corner | rest V | gain of 38 dB from | to | room below, C12 | room above, C12 | room below, C12/2 | room above, C12/2 |
+|---|---|---|---|---|---|---|---|
+| sf 85 C | 0.684 | -361 mV | +736 mV | 46 mV | 331 mV | -269 mV | -74 mV |
+| ff 85 C | 0.685 | -367 mV | +674 mV | 52 mV | 269 mV | -263 mV | -136 mV |
+| tt 85 C | 0.685 | -386 mV | +693 mV | 71 mV | 288 mV | -244 mV | -117 mV |
+| ss -40 C | 0.684 | -508 mV | +928 mV | 193 mV | 523 mV | -122 mV | 118 mV |
+| fs -40 C | 0.686 | -518 mV | +872 mV | 203 mV | 467 mV | -112 mV | 62 mV |
+
+With the committed capacitors the swing stays inside the range at all 15 corners, by 46 mV at
+the least. We chose the ratios for that, not the input range or VCM: a1 = 1/2 would have put the
+second integrator 270 mV below the range at sf 85 C. Halving C12 doubles every swing, and the
+second integrator then leaves the range below the rest level at every corner, by 112 to 269 mV.
+This is the hand part of design review D4. The loop cannot see the common scale, but the halved
+C12 clips at the ends of the input range at every corner, where the nine-input conversions of
+part 3 can catch it.
+
+The ranges agree with the second simulation of the extracted cell that the review of the
+signed-off sbamp made,
+508 and 928 mV against 511 and 928 mV at ss -40 C. At ff 85 C our high edge is 674 mV against the
+review's 767 mV, which we have not traced. The low edge, which binds, agrees within 4 mV.
+
+### Settling
+
+The `settle` deck (`templates/benches/settle.sp.j2`) is one integrator on INV2 with the code
+held: C11 and the reference capacitor from the summing node, C12 across INV2, the 45 fF load, and
+a step of 0.9 of the span on C11's bottom plate, the first integrator's largest step, up and back
+1 us later. It prints the time constant (the time to 63.2% of the move made by one half period),
+the error at one half period and at one period against the value 1 us later, and the final move
+against C11/C12. The hand time constant takes INV2's operating point at the same corner:
+
+    beta = Cf / (Cf + Cs + Cin),    tau = (CL + Cown + Cf (Cs + Cin) / (Cf + Cs + Cin)) / (gm beta)
+
+with Cf = C12 plus INV2's input-to-output overlap (5.1 fF), Cs = C11 plus the reference capacitor,
+and Cown = INV2's drain junctions and overlaps. The naive figure is 1 / (2 pi UGF beta0), with the
+UGF into the load and Cown alone and beta0 = Cf / (Cf + Cs), as a review had quoted it.
+
+| corner | gm uS | beta | hand tau ns | naive tau ns | bench tau ns, schematic | extracted | bench / hand, schematic |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 153.1 | 0.382 | 1.81 | 0.50 | 2.87 to 3.19 | 3.24 to 3.59 | 1.58 to 1.76 |
+| sf -40 C | 85.9 | 0.381 | 3.24 | 0.90 | 4.96 to 5.45 | 5.58 to 6.11 | 1.53 to 1.68 |
+| ff 85 C | 166.2 | 0.389 | 1.63 | 0.46 | 2.89 to 3.14 | 3.23 to 3.48 | 1.77 to 1.93 |
+
+The naive figure is five to six times too fast. INV2's own gate capacitance of 100 fF nearly
+halves the feedback factor (0.38 against 0.74) and adds 49 fF to the output's load, which the UGF
+into 45 fF does not see. The bench is still 1.5 to 1.9 times slower than the hand figure, for two
+reasons. The hand figure holds VSP and VSN still, but near the closed loop's pole INV1 takes up
+part of INV2's current change through them, the loss that the hand check of the UGF describes
+above, here with a load of about 106 fF. The output also first moves the wrong way through C12, by about 45% of its move, and
+a time constant timed from the rest level stretches a single pole by about 1.4. On the extracted
+cell the wiring adds 2.7 fF from input to output and more load, and tau grows by another 10%.
+`tests/test_settle.py` runs the deck at tt 27 C and fails outside bench / hand = 1.4 to 2.2, which
+a factor of 2 or the naive feedback factor leaves.
+
+| corner | cell | error at one half period | at one period | final move short of C11/C12 |
+|---|---|---|---|---|
+| tt 27 C | schematic | -1.37 and -1.52% | -0.82 and -0.91% | 7.97% |
+| sf -40 C | schematic | -1.72 and -1.66% | -1.73 and -1.59% | 7.87% |
+| ff 85 C | schematic | -2.12 and -2.31% | -0.86 and -0.92% | 8.37% |
+| tt 27 C | extracted | -1.40 and -1.54% | -0.91 and -1.00% | 11.07% |
+| sf -40 C | extracted | -1.12 and -1.15% | -1.88 and -1.74% | 10.97% |
+| ff 85 C | extracted | -2.21 and -2.40% | -1.01 and -1.08% | 11.45% |
+
+Each pair is the rising and the falling step. A negative error means the output has gone past the
+value it holds 1 us later. By the half period the fast part has had four to eight of the bench's
+time constants, and most of what is left is the tail of the VB loop: the step moves the
+bias node, the output overshoots by 1.1 to 2.4% and comes back with a time constant near 50 ns.
+The final move is 8% short of C11/C12 on the schematic and 11% extracted. About 6.5% of it is the
+5.1 fF overlap from INV2's input to its output, which acts as part of C12 (and of C22), 1.9% is
+1/(A beta), and extraction adds 2.7 fF of wiring between IN2 and OUT2.
+
+From the decimator's weighting, which sums to one once normalised, an error of e of the span in
+every period moves the result by e. One LSB at 10 bits is therefore an error of 0.109% of the
+first integrator's largest step in every period. The bench's errors are far larger than that, but
+they are almost entirely linear in the step:
+
+- A fixed fraction of every step scales C11/C12, which the 1-bit loop does not see, so the 8 to
+  11% short final move and the overshoot at the half period cost nothing by themselves. They only
+  shrink the swing, which helps.
+- A fraction t of each step carried into the next period filters the integrator's input by
+  1 - t + t z^-1, whose gain at DC is one. Over a conversion only the last step's share is
+  missing, t times the first state over the sum of the weights. With t up to 1.9% that is at most
+  0.008 LSB.
+- What is not linear is the difference between a rising and a falling step. Where a rising step
+  settles further by delta, the bit density bends by about u (1 - u) delta, and calibration takes
+  out only its line. The largest difference, 0.19% at ff 85 C, costs 0.24 LSB.
+
+So the settling leaves at most about 0.25 LSB at the corners run, and the slowest corner (sf -40
+C, extracted) leaves 0.03 LSB. The bench holds one integrator in one phase, so the tail that the
+first integrator's step leaves in the bias node when the roles swap and INV2 integrates is not
+measured here. It is of the same size and linear as well, but its effect crosses from one
+integrator to the other. The `settle` bench on `idsm` in part 3 measures it in each phase.
+
+### kT/C and the noise budget
+
+C11 takes kT/C when it samples and again when it is discharged into the summing node, and the
+reference capacitor does the same, referred to the input through C11. Per period that is
+2 kT / C11 (1 + Cref / C11), 896 uV rms at 85 C. The decimator averages a noise sampled once a
+period by the sum of its squared weights over the square of their sum, 0.02067 for the weights 64
+down to 1, so the input sees 128.8 uV rms, 0.183 LSB. The input_noise row (stretch) allows 0.3
+LSB rms, and we give kT/C half of its power (0.212 LSB), leaving the other half to the amplifier's
+thermal and 1/f noise and the comparator, which the loop shapes. That asks for 13.8 fF of C11 at
+85 C, and two units give 18.5 fF.
+
+As a cross-check, `arctrim.settle.kt_c` runs `.noise` on C11 behind the sampling switch (the
+sbamp's transmission gate, held on, from a source at VCM) at tt 27 C and integrates it from 1 Hz
+to 10 THz: 440.1 uV rms against sqrt(kT/C) = 463.9 uV rms with the capacitance measured in the
+same deck (19.26 fF, the two units and the switch's junctions), a ratio of 0.949. The bound is
+10%, and `tests/test_settle.py` runs it in CI.
+
+### The reference ladder (design review D9)
+
+Each column has its own `res_xhigh_po` ladder from VDD to VSS with taps at VREFP, VCM and VREFN.
+At 2.5 uA ([ladder] of the sizing, a first figure until the supply-current window is closed) the
+ladder is 720 kOhm, and each tap has the resistance of its two sides in parallel: 175 kOhm at
+VREFP, 170 kOhm at VCM and 106 kOhm at VREFN.
+
+Were C11 discharged onto VREFP or VREFN by the bit, each tap's charge per period would follow the
+bit and VIN. VREFP would sag by R fs C11 (VREFP - VIN) p, VREFN would rise by R fs C11
+(VIN - VREFN)(1 - p), and the loop would balance against the moved levels. With equal taps the
+error is -k p (1 - p)(1 - 2 p) with k = R fs C11, 0.0649 here, which peaks at 6.4 LSB. With our
+unequal taps:
+
+| input | closed form LSB | the loop with the sagged taps LSB | after calibration LSB |
+|---|---|---|---|
+| 0.1 | -2.66 | -3.45 | +1.11 |
+| 0.3 | -1.73 | -1.48 | -0.68 |
+| 0.5 | +3.27 | +3.45 | +1.60 |
+| 0.7 | +7.23 | +7.38 | +2.84 |
+| 0.9 | +5.02 | +5.91 | -2.09 |
+
+The second column is a second calculation: the behavioural loop run with each tap sagged by the
+mean charge of the conversion before, until the bit density settles. It agrees with the closed
+form within 0.9 LSB, which is the loop's own quantisation. Calibration cannot take out an S curve,
+and 2.8 LSB is left, so the design must keep each tap's charge per period fixed. With the
+reference capacitor precharged across VREFP and VREFN every period and connected with the bit's
+polarity, the taps give the same charge whatever the bit and VIN, and the mean drop is a gain
+error that calibration removes. What is left is the summing node's own error, the output over A,
+which changes the charge the reference capacitor takes back by Cref times that error. At the
+first integrator's largest output of 162 mV and 38 dB the error is 2.04 mV, and the residue is
+R fs Cref times it, 0.094 LSB on VREFP.
+
+The VCM tap must not carry the signal either, because the bias current moves a decade for 0.1 V
+of VCM. Note that C11's top plate sits on IN1 while C11 samples, and IN1 is tied to VCM by sbamp's
+role switch in that phase, so VCM would give C11 (VIN - V) each period. Over the claimed range
+that would move VCM by 36 mV. C11 must therefore sample against a node of its own, and the phase
+table of part 2 has to provide one.
