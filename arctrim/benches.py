@@ -81,15 +81,17 @@ def settle(sizing, inputs, probes=True, max_step_ps=SETTLE_MAX_STEP_PS):
     }
 
 
-def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV):
+def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=None):
     vcm = sizing["bias"]["vcm_ratio"]
+    if gain_min_db is None:
+        gain_min_db = spec.load_limits().spec("amp_gain").min
     return {
         **amp(sizing, inputs),
         "low_ratio": f"{vcm - span:g}",
         "high_ratio": f"{vcm + span:g}",
         "span_mv": f"{span * inputs.supply.vdd * 1e3:g}",
         "step_mv": f"{step_mv:g}",
-        "gain_min_db": f"{spec.load_limits().spec('amp_gain').min:g}",
+        "gain_min_db": f"{gain_min_db:g}",
     }
 
 

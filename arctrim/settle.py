@@ -18,18 +18,17 @@ CAPACITOR_FIGURES = [f"settle_{name}_f" for name in CAPACITORS]
 OP_FIGURES = [f"settle_{quantity}_{side}" for side in SIDES for quantity in benches.INV2_QUANTITIES]
 
 # Bench tau over hand tau on the schematic, as (lowest, highest). The hand figure holds VSP and VSN
-# still, but between 10 and 100 MHz, where the closed loop's pole lies, INV1 takes up part of INV2's
-# current change through them, and the amp bench's AC shows 0.6 to 0.7 gm there at tt 27 C. The bench
-# also times tau from the rest level, which the output first leaves the wrong way by about 45% of its
-# move through C12, and that alone stretches one pole by 1.4. The large step speeds the class-AB
-# inverter up again, and the kit's MiM model has no series resistance to add. The schematic gave 1.53
-# to 1.93 at tt 27, sf -40 and ff 85 C (run settle-2026-12-22-2234), and a factor of 2 either way or a
-# beta without INV2's gate falls outside.
+# still, but near the closed loop's pole (10 to 100 MHz) INV1 takes up part of INV2's current change
+# through them. The bench also times tau from the rest level, which the output first leaves the wrong
+# way by about 45% of its move through C12, and that alone stretches one pole by 1.4. The large step
+# speeds the class-AB inverter up again, and the kit's MiM model has no series resistance to add. The
+# schematic gave 1.53 to 1.93 at tt 27, sf -40 and ff 85 C (run hand-2026-12-22-2312-settle of
+# arctrim hand), and a factor of 2 either way or a beta without INV2's gate falls outside.
 TAU_BOUND = (1.4, 2.2)
 
 # Integrated switch noise over sqrt(kT/C), either way. A switch in triode at Vds = 0 has 4kT/R of
 # channel noise, which integrates to kT/C whatever R is, so the bound leaves room for the kit's noise
-# model alone (0.95 at tt 27 C, run ktc-2026-12-22-2237).
+# model alone (0.95 at tt 27 C, run hand-2026-12-22-2312-ktc of arctrim hand).
 KTC_BOUND = 0.10
 BOLTZMANN = 1.380649e-23
 KTC_FREQUENCIES = (1.0, 1e13)
@@ -250,7 +249,7 @@ def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_
     corners = corners_of(limits, corner_names)
     gain_min = limits.spec("amp_gain").min
     text = netlist.render_bench("swing", sizing, inputs, root,
-                                **benches.swing(sizing, inputs, span=span, step_mv=step_mv))
+                                **benches.swing(sizing, inputs, span=span, step_mv=step_mv, gain_min_db=gain_min))
     figures = TRIM + ["swing_rest_v", "swing_gain_db", "swing_top_v", "swing_bottom_v"]
     results = sweep.run_corners("swing", text, corners, figures, run, sweep.schematic(sizing, root), root)
     return [swing_record(result, run, gain_min) for result in results]

@@ -49,7 +49,7 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
        38 dB at all 15 corners, by 46 mV at the least (sf 85 C). Halved, C12 doubles the swing,
        which leaves that range by 112 to 269 mV at every corner, so the halved C12 clips at the
        ends of the input range. The nine-input runs of C12 and C12/2 are not built yet.
-     - Hand part: ``arctrim hand``, run hand-2026-12-22-2257 (``doc/study.md``, Swing). The
+     - Hand part: ``arctrim hand``, run hand-2026-12-22-2312 (``doc/study.md``, Swing). The
        nine-input study: ``arctrim:part:benches`` and ``idsm:faults:c12_halved_conversion``
    * - D5
      - A trim table per mismatch sample from the project's own seeds need not hold the samples
@@ -85,7 +85,7 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
        of 2.5 uA (taps of 106 to 175 kOhm) a tap whose charge followed the bit would give up to
        7.2 LSB, 2.8 LSB after calibration; the fixed charge leaves 0.094 LSB. The ladder cell is
        not built yet.
-     - Hand bound: ``arctrim hand``, run hand-2026-12-22-2257 (``doc/study.md``, The reference
+     - Hand bound: ``arctrim hand``, run hand-2026-12-22-2312 (``doc/study.md``, The reference
        ladder), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
        conversions: ``arctrim:cell:ladder`` and ``arctrim:part:benches``
    * - D10

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from arctrim import ROOT, settle
+from arctrim import ROOT, benches, settle
 from arctrim.ngspice import Result
 
 LOAD_F = 45e-15
@@ -56,7 +56,7 @@ def test_just_past_the_bound_either_side(end, step, inside):
     assert ratio == pytest.approx(settle.TAU_BOUND[end] * (1 + step))
 
 
-# the least and greatest bench over hand ratio of the schematic, run settle-2026-12-22-2234
+# the least and greatest bench over hand ratio of the schematic, run hand-2026-12-22-2312-settle
 @pytest.mark.parametrize("measured", [1.528, 1.931])
 def test_a_factor_of_two_fails(measured):
     estimate = hand()
@@ -254,3 +254,12 @@ def test_swing_gain_against_the_amp_bench_at_tt_27(tree):
     # the amp bench prints INV1's gain first and INV2's second
     assert abs(found[0].gain_db - amp.values("gain_db")[1]) < 0.5
     assert found[0].low_v < found[0].rest_v < found[0].high_v
+
+
+def test_settle_figures_hold_at_half_the_time_step(tree):
+    # the bench's tmax must be fine enough that halving it moves no figure by 1% of its value
+    coarse = settle.settle(("tt_27",), run="pytest-coarse", root=tree)
+    fine = settle.settle(("tt_27",), run="pytest-fine", root=tree, max_step_ps=benches.SETTLE_MAX_STEP_PS / 2)
+    for first, second in zip(coarse, fine):
+        for name in ("step_v", "tau_ns", "half_pct", "period_pct", "final_pct"):
+            assert getattr(second, name) == pytest.approx(getattr(first, name), rel=0.01), (first.edge, name)

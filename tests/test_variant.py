@@ -36,7 +36,7 @@ def test_variant_lays_its_sizes_over_the_committed_ones(tmp_path):
     ('[sbamp]\ninv_p_fingers = 24\n', "key 'about' must say what the variant changes"),
     ('about = ""\n', "key 'about' must say"),
     ('about = "x"\n[sbamp]\ninv_p_width = 2.0\n', "key 'sbamp.inv_p_width' is not in design/sizing.toml"),
-    ('about = "x"\n[ladder]\nr = 1.0\n', r"table \[ladder\] is not in design/sizing.toml"),
+    ('about = "x"\n[heater]\nr = 1.0\n', r"table \[heater\] is not in design/sizing.toml"),
     ('about = "x"\nleg_base = 3\n', "key 'leg_base' stands outside a table"),
     ('about = "x"\n[sbamp]\ninv_p_l = 0\n', "key 'sbamp.inv_p_l' must be above zero"),
     ('about = "x"\n[sbamp]\ninv_p_device = "nfet_01v8"\n', "must name a pfet"),

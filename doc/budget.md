@@ -87,8 +87,8 @@ runners needs it.
 | sbamp with the code held, 1.8 V | 3.61 uA (sf -40 C) to 10.89 uA (sf 85 C) over the 15 corners | run variant-chosen-2026-12-22-2002 |
 | rest of the modulator | 8 uA allowed, not measured | part 2 and part 3 |
 | sbamp area | 1224.5 um2 | run variant-chosen-2026-12-22-2002, against 4000 um2 for the whole `idsm` |
-| ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-22-2257 |
-| ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-22-2257 |
+| ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-22-2312 |
+| ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-22-2312 |
 
 ## Derived numbers
 
@@ -110,7 +110,7 @@ come out as 172 fJ.
 
 ## Reference and capacitance
 
-These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-22-2257, and
+These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-22-2312, and
 `doc/study.md` (The integrators around sbamp) gives their reasons.
 
 | item | figure |

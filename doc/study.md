@@ -286,7 +286,7 @@ output's load and keep a tenth of UGF margin at the fast corners.
 
 This part fixes the capacitors, the reference span, the swing and the settling that the amplifier
 must serve. Every figure below comes from `python3 -m arctrim hand --extracted`, run
-hand-2026-12-22-2257 (4.0 min on 8 cores), which runs the `settle`, `swing` and kT/C decks
+hand-2026-12-22-2312 (4.3 min on 8 cores), which runs the `settle`, `swing` and kT/C decks
 besides the hand equations. The hand equations are in `arctrim/hand.py`, the decks in
 `arctrim/settle.py`.
 
