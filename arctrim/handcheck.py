@@ -48,12 +48,7 @@ class Comparison:
 
 
 def figure(figures, name):
-    value = figures.get(name)
-    if value is None:
-        raise HandCheckError(f"figure {name} is missing")
-    if not spec.is_number(value) or not math.isfinite(value):
-        raise HandCheckError(f"figure {name} is garbled: {value!r}")
-    return float(value)
+    return spec.figure(figures, name, HandCheckError)
 
 
 def devices(sizing):

@@ -43,12 +43,7 @@ class SettleError(ValueError):
 
 
 def figure(figures, name):
-    value = figures.get(name)
-    if value is None:
-        raise SettleError(f"figure {name} is missing")
-    if not spec.is_number(value) or not math.isfinite(value):
-        raise SettleError(f"figure {name} is garbled: {value!r}")
-    return float(value)
+    return spec.figure(figures, name, SettleError)
 
 
 def read_project(root):

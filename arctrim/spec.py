@@ -131,6 +131,16 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
+def figure(figures, name, error=SpecError):
+    """One printed figure as a float, or error naming it as missing or garbled."""
+    value = figures.get(name)
+    if value is None:
+        raise error(f"figure {name} is missing")
+    if not is_number(value) or not math.isfinite(value):
+        raise error(f"figure {name} is garbled: {value!r}")
+    return float(value)
+
+
 def convert(value, kind, where, key):
     def garbled(wanted):
         return SpecError(f"{where}: key '{key}' must be {wanted}, not {value!r}")

@@ -280,3 +280,21 @@ def test_derived_step_fails_on_bad_limits(capsys, monkeypatch):
     monkeypatch.setattr(spec, "load_limits", lambda: spec.Limits("analog", "sky130", (), ()))
     assert cli.main(["derived"]) == 1
     assert capsys.readouterr().err.strip() == "arctrim derived: limits: no spec row supply_current"
+
+
+# printed figures
+
+class FigureError(ValueError):
+    pass
+
+
+def test_figure_reads_a_number():
+    assert spec.figure({"gain_db": 42}, "gain_db", FigureError) == 42.0
+
+
+@pytest.mark.parametrize("figures, text", [({}, "figure gain_db is missing"), ({"gain_db": None}, "is missing"),
+                                           ({"gain_db": float("nan")}, "is garbled"), ({"gain_db": "42"}, "is garbled"),
+                                           ({"gain_db": True}, "is garbled"), ({"gain_db": [42.0]}, "is garbled")])
+def test_figure_missing_or_garbled_raises_the_callers_error(figures, text):
+    with pytest.raises(FigureError, match=text):
+        spec.figure(figures, "gain_db", FigureError)
