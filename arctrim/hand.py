@@ -2,10 +2,11 @@
 
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
-from arctrim import spec
+from arctrim import ROOT, benches, netlist, run_name, settle, spec
 
 BOLTZMANN = 1.380649e-23
 
@@ -478,13 +479,8 @@ def inv2(operating_point, where):
     return both("cgg") + both("cgso"), both("cgdo")
 
 
-def hand(run=None, extracted=False, root=None):
+def hand(run=None, extracted=False, root=ROOT):
     """Prints the hand equations of the integrators next to the runs that check them."""
-    from pathlib import Path
-
-    from arctrim import ROOT, benches, netlist, run_name, settle
-
-    root = root or ROOT
     run = run or run_name("hand")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
