@@ -13,14 +13,14 @@ check passed.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 101 s | 121 s |
-| pytest (720 tests on 2 cores, 713 on 8; in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, swing and kT/C decks of the hand equations) | 77 s | 75 s |
+| whole `.ci/run` | 105 s | 121 s |
+| pytest (720 tests, in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, swing and kT/C decks of the hand equations) | 84 s | 75 s |
 | drc (Magic and KLayout) | 4 s | 4 s |
 | lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 10 s | 32 s |
-| faults (trim_segment_open rebuilt and LVS) | 7 s | 7 s |
+| spec (45 amp runs on the extracted sbamp) | 8 s | 32 s |
+| faults (trim_segment_open rebuilt and LVS) | 6 s | 7 s |
 
-pytest runs in one process, so it takes the same time on 2 cores as on 8. Its ngspice tests of
+pytest runs in one process, so it takes about the same time on 2 cores as on 8. Its ngspice tests of
 the hand equations add about 40 s: the swing deck at tt_27 against the amp bench (21 s), the
 settle deck at two time steps (9 s) and once against the hand time constant (5 s), and the kT/C
 deck (4 s).
