@@ -474,3 +474,29 @@ def test_ideal_loop_error_is_its_residue(level):
     assert error == pytest.approx(residue / (hand.NTF_A2 * total), abs=1e-12)
     peak = max(abs(value) for value in (*second, residue))
     assert abs(error) <= peak / (hand.NTF_A2 * total)
+
+
+# the ladder of the sizing
+
+LADDER_SIZING = {"ladder": {"current_ua": 2.5}, "bias": {"vcm_ratio": 0.38, "vrefp_ratio": 0.58, "vrefn_ratio": 0.18}}
+
+
+def test_ladder_of_the_sizing():
+    taps, ratios = hand.ladder_of(LADDER_SIZING, 1.8)
+    assert taps.total_ohm == pytest.approx(720e3)
+    assert taps.tap("vcm") == pytest.approx(720e3 * 0.38 * 0.62)
+    assert ratios == {"vrefp": 0.58, "vcm": 0.38, "vrefn": 0.18}
+
+
+@pytest.mark.parametrize("broken, text", [
+    ({"ladder": {}}, "ladder.current_ua"),
+    ({"ladder": None}, "ladder.current_ua"),
+    ({"bias": {"vcm_ratio": 0.38, "vrefp_ratio": 0.58}}, "bias.vrefn_ratio"),
+    ({"bias": {"vcm_ratio": 0.38, "vrefp_ratio": 0.18, "vrefn_ratio": 0.58}}, "VREFN < VCM < VREFP"),
+    ({"bias": {"vcm_ratio": 0.6, "vrefp_ratio": 0.58, "vrefn_ratio": 0.18}}, "VREFN < VCM < VREFP"),
+    ({"ladder": {"current_ua": 0}}, "ladder.current_ua must be a number above zero"),
+    ({"ladder": {"current_ua": "2.5"}}, "ladder.current_ua must be a number above zero"),
+])
+def test_ladder_of_a_broken_sizing_fails(broken, text):
+    with pytest.raises(HandError, match=text):
+        hand.ladder_of(dict(LADDER_SIZING, **broken), 1.8)
