@@ -13,8 +13,8 @@ check passed.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 105 s | 121 s |
-| pytest (720 tests, in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, swing and kT/C decks of the hand equations) | 84 s | 75 s |
+| whole `.ci/run` | 109 s | 121 s |
+| pytest (728 tests on 8 cores and 720 on 2, in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, swing and kT/C decks of the hand equations) | 84 s | 75 s |
 | drc (Magic and KLayout) | 4 s | 4 s |
 | lvs and pex | 2 s | 2 s |
 | spec (45 amp runs on the extracted sbamp) | 8 s | 32 s |
