@@ -8,8 +8,6 @@ import numpy as np
 
 from arctrim import ROOT, benches, netlist, run_name, settle, spec
 
-BOLTZMANN = 1.380649e-23
-
 # cap_mim_m3_1 as the kit's combined library models it at every corner of the limits: area capacitance
 # only, on a plate grown by 0.15 um in each direction
 MIM_AREA_F_UM2 = 2.00e-15
@@ -83,7 +81,6 @@ class Capacitors:
 
 
 NAMES = ("c11", "c12", "c21", "c22", "cref")
-EDGES = ("rise", "fall")
 
 
 def capacitors(sizing):
@@ -333,7 +330,7 @@ def sampled_noise(caps, temp_c, periods):
     C11 takes kT/C when it samples and again when it is discharged into the summing node, and the
     reference capacitor does the same, which is referred to the input through C11.
     """
-    energy = BOLTZMANN * temperature_k(temp_c)
+    energy = spec.BOLTZMANN * temperature_k(temp_c)
     period = math.sqrt(2 * energy / caps.c11 * (1 + caps.cref / caps.c11))
     return period * math.sqrt(noise_weighting(periods)), period
 
@@ -344,7 +341,7 @@ def least_c11(span_v, bits, budget_lsb, temp_c, periods, cref_ratio):
         raise HandError(f"the reference capacitor's share of C11 must be zero or more, not {cref_ratio!r}")
     lsb = positive(span_v, "the reference span") / (1 << bits)
     allowed = positive(budget_lsb, "the noise budget") * lsb
-    energy = BOLTZMANN * temperature_k(temp_c)
+    energy = spec.BOLTZMANN * temperature_k(temp_c)
     return 2 * energy * (1 + cref_ratio) * noise_weighting(periods) / allowed ** 2
 
 
@@ -568,7 +565,7 @@ def hand(run=None, extracted=False, root=ROOT):
     for record in [*schematic, *layout]:
         pair = {item.edge: item for item in (*schematic, *layout)
                 if item.corner == record.corner and item.cell == record.cell}
-        if set(pair) != set(EDGES):
+        if set(pair) != set(settle.EDGES):
             raise HandError(f"the settle run at {record.corner} ({record.cell}) lacks an edge")
         delta = (pair["rise"].half_pct - pair["fall"].half_pct) / 100
         estimate = hands.get(record.corner)

@@ -30,7 +30,6 @@ TAU_BOUND = (1.4, 2.2)
 # channel noise, which integrates to kT/C whatever R is, so the bound leaves room for the kit's noise
 # model alone (0.95 at tt 27 C, run hand-2026-12-22-2312-ktc of arctrim hand).
 KTC_BOUND = 0.10
-BOLTZMANN = 1.380649e-23
 KTC_FREQUENCIES = (1.0, 1e13)
 KTC_PROBE_HZ = 1e6
 
@@ -291,7 +290,7 @@ def kt_c_ratio(noise_v, capacitance_f, temp_c):
     temp = figure({"temp": temp_c}, "temp")
     if noise <= 0 or capacitance <= 0 or temp <= -273.15:
         raise SettleError(f"noise {noise} V, capacitance {capacitance} F or temperature {temp} C out of range")
-    expected = math.sqrt(BOLTZMANN * (temp + 273.15) / capacitance)
+    expected = math.sqrt(spec.BOLTZMANN * (temp + 273.15) / capacitance)
     return expected, noise / expected
 
 

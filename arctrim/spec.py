@@ -8,6 +8,8 @@ from pathlib import Path
 
 from arctrim import ROOT
 
+BOLTZMANN = 1.380649e-23
+
 LIMITS = ROOT / "signoff/idsm.limits.toml"
 INPUTS = ROOT / "specs/idsm.toml"
 
