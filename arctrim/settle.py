@@ -45,10 +45,12 @@ def figure(figures, name):
     return spec.figure(figures, name, SettleError)
 
 
-def read_project(root):
+def read_project(root, sizing=None):
+    """The limits, the inputs and the committed sizing, or the sizing given (a variant laid over it)."""
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    if sizing is None:
+        sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
     return limits, inputs, sizing
 
 
@@ -179,10 +181,12 @@ def extracted_cell(root=ROOT):
 
 
 def settle(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, extracted=False, root=ROOT,
-           max_step_ps=benches.SETTLE_MAX_STEP_PS):
+           max_step_ps=benches.SETTLE_MAX_STEP_PS, sizing=None):
     """Runs the settle bench at the corners and returns one Settling per corner and edge."""
     run = run or run_name("settle")
-    limits, inputs, sizing = read_project(root)
+    if extracted and sizing is not None:
+        raise SettleError("the extracted cell is the committed sizing's, so it takes no other sizing")
+    limits, inputs, sizing = read_project(root, sizing)
     corners = corners_of(limits, corner_names)
     cell = extracted_cell(root) if extracted else sweep.schematic(sizing, root)
 
@@ -235,11 +239,12 @@ def swing_record(result, run, gain_min_db):
                  figure(figures, "swing_top_v"), figure(figures, "swing_bottom_v"))
 
 
-def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_mv=benches.SWING_STEP_MV):
+def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_mv=benches.SWING_STEP_MV,
+          sizing=None):
     """Output levels between which INV2's gain stays above the amp_gain row's minimum, per corner."""
     # The schematic is enough, because extraction adds only capacitance and the sweep is DC.
     run = run or run_name("swing")
-    limits, inputs, sizing = read_project(root)
+    limits, inputs, sizing = read_project(root, sizing)
     corners = corners_of(limits, corner_names)
     gain_min = limits.spec("amp_gain").min
     text = netlist.render_bench("swing", sizing, inputs, root,
