@@ -54,7 +54,7 @@ def step_trim_study(arguments):
 
 
 def step_hand(arguments):
-    hand.hand(run=arguments.run, extracted=arguments.extracted)
+    hand.hand(run=arguments.run, extracted=arguments.extracted, candidates=arguments.candidate)
 
 
 def step_hand_check(arguments):
@@ -152,6 +152,8 @@ def main(argv=None):
         if name == "hand":
             command.add_argument("--extracted", action="store_true",
                                  help="run the settle bench on the extracted sbamp as well (make views first)")
+            command.add_argument("--candidate", action="append", default=[], metavar="NAME",
+                                 help="judge the amplifier of design/variants/NAME.toml against the capacitors too")
         if name == "bench-accuracy":
             command.add_argument("--tolerances", help="option line for the bench's own analyses, such as 'reltol=1e-2'")
             command.add_argument("--ngbehavior", default="hsa", help="compatibility mode of the runs, or none")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arctrim import ROOT, benches, netlist, run_name, settle, spec
+from arctrim import ROOT, benches, netlist, run_name, settle, spec, variant
 
 # cap_mim_m3_1 as the kit's combined library models it at every corner of the limits: area capacitance
 # only, on a plate grown by 0.15 um in each direction
@@ -21,10 +21,25 @@ NTF_A2 = 0.5
 A2_TOLERANCE = 1e-9
 
 # Common offsets of every input in LSB, because the circuit's own offset and gain move the point
-# where each input falls and the error of a 1-bit loop at one point is close to a lottery.
+# where each input falls and the error of a 1-bit loop at one point is close to a lottery. A die
+# is taken to draw its offset evenly from these, so the share of them that meets the error limit
+# stands for the yield.
 SHIFTS_LSB = tuple(step / 8 for step in range(-40, 41))
-GAINS_DB = (30, 34, 36, 38, 40, 42, 44, 46, 50, 60)
+GAINS_DB = (*range(30, 51), 60)
 DENSE_POINTS = 801
+
+# Room that the worst swing must leave to each edge of the range where the gain holds. It covers
+# the tens of millivolts by which extraction and mismatch move the edges.
+SWING_ROOM_V = 0.030
+LARGER_SIDES = {-1: "below", 1: "above"}
+
+# C12, C21 and C22 in units that the required gain is also given for: those of the first hand run
+# and the same doubled
+COMPARED_UNITS = ((8, 4, 8), (16, 8, 16))
+
+# Pitch of the kit generator's cap_mim_m3_1 array of 2 x 2 um units, x then y, which
+# tests/test_layout.py holds against Magic
+MIM_PITCH_UM = (5.06, 4.20)
 
 # Greatest of p (1 - p)(1 - 2 p), at p = 1/2 - 1/(2 sqrt 3)
 S_CURVE_PEAK = 1 / (6 * math.sqrt(3))
@@ -79,6 +94,13 @@ class Capacitors:
     def halved_c12(self):
         return replace(self, c12=self.c12 / 2)
 
+    def units(self):
+        """C12, C21 and C22 in whole units."""
+        return tuple(round(getattr(self, name) / self.unit) for name in ("c12", "c21", "c22"))
+
+    def with_units(self, c12, c21, c22):
+        return replace(self, c12=c12 * self.unit, c21=c21 * self.unit, c22=c22 * self.unit)
+
 
 NAMES = ("c11", "c12", "c21", "c22", "cref")
 
@@ -99,6 +121,14 @@ def capacitors(sizing):
             raise HandError(f"capbank.{name}_units must be a whole number of at least 1, not {count!r}")
         values[name] = count * unit
     return Capacitors(**values, unit=unit)
+
+
+def mim_area(sizing):
+    """Plate area of the capacitors and their footprint at the kit generator's array pitch, in um2."""
+    capacitors(sizing)
+    table = sizing["capbank"]
+    units = sum(table[f"{name}_units"] for name in NAMES)
+    return units, units * table["unit_w"] * table["unit_l"], units * MIM_PITCH_UM[0] * MIM_PITCH_UM[1]
 
 
 def check_ntf(caps):
@@ -146,6 +176,21 @@ def conversion(level, periods, a2=NTF_A2, leak1=0.0, leak2=0.0, first=0):
     return bits, first_states, second_states
 
 
+def codes(levels, periods, a2=NTF_A2, leak1=0.0, leak2=0.0, first=0):
+    """Decimated codes of many conversions at once, each as conversion() gives it."""
+    levels = np.asarray(levels, dtype=float)
+    x1 = np.zeros_like(levels)
+    x2 = np.zeros_like(levels)
+    bit = np.full_like(levels, float(first))
+    total = np.zeros_like(levels)
+    for weight in weights(periods):
+        x2 = (1 - leak2) * x2 + a2 * x1
+        x1 = (1 - leak1) * x1 + (levels - bit)
+        total += weight * bit
+        bit = (x1 + x2 > 0).astype(float)
+    return total
+
+
 def weights(periods):
     """Cascade-of-integrators weights of the bits fed back, periods down to 1."""
     return np.arange(periods, 0, -1, dtype=float)
@@ -165,18 +210,23 @@ def noise_weighting(periods):
 
 def errors(levels, calibration, periods, bits, leak1=0.0, leak2=0.0, shift=0.0, a2=NTF_A2):
     """Errors in LSB at each level after the two-point calibration, all inputs moved by shift (in span)."""
+    return list(shifted_errors(levels, calibration, periods, bits, leak1, leak2, (shift,), a2)[0])
+
+
+def shifted_errors(levels, calibration, periods, bits, leak1=0.0, leak2=0.0, shifts=(0.0,), a2=NTF_A2):
+    """errors() for every shift at once, a row per shift."""
     if len(calibration) != 2 or calibration[0] == calibration[1]:
         raise HandError(f"the calibration needs two different inputs, not {calibration!r}")
     low, high = calibration
-
-    def code(level):
-        return decimate(conversion(level + shift, periods, a2, leak1, leak2)[0])
-
-    code_low, code_high = code(low), code(high)
-    if code_low == code_high:
+    levels = np.asarray(levels, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)[:, None]
+    found = codes(np.concatenate([np.broadcast_to(np.array([low, high]) + shifts, (len(shifts), 2)),
+                                  levels + shifts], axis=1), periods, a2, leak1, leak2)
+    code_low, code_high, code = found[:, :1], found[:, 1:2], found[:, 2:]
+    if np.any(code_low == code_high):
         raise HandError(f"the calibration inputs {low:g} and {high:g} give the same code")
     scale = (high - low) / (code_high - code_low)
-    return [((low + (code(level) - code_low) * scale) - level) * (1 << bits) for level in levels]
+    return ((low + (code - code_low) * scale) - levels) * (1 << bits)
 
 
 @dataclass(frozen=True)
@@ -185,39 +235,59 @@ class GainRow:
     leak1: float
     leak2: float
     exact: float
+    share: float
     median: float
-    high: float
+    p95: float
 
 
-def gain_row(caps, input_f, gain_db, levels, calibration, periods, bits):
-    """Worst error over the levels at no offset, and its median and 90th percentile over the offsets."""
+@dataclass(frozen=True)
+class Yield:
+    error_lsb: float
+    share: float
+
+
+def yield_limits(limits):
+    """The conversion_error row's limit and the mismatch_yield row's share, from the locked limits."""
+    try:
+        error = limits.spec("conversion_error").max
+        share = limits.spec("mismatch_yield").min
+    except KeyError as error:
+        raise HandError(f"signoff/idsm.limits.toml: {error.args[0]}") from None
+    return Yield(positive(error, "conversion_error's max"), fraction(share, "mismatch_yield's min"))
+
+
+def gain_row(caps, input_f, gain_db, levels, calibration, periods, bits, limit_lsb):
+    """Worst error over the levels at no offset, and over the offsets the share within the limit,
+    the median and the 95th percentile."""
+    limit_lsb = positive(limit_lsb, "the error limit")
     if gain_db is None:
         leak1 = leak2 = 0.0
     else:
         leak1, leak2 = leaks(caps, input_f, 10 ** (gain_db / 20))
-    worst = []
-    for shift in SHIFTS_LSB:
-        found = errors(levels, calibration, periods, bits, leak1, leak2, shift / (1 << bits), caps.a2)
-        worst.append(max(abs(value) for value in found))
-    exact = worst[SHIFTS_LSB.index(0.0)]
-    return GainRow(gain_db, leak1, leak2, exact, float(np.median(worst)), float(np.percentile(worst, 90)))
+    shifts = np.array(SHIFTS_LSB) / (1 << bits)
+    worst = np.abs(shifted_errors(levels, calibration, periods, bits, leak1, leak2, shifts, caps.a2)).max(axis=1)
+    exact = float(worst[SHIFTS_LSB.index(0.0)])
+    return GainRow(gain_db, leak1, leak2, exact, float(np.mean(worst <= limit_lsb)), float(np.median(worst)),
+                   float(np.percentile(worst, 95)))
 
 
-def gain_table(caps, input_f, levels, calibration, periods, bits, gains_db=GAINS_DB):
+def gain_table(caps, input_f, levels, calibration, periods, bits, limit_lsb, gains_db=GAINS_DB):
     check_ntf(caps)
-    return [gain_row(caps, input_f, gain, levels, calibration, periods, bits) for gain in (None, *gains_db)]
+    return [gain_row(caps, input_f, gain, levels, calibration, periods, bits, limit_lsb) for gain in (None, *gains_db)]
 
 
-def required_gain(rows, limit_lsb=1.0):
-    """Least tabulated gain from which the median error stays within the limit at every greater gain."""
+def least_gain(rows, share_min):
+    """Least tabulated gain from which the share of offsets within the limit stays at or above
+    share_min at every greater gain, or None where the greatest gain misses it."""
+    share_min = fraction(share_min, "the yield")
     finite = sorted((row for row in rows if row.gain_db is not None), key=lambda row: row.gain_db)
     if not finite:
         raise HandError("no gain in the table")
     needed = None
     for row in reversed(finite):
-        if not math.isfinite(row.median):
-            raise HandError(f"the median error at {row.gain_db:g} dB is not a number")
-        if row.median > limit_lsb:
+        if not spec.is_number(row.share) or not 0 <= row.share <= 1:
+            raise HandError(f"the share at {row.gain_db:g} dB is not a fraction: {row.share!r}")
+        if row.share < share_min:
             break
         needed = row.gain_db
     return needed
@@ -237,6 +307,18 @@ class Swing:
         return Swing(self.name, self.first_low * volts, self.first_high * volts, self.second_low * volts,
                      self.second_high * volts)
 
+    def mirrored(self):
+        """The same conversion with the other first bit, or with both integrators' sense turned."""
+        return Swing(self.name, -self.first_high, -self.first_low, -self.second_high, -self.second_low)
+
+    def placed(self, side):
+        """Turned where needed so that the second integrator's larger excursion lies on side
+        (-1 below the rest level, +1 above)."""
+        if isinstance(side, bool) or side not in LARGER_SIDES:
+            raise HandError(f"the larger swing lies below (-1) or above (+1) the rest level, not {side!r}")
+        above = self.second_high >= -self.second_low
+        return self if above == (side > 0) else self.mirrored()
+
     @property
     def low(self):
         return min(self.first_low, self.second_low)
@@ -251,6 +333,11 @@ def states(level, periods, a2=NTF_A2):
     return Swing(f"{level:g}", float(first.min()), float(first.max()), float(second.min()), float(second.max()))
 
 
+def offset_span(bits):
+    """The largest offset of SHIFTS_LSB as a fraction of the span."""
+    return max(abs(shift) for shift in SHIFTS_LSB) / (1 << bits)
+
+
 def worst(swings, name):
     if not swings:
         raise HandError("no conversion to take the worst swing of")
@@ -258,26 +345,68 @@ def worst(swings, name):
                  min(item.second_low for item in swings), max(item.second_high for item in swings))
 
 
-def swing(caps, span_v, levels, periods, ends=(0.02, 0.98), points=DENSE_POINTS):
-    """Outputs of both integrators in volts from their rest level: each level, the worst over the
-    claimed range and the span's ends."""
+CLAIMED = "claimed range"
+WIDENED = "claimed range and offsets"
+
+
+def swing(caps, span_v, levels, periods, offset=0.0, ends=(0.02, 0.98), points=DENSE_POINTS):
+    """Outputs of both integrators in volts from their rest level, with the first bit at 0: each
+    level, the worst over the claimed range, the worst over it widened by offset (a fraction of the
+    span) at each end, and the span's ends."""
     span_v = positive(span_v, "the reference span")
     check_ntf(caps)
     if not levels:
         raise HandError("no input to take the swing at")
+    if not spec.is_number(offset) or not 0 <= offset < 0.5:
+        raise HandError(f"the offset must be a fraction of the span from 0 to 0.5, not {offset!r}")
     volts = caps.a1 * span_v
     rows = [states(fraction(level, "an input"), periods, caps.a2).scaled(volts) for level in levels]
-    dense = np.linspace(min(levels), max(levels), points)
-    rows.append(worst([states(level, periods, caps.a2) for level in dense], "claimed range").scaled(volts))
+    for name, widen in ((CLAIMED, 0.0), (WIDENED, offset)):
+        low, high = fraction(min(levels) - widen, "a widened input"), fraction(max(levels) + widen, "a widened input")
+        dense = np.linspace(low, high, points)
+        rows.append(worst([states(level, periods, caps.a2) for level in dense], name).scaled(volts))
     rows += [states(fraction(level, "an end"), periods, caps.a2).scaled(volts) for level in ends]
     return rows
 
 
+def row_named(rows, name):
+    for row in rows:
+        if row.name == name:
+            return row
+    raise HandError(f"the swing has no row {name!r}")
+
+
 def margins(row, low_v, high_v):
     """Room left under the gain-holding range, below and above the rest level (negative outside)."""
+    if not all(spec.is_number(value) and math.isfinite(value) for value in (low_v, high_v)):
+        raise HandError(f"the range where the gain holds must be two numbers, not {low_v!r} and {high_v!r}")
     if not low_v < 0 < high_v:
         raise HandError(f"the range where the gain holds must straddle the rest level, not {low_v:g} to {high_v:g} V")
     return row.low - low_v, high_v - row.high
+
+
+def larger_side(sizing):
+    """Where the design puts the second integrator's larger excursion: -1 below the rest level, +1 above."""
+    table = sizing.get("loop")
+    if not isinstance(table, dict) or "larger_swing" not in table:
+        raise HandError("design/sizing.toml has no size loop.larger_swing")
+    side = table["larger_swing"]
+    if isinstance(side, bool) or side not in LARGER_SIDES:
+        raise HandError(f"loop.larger_swing must be -1 (below the rest level) or 1 (above), not {side!r}")
+    return int(side)
+
+
+def tightest(rooms):
+    """The least room of (corner, below, above) rows, as (room, corner, side)."""
+    if not rooms:
+        raise HandError("no corner to take the room at")
+    found = []
+    for corner, below, above in rooms:
+        for side, room in (("below", below), ("above", above)):
+            if not spec.is_number(room) or not math.isfinite(room):
+                raise HandError(f"the room {side} the rest level at {corner} is not a number: {room!r}")
+            found.append((room, corner, side))
+    return min(found)
 
 
 # settling
@@ -440,17 +569,24 @@ def ladder_of(sizing, vdd):
     return ladder(vdd, ratios, positive(table["current_ua"], "ladder.current_ua") * 1e-6), ratios
 
 
-def gain_lines(rows, needed, limit_db):
-    lines = ["| gain dB | leak of the first integrator % | of the second % | worst at the nine inputs LSB "
-             "| median over offsets LSB | 90th percentile LSB |", "|---|---|---|---|---|---|"]
+def gain_lines(rows, needed, limits):
+    lines = [f"| gain dB | leak of the first integrator % | of the second % | worst at the nine inputs LSB "
+             f"| share of offsets within {limits.error_lsb:g} LSB | median over offsets LSB | 95th percentile LSB |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         gain = "no leak" if row.gain_db is None else f"{row.gain_db:g}"
-        lines.append(f"| {gain} | {row.leak1 * 100:.2f} | {row.leak2 * 100:.2f} | {row.exact:.2f} | {row.median:.2f} "
-                     f"| {row.high:.2f} |")
-    lines.append(f"required gain: {needed:g} dB (the median stays within 1 LSB from there up), "
-                 f"the amp_gain row asks {limit_db:g} dB" if needed is not None else
-                 "required gain: none of the tabulated gains keeps the median within 1 LSB")
+        lines.append(f"| {gain} | {row.leak1 * 100:.2f} | {row.leak2 * 100:.2f} | {row.exact:.2f} | {row.share:.3f} "
+                     f"| {row.median:.2f} | {row.p95:.2f} |")
+    lines.append(needed_line(needed, limits))
     return lines
+
+
+def needed_line(needed, limits):
+    if needed is None:
+        return f"least gain for the yield: none of the tabulated gains keeps {limits.share:g} of the offsets within " \
+               f"{limits.error_lsb:g} LSB"
+    return f"least gain for the yield: {needed:g} dB ({limits.share:g} of the offsets within {limits.error_lsb:g} LSB " \
+           f"from there up)"
 
 
 def swing_lines(rows, title):
@@ -476,14 +612,40 @@ def inv2(operating_point, where):
     return both("cgg") + both("cgso"), both("cgdo")
 
 
-def hand(run=None, extracted=False, root=ROOT):
-    """Prints the hand equations of the integrators next to the runs that check them."""
+@dataclass(frozen=True)
+class Amplifier:
+    name: str
+    input_f: float
+    bridge_f: float
+    ranges: list
+
+
+def operating_point(records, where):
+    typical = next((record for record in records if record.corner == "tt_27"), None)
+    if typical is None:
+        raise HandError(f"the settle run of {where} has no tt_27 corner to read INV2's capacitances from")
+    return inv2(typical.operating_point or {}, f"settle of {where} at tt_27")
+
+
+def room_rows(found_ranges, placed):
+    """(corner, below, above) of the worst swing against each corner's gain range."""
+    rows = []
+    for found in found_ranges:
+        rows.append((found.corner, *margins(placed, found.low_v - found.rest_v, found.high_v - found.rest_v)))
+    return rows
+
+
+def hand(run=None, extracted=False, root=ROOT, candidates=()):
+    """Prints the hand equations of the integrators next to the runs that check them, and fails
+    where a judged figure misses its aim."""
     run = run or run_name("hand")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
     caps = capacitors(sizing)
     check_ntf(caps)
+    side = larger_side(sizing)
+    wanted = yield_limits(limits)
     vdd = inputs.supply.vdd
     periods = inputs.clock.osr
     bits = inputs.converter.bits
@@ -494,16 +656,21 @@ def hand(run=None, extracted=False, root=ROOT):
     taps, ratios = ladder_of(sizing, vdd)
     span = (ratios["vrefp"] - ratios["vrefn"]) * vdd
     lsb = span / (1 << bits)
+    others = [(name, variant.load(name, root)[1]) for name in candidates]
+    units, plate_um2, footprint_um2 = mim_area(sizing)
+    failures = []
 
     # the runs
     schematic = settle.settle(run=f"{run}-settle", root=root)
     layout = settle.settle(run=f"{run}-settle-extracted", extracted=True, root=root) if extracted else []
     ranges = settle.swing(run=f"{run}-swing", root=root)
     noise = settle.kt_c(run=f"{run}-ktc", root=root)
-    typical = next((record for record in schematic if record.corner == "tt_27"), None)
-    if typical is None:
-        raise HandError("the settle run has no tt_27 corner to read INV2's capacitances from")
-    input_f, bridge_f = inv2(typical.operating_point or {}, "settle at tt_27")
+    input_f, bridge_f = operating_point(schematic, "the committed sbamp")
+    amplifiers = [Amplifier("committed", input_f, bridge_f, ranges)]
+    for name, other in others:
+        records = settle.settle(("tt_27",), run=f"{run}-{name}-settle", root=root, sizing=other)
+        amplifiers.append(Amplifier(name, *operating_point(records, name),
+                                    settle.swing(run=f"{run}-{name}-swing", root=root, sizing=other)))
 
     print(f"{run}: hand equations of the integrators, {periods} periods, {bits} bits, span {span:.3f} V "
           f"(LSB {lsb * 1e3:.3f} mV)")
@@ -512,43 +679,84 @@ def hand(run=None, extracted=False, root=ROOT):
           f"{sizing['capbank']['unit_w']:g} x {sizing['capbank']['unit_l']:g} um = {caps.unit * 1e15:.2f} fF")
     for name in NAMES:
         print(f"{name} = {sizing['capbank'][name + '_units']} units, {getattr(caps, name) * 1e15:.1f} fF")
-    print(f"total = {caps.total * 1e15:.1f} fF, a1 = C11/C12 = {caps.a1:.3f}, a2 = C21/C22 = {caps.a2:.3f}")
-    print(f"INV2 at tt_27: input capacitance (cgg + cgso) {input_f * 1e15:.1f} fF, "
-          f"input-to-output overlap (cgdo) {bridge_f * 1e15:.1f} fF")
+    print(f"total = {units} units, {caps.total * 1e15:.1f} fF, a1 = C11/C12 = {caps.a1:.3f}, a2 = C21/C22 = {caps.a2:.3f}")
+    print(f"MiM plates {plate_um2:.0f} um2, {footprint_um2:.0f} um2 at the kit generator's array pitch of "
+          f"{MIM_PITCH_UM[0]:g} x {MIM_PITCH_UM[1]:g} um")
+    for amplifier in amplifiers:
+        print(f"INV2 of the {amplifier.name} sbamp at tt_27: input capacitance (cgg + cgso) "
+              f"{amplifier.input_f * 1e15:.1f} fF, input-to-output overlap (cgdo) {amplifier.bridge_f * 1e15:.1f} fF")
 
     # gain
     print()
-    print("required gain: error after two-point calibration at the nine inputs, integrators leaking "
-          "through C11, the reference capacitor and INV2's input")
-    rows = gain_table(caps, input_f, levels, calibration, periods, bits)
-    for line in gain_lines(rows, required_gain(rows), gain_min):
-        print(line)
-    bridged = replace(caps, c12=caps.c12 + bridge_f, c22=caps.c22 + bridge_f)
-    for gain in (gain_min, 40):
-        row = gain_row(bridged, input_f, gain, levels, calibration, periods, bits)
-        print(f"with the overlap on C12 and C22 (a2 = {bridged.a2:.3f}), {gain:g} dB: median {row.median:.2f} LSB, "
-              f"90th percentile {row.high:.2f} LSB")
+    print("gain that the yield needs: error after two-point calibration at the nine inputs, integrators leaking "
+          "through C11, the reference capacitor and INV2's input, with every input moved by each of "
+          f"{len(SHIFTS_LSB)} offsets from {min(SHIFTS_LSB):g} to {max(SHIFTS_LSB):g} LSB; the yield is the share of "
+          f"offsets within the conversion_error row's {wanted.error_lsb:g} LSB against mismatch_yield's {wanted.share:g}")
+    for amplifier in amplifiers:
+        print()
+        print(f"{amplifier.name} sbamp, INV2 {amplifier.input_f * 1e15:.1f} fF, committed capacitors")
+        rows = gain_table(caps, amplifier.input_f, levels, calibration, periods, bits, wanted.error_lsb)
+        for line in gain_lines(rows, least_gain(rows, wanted.share), wanted):
+            print(line)
+        bridged = replace(caps, c12=caps.c12 + amplifier.bridge_f, c22=caps.c22 + amplifier.bridge_f)
+        # the overlap moves a2 off 1/2, which gain_table would refuse
+        rows = [gain_row(bridged, amplifier.input_f, gain, levels, calibration, periods, bits, wanted.error_lsb)
+                for gain in GAINS_DB]
+        print(f"with INV2's overlap on C12 and C22 (a2 = {bridged.a2:.3f}): "
+              + needed_line(least_gain(rows, wanted.share), wanted))
+    print()
+    print("| sbamp | INV2 input fF | C12, C21, C22 units | least gain for the yield dB |")
+    print("|---|---|---|---|")
+    for amplifier in amplifiers:
+        for compared in (*COMPARED_UNITS, caps.units()):
+            rows = gain_table(caps.with_units(*compared), amplifier.input_f, levels, calibration, periods, bits,
+                              wanted.error_lsb)
+            needed = least_gain(rows, wanted.share)
+            committed = " (committed)" if compared == caps.units() else ""
+            print(f"| {amplifier.name} | {amplifier.input_f * 1e15:.1f} | {', '.join(map(str, compared))}{committed} "
+                  f"| {'none' if needed is None else f'{needed:g}'} |")
 
     # swing
     print()
-    nominal = swing(caps, span, levels, periods)
-    halved = swing(caps.halved_c12(), span, levels, periods)
-    for title, found in (("swing from the rest level, committed capacitors", nominal),
+    offset = offset_span(bits)
+    nominal = swing(caps, span, levels, periods, offset)
+    halved = swing(caps.halved_c12(), span, levels, periods, offset)
+    for title, found in (("swing from the rest level with the first bit at 0, committed capacitors", nominal),
                          ("swing with C12 halved", halved)):
         for line in swing_lines(found, title):
             print(line)
-    claimed = next(row for row in nominal if row.name == "claimed range")
-    claimed_half = next(row for row in halved if row.name == "claimed range")
-    print("| corner | rest V | greatest gain dB | gain holds from V | to V | room below, committed mV | above mV "
-          "| room below, C12 halved mV | above mV |")
-    print("|---|---|---|---|---|---|---|---|---|")
-    for found in ranges:
-        low, high = found.low_v - found.rest_v, found.high_v - found.rest_v
-        below, above = margins(claimed, low, high)
-        below_half, above_half = margins(claimed_half, low, high)
-        print(f"| {found.corner} | {found.rest_v:.3f} | {found.gain_db:.2f} | {low:+.3f} | {high:+.3f} "
-              f"| {below * 1e3:.0f} | {above * 1e3:.0f} "
-              f"| {below_half * 1e3:.0f} | {above_half * 1e3:.0f} |")
+    claimed = row_named(nominal, CLAIMED)
+    widened, widened_half = row_named(nominal, WIDENED), row_named(halved, WIDENED)
+    print(f"the design places the second integrator's larger excursion {LARGER_SIDES[side]} the rest level "
+          f"(loop.larger_swing = {side}); the rooms below take the worst over the {WIDENED}, "
+          f"{max(SHIFTS_LSB):g} LSB at each end")
+    for amplifier in amplifiers:
+        print()
+        print(f"room to the edges where the {amplifier.name} sbamp's gain holds {gain_min:g} dB, in mV")
+        print("| corner | rest V | greatest gain dB | gain holds from V | to V "
+              "| larger side below: room below | above | larger side above: room below | above "
+              f"| C12 halved, larger side {LARGER_SIDES[side]}: room below | above |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|")
+        placed = {choice: room_rows(amplifier.ranges, widened.placed(choice)) for choice in LARGER_SIDES}
+        halves = room_rows(amplifier.ranges, widened_half.placed(side))
+        for found, below, above, half in zip(amplifier.ranges, placed[-1], placed[1], halves):
+            print(f"| {found.corner} | {found.rest_v:.3f} | {found.gain_db:.2f} | {found.low_v - found.rest_v:+.3f} "
+                  f"| {found.high_v - found.rest_v:+.3f} | {below[1] * 1e3:.0f} | {below[2] * 1e3:.0f} "
+                  f"| {above[1] * 1e3:.0f} | {above[2] * 1e3:.0f} | {half[1] * 1e3:.0f} | {half[2] * 1e3:.0f} |")
+        for choice in LARGER_SIDES:
+            room, corner, where = tightest(placed[choice])
+            verdict = ""
+            if choice == side:
+                verdict = ", met" if room >= SWING_ROOM_V else ", MISSED"
+                if room < SWING_ROOM_V:
+                    failures.append(f"the {amplifier.name} sbamp leaves {room * 1e3:.0f} mV of room {where} the rest "
+                                    f"level at {corner}, under {SWING_ROOM_V * 1e3:.0f} mV")
+            committed = " (committed)" if choice == side else ""
+            print(f"least room with the larger side {LARGER_SIDES[choice]}{committed}: {room * 1e3:.0f} mV {where} "
+                  f"the rest level at {corner}, aim {SWING_ROOM_V * 1e3:.0f} mV{verdict}")
+        room, corner, where = tightest(halves)
+        print(f"with C12 halved: {room * 1e3:.0f} mV {where} the rest level at {corner} "
+              f"({'inside' if room >= 0 else 'outside'} the range)")
 
     # settling
     print()
@@ -619,3 +827,6 @@ def hand(run=None, extracted=False, root=ROOT):
     sampled = (max(levels) - min(levels)) * span
     print(f"VCM, were C11 to sample through sbamp's reset switch: {taps.tap('vcm') * fs_hz * caps.c11 * sampled * 1e3:.1f} mV "
           f"over the claimed range")
+
+    if failures:
+        raise HandError("; ".join(failures))

@@ -27,8 +27,8 @@ def capbank(**changes):
     return {"capbank": dict(CAPBANK, **changes)}
 
 
-def gain_row(gain_db, median):
-    return hand.GainRow(gain_db, 0.0, 0.0, median, median, median)
+def gain_row(gain_db, share):
+    return hand.GainRow(gain_db, 0.0, 0.0, 0.5, share, 0.5, 0.9)
 
 
 def below(value):
@@ -162,6 +162,14 @@ def test_code_of_a_constant_bit_density():
 
 
 
+@pytest.mark.parametrize("leak1, leak2, first", [(0.0, 0.0, 0), (0.02, 0.03, 0), (0.01, 0.0, 1)])
+def test_codes_at_once_equal_each_conversion(leak1, leak2, first):
+    levels = np.linspace(0.02, 0.98, 97)
+    together = hand.codes(levels, PERIODS, hand.NTF_A2, leak1, leak2, first)
+    alone = [hand.decimate(hand.conversion(level, PERIODS, hand.NTF_A2, leak1, leak2, first)[0]) for level in levels]
+    assert list(together) == alone
+
+
 def test_noise_weighting_of_64_periods():
     assert sum(k * k for k in range(1, PERIODS + 1)) == 89440
     assert hand.noise_weighting(PERIODS) == pytest.approx(89440 / FULL_CODE**2, rel=1e-15)
@@ -204,49 +212,125 @@ def test_calibration_inputs_with_one_code_fail():
 
 
 def test_worst_level_is_found_in_either_order():
-    forward = hand.gain_row(CAPS, 110e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS)
-    backward = hand.gain_row(CAPS, 110e-15, 40, LEVELS[::-1], CALIBRATION, PERIODS, BITS)
+    forward = hand.gain_row(CAPS, 110e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, 1.0)
+    backward = hand.gain_row(CAPS, 110e-15, 40, LEVELS[::-1], CALIBRATION, PERIODS, BITS, 1.0)
     assert forward == backward
 
 
 def test_error_at_30_db_is_worse_than_at_60_db():
     levels, calibration = INPUTS.converter.inputs, INPUTS.converter.calibration
-    low, high = (hand.gain_row(CAPS, 110e-15, gain_db, levels, calibration, PERIODS, BITS) for gain_db in (30, 60))
-    assert low.median > high.median
+    low, high = (hand.gain_row(CAPS, 110e-15, gain_db, levels, calibration, PERIODS, BITS, 1.0)
+                 for gain_db in (30, 60))
+    assert low.median > high.median and low.share < high.share
     assert low.leak1 > high.leak1 and low.leak2 > high.leak2
 
 
-# required gain
+def test_share_median_and_percentile_of_the_offsets():
+    # the same worst errors by hand, over every offset
+    caps = hand.capacitors(capbank())
+    leak1, leak2 = hand.leaks(caps, 100e-15, 10 ** (40 / 20))
+    worst = np.array([max(abs(value) for value in hand.errors(LEVELS, CALIBRATION, PERIODS, BITS, leak1, leak2,
+                                                              shift / 1024)) for shift in hand.SHIFTS_LSB])
+    row = hand.gain_row(caps, 100e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, 1.0)
+    assert row.share == np.count_nonzero(worst <= 1.0) / len(hand.SHIFTS_LSB)
+    assert row.median == np.median(worst) and row.p95 == np.percentile(worst, 95)
+    assert 0 < row.share < 1 and row.median < row.p95
 
-def test_median_of_exactly_1_lsb_passes_and_just_over_fails():
-    assert hand.required_gain([gain_row(40, 1.0), gain_row(50, 0.5)]) == 40
-    assert hand.required_gain([gain_row(40, above(1.0)), gain_row(50, 0.5)]) == 50
-    assert hand.required_gain([gain_row(40, below(1.0)), gain_row(50, 0.5)]) == 40
+    # a limit at one of the worst errors counts it in, and just under leaves it out
+    edge = float(np.sort(worst)[40])
+    assert hand.gain_row(caps, 100e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, edge).share == np.mean(worst <= edge)
+    assert (hand.gain_row(caps, 100e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, below(edge)).share
+            < hand.gain_row(caps, 100e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, edge).share)
 
 
-@pytest.mark.parametrize("medians, needed", [
-    ((2.0, 0.8, 0.5), 40),
-    ((0.9, 0.8, 1.5), None),
-    ((0.9, 1.2, 0.5), 50),
-    ((0.9, 0.8, 0.5), 30),
+@pytest.mark.parametrize("limit", [0, -1.0, math.nan, "1", None])
+def test_gain_row_without_a_limit_fails(limit):
+    with pytest.raises(HandError, match="the error limit must be a number above zero"):
+        hand.gain_row(CAPS, 100e-15, 40, LEVELS, CALIBRATION, PERIODS, BITS, limit)
+
+
+def test_larger_feedback_capacitors_need_less_gain():
+    # The leak falls as C12 and C22 grow beside INV2's gate, so the yield comes at a lower gain.
+    gains = (36, 38, 40, 42, 44, 46)
+    needed = []
+    for units in ((8, 4, 8), (16, 8, 16), (24, 12, 24)):
+        caps = CAPS.with_units(*units)
+        rows = [hand.gain_row(caps, 165e-15, gain, LEVELS, CALIBRATION, PERIODS, BITS, 1.0) for gain in gains]
+        needed.append(hand.least_gain(rows, 0.95))
+    assert needed[0] is None or needed[0] > needed[1]
+    assert needed[1] is not None and needed[2] is not None and needed[1] >= needed[2]
+
+
+# the gain that the yield needs
+
+def test_share_of_exactly_the_yield_passes_and_just_under_fails():
+    assert hand.least_gain([gain_row(40, 0.95), gain_row(50, 1.0)], 0.95) == 40
+    assert hand.least_gain([gain_row(40, below(0.95)), gain_row(50, 1.0)], 0.95) == 50
+    assert hand.least_gain([gain_row(40, above(0.95)), gain_row(50, 1.0)], 0.95) == 40
+
+
+@pytest.mark.parametrize("shares, needed", [
+    ((0.5, 0.96, 1.0), 40),
+    ((0.96, 0.97, 0.9), None),
+    ((0.96, 0.9, 1.0), 50),
+    ((0.96, 0.97, 1.0), 30),
 ])
 @pytest.mark.parametrize("turned", [False, True])
-def test_required_gain_in_either_order(medians, needed, turned):
-    rows = [gain_row(None, 0.3)] + [gain_row(gain_db, median) for gain_db, median in zip((30, 40, 50), medians)]
+def test_least_gain_in_either_order(shares, needed, turned):
+    rows = [gain_row(None, 1.0)] + [gain_row(gain_db, share) for gain_db, share in zip((30, 40, 50), shares)]
     if turned:
         rows.reverse()
-    assert hand.required_gain(rows) == needed
+    assert hand.least_gain(rows, 0.95) == needed
 
 
-@pytest.mark.parametrize("rows", [[], [gain_row(None, 0.3)]])
+@pytest.mark.parametrize("rows", [[], [gain_row(None, 1.0)]])
 def test_table_without_a_gain_fails(rows):
     with pytest.raises(HandError, match="no gain in the table"):
-        hand.required_gain(rows)
+        hand.least_gain(rows, 0.95)
 
 
-def test_nan_median_fails():
-    with pytest.raises(HandError):
-        hand.required_gain([gain_row(40, math.nan), gain_row(50, 0.5)])
+@pytest.mark.parametrize("share", [math.nan, 1.2, -0.1, None, "0.9"])
+def test_garbled_share_fails(share):
+    with pytest.raises(HandError, match="not a fraction"):
+        hand.least_gain([gain_row(40, share), gain_row(50, 1.0)], 0.95)
+
+
+@pytest.mark.parametrize("wanted", [1.5, -0.1, math.nan, None])
+def test_garbled_yield_fails(wanted):
+    with pytest.raises(HandError, match="the yield must be a fraction"):
+        hand.least_gain([gain_row(40, 1.0)], wanted)
+
+
+def test_yield_limits_come_from_the_locked_rows():
+    found = hand.yield_limits(spec.load_limits())
+    assert (found.error_lsb, found.share) == (1.0, 0.95)
+
+
+def limits_without(name, **changes):
+    limits = spec.load_limits()
+    rows = [dataclasses.replace(row, **changes) if row.name == name else row for row in limits.specs]
+    if not changes:
+        rows = [row for row in rows if row.name != name]
+    return dataclasses.replace(limits, specs=tuple(rows))
+
+
+@pytest.mark.parametrize("name, changes, words", [
+    ("mismatch_yield", {}, "no spec row mismatch_yield"),
+    ("conversion_error", {}, "no spec row conversion_error"),
+    ("mismatch_yield", {"min": None}, "mismatch_yield's min must be a fraction"),
+    ("mismatch_yield", {"min": 1.5}, "mismatch_yield's min must be a fraction"),
+    ("conversion_error", {"max": None}, "conversion_error's max must be a number above zero"),
+    ("conversion_error", {"max": 0.0}, "conversion_error's max must be a number above zero"),
+])
+def test_yield_limits_missing_or_garbled_fail(name, changes, words):
+    with pytest.raises(HandError, match=words):
+        hand.yield_limits(limits_without(name, **changes))
+
+
+def test_units_of_the_committed_capacitors():
+    caps = hand.capacitors(capbank(c12_units=20, c21_units=8, c22_units=16))
+    assert caps.units() == (20, 8, 16)
+    assert caps.with_units(8, 4, 8) == hand.capacitors(capbank())
 
 
 # swing
@@ -260,9 +344,9 @@ def test_halving_c12_doubles_every_swing_exactly():
         assert np.array_equal(hand.conversion(level, PERIODS, CAPS.a2)[0],
                               hand.conversion(level, PERIODS, halved.a2)[0])
 
-    rows = hand.swing(CAPS, SPAN_V, LEVELS, PERIODS)
-    doubled = hand.swing(halved, SPAN_V, LEVELS, PERIODS)
-    assert len(rows) == len(doubled) == len(LEVELS) + 3
+    rows = hand.swing(CAPS, SPAN_V, LEVELS, PERIODS, 5 / 1024)
+    doubled = hand.swing(halved, SPAN_V, LEVELS, PERIODS, 5 / 1024)
+    assert len(rows) == len(doubled) == len(LEVELS) + 4
     for row, twice in zip(rows, doubled):
         assert twice == row.scaled(2.0)
         assert row.low < 0 < row.high
@@ -282,6 +366,110 @@ def test_swing_of_an_input_outside_the_span_fails():
 def test_swing_without_levels_fails():
     with pytest.raises(HandError):
         hand.swing(CAPS, SPAN_V, (), PERIODS)
+
+
+def test_offsets_widen_the_claimed_range():
+    rows = hand.swing(CAPS, SPAN_V, LEVELS, PERIODS, 5 / 1024)
+    claimed, widened = hand.row_named(rows, hand.CLAIMED), hand.row_named(rows, hand.WIDENED)
+    assert widened.second_low < claimed.second_low < 0 < claimed.second_high < widened.second_high
+
+    # no offset repeats the claimed range, and the widened range is the dense worst over its ends
+    plain = hand.row_named(hand.swing(CAPS, SPAN_V, LEVELS, PERIODS, 0.0), hand.WIDENED)
+    assert plain.scaled(1) == dataclasses.replace(claimed, name=hand.WIDENED)
+    ends = hand.worst([hand.states(level, PERIODS) for level in (0.1 - 5 / 1024, 0.9 + 5 / 1024)], "ends")
+    volts = CAPS.a1 * SPAN_V
+    assert widened.second_low <= ends.second_low * volts and widened.second_high >= ends.second_high * volts
+
+
+@pytest.mark.parametrize("offset", [-0.01, 0.5, math.nan, "0.005", None])
+def test_garbled_offset_fails(offset):
+    with pytest.raises(HandError, match="the offset must be a fraction"):
+        hand.swing(CAPS, SPAN_V, LEVELS, PERIODS, offset)
+
+
+def test_offset_past_the_span_fails():
+    with pytest.raises(HandError, match="a widened input must be a fraction"):
+        hand.swing(CAPS, SPAN_V, (0.01, 0.5), PERIODS, 0.02)
+
+
+def test_offset_span_of_the_shifts():
+    assert hand.offset_span(BITS) == 5 / 1024
+
+
+def test_first_bit_at_one_mirrors_the_swing():
+    # a first bit of 1 at input u gives the states of a first bit of 0 at 1 - u, turned over
+    for level in (0.1, 0.37, 0.9):
+        _, first, second = hand.conversion(level, PERIODS, first=1)
+        _, first_turned, second_turned = hand.conversion(1 - level, PERIODS, first=0)
+        assert np.allclose(first, -first_turned, atol=1e-12) and np.allclose(second, -second_turned, atol=1e-12)
+    row = hand.Swing("row", -0.1, 0.2, -0.3, 0.4)
+    assert row.mirrored() == hand.Swing("row", -0.2, 0.1, -0.4, 0.3)
+    assert row.mirrored().mirrored() == row
+
+
+@pytest.mark.parametrize("row", [hand.Swing("up", -0.1, 0.1, -0.315, 0.405),
+                                 hand.Swing("down", -0.1, 0.1, -0.405, 0.315)])
+def test_placed_puts_the_larger_excursion_on_its_side(row):
+    below, above = row.placed(-1), row.placed(1)
+    assert (below.second_low, below.second_high) == (-0.405, 0.315)
+    assert (above.second_low, above.second_high) == (-0.315, 0.405)
+
+
+@pytest.mark.parametrize("side", [0, 2, -2, 0.5, True, None, "below"])
+def test_placed_on_no_side_fails(side):
+    with pytest.raises(HandError, match="below \\(-1\\) or above"):
+        hand.Swing("row", -0.1, 0.1, -0.3, 0.4).placed(side)
+
+
+def test_larger_side_of_the_sizing():
+    assert hand.larger_side({"loop": {"larger_swing": -1}}) == -1
+    assert hand.larger_side({"loop": {"larger_swing": 1}}) == 1
+    assert hand.larger_side(SIZING) in (-1, 1)
+
+
+@pytest.mark.parametrize("sizing", [{}, {"loop": {}}, {"loop": None}, {"loop": {"larger_swing": 0}},
+                                    {"loop": {"larger_swing": 0.5}}, {"loop": {"larger_swing": True}},
+                                    {"loop": {"larger_swing": "below"}}])
+def test_larger_side_missing_or_garbled_fails(sizing):
+    with pytest.raises(HandError, match="loop.larger_swing"):
+        hand.larger_side(sizing)
+
+
+@pytest.mark.parametrize("rooms, least", [
+    ([("a", 0.05, 0.2), ("b", 0.2, 0.04)], (0.04, "b", "above")),
+    ([("b", 0.2, 0.04), ("a", 0.05, 0.2)], (0.04, "b", "above")),
+    ([("a", -0.01, 0.2), ("b", 0.2, 0.04)], (-0.01, "a", "below")),
+])
+def test_tightest_room_in_either_order(rooms, least):
+    assert hand.tightest(rooms) == least
+
+
+@pytest.mark.parametrize("rooms", [[], [("a", math.nan, 0.1)], [("a", 0.1, None)], [("a", "0.1", 0.1)]])
+def test_tightest_of_no_room_or_a_garbled_one_fails(rooms):
+    with pytest.raises(HandError):
+        hand.tightest(rooms)
+
+
+def test_room_just_past_the_aim():
+    # the worst swing of the committed sizing against ranges that leave the aim less or more
+    row = hand.Swing("row", -0.1, 0.1, -0.2, 0.15)
+    aim = hand.SWING_ROOM_V
+    for step, inside in ((-1e-6, False), (1e-6, True)):
+        below, above = hand.margins(row, -0.2 - aim - step, 0.15 + aim + 1e-3)
+        assert (below >= aim) is inside and above > aim
+
+
+@pytest.mark.parametrize("low_v, high_v", [(math.nan, 0.4), (-0.4, None), ("-0.4", 0.4)])
+def test_garbled_range_fails(low_v, high_v):
+    with pytest.raises(HandError, match="must be two numbers"):
+        hand.margins(hand.Swing("row", -0.1, 0.1, -0.1, 0.1), low_v, high_v)
+
+
+def test_mim_area_of_the_units():
+    units, plate, footprint = hand.mim_area(capbank())
+    assert units == 23
+    assert plate == pytest.approx(23 * 4.0)
+    assert footprint == pytest.approx(23 * hand.MIM_PITCH_UM[0] * hand.MIM_PITCH_UM[1])
 
 
 def test_worst_of_two_swings_in_either_order():

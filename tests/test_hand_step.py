@@ -27,10 +27,10 @@ NOISE = {"run": "fake", "corner": "tt_27", "units": 2, "capacitance_ff": 19.26, 
 
 @pytest.fixture
 def faked(monkeypatch):
-    found = {"schematic": records(), "extracted": records(cell="extracted")}
-    monkeypatch.setattr(settle, "settle", lambda run=None, extracted=False, root=None:
+    found = {"schematic": records(), "extracted": records(cell="extracted"), "swing": swings()}
+    monkeypatch.setattr(settle, "settle", lambda corner_names=None, run=None, extracted=False, root=None, sizing=None:
                         found["extracted" if extracted else "schematic"])
-    monkeypatch.setattr(settle, "swing", lambda run=None, root=None: swings())
+    monkeypatch.setattr(settle, "swing", lambda run=None, root=None, sizing=None: found["swing"])
     monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: NOISE)
     return found
 
@@ -38,7 +38,8 @@ def faked(monkeypatch):
 def test_hand_step_prints_every_section(faked, capsys):
     hand.hand(run="fake", extracted=True)
     text = capsys.readouterr().out
-    for part in ("required gain", "swing with C12 halved", "settling budget", "kT/C at 85 C", "ladder:",
+    for part in ("gain that the yield needs", "least gain for the yield", "swing with C12 halved",
+                 "least room with the larger side below (committed)", "least room with the larger side above", "settling budget", "kT/C at 85 C", "ladder:",
                  "residue with a fixed charge", "| extracted | tt_27 | fall |"):
         assert part in text
 
@@ -72,3 +73,36 @@ def test_hand_step_with_an_extracted_corner_the_schematic_lacks_fails(faked):
     faked["extracted"] = records(corner="ff_85", cell="extracted")
     with pytest.raises(HandError, match="no schematic settle run at ff_85"):
         hand.hand(run="fake", extracted=True)
+
+
+def test_hand_step_judges_the_committed_side(faked, capsys):
+    hand.hand(run="fake")
+    text = capsys.readouterr().out
+    assert "least room with the larger side below (committed): " in text and ", met" in text
+
+
+@pytest.mark.parametrize("low_v, fails", [(0.486, True), (0.480, False)])
+def test_hand_step_fails_where_the_swing_leaves_too_little_room(faked, low_v, fails):
+    # The committed capacitors reach 172 mV below the rest level of 0.685 V with the larger side
+    # below, so a range from 0.486 V leaves 27 mV and one from 0.480 V leaves 33 mV.
+    faked["swing"] = [dataclasses.replace(swings()[0], low_v=low_v)]
+    if fails:
+        with pytest.raises(HandError, match="mV of room below the rest level at ff_85, under 30 mV"):
+            hand.hand(run="fake")
+    else:
+        hand.hand(run="fake")
+
+
+def test_hand_step_judges_a_candidate_too(faked, capsys):
+    hand.hand(run="fake", candidates=["p-lvt-p30-n20-2-1"])
+    text = capsys.readouterr().out
+    assert "room to the edges where the p-lvt-p30-n20-2-1 sbamp's gain holds 38 dB" in text
+    assert "| p-lvt-p30-n20-2-1 | 100.0 | 20, 8, 16 (committed) |" in text
+
+
+def test_hand_step_with_an_unknown_candidate_fails_before_any_run(faked, monkeypatch):
+    def refuse(*arguments, **keywords):
+        raise AssertionError("a deck ran before the candidate was read")
+    monkeypatch.setattr(settle, "settle", refuse)
+    with pytest.raises(ValueError, match="nokit-amplifier"):
+        hand.hand(run="fake", candidates=["nokit-amplifier"])

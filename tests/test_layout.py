@@ -65,3 +65,29 @@ def test_unknown_device_is_refused(tmp_path):
 ])
 def test_build_folder(tmp_path, build, folder):
     assert magic(tmp_path, 'puts "RESULT [build_path gds/sbamp.gds]"', build) == f"{folder}/gds/sbamp.gds"
+
+
+def mim_array(tmp_path, count):
+    return magic(tmp_path, f"""
+        open_cell probe
+        box 0 0 0 0
+        set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+        dict set parameters nx {count}
+        dict set parameters ny {count}
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 mimunits {{*}}$parameters
+        units microns
+        select top cell
+        puts "RESULT [box values]"
+        """)
+
+
+def test_mim_pitch_of_the_hand_step(tmp_path):
+    # the footprint that arctrim hand prints takes the generator's pitch from a constant
+    from arctrim import hand
+
+    sizes = []
+    for count in (1, 3):
+        left, bottom, right, top = map(float, mim_array(tmp_path, count).split())
+        sizes.append((right - left, top - bottom))
+    pitch = tuple((three - one) / 2 for one, three in zip(*sizes))
+    assert pitch == pytest.approx(hand.MIM_PITCH_UM, abs=0.005)
