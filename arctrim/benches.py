@@ -44,41 +44,103 @@ def sweep(sizing, inputs):
 SETTLE_STEP = 0.9
 SETTLE_TIMING = {"delay_ns": 5, "edge_ps": 10, "hold_ns": 1000, "half_ns": 25}
 SETTLE_MAX_STEP_PS = 1000
-SETTLE_FIGURES = ["step_v", "ideal_v", "tau_ns", "half_pct", "period_pct", "final_pct"]
-INV2_QUANTITIES = ["gm", "gds", "cgg", "cgso", "cgdo", "capbd"]
+SETTLE_FIGURES = ["rest_v", "step_v", "ideal_v", "tau_ns", "half_pct", "period_pct", "final_pct"]
+
+# The output's samples after each edge, as (first, last, step) in ps: dense while the fast pole
+# settles and sparse along the VB loop's tail, up to 50 ns before the next edge.
+SETTLE_SAMPLES_PS = ((250, 30000, 250), (31000, 100000, 1000), (105000, 500000, 5000), (550000, 950000, 50000))
+
+# each edge of the input with the sign of the output's move
+SETTLE_EDGES = (("rise", -1), ("fall", 1))
+SETTLE_CAPACITORS = ("c11", "cref", "c12", "c21")
+
+# small-signal quantities of each device at the op, for INV2, INV1 and the legs
+DEVICE_QUANTITIES = ["gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css", "cgso",
+                     "cgdo", "capbd", "capbs"]
 
 # the swing bench's sweep of IN2 around VCM, in parts of VDD and in mV
 SWING_SPAN = 0.035
 SWING_STEP_MV = 0.1
 
 
-def inv2_probes(sizing):
-    """@m names of INV2's devices in xb, which exist on the schematic cell only."""
-    table = sizing["sbamp"]
+def settle_samples():
+    """Sample times after an edge, in ps."""
+    return [time for first, last, step in SETTLE_SAMPLES_PS for time in range(first, last + 1, step)]
+
+
+def device(sizing, instance, kind):
+    """The @m path of a kit device inside the named instance."""
+    return f"{instance}.msky130_fd_pr__{sizing['sbamp'][f'{kind}_device']}"
+
+
+def inv2_probes(sizing, instance="xb.xm2"):
+    """@m names of INV2's devices, in xb or in the held deck's copy, which exist on the schematic only."""
     probes = []
     for side in ("p", "n"):
-        device = f"xb.xm2{side}.msky130_fd_pr__{table[f'inv_{side}_device']}"
-        probes += [(f"settle_{quantity}_{side}", f"@m.{device}[{quantity}]") for quantity in INV2_QUANTITIES]
+        name = device(sizing, f"{instance}{side}", f"inv_{side}")
+        probes += [(f"settle_{quantity}_{side}", f"@m.{name}[{quantity}]") for quantity in DEVICE_QUANTITIES]
     return probes
+
+
+def source_probes(sizing):
+    """@m names of INV1 and of the legs in xb, which load VSP and VSN. A leg's figure sums its base
+    unit and the trim segments that the search enabled, whose gates sit on VB."""
+    bits = sizing["sbamp"]["trim_bits"]
+    probes = []
+    for side, leg in (("p", "mp"), ("n", "mn")):
+        inv1 = device(sizing, f"xb.xm1{side}", f"inv_{side}")
+        probes += [(f"settle_inv1_{quantity}_{side}", f"@m.{inv1}[{quantity}]") for quantity in DEVICE_QUANTITIES]
+        base = device(sizing, f"xb.x{leg}", f"leg_{side}")
+        segments = [(f"$best_t{side}{bit}", device(sizing, f"xb.x{leg}s{bit}", f"leg_{side}")) for bit in range(bits)]
+        for quantity in DEVICE_QUANTITIES:
+            terms = [f"@m.{base}[{quantity}]"] + [f"{bit} * @m.{name}[{quantity}]" for bit, name in segments]
+            probes.append((f"settle_leg_{quantity}_{side}", " + ".join(terms)))
+    return probes
+
+
+def settle_edges():
+    timing = SETTLE_TIMING
+    edges = []
+    for index, (name, sign) in enumerate(SETTLE_EDGES):
+        start = timing["delay_ns"] + index * timing["hold_ns"]
+        samples = [f"{(start * 1000 + time) / 1000:g}" for time in settle_samples()]
+        edges.append({"name": name, "start": start, "sign": sign, "samples": samples})
+    return edges
 
 
 def settle(sizing, inputs, probes=True, max_step_ps=SETTLE_MAX_STEP_PS):
     bias = sizing["bias"]
     bank = sizing["capbank"]
     step = SETTLE_STEP * (bias["vrefp_ratio"] - bias["vrefn_ratio"])
+    probed = inv2_probes(sizing) + source_probes(sizing) if probes else []
     return {
         **amp(sizing, inputs),
         "unit_w": f"{bank['unit_w']:g}",
         "unit_l": f"{bank['unit_l']:g}",
-        "units": {name: bank[f"{name}_units"] for name in ("c11", "c12", "cref")},
+        "capacitors": SETTLE_CAPACITORS,
+        "units": {name: bank[f"{name}_units"] for name in SETTLE_CAPACITORS},
         "step_ratio": f"{step:g}",
         "low_ratio": f"{bias['vcm_ratio'] - step / 2:g}",
         "high_ratio": f"{bias['vcm_ratio'] + step / 2:g}",
-        "probes": inv2_probes(sizing) if probes else [],
+        "probes": probed,
+        "kept": [name for name, _ in probed] + [f"settle_{name}_f" for name in SETTLE_CAPACITORS],
         "max_step_ps": f"{max_step_ps:g}",
         "figures": SETTLE_FIGURES,
+        "edges": settle_edges(),
         **SETTLE_TIMING,
     }
+
+
+def settle_held(sizing, inputs, max_step_ps=SETTLE_MAX_STEP_PS):
+    """The settle deck with INV2 copied out of xb onto ideal sources at xb's VSP and VSN."""
+    table = sizing["sbamp"]
+    copies = {side: {"device": table[f"inv_{side}_device"], "w": f"{table[f'inv_{side}_w']:g}",
+                     "l": f"{table[f'inv_{side}_l']:g}", "fingers": table[f"inv_{side}_fingers"]}
+              for side in ("p", "n")}
+    context = settle(sizing, inputs, probes=False, max_step_ps=max_step_ps)
+    probed = inv2_probes(sizing, "xh2")
+    kept = ["settle_vsp_v", "settle_vsn_v"] + [name for name, _ in probed] + context["kept"]
+    return {**context, "copies": copies, "held_probes": probed, "kept": kept}
 
 
 def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=None):
@@ -95,7 +157,7 @@ def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=No
     }
 
 
-CONTEXTS = {"amp": amp, "sweep": sweep, "settle": settle, "swing": swing}
+CONTEXTS = {"amp": amp, "sweep": sweep, "settle": settle, "settle_held": settle_held, "swing": swing}
 
 
 def context(name, sizing, inputs):

@@ -762,36 +762,90 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     print()
     step_fraction = benches.SETTLE_STEP
     first_peak = max(abs(claimed.first_low), abs(claimed.first_high)) / (caps.a1 * span)
-    print(f"settling budget: an error of {allowance(bits, step_fraction) * 100:.3f}% of the largest step "
-          f"({step_fraction:g} of the span times a1) in every period moves the result by 1 LSB")
-    print("| cell | corner | edge | tau ns | hand tau ns | bench/hand | naive tau ns | at half period % "
-          "| at one period % | final short of C11/C12 % | tail LSB | rise against fall LSB |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    sources = settle.held(run=f"{run}-held", root=root)
     hands = {}
     for record in schematic:
-        hands[record.corner] = settle.hand_tau(record.operating_point, record.capacitors_f, inputs.amplifier.load_f)
-    for record in [*schematic, *layout]:
-        pair = {item.edge: item for item in (*schematic, *layout)
-                if item.corner == record.corner and item.cell == record.cell}
+        hands[record.corner] = settle.hand_tau(record.operating_point, record.capacitors_f)
+    pairs = {}
+    for record in [*schematic, *layout, *sources]:
+        pairs.setdefault((record.cell, record.corner), {})[record.edge] = record
+    for (cell, corner), pair in pairs.items():
         if set(pair) != set(settle.EDGES):
-            raise HandError(f"the settle run at {record.corner} ({record.cell}) lacks an edge")
+            raise HandError(f"the settle run at {corner} ({cell}) lacks an edge")
+        if corner not in hands:
+            raise HandError(f"no schematic settle run at {corner} to take the hand time constant from")
+
+    print(f"settling budget: an error of {allowance(bits, step_fraction) * 100:.3f}% of the largest step "
+          f"({step_fraction:g} of the span times a1) in every period moves the result by 1 LSB")
+    print("| cell | corner | edge | at half period % | at one period % | final short of C11/C12 % | tail LSB "
+          "| rise against fall LSB |")
+    print("|---|---|---|---|---|---|---|---|")
+    for record in [*schematic, *layout]:
+        pair = pairs[record.cell, record.corner]
         delta = (pair["rise"].half_pct - pair["fall"].half_pct) / 100
-        estimate = hands.get(record.corner)
-        if estimate is None:
-            raise HandError(f"no schematic settle run at {record.corner} to take the hand time constant from")
-        ratio, within = settle.tau_ratio(record.tau_ns, estimate)
-        verdict = "" if record.cell != "schematic" else (" within" if within else " OUTSIDE")
-        print(f"| {record.cell} | {record.corner} | {record.edge} | {record.tau_ns:.2f} | {estimate['tau_ns']:.2f} "
-              f"| {ratio:.2f}{verdict} | {estimate['naive_tau_ns']:.2f} | {record.half_pct:+.3f} "
-              f"| {record.period_pct:+.3f} | {record.final_pct:+.2f} "
-              f"| {tail(record.period_pct / 100, periods, first_peak, bits):.3f} "
+        print(f"| {record.cell} | {record.corner} | {record.edge} | {record.half_pct:+.3f} | {record.period_pct:+.3f} "
+              f"| {record.final_pct:+.2f} | {tail(record.period_pct / 100, periods, first_peak, bits):.3f} "
               f"| {asymmetry(delta, levels, calibration, bits):.2f} |")
-    print(f"bench over hand bound on the schematic: {settle.TAU_BOUND[0]:g} to {settle.TAU_BOUND[1]:g}")
+
+    # fit against the hand model
+    print()
+    print(f"fit of the output from {settle.FIT_START:g} times the 63% timing after each edge, against the hand "
+          "model's fast mode")
+    print("| cell | corner | edge | 63% timing ns | fit from ns | fast tau ns | spread % | tail tau ns "
+          "| tail share % | rms residual % | hand tau ns | hand tail ns | fit/hand |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    misses = []
+    found = {"schematic": ([], []), "held": ([], [])}
+    for record in [*schematic, *layout]:
+        fit = record.fit
+        estimate = hands[record.corner]
+        ratio, within = settle.tau_ratio(fit.fast_ns, estimate)
+        verdict = ""
+        if record.cell == "schematic":
+            verdict = " within" if within else " OUTSIDE"
+            found["schematic"][0].append(ratio)
+            found["schematic"][1].append(fit.spread)
+            if not within:
+                misses.append(f"{record.corner} {record.edge} fit/hand {ratio:.3f}")
+        slow = "none" if fit.slow_ns is None else f"{fit.slow_ns:.1f}"
+        print(f"| {record.cell} | {record.corner} | {record.edge} | {record.tau_ns:.2f} | {fit.start_ns:.2f} "
+              f"| {fit.fast_ns:.3f} | {fit.spread * 100:.2f} | {slow} | {fit.tail_share * 100:+.2f} "
+              f"| {fit.residual * 100:.4f} | {estimate['tau_ns']:.3f} | {estimate['tail_tau_ns']:.1f} "
+              f"| {ratio:.3f}{verdict} |")
+    print(f"fit over hand bound on the schematic: {settle.TAU_BOUND[0]:g} to {settle.TAU_BOUND[1]:g}, "
+          f"this run gives {'%g to %g' % settle.bound_from(*found['schematic'])}")
+
+    # the held diagnostic
+    print()
+    print("INV2's devices on VSP and VSN held by ideal sources (settle_held), against the single pole")
+    print("| corner | edge | VSP V | VSN V | fitted tau ns | rms residual % | held hand tau ns | fit/held hand "
+          "| settle fit/held fit |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for record in sources:
+        estimate = settle.held_tau(record.operating_point, record.capacitors_f)
+        ratio, within = settle.tau_ratio(record.fit.fast_ns, estimate, settle.HELD_BOUND)
+        found["held"][0].append(ratio)
+        found["held"][1].append(record.fit.spread)
+        if not within:
+            misses.append(f"{record.corner} {record.edge} held fit/hand {ratio:.3f}")
+        free = pairs["schematic", record.corner][record.edge].fit.fast_ns
+        print(f"| {record.corner} | {record.edge} | {record.operating_point['settle_vsp_v']:.4f} "
+              f"| {record.operating_point['settle_vsn_v']:.4f} | {record.fit.fast_ns:.3f} "
+              f"| {record.fit.residual * 100:.4f} | {estimate['tau_ns']:.3f} "
+              f"| {ratio:.3f}{' within' if within else ' OUTSIDE'} | {free / record.fit.fast_ns:.2f} |")
+    print(f"held fit over held hand bound: {settle.HELD_BOUND[0]:g} to {settle.HELD_BOUND[1]:g}, "
+          f"this run gives {'%g to %g' % settle.bound_from(*found['held'])}")
+
     for corner, estimate in hands.items():
-        print(f"hand at {corner}: gm {estimate['gm_us']:.1f} uS, C_in {estimate['c_in_ff']:.1f} fF, C_f "
-              f"{estimate['c_f_ff']:.1f} fF, C_s {estimate['c_s_ff']:.1f} fF, beta {estimate['beta']:.3f}, C_out "
-              f"{estimate['c_out_ff']:.1f} fF; naive UGF {estimate['naive_ugf_mhz']:.0f} MHz, beta0 "
-              f"{estimate['naive_beta']:.3f}")
+        print(f"hand at {corner}: gm {estimate['gm_us']:.1f} uS, {estimate['degenerated_gm_us']:.1f} uS at DC with "
+              f"VSP and VSN loaded, which carry {estimate['c_vsp_ff']:.0f} and {estimate['c_vsn_ff']:.0f} fF; "
+              f"C_in {estimate['c_in_ff']:.1f} fF, C_f {estimate['c_f_ff']:.1f} fF, C_s {estimate['c_s_ff']:.1f} fF, "
+              f"C_t {estimate['c_t_ff']:.1f} fF, C_L (C21) {estimate['c_load_ff']:.1f} fF, beta "
+              f"{estimate['beta']:.3f}, C_out {estimate['c_out_ff']:.1f} fF; held tau "
+              f"{estimate['held_tau_ns']:.3f} ns, tail {estimate['tail_tau_ns']:.1f} ns; naive tau "
+              f"{estimate['naive_tau_ns']:.2f} ns (UGF "
+              f"{estimate['naive_ugf_mhz']:.0f} MHz, beta0 {estimate['naive_beta']:.3f})")
+    failures += [f"settling outside its bound at {miss}" for miss in misses]
 
     # kT/C
     print()

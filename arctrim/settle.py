@@ -4,27 +4,51 @@ import math
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import numpy as np
+from scipy.linalg import eigvals
+from scipy.optimize import least_squares
 
 from arctrim import ROOT, benches, kit, netlist, ngspice, run_name, spec, sweep
 
-EDGES = ("rise", "fall")
+EDGES = tuple(name for name, _ in benches.SETTLE_EDGES)
 SIDES = ("p", "n")
-CAPACITORS = ("c11", "c12", "cref")
+CAPACITORS = benches.SETTLE_CAPACITORS
 TRIM = ["code", "trim_ok"]
+SAMPLES_NS = tuple(time / 1000 for time in benches.settle_samples())
 SETTLE_FIGURES = [f"settle_{figure}_{edge}" for edge in EDGES for figure in benches.SETTLE_FIGURES]
+SAMPLE_FIGURES = [f"settle_out_{edge}_{index}" for edge in EDGES for index in range(len(SAMPLES_NS))]
 CAPACITOR_FIGURES = [f"settle_{name}_f" for name in CAPACITORS]
-OP_FIGURES = [f"settle_{quantity}_{side}" for side in SIDES for quantity in benches.INV2_QUANTITIES]
+INV2_FIGURES = [f"settle_{quantity}_{side}" for side in SIDES for quantity in benches.DEVICE_QUANTITIES]
+SOURCE_FIGURES = [f"settle_{device}_{quantity}_{side}" for device in ("inv1", "leg") for side in SIDES
+                  for quantity in benches.DEVICE_QUANTITIES]
+OP_FIGURES = INV2_FIGURES + SOURCE_FIGURES
+HELD_FIGURES = ["settle_vsp_v", "settle_vsn_v"]
 
-# Bench tau over hand tau on the schematic, as (lowest, highest). The hand figure holds VSP and VSN
-# still, but near the closed loop's pole (10 to 100 MHz) INV1 takes up part of INV2's current change
-# through them. The bench also times tau from the rest level, which the output first leaves the wrong
-# way by about 45% of its move through C12, and that alone stretches one pole by 1.4. The large step
-# speeds the class-AB inverter up again, and the kit's MiM model has no series resistance to add. The
-# schematic gave 1.53 to 1.93 at tt 27, sf -40 and ff 85 C (run hand-2026-12-22-2312-settle of
-# arctrim hand), and a factor of 2 either way or a beta without INV2's gate falls outside.
-TAU_BOUND = (1.4, 2.2)
+# The fit starts at twice the 63% timing after the edge. By then the wrong-way kick through C12 and
+# the source nodes' own modes (0.9 to 1.7 ns at tt 27 C in the hand model) are down to about 1% of
+# their size, and a later start moves the fitted fast tau by under 2%.
+FIT_START = 2.0
+# starts half a timing either side, whose fast tau gives the fit's own spread
+FIT_STARTS_MOVED = (1.5, 2.5)
+# rms residual of a fit in parts of the move: half of the 0.109% of the largest step that costs
+# 1 LSB in every period, so that what the fit leaves out can't matter to the conversion
+FIT_RESIDUAL = 5e-4
+FIT_EVALUATIONS = 200
+FIT_GRID = 40
+FIT_LEAST_SAMPLES = 20
+
+# Fitted fast tau over the hand tau on the schematic, as (lowest, highest). We take the least and
+# greatest ratio at tt 27, sf -40 and ff 85 C (0.970 and 1.015), widen them by twice the greatest
+# spread of the fitted fast tau (1.54%) and round outward to 0.01, which bound_from does. Run
+# hand-2026-12-23-0239 of arctrim hand. A factor of 2, the naive feedback factor or the single pole
+# with VSP and VSN held all fall far outside.
+TAU_BOUND = (0.94, 1.05)
+# The same for the held deck against the single pole, from 0.987 and 0.993 with a spread of 0.42% in
+# the same run.
+HELD_BOUND = (0.97, 1.01)
 
 # Integrated switch noise over sqrt(kT/C), either way. A switch in triode at Vds = 0 has 4kT/R of
 # channel noise, which integrates to kT/C whatever R is, so the bound leaves room for the kit's noise
@@ -68,28 +92,45 @@ def corners_of(limits, names):
 
 # hand time constant
 
-def hand_tau(figures, capacitors_f, load_f):
-    """Single-pole time constant of the integrator from INV2's operating point, and the naive figure."""
-    gm = sum(figure(figures, f"settle_gm_{side}") for side in SIDES)
-    gate = sum(figure(figures, f"settle_{quantity}_{side}") for quantity in ("cgg", "cgso") for side in SIDES)
-    overlap = sum(figure(figures, f"settle_cgdo_{side}") for side in SIDES)
-    junction = sum(figure(figures, f"settle_capbd_{side}") for side in SIDES)
-    c11, c12, cref = (figure(capacitors_f, name) for name in CAPACITORS)
-    load = figure({"load_f": load_f}, "load_f")
-    if gm <= 0 or gate <= 0 or overlap < 0 or junction < 0 or min(c11, c12, cref, load) <= 0:
-        raise SettleError(f"operating point or capacitors out of range: gm {gm}, C_in {gate}, cgdo {overlap}, "
-                          f"capbd {junction}, C11 {c11}, C12 {c12}, cref {cref}, C_L {load}")
+def device_figure(figures, device, quantity, side):
+    """One @m figure of INV2 (device "") or of INV1 or the legs on one side."""
+    return figure(figures, f"settle_{device}_{quantity}_{side}" if device else f"settle_{quantity}_{side}")
 
-    # C_own keeps cgdo as the hand check's UGF does, so C_out counts it twice (about 5 of 106 fF)
-    own = junction + overlap
+
+def side_sum(figures, quantity):
+    return sum(device_figure(figures, "", quantity, side) for side in SIDES)
+
+
+def circuit_capacitors(capacitors_f):
+    c11, cref, c12, c21 = (figure(capacitors_f, name) for name in CAPACITORS)
+    if min(c11, cref, c12, c21) <= 0:
+        raise SettleError(f"capacitors out of range: C11 {c11}, cref {cref}, C12 {c12}, C21 {c21}")
+    return c11, cref, c12, c21
+
+
+def held_tau(figures, capacitors_f):
+    """Single-pole time constant of the integrator with VSP and VSN held, from INV2's operating point,
+    and the naive figure."""
+    gm = side_sum(figures, "gm")
+    gate = side_sum(figures, "cgg") + side_sum(figures, "cgso")
+    overlap = side_sum(figures, "cgdo")
+    junction = side_sum(figures, "capbd")
+    # the drain's charge follows the gate beyond the overlap, which acts as a capacitor from IN2
+    # into OUT2 that does not load IN2
+    transfer = -side_sum(figures, "cdg")
+    c11, cref, c12, load = circuit_capacitors(capacitors_f)
+    if gm <= 0 or gate <= 0 or overlap < 0 or junction < 0:
+        raise SettleError(f"operating point out of range: gm {gm}, C_in {gate}, cgdo {overlap}, capbd {junction}")
+
     feedback = c12 + overlap
     sampling = c11 + cref
-    beta = feedback / (feedback + sampling + gate)
-    output = load + own + feedback * (sampling + gate) / (feedback + sampling + gate)
+    total = feedback + sampling + gate
+    beta = feedback / total
+    output = load + junction + feedback * (sampling + gate - transfer) / total
     tau = output / (gm * beta)
 
     beta0 = feedback / (feedback + sampling)
-    ugf = gm / (2 * math.pi * (load + own))
+    ugf = gm / (2 * math.pi * (load + junction + overlap))
     naive = 1 / (2 * math.pi * ugf * beta0)
     return {
         "tau_ns": tau * 1e9,
@@ -97,24 +138,227 @@ def hand_tau(figures, capacitors_f, load_f):
         "beta": beta,
         "c_out_ff": output * 1e15,
         "c_load_ff": load * 1e15,
-        "c_own_ff": own * 1e15,
+        "c_own_ff": junction * 1e15,
         "c_f_ff": feedback * 1e15,
         "c_s_ff": sampling * 1e15,
         "c_in_ff": gate * 1e15,
+        "c_t_ff": transfer * 1e15,
         "naive_tau_ns": naive * 1e9,
         "naive_ugf_mhz": ugf / 1e6,
         "naive_beta": beta0,
     }
 
 
-def tau_ratio(bench_tau_ns, hand):
-    """Bench tau over hand tau, and whether it lies within TAU_BOUND."""
-    bench = figure({"bench_tau_ns": bench_tau_ns}, "bench_tau_ns")
+# nodes of the small-signal model, and each device's drain, gate and source among them (None is
+# AC ground); every body sits on a rail
+NODES = ("in", "out", "vsp", "vsn", "vb")
+DEVICES = (("", "out", "in", "vsp", "p"), ("", "out", "in", "vsn", "n"), ("inv1", "vb", None, "vsp", "p"),
+           ("inv1", "vb", None, "vsn", "n"), ("leg", "vsp", "vb", None, "p"), ("leg", "vsn", "vb", None, "n"))
+# a mode slower than this is the integrator itself
+INTEGRATOR_S = 1e-3
+
+
+def small_signal(figures, capacitors_f):
+    """Conductance and capacitance matrices of INV2 with its source nodes free: INV2, INV1 with its
+    gate on VCM and its drain on VB, the legs with their gates on VB, and the capacitors."""
+    index = {node: number for number, node in enumerate(NODES)}
+    conductance = np.zeros((len(NODES), len(NODES)))
+    capacitance = np.zeros((len(NODES), len(NODES)))
+
+    def between(first, second, value):
+        for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            if row is not None and column is not None:
+                capacitance[index[row], index[column]] += sign * value
+
+    for device, drain, gate, source, side in DEVICES:
+        def value(quantity):
+            return device_figure(figures, device, quantity, side)
+
+        # drain current, gm (vg - vs) + gds (vd - vs) + gmbs (vb - vs), with the body on a rail
+        gm, gds, gmbs = value("gm"), value("gds"), value("gmbs")
+        terms = ((gate, gm), (drain, gds), (source, -(gm + gds + gmbs)))
+        for terminal, sign in ((drain, 1), (source, -1)):
+            if terminal is None:
+                continue
+            for node, term in terms:
+                if node is not None:
+                    conductance[index[terminal], index[node]] += sign * term
+
+        # intrinsic charges of gate, drain and source, then the overlaps and junctions
+        terminals = {"g": gate, "d": drain, "s": source}
+        for charge in "gds":
+            for voltage in "gds":
+                row, column = terminals[charge], terminals[voltage]
+                if row is not None and column is not None:
+                    capacitance[index[row], index[column]] += value(f"c{charge}{voltage}")
+        between(gate, source, value("cgso"))
+        between(gate, drain, value("cgdo"))
+        between(drain, None, value("capbd"))
+        between(source, None, value("capbs"))
+
+    c11, cref, c12, c21 = circuit_capacitors(capacitors_f)
+    between("in", None, c11 + cref)
+    between("in", "out", c12)
+    between("out", None, c21)
+    return conductance, capacitance
+
+
+def modes(figures, capacitors_f):
+    """Time constants of the small-signal model in s, slowest first, without the integrator's own."""
+    conductance, capacitance = small_signal(figures, capacitors_f)
+    rates = eigvals(-conductance, capacitance)
+    taus = []
+    for rate in rates:
+        if not np.isfinite(rate) or abs(rate) < 1 / INTEGRATOR_S:
+            continue
+        if rate.real >= 0:
+            raise SettleError(f"the small-signal model has a mode that grows ({rate:.3g} /s)")
+        taus.append(float(-1 / rate.real))
+    return sorted(taus, reverse=True)
+
+
+def degenerated_gm(figures):
+    """INV2's gm at DC with VSP and VSN loaded by the legs and by INV1 with VB held."""
+    total = 0.0
+    for side in SIDES:
+        def value(device, quantity):
+            return device_figure(figures, device, quantity, side)
+
+        inv2 = value("", "gm") + value("", "gmbs") + value("", "gds")
+        load = value("leg", "gds") + value("inv1", "gm") + value("inv1", "gmbs") + value("inv1", "gds")
+        total += value("", "gm") * load / (load + inv2)
+    return total
+
+
+def hand_tau(figures, capacitors_f):
+    """Time constants of the integrator from the operating point of sbamp: the fast mode of the
+    small-signal model with VSP, VSN and VB free, the VB loop's tail, and the held single pole."""
+    held = held_tau(figures, capacitors_f)
+    _, capacitance = small_signal(figures, capacitors_f)
+    found = modes(figures, capacitors_f)
+    if len(found) < 2:
+        raise SettleError(f"the small-signal model has {len(found)} modes besides the integrator, not the tail "
+                          "and the fast one")
+    tail, fast = found[:2]
+    return {
+        **held,
+        "held_tau_ns": held["tau_ns"],
+        "tau_ns": fast * 1e9,
+        "tail_tau_ns": tail * 1e9,
+        "degenerated_gm_us": degenerated_gm(figures) * 1e6,
+        "c_vsp_ff": float(capacitance[NODES.index("vsp"), NODES.index("vsp")]) * 1e15,
+        "c_vsn_ff": float(capacitance[NODES.index("vsn"), NODES.index("vsn")]) * 1e15,
+    }
+
+
+def bound_from(ratios, spreads):
+    """Bound on fitted over hand tau from a run: the least and greatest ratio widened by twice the
+    greatest spread of the fit, rounded outward to 0.01."""
+    ratios = [figure({"ratio": value}, "ratio") for value in ratios]
+    spreads = [figure({"spread": value}, "spread") for value in spreads]
+    if not ratios or not spreads or min(ratios) <= 0 or min(spreads) < 0:
+        raise SettleError(f"a bound needs ratios above zero and spreads of zero or more, not {ratios} and {spreads}")
+    margin = 2 * max(spreads)
+    low = round(min(ratios) * (1 - margin) * 100, 6)
+    high = round(max(ratios) * (1 + margin) * 100, 6)
+    return math.floor(low) / 100, math.ceil(high) / 100
+
+
+def tau_ratio(fitted_ns, hand, bound=None):
+    """Fitted tau over the hand tau, and whether it lies within the bound (TAU_BOUND by default)."""
+    bound = TAU_BOUND if bound is None else bound
+    fitted = figure({"fitted_tau_ns": fitted_ns}, "fitted_tau_ns")
     estimate = figure(hand, "tau_ns")
-    if bench <= 0 or estimate <= 0:
-        raise SettleError(f"time constants out of range: bench {bench} ns, hand {estimate} ns")
-    ratio = bench / estimate
-    return ratio, TAU_BOUND[0] <= ratio <= TAU_BOUND[1]
+    if fitted <= 0 or estimate <= 0:
+        raise SettleError(f"time constants out of range: fitted {fitted} ns, hand {estimate} ns")
+    ratio = fitted / estimate
+    return ratio, bound[0] <= ratio <= bound[1]
+
+
+# fit of the output after an edge
+
+@dataclass(frozen=True)
+class Fit:
+    start_ns: float
+    fast_ns: float
+    slow_ns: float | None
+    tail_share: float
+    residual: float
+    spread: float | None = None
+
+
+def fit_exponentials(times, level, count, evaluations):
+    """Least squares of level against a constant and count exponentials of times. The amplitudes
+    are solved linearly for each set of time constants, so only the time constants are searched,
+    first on a grid and then by Levenberg-Marquardt."""
+    def solve(logs):
+        basis = np.column_stack([np.ones_like(times)] + [np.exp(-times / math.exp(value)) for value in logs])
+        amplitudes = np.linalg.lstsq(basis, level, rcond=None)[0]
+        return basis @ amplitudes - level, amplitudes
+
+    spacing = float(np.min(np.diff(times)))
+    grid = np.log(np.geomspace(spacing, times[-1] - times[0], FIT_GRID))
+    if count == 1:
+        candidates = [(value,) for value in grid]
+    else:
+        candidates = [(first, second) for number, first in enumerate(grid) for second in grid[number + 1:]]
+    start = min(candidates, key=lambda logs: float(np.sum(solve(logs)[0] ** 2)))
+    found = least_squares(lambda logs: solve(logs)[0], np.array(start), method="lm", max_nfev=evaluations)
+    if not found.success:
+        raise SettleError(f"the fit of {count} exponential{'s' if count > 1 else ''} did not converge in "
+                          f"{evaluations} evaluations ({found.message})")
+    taus = np.exp(found.x)
+    residual, amplitudes = solve(found.x)
+    if not np.all(np.isfinite(taus)) or not np.all(np.isfinite(amplitudes)):
+        raise SettleError(f"the fit of {count} exponentials gave time constants {taus} ns")
+    order = np.argsort(taus)
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    return [float(taus[number]) for number in order], [float(amplitudes[number + 1]) for number in order], rms
+
+
+def fit_settling(times_ns, values_v, rest_v, step_v, start_ns, evaluations=FIT_EVALUATIONS):
+    """Time constants of the output from start_ns after the edge: one exponential, or two where one
+    leaves more than FIT_RESIDUAL of the move. The tail's share is its amplitude at the edge in
+    parts of the move, positive where the output goes past its final level and comes back."""
+    rest = figure({"rest_v": rest_v}, "rest_v")
+    step = figure({"step_v": step_v}, "step_v")
+    start = figure({"start_ns": start_ns}, "start_ns")
+    if step == 0 or start <= 0:
+        raise SettleError(f"a fit needs a move and a start after the edge, not {step} V from {start} ns")
+    if not isinstance(times_ns, (list, tuple)) or not isinstance(values_v, (list, tuple)) \
+            or len(times_ns) != len(values_v):
+        raise SettleError(f"the samples must be two lists of one length, not {times_ns!r} and {values_v!r}")
+    times = np.array([figure({"sample_ns": value}, "sample_ns") for value in times_ns])
+    values = np.array([figure({"sample_v": value}, "sample_v") for value in values_v])
+    if np.any(np.diff(times) <= 0):
+        raise SettleError("the sample times must rise")
+    window = times >= start
+    if np.count_nonzero(window) < FIT_LEAST_SAMPLES:
+        raise SettleError(f"only {np.count_nonzero(window)} samples from {start:g} ns, the fit needs "
+                          f"{FIT_LEAST_SAMPLES}")
+    times = times[window] - start
+    level = (values[window] - rest) / step
+    shortest = float(np.min(np.diff(times)))
+    longest = float(times[-1])
+
+    # the fewest exponentials that describe the output
+    problems = []
+    for count in (1, 2):
+        try:
+            taus, amplitudes, rms = fit_exponentials(times, level, count, evaluations)
+        except SettleError as error:
+            problems.append(str(error))
+            continue
+        if taus[0] < shortest or taus[-1] > longest:
+            problems.append(f"{count} exponentials: time constants {taus} ns lie outside the samples' "
+                            f"{shortest:g} to {longest:g} ns")
+        elif rms > FIT_RESIDUAL:
+            problems.append(f"{count} exponentials: rms residual {rms:.2e} of the move, over {FIT_RESIDUAL:g}")
+        else:
+            slow = taus[1] if count == 2 else None
+            share = amplitudes[1] * math.exp(start / slow) if count == 2 else 0.0
+            return Fit(start, taus[0], slow, share, rms)
+    raise SettleError("no fit: " + "; ".join(problems))
 
 
 # settle bench
@@ -126,28 +370,40 @@ class Settling:
     cell: str
     edge: str
     code: int
+    rest_v: float
     step_v: float
     ideal_v: float
     tau_ns: float
     half_pct: float
     period_pct: float
     final_pct: float
+    fit: Fit
     capacitors_f: dict
     operating_point: dict | None
 
 
 def records(result, run, cell):
-    """One record per edge from a settle run's figures."""
+    """One record per edge from a settle run's figures, each with its fit."""
     figures = result.figures
     code = figure(figures, "code")
     if figure(figures, "trim_ok") != 1:
         raise SettleError(f"{result.corner}: the trim search did not bracket its target (trim_ok 0)")
     capacitors = {name: figure(figures, f"settle_{name}_f") for name in CAPACITORS}
-    operating_point = {name: figure(figures, name) for name in OP_FIGURES} if cell == "schematic" else None
+    names = {"schematic": OP_FIGURES, "held": INV2_FIGURES + HELD_FIGURES}.get(cell)
+    operating_point = {name: figure(figures, name) for name in names} if names else None
     out = []
     for edge in EDGES:
         values = {name: figure(figures, f"settle_{name}_{edge}") for name in benches.SETTLE_FIGURES}
-        out.append(Settling(run, result.corner, cell, edge, int(code), capacitors_f=capacitors,
+        samples = [figure(figures, f"settle_out_{edge}_{index}") for index in range(len(SAMPLES_NS))]
+        try:
+            fit = fit_settling(list(SAMPLES_NS), samples, values["rest_v"], values["step_v"],
+                               FIT_START * values["tau_ns"])
+            moved = [fit_settling(list(SAMPLES_NS), samples, values["rest_v"], values["step_v"],
+                                  start * values["tau_ns"]).fast_ns for start in FIT_STARTS_MOVED]
+        except SettleError as error:
+            raise SettleError(f"{result.corner} ({cell}), {edge} edge: {error}") from None
+        fit = replace(fit, spread=max(abs(value / fit.fast_ns - 1) for value in moved))
+        out.append(Settling(run, result.corner, cell, edge, int(code), fit=fit, capacitors_f=capacitors,
                             operating_point=operating_point, **values))
     return out
 
@@ -180,23 +436,35 @@ def extracted_cell(root=ROOT):
     return netlist_path.read_text()
 
 
+def run_settle(deck, corner_names, run, cell, kind, root, max_step_ps, sizing, probes):
+    limits, inputs, sizing = read_project(root, sizing)
+    corners = corners_of(limits, corner_names)
+    context = benches.CONTEXTS[deck](sizing, inputs, max_step_ps=max_step_ps, **probes)
+    text = netlist.render_bench(deck, sizing, inputs, root, **context)
+    operating_point = {"schematic": OP_FIGURES, "held": INV2_FIGURES + HELD_FIGURES}.get(kind, [])
+    figures = TRIM + SETTLE_FIGURES + SAMPLE_FIGURES + CAPACITOR_FIGURES + operating_point
+    results = sweep.run_corners(deck, text, corners, figures, run, cell or sweep.schematic(sizing, root), root)
+    return [record for result in results for record in records(result, run, kind)]
+
+
 def settle(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, extracted=False, root=ROOT,
            max_step_ps=benches.SETTLE_MAX_STEP_PS, sizing=None):
     """Runs the settle bench at the corners and returns one Settling per corner and edge."""
     run = run or run_name("settle")
     if extracted and sizing is not None:
         raise SettleError("the extracted cell is the committed sizing's, so it takes no other sizing")
-    limits, inputs, sizing = read_project(root, sizing)
-    corners = corners_of(limits, corner_names)
-    cell = extracted_cell(root) if extracted else sweep.schematic(sizing, root)
-
+    cell = extracted_cell(root) if extracted else None
     # the extracted cell renumbers INV2's devices, so its deck goes without the @m prints
-    context = benches.settle(sizing, inputs, probes=not extracted, max_step_ps=max_step_ps)
-    text = netlist.render_bench("settle", sizing, inputs, root, **context)
-    figures = TRIM + SETTLE_FIGURES + CAPACITOR_FIGURES + ([] if extracted else OP_FIGURES)
-    results = sweep.run_corners("settle", text, corners, figures, run, cell, root)
-    kind = "extracted" if extracted else "schematic"
-    return [record for result in results for record in records(result, run, kind)]
+    return run_settle("settle", corner_names, run, cell, "extracted" if extracted else "schematic", root,
+                      max_step_ps, sizing, {"probes": not extracted})
+
+
+def held(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, root=ROOT, max_step_ps=benches.SETTLE_MAX_STEP_PS,
+         sizing=None):
+    """Runs the settle bench with INV2's sources held (settle_held) on the schematic, one Settling a
+    corner and edge."""
+    run = run or run_name("held")
+    return run_settle("settle_held", corner_names, run, None, "held", root, max_step_ps, sizing, {})
 
 
 # swing

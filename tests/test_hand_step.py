@@ -2,19 +2,39 @@ import dataclasses
 
 import pytest
 
-from arctrim import hand, settle
+from arctrim import benches, hand, settle
 from arctrim.hand import HandError
 
-OP = {f"settle_{quantity}_{side}": value for side in ("p", "n")
-      for quantity, value in (("gm", 76e-6), ("gds", 0.5e-6), ("cgg", 45e-15), ("cgso", 5e-15), ("cgdo", 2.5e-15),
-                              ("capbd", 3.5e-15))}
-CAPACITORS = {"c11": 18.49e-15, "c12": 73.96e-15, "cref": 9.245e-15}
+# INV2's figures that the hand step reads, with the rest of the operating point of tt 27 C
+INV2 = {f"settle_{quantity}_{side}": value for side in ("p", "n")
+        for quantity, value in (("gm", 76e-6), ("gds", 0.5e-6), ("gmbs", 18e-6), ("cgg", 45e-15), ("cgd", 0.1e-15),
+                                ("cgs", -35e-15), ("cdg", -14e-15), ("cdd", 0.0), ("cds", 17e-15),
+                                ("csg", -20e-15), ("csd", 0.0), ("css", 26e-15), ("cgso", 5e-15), ("cgdo", 2.5e-15),
+                                ("capbd", 3.5e-15), ("capbs", 5e-15))}
+SOURCES = {f"settle_{device}_{quantity}_{side}": value for side in ("p", "n")
+           for device, values in (("inv1", (76e-6, 0.5e-6, 18e-6, 45e-15, 0.1e-15, -35e-15, -14e-15, 0.0, 17e-15,
+                                            -20e-15, 0.0, 26e-15, 5e-15, 2.5e-15, 3.5e-15, 5e-15)),
+                                  ("leg", (24e-6, 80e-6, 4e-6, 830e-15, -310e-15, -500e-15, -400e-15, 340e-15,
+                                           160e-15, -410e-15, 150e-15, 370e-15, 2e-15, 2e-15, 3e-15, 3e-15)))
+           for quantity, value in zip(benches.DEVICE_QUANTITIES, values)}
+OP = {**INV2, **SOURCES}
+HELD = {**INV2, "settle_vsp_v": 1.6416, "settle_vsn_v": 0.0564}
+CAPACITORS = {"c11": 18.49e-15, "cref": 9.245e-15, "c12": 184.9e-15, "c21": 73.96e-15}
 
 
-def records(corner="tt_27", cell="schematic", edges=("rise", "fall")):
-    return [settle.Settling("fake", corner, cell, edge, 102, 0.149 if edge == "fall" else -0.149,
-                            0.162 if edge == "fall" else -0.162, 3.0, -1.4, -0.8, 8.0, CAPACITORS,
-                            OP if cell == "schematic" else None) for edge in edges]
+def fit(fast_ns, slow_ns=47.0, share=0.04):
+    return settle.Fit(7.5, fast_ns, slow_ns, share, 3e-5, 0.01)
+
+
+def records(corner="tt_27", cell="schematic", edges=("rise", "fall"), ratio=1.0):
+    if cell == "held":
+        operating_point, hand_ns, slow = HELD, settle.held_tau(HELD, CAPACITORS)["tau_ns"], None
+    else:
+        operating_point, hand_ns, slow = OP, settle.hand_tau(OP, CAPACITORS)["tau_ns"], 47.0
+    return [settle.Settling("fake", corner, cell, edge, 102, 0.6847, 0.062 if edge == "fall" else -0.062,
+                            0.0648 if edge == "fall" else -0.0648, 3.8, -2.2, -1.3, 3.7,
+                            fit(hand_ns * ratio, slow, 0.04 if slow else 0.0), CAPACITORS,
+                            None if cell == "extracted" else operating_point) for edge in edges]
 
 
 def swings():
@@ -27,9 +47,11 @@ NOISE = {"run": "fake", "corner": "tt_27", "units": 2, "capacitance_ff": 19.26, 
 
 @pytest.fixture
 def faked(monkeypatch):
-    found = {"schematic": records(), "extracted": records(cell="extracted"), "swing": swings()}
+    found = {"schematic": records(), "extracted": records(cell="extracted"), "held": records(cell="held"),
+             "swing": swings()}
     monkeypatch.setattr(settle, "settle", lambda corner_names=None, run=None, extracted=False, root=None, sizing=None:
                         found["extracted" if extracted else "schematic"])
+    monkeypatch.setattr(settle, "held", lambda corner_names=None, run=None, root=None, sizing=None: found["held"])
     monkeypatch.setattr(settle, "swing", lambda run=None, root=None, sizing=None: found["swing"])
     monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: NOISE)
     return found
@@ -40,7 +62,8 @@ def test_hand_step_prints_every_section(faked, capsys):
     text = capsys.readouterr().out
     for part in ("gain that the yield needs", "least gain for the yield", "swing with C12 halved",
                  "least room with the larger side below (committed)", "least room with the larger side above", "settling budget", "kT/C at 85 C", "ladder:",
-                 "residue with a fixed charge", "| extracted | tt_27 | fall |"):
+                 "residue with a fixed charge", "| extracted | tt_27 | fall |", "| schematic | tt_27 | rise | 3.80 |",
+                 "1.000 within |", "settle_held", "| tt_27 | fall | 1.6416 | 0.0564 |", "fit over hand bound"):
         assert part in text
 
 
@@ -106,3 +129,38 @@ def test_hand_step_with_an_unknown_candidate_fails_before_any_run(faked, monkeyp
     monkeypatch.setattr(settle, "settle", refuse)
     with pytest.raises(ValueError, match="nokit-amplifier"):
         hand.hand(run="fake", candidates=["nokit-amplifier"])
+
+
+@pytest.mark.parametrize("end, step", [(0, -2e-3), (1, 2e-3)])
+def test_hand_step_fails_outside_the_bound(faked, capsys, end, step):
+    ratio = settle.TAU_BOUND[end] * (1 + step)
+    faked["schematic"] = records()[:1] + records(edges=("fall",), ratio=ratio)
+    with pytest.raises(HandError, match=f"settling outside its bound at tt_27 fall fit/hand {ratio:.3f}"):
+        hand.hand(run="fake")
+    assert f"| {ratio:.3f} OUTSIDE |" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("end, step", [(0, -2e-3), (1, 2e-3)])
+def test_hand_step_fails_where_the_held_deck_leaves_its_bound(faked, end, step):
+    ratio = settle.HELD_BOUND[end] * (1 + step)
+    faked["held"] = records(cell="held", edges=("rise",), ratio=ratio) + records(cell="held", edges=("fall",))
+    with pytest.raises(HandError, match=f"settling outside its bound at tt_27 rise held fit/hand {ratio:.3f}"):
+        hand.hand(run="fake")
+
+
+def test_hand_step_passes_just_inside_the_bound(faked):
+    faked["schematic"] = records(edges=("rise",), ratio=settle.TAU_BOUND[0] * 1.002) + \
+        records(edges=("fall",), ratio=settle.TAU_BOUND[1] * 0.998)
+    hand.hand(run="fake")
+
+
+def test_extracted_rows_are_not_judged(faked, capsys):
+    faked["extracted"] = records(cell="extracted", ratio=1.12)
+    hand.hand(run="fake", extracted=True)
+    assert "| 1.120 |" in capsys.readouterr().out
+
+
+def test_hand_step_without_a_held_edge_fails(faked):
+    faked["held"] = records(cell="held", edges=("fall",))
+    with pytest.raises(HandError, match=r"tt_27 \(held\) lacks an edge"):
+        hand.hand(run="fake")
