@@ -414,74 +414,140 @@ review's 767 mV, which we have not traced. The low edge, which binds, agrees wit
 
 ### Settling
 
-The `settle` deck (`templates/benches/settle.sp.j2`) is one integrator on INV2 with the code
-held: C11 and the reference capacitor from the summing node, C12 across INV2, the 45 fF load, and
-a step of 0.9 of the span on C11's bottom plate, the first integrator's largest step, up and back
-1 us later. It prints the time constant (the time to 63.2% of the move made by one half period),
-the error at one half period and at one period against the value 1 us later, and the final move
-against C11/C12. The hand time constant takes INV2's operating point at the same corner:
+The `settle` deck (`templates/benches/settle.sp.j2`) is one integrator on INV2 with the code held.
+C11 and the reference capacitor sit on the summing node, C12 across INV2, and C21 on the output,
+because C21 samples the integrator's output in this phase. A step of 0.9 of the span on C11's
+bottom plate, the first integrator's largest step, goes up and comes back 1 us later. The deck
+measures its capacitors by an AC on copies of them, and C21 comes out at 74.0 fF, well over the
+45 fF that the amp rows take as the load. The comparator and the level shift will add their own
+load once their cells are built.
 
-    beta = Cf / (Cf + Cs + Cin),    tau = (CL + Cown + Cf (Cs + Cin) / (Cf + Cs + Cin)) / (gm beta)
+The deck prints the output at 279 times after each edge, every 0.25 ns for the first 30 ns and
+more sparsely out to 950 ns. Each sample is a breakpoint of the transient, so none is interpolated
+across a time step, and halving the time step moves no figure or fit by 1% (`tests/test_settle.py`
+checks this at tt 27 C). `arctrim.settle` fits the samples from twice the 63%
+timing after the edge with a constant and one exponential, or two where one leaves more than
+0.05% of the move (rms). Before that start the output is still recovering from the wrong-way kick
+through C12 and from the source nodes' own modes. A fit that does not converge in 200 evaluations,
+gives a time constant outside the samples or leaves more than 0.05% fails the step. That limit is
+half the 0.109% of the largest step per period that costs 1 LSB (below), so what a fit leaves out
+can't matter to the conversion. The spread of a fit is how far its fast tau moves when the fit
+starts half a timing earlier or later, at most 1.74% in the run below.
 
-with Cf = C12 plus INV2's input-to-output overlap (5.1 fF), Cs = C11 plus the reference capacitor,
-and Cown = INV2's drain junctions and overlaps. The naive figure is 1 / (2 pi UGF beta0), with the
-UGF into the load and Cown alone and beta0 = Cf / (Cf + Cs), as a review had quoted it.
+Run hand-2026-12-23-0239 of `python3 -m arctrim hand --extracted` gives, rising edge first:
 
-| corner | gm uS | beta | hand tau ns | naive tau ns | bench tau ns, schematic | extracted | bench / hand, schematic |
+| corner | cell | 63% timing ns | fast tau ns | tail tau ns | tail share % | hand tau ns | fit / hand |
 |---|---|---|---|---|---|---|---|
-| tt 27 C | 153.1 | 0.382 | 1.81 | 0.50 | 2.87 to 3.19 | 3.24 to 3.59 | 1.58 to 1.76 |
-| sf -40 C | 85.9 | 0.381 | 3.24 | 0.90 | 4.96 to 5.45 | 5.58 to 6.11 | 1.53 to 1.68 |
-| ff 85 C | 166.2 | 0.389 | 1.63 | 0.46 | 2.89 to 3.14 | 3.23 to 3.48 | 1.77 to 1.93 |
+| tt 27 C | schematic | 3.85, 4.22 | 3.275, 3.375 | 47.6, 46.7 | 3.76, 4.17 | 3.377 | 0.970, 0.999 |
+| sf -40 C | schematic | 7.11, 6.55 | 5.559, 5.704 | 52.0, 50.2 | 6.68, 6.41 | 5.617 | 0.990, 1.015 |
+| ff 85 C | schematic | 3.91, 4.19 | 3.302, 3.362 | 27.3, 26.7 | 8.57, 9.41 | 3.325 | 0.993, 1.011 |
+| tt 27 C | extracted | 4.15, 4.51 | 3.627, 3.732 | 51.6, 50.6 | 3.65, 4.03 | 3.377 | 1.074, 1.105 |
+| sf -40 C | extracted | 7.58, 7.01 | 6.124, 6.291 | 56.3, 54.4 | 6.50, 6.24 | 5.617 | 1.090, 1.120 |
+| ff 85 C | extracted | 4.19, 4.46 | 3.639, 3.710 | 30.5, 29.9 | 7.90, 8.64 | 3.325 | 1.094, 1.116 |
 
-The naive figure is five to six times too fast. INV2's own gate capacitance of 100 fF nearly
-halves the feedback factor (0.38 against 0.74) and adds 49 fF to the output's load, which the UGF
-into 45 fF does not see. The bench is still 1.5 to 1.9 times slower than the hand figure, for two
-reasons. The hand figure holds VSP and VSN still, but near the closed loop's pole INV1 takes up
-part of INV2's current change through them, the loss that the hand check of the UGF describes
-above, here with a load of about 106 fF. The output also first moves the wrong way through C12, by about 45% of its move, and
-a time constant timed from the rest level stretches a single pole by about 1.4. On the extracted
-cell the wiring adds 2.7 fF from input to output and more load, and tau grows by another 10%.
-`tests/test_settle.py` runs the deck at tt 27 C and fails outside bench / hand = 1.4 to 2.2, which
-a factor of 2 or the naive feedback factor leaves.
+The tail is the VB loop. Its share is its size at the edge in parts of the move, positive because
+the output goes past its final level and comes back. Every fit leaves under 0.005% of the move.
+The extracted cell is 7 to 12% slower than the schematic's hand figure because of its wiring, and
+it is printed without a bound.
 
-| corner | cell | error at one half period | at one period | final move short of C11/C12 |
+#### The hand model
+
+With VSP and VSN held still, INV2 and the capacitors make a single pole:
+
+    beta = Cf / (Cf + Cs + Cin),    Cout = CL + Cj + Cf (Cs + Cin - Ct) / (Cf + Cs + Cin),    tau = Cout / (gm beta)
+
+Here Cf is C12 plus INV2's input-to-output overlap, Cs is C11 plus the reference capacitor, Cin is
+INV2's gate (cgg + cgso), CL is C21 and Cj is INV2's drain junctions. Ct (26 to 28 fF) is the
+part of the drain charge that follows the gate beyond the overlap, -cdg from the op. It acts as a
+capacitor from IN2 into OUT2 that does not load IN2, so it speeds the pole up. The earlier single
+pole left Ct out and counted the overlap in the output twice. The naive figure 1 / (2 pi UGF beta0),
+with the UGF into C21 and INV2's own capacitance and beta0 = Cf / (Cf + Cs), is 0.59 to 1.15 ns,
+five times too fast, because INV2's 100 fF gate nearly halves the feedback factor (0.60 against
+0.87).
+
+The sources are not held, though. INV1 and INV2 share VSP and VSN, which the legs hold only
+through their triode conductance, so a change of INV2's current moves them and gives part of the
+change back. At DC, with INV1's gate on VCM and its drain on a still VB, this alone takes INV2's
+gm from 153.1 to 98.9 uS at tt 27 C (85.9 to 57.0 uS at sf -40 C, 166.2 to 101.0 uS at ff 85 C).
+VSP and VSN also carry 300 to 590 fF each (402 and 423 fF at tt 27 C), mostly the drain
+capacitance of the long legs in triode, and VB follows them through the legs' gate-drain
+capacitance. So the degeneration changes
+with frequency, and no single pole captures it. `settle.hand_tau` therefore builds the
+small-signal model of the five nodes IN2, OUT2, VSP, VSN and VB from the `@m` figures of INV2,
+INV1 and the legs (the base unit and the enabled trim segments) at the schematic's op, and takes
+the time constants of its modes. The slowest one is the tail (46.7, 50.8 and 26.9 ns against 46.7
+to 47.6, 50.2 to 52.0 and 26.7 to 27.3 ns fitted), and the next one is the hand tau of the table.
+
+#### Sources held
+
+The diagnostic deck `settle_held` (`templates/benches/settle_held.sp.j2`) shows where the gap
+between the single pole and the bench comes from. It keeps sbamp to find the code and the op, and
+adds a copy of INV2's two transistors (the sizing's devices, W, L and fingers) whose sources sit
+on ideal sources at sbamp's VSP and VSN, with the same capacitors, load and step. Its output is a
+single exponential without a tail:
+
+| corner | VSP V | VSN V | held fit ns | single pole ns | fit / single pole | bench fit / held fit |
+|---|---|---|---|---|---|---|
+| tt 27 C | 1.6416 | 0.0564 | 1.523, 1.531 | 1.542 | 0.988, 0.992 | 2.15, 2.20 |
+| sf -40 C | 1.7615 | 0.0659 | 2.724, 2.741 | 2.760 | 0.987, 0.993 | 2.04, 2.08 |
+| ff 85 C | 1.5450 | 0.0947 | 1.374, 1.380 | 1.393 | 0.987, 0.991 | 2.40, 2.44 |
+
+With the sources held the single pole holds within 1.3%, and the whole factor of 2.0 to 2.4
+between the bench and the single pole comes from VSP and VSN moving. The DC degeneration accounts
+for 1.51 to 1.65 of it, and the source nodes' capacitance and VB for the rest. The wrong-way kick
+through C12 does not slow the pole. It only lengthens a time constant that is timed from the rest
+level, which the output first leaves the wrong way: the 63% timing runs 1.15 to 1.28 times the
+fitted fast tau (it also picks up part of the tail).
+
+#### The bound
+
+The hand step holds the fitted fast tau against the hand tau within 0.94 to 1.05 on the schematic
+(`TAU_BOUND`). We took the least and greatest ratio of the run above, 0.970 and 1.015, widened
+them by twice the greatest spread of the schematic's fits (1.54%) and rounded outward to 0.01. The
+held deck's bound, 0.97 to 1.01 (`HELD_BOUND`), comes the same way from 0.987 and 0.993 with a
+spread of 0.42%. The hand step prints the bounds that its own run would give next to the committed
+ones, and it fails where a schematic or held ratio leaves its bound. A factor of 2 either way, the
+naive feedback factor and the single pole with the sources held all fall far outside.
+`tests/test_settle.py` checks these and runs both decks at tt 27 C.
+
+#### Settling error
+
+| corner | cell | error at one half period % | at one period % | final move short of C11/C12 % |
 |---|---|---|---|---|
-| tt 27 C | schematic | -1.37 and -1.52% | -0.82 and -0.91% | 7.97% |
-| sf -40 C | schematic | -1.72 and -1.66% | -1.73 and -1.59% | 7.87% |
-| ff 85 C | schematic | -2.12 and -2.31% | -0.86 and -0.92% | 8.37% |
-| tt 27 C | extracted | -1.40 and -1.54% | -0.91 and -1.00% | 11.07% |
-| sf -40 C | extracted | -1.12 and -1.15% | -1.88 and -1.74% | 10.97% |
-| ff 85 C | extracted | -2.21 and -2.40% | -1.01 and -1.08% | 11.45% |
+| tt 27 C | schematic | -2.17, -2.36 | -1.32, -1.43 | 3.7 |
+| sf -40 C | schematic | -2.46, -2.37 | -2.53, -2.35 | 3.7 |
+| ff 85 C | schematic | -3.36, -3.61 | -1.37, -1.45 | 4.0 |
+| tt 27 C | extracted | -2.13, -2.31 | -1.39, -1.50 | 5.1 |
+| sf -40 C | extracted | -1.73, -1.71 | -2.63, -2.46 | 5.1 |
+| ff 85 C | extracted | -3.35, -3.58 | -1.53, -1.62 | 5.4 |
 
-Each pair is the rising and the falling step. A negative error means the output has gone past the
-value it holds 1 us later. By the half period the fast part has had four to eight of the bench's
-time constants, and most of what is left is the tail of the VB loop: the step moves the
-bias node, the output overshoots by 1.1 to 2.4% and comes back with a time constant near 50 ns.
-The final move is 8% short of C11/C12 on the schematic and 11% extracted. About 6.5% of it is the
-5.1 fF overlap from INV2's input to its output, which acts as part of C12 (and of C22), 1.9% is
-1/(A beta), and extraction adds 2.7 fF of wiring between IN2 and OUT2.
+A negative error means that the output has gone past the value it holds 1 us later. By the half
+period the fast part has had four to eight of its time constants, and what is left is the VB
+loop's tail. The final move is short of C11/C12 because INV2's input-to-output overlap acts as part
+of C12 (and of C22) and because of 1/(A beta), and extraction adds wiring between IN2 and OUT2.
 
 From the decimator's weighting, which sums to one once normalised, an error of e of the span in
 every period moves the result by e. One LSB at 10 bits is therefore an error of 0.109% of the
 first integrator's largest step in every period. The bench's errors are far larger than that, but
 they are almost entirely linear in the step:
 
-- A fixed fraction of every step scales C11/C12, which the 1-bit loop does not see, so the 8 to
-  11% short final move and the overshoot at the half period cost nothing by themselves. They only
-  shrink the swing, which helps.
+- A fixed fraction of every step scales C11/C12, which the 1-bit loop does not see, so the short
+  final move and the overshoot at the half period cost nothing by themselves. They only shrink
+  the swing, which helps.
 - A fraction t of each step carried into the next period filters the integrator's input by
   1 - t + t z^-1, whose gain at DC is one. Over a conversion only the last step's share is
-  missing, t times the first state over the sum of the weights. With t up to 1.9% that is at most
-  0.008 LSB.
+  missing, t times the first state over the sum of the weights. With t up to 2.6% that is at most
+  0.012 LSB.
 - What is not linear is the difference between a rising and a falling step. Where a rising step
   settles further by delta, the bit density bends by about u (1 - u) delta, and calibration takes
-  out only its line. The largest difference, 0.19% at ff 85 C, costs 0.24 LSB.
+  out only its line. The largest difference, 0.25% at ff 85 C, costs 0.31 LSB.
 
-So the settling leaves at most about 0.25 LSB at the corners run, and the slowest corner (sf -40
-C, extracted) leaves 0.03 LSB. The bench holds one integrator in one phase, so the tail that the
-first integrator's step leaves in the bias node when the roles swap and INV2 integrates is not
-measured here. It is of the same size and linear as well, but its effect crosses from one
-integrator to the other. The `settle` bench on `idsm` in part 3 measures it in each phase.
+So the settling leaves at most about 0.31 LSB at the corners run, nearly all of it from the
+difference between the edges, and the slowest corner (sf -40 C, extracted) leaves 0.03 LSB. The
+bench holds one integrator in one phase, so the tail that the first integrator's step leaves in
+the bias node when the roles swap and INV2 integrates is not measured here. It is of the same size
+and linear as well, but its effect crosses from one integrator to the other. The `settle` bench on
+`idsm` in part 3 measures it in each phase.
 
 ### kT/C and the noise budget
 
