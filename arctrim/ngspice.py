@@ -112,6 +112,12 @@ def parse(text, deck, corner, figures=(), may_fail=(), folder=None):
     return result
 
 
+def joined(output, errors):
+    if not errors:
+        return output
+    return output + ("" if output.endswith("\n") or not output else "\n") + errors
+
+
 def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folder=None, timeout=TIMEOUT,
         spiceinit=SPICEINIT):
     corner = corner_name(corner)
@@ -128,16 +134,19 @@ def run(deck, text, corner, figures=(), may_fail=(), header=(), root=ROOT, folde
     try:
         process = subprocess.Popen(
             ["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=environment, text=True,
-            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
     except FileNotFoundError:
         raise SimulationError(deck, corner, "ngspice is not on the PATH") from None
+    # ngspice writes its notes to stderr unbuffered, so on one pipe a note can land inside a figure
+    # line. The two streams are read apart and stderr goes after stdout.
     try:
-        output, _ = process.communicate(timeout=timeout)
+        output, errors = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         os.killpg(process.pid, signal.SIGKILL)
-        output, _ = process.communicate()
-        (folder / "run.log").write_text(output)
+        output, errors = process.communicate()
+        (folder / "run.log").write_text(joined(output, errors))
         raise SimulationError(deck, corner, f"timed out after {timeout} s", folder) from None
+    output = joined(output, errors)
     (folder / "run.log").write_text(output)
 
     if process.returncode != 0:

@@ -72,3 +72,27 @@ def test_parse_keeps_measure_tails_and_skips_prose():
 def test_run_writes_the_start_up_lines_it_is_given(tmp_path):
     run("divider", tmp_path, figures=["vb"], spiceinit=["set num_threads=1"])
     assert (tmp_path / "build/runs/divider-ff_85/.spiceinit").read_text() == "set num_threads=1\n"
+
+
+def stand_in(tmp_path, monkeypatch, body):
+    # a stand-in ngspice that writes a figure in two parts with a note to stderr between them
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{Path('/usr/bin')}:{Path('/bin')}")
+
+
+def test_a_note_on_stderr_never_splits_a_figure(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "printf 'settle_a = '\necho 'Note: Starting dynamic gmin stepping' >&2\n"
+                                    "sleep 0.1\necho '1.5'\n")
+    result = ngspice.run("stand_in", "* stand-in\n", CORNER, ["settle_a"], root=tmp_path)
+    assert result.figures["settle_a"] == 1.5
+    assert "Starting dynamic gmin stepping" in (result.folder / "run.log").read_text()
+
+
+def test_an_error_on_stderr_still_fails(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, "echo 'settle_a = 1.5'\necho 'Error: no such vector' >&2\n")
+    with pytest.raises(ngspice.SimulationError, match="Error: no such vector"):
+        ngspice.run("stand_in", "* stand-in\n", CORNER, ["settle_a"], root=tmp_path)
