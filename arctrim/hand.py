@@ -618,6 +618,7 @@ class Amplifier:
     input_f: float
     bridge_f: float
     ranges: list
+    settling: list
 
 
 def operating_point(records, where):
@@ -666,11 +667,11 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     ranges = settle.swing(run=f"{run}-swing", root=root)
     noise = settle.kt_c(run=f"{run}-ktc", root=root)
     input_f, bridge_f = operating_point(schematic, "the committed sbamp")
-    amplifiers = [Amplifier("committed", input_f, bridge_f, ranges)]
+    amplifiers = [Amplifier("committed", input_f, bridge_f, ranges, schematic)]
     for name, other in others:
         records = settle.settle(("tt_27",), run=f"{run}-{name}-settle", root=root, sizing=other)
         amplifiers.append(Amplifier(name, *operating_point(records, name),
-                                    settle.swing(run=f"{run}-{name}-swing", root=root, sizing=other)))
+                                    settle.swing(run=f"{run}-{name}-swing", root=root, sizing=other), records))
 
     print(f"{run}: hand equations of the integrators, {periods} periods, {bits} bits, span {span:.3f} V "
           f"(LSB {lsb * 1e3:.3f} mV)")
@@ -814,6 +815,18 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
               f"| {ratio:.3f}{verdict} |")
     print(f"fit over hand bound on the schematic: {settle.TAU_BOUND[0]:g} to {settle.TAU_BOUND[1]:g}, "
           f"this run gives {'%g to %g' % settle.bound_from(*found['schematic'])}")
+    # A candidate's fit is printed against its own hand model, unjudged, because the bound was
+    # taken from the committed amplifier.
+    for amplifier in amplifiers[1:]:
+        for record in amplifier.settling:
+            fit = record.fit
+            estimate = settle.hand_tau(record.operating_point, record.capacitors_f)
+            ratio, _ = settle.tau_ratio(fit.fast_ns, estimate)
+            slow = "none" if fit.slow_ns is None else f"{fit.slow_ns:.1f}"
+            print(f"{amplifier.name} at {record.corner}, {record.edge}: 63% timing {record.tau_ns:.2f} ns, fast tau "
+                  f"{fit.fast_ns:.3f} ns, tail tau {slow} ns with {fit.tail_share * 100:+.2f}% of the move, rms "
+                  f"residual {fit.residual * 100:.4f}%, hand tau {estimate['tau_ns']:.3f} ns, fit/hand {ratio:.3f}, "
+                  f"error at one half period {record.half_pct:+.3f}%")
 
     # the held diagnostic
     print()
