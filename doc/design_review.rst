@@ -3,7 +3,7 @@ Design review table
 
 Each row is a failing case found by reading the plan, with its severity, the fix (or why there
 is none yet), and the test or run that covers it. Rows D1 to D14 come from the first review of
-the plan and rows R1 and R2 from the second. A part that is not built yet is named by its row in
+the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of part 1. A part that is not built yet is named by its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -44,13 +44,18 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
      - Halving C12 may not move the conversion error, because a 1-bit loop is blind to a common
        scale of both integrators.
      - high
-     - C11:C12 is 1:4 with a span of 0.72 V, so the second integrator's worst swing over the
-       claimed range (315 mV below the rest level) stays inside the range where the gain holds
-       38 dB at all 15 corners, by 46 mV at the least (sf 85 C). Halved, C12 doubles the swing,
-       which leaves that range by 112 to 269 mV at every corner, so the halved C12 clips at the
-       ends of the input range. The nine-input runs of C12 and C12/2 are not built yet.
-     - Hand part: ``arctrim hand``, run hand-2026-12-22-2312 (``doc/study.md``, Swing). The
-       nine-input study: ``arctrim:part:benches`` and ``idsm:faults:c12_halved_conversion``
+     - C11:C12 is 1:10 with a span of 0.72 V, and the phase table must put the second
+       integrator's larger excursion below its rest level. The worst swing over the claimed range
+       and the offsets of the yield study then stays inside the range where the gain holds 38 dB
+       at all 15 corners, by 189 mV for the committed sbamp and by 38 mV for the lvt candidate
+       (fs 85 C). Halved, C12 doubles the swing. For the lvt candidate that leaves the range at
+       eight corners, by up to 103 mV (fs 85 C), so the halved C12 clips at the ends of the input
+       range. For the committed sbamp it stays inside by 18 mV (sf 85 C), so there the fault can
+       show only through the doubled leak of the first integrator. The nine-input runs of C12
+       and C12/2 are not built yet, and the fault stays open until they show it.
+     - Hand part: ``arctrim hand --candidate p-lvt-p30-n20-2-1``, run hand-2026-12-23-0246 (``doc/study.md``,
+       Swing). The nine-input study: ``arctrim:part:benches`` and
+       ``idsm:faults:c12_halved_conversion``
    * - D5
      - A trim table per mismatch sample from the project's own seeds need not hold the samples
        that the sign-off judged.
@@ -83,9 +88,9 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
        period and connected with the bit's polarity, so each tap gives the same charge whatever
        the bit and VIN, and C11 samples against a node of its own rather than VCM. With a ladder
        of 2.5 uA (taps of 106 to 175 kOhm) a tap whose charge followed the bit would give up to
-       7.2 LSB, 2.8 LSB after calibration; the fixed charge leaves 0.094 LSB. The ladder cell is
-       not built yet.
-     - Hand bound: ``arctrim hand``, run hand-2026-12-22-2312 (``doc/study.md``, The reference
+       7.2 LSB, 2.8 LSB after calibration. The fixed charge leaves 0.038 LSB with a1 = 1/10. The
+       ladder cell is not built yet.
+     - Hand bound: ``arctrim hand``, run hand-2026-12-23-0246 (``doc/study.md``, The reference
        ladder), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
        conversions: ``arctrim:cell:ladder`` and ``arctrim:part:benches``
    * - D10
@@ -147,3 +152,37 @@ the plan and rows R1 and R2 from the second. A part that is not built yet is nam
        (100 kOhm parallel 1 MOhm) times 1 pF, or 91 ns, about two periods. Nothing was simulated
        for it yet.
      - ``arctrim:review:reference-pause``
+   * - R3
+     - The swing was judged in one polarity only. The hand step took the loop's states with the
+       first bit at 0 and a rising sense, while the settle deck's integrator inverts and RST may
+       force either bit. The other polarity put the second integrator 19 to 44 mV outside the
+       gain range at tt, ff and sf 85 C and left no room at ss 85 C for the committed sbamp.
+     - high
+     - The hand step prints the room in both polarities over the claimed range widened by the
+       offsets, C12 rose to 20 units, and the design commits to the larger excursion below the
+       rest level (``[loop]`` of ``design/sizing.toml``), a requirement of the phase table. The
+       step fails under 30 mV of room in the committed polarity.
+     - ``tests/test_hand.py``, ``tests/test_hand_step.py`` and ``arctrim hand``, run hand-2026-12-23-0246
+       (``doc/study.md``, Swing)
+   * - R4
+     - The required gain was judged by the median error over the offsets, while mismatch_yield
+       asks 0.95 of the dies to meet conversion_error. 47% of the offsets missed 1 LSB at 38 dB.
+     - high
+     - The least gain is the one from which the share of offsets within the conversion_error
+       row's limit stays at the mismatch_yield row's share, both read from the locked limits.
+       C12 and C22 grew so that it is 36 dB for the committed sbamp and 39 dB for the lvt
+       candidate. The greater of it and 38 dB is the design's aim at every corner of the
+       extracted sbamp.
+     - ``tests/test_hand.py`` and ``arctrim hand``, run hand-2026-12-23-0246 (``doc/study.md``, Required
+       gain)
+   * - R5
+     - The settle time constant was timed from the rest level, and the study blamed the output's
+       wrong-way move for a stretch of 1.4 that it explains only by 1.06 to 1.12.
+     - medium
+     - The settle deck prints the output after each edge and ``arctrim.settle`` fits the fast
+       time constant, the VB loop's tail and its share from twice the 63% timing on. A copy of
+       the deck with VSP and VSN held by ideal sources showed that the moving source nodes, not
+       the kick, make the bench two times slower than a single pole, so the hand model now takes
+       the fast mode of the small-signal network of IN2, OUT2, VSP, VSN and VB. The fit meets it
+       within 0.970 to 1.015, and the step fails outside 0.94 to 1.05.
+     - ``tests/test_settle.py`` and ``arctrim hand``, run hand-2026-12-23-0246 (``doc/study.md``, Settling)

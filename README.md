@@ -87,7 +87,7 @@ it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
-| `hand` | prints the hand equations of the integrators (required gain, swing, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `swing` and kT/C runs that check them; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first (see `doc/study.md`) | 4.3 min on 8 cores with `--extracted` |
+| `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 7.1 min on 8 cores with `--extracted --candidate p-lvt-p30-n20-2-1`, 42 core-min, most of it the 30 swing decks |
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |

@@ -92,8 +92,8 @@ runners needs it.
 | sbamp with the code held, 1.8 V | 3.61 uA (sf -40 C) to 10.89 uA (sf 85 C) over the 15 corners | run variant-chosen-2026-12-22-2002 |
 | rest of the modulator | 8 uA allowed, not measured | part 2 and part 3 |
 | sbamp area | 1224.5 um2 | run variant-chosen-2026-12-22-2002, against 4000 um2 for the whole `idsm` |
-| ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-22-2312 |
-| ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-22-2312 |
+| ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-23-0246 |
+| ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-23-0246 |
 
 ## Derived numbers
 
@@ -115,17 +115,18 @@ come out as 172 fJ.
 
 ## Reference and capacitance
 
-These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-22-2312, and
-`doc/study.md` (The integrators around sbamp) gives their reasons.
+These lines come from `python3 -m arctrim hand --extracted --candidate p-lvt-p30-n20-2-1`, run
+hand-2026-12-23-0246, and `doc/study.md` (The integrators around sbamp) gives their reasons.
 
 | item | figure |
 |---|---|
 | ladder current | 2.5 uA from VDD to VSS, 12.5% of the supply_current row's 20 uA |
 | tap resistance | 175 kOhm (VREFP, 0.58 VDD), 170 kOhm (VCM, 0.38 VDD), 106 kOhm (VREFN, 0.18 VDD) |
 | S-shaped error of a tap whose charge follows the bit and VIN | k = R fs C11 = 0.0649 at 175 kOhm, up to 7.2 LSB by the closed form and 7.9 LSB by the loop, 2.8 LSB left after calibration |
-| residue once each tap's charge per period is fixed | 0.094 LSB on VREFP (the summing node's 2.04 mV error at 38 dB, times R fs Cref) |
+| residue once each tap's charge per period is fixed | 0.038 LSB on VREFP (the summing node's 0.82 mV error at 38 dB, times R fs Cref) |
 | VCM, were C11 to sample through sbamp's role switch | 36 mV over the claimed range, so C11 samples against its own node |
 | kT/C after decimation | 128.8 uV rms, 0.183 LSB at 85 C, against 0.212 LSB, half the input_noise row's power; 13.8 fF of C11 would do |
 | `.noise` against sqrt(kT/C), tt 27 C | 440.1 against 463.9 uV rms, ratio 0.949, bound 10% |
-| total capacitance | 212.6 fF in 23 units of 9.245 fF, against the paper's 0.21 pF |
-| settling, one integrator held in one phase | at most 0.25 LSB (the rising step against the falling one at ff 85 C), the VB loop's tail 0.008 LSB |
+| total capacitance | 434.5 fF in 47 units of 9.245 fF (C11 2, reference 1, C12 20, C21 8, C22 16), against the paper's 0.21 pF |
+| MiM area | 188 um2 of plates, about 999 um2 at the kit generator's array pitch of 5.06 x 4.20 um, before the ring of dummies |
+| settling, one integrator held in one phase | at most 0.31 LSB (the rising step against the falling one at ff 85 C), the VB loop's tail 0.012 LSB |

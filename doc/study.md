@@ -285,10 +285,17 @@ output's load and keep a tenth of UGF margin at the fast corners.
 ## The integrators around sbamp
 
 This part fixes the capacitors, the reference span, the swing and the settling that the amplifier
-must serve. Every figure below comes from `python3 -m arctrim hand --extracted`, run
-hand-2026-12-22-2312 (4.3 min on 8 cores), which runs the `settle`, `swing` and kT/C decks
-besides the hand equations. The hand equations are in `arctrim/hand.py`, the decks in
-`arctrim/settle.py`.
+must serve. Every figure below comes from `python3 -m arctrim hand --extracted --candidate
+p-lvt-p30-n20-2-1`, run hand-2026-12-23-0246 (7.1 min on 8 cores), which runs the `settle`, `swing` and kT/C decks
+besides the hand equations, on the committed sbamp and on the lvt candidate of
+`design/variants/p-lvt-p30-n20-2-1.toml`. The hand equations are in `arctrim/hand.py`, the decks in
+`arctrim/settle.py`. The step exits non-zero where a judged figure misses its aim.
+
+The two amplifiers are those that the current window can choose from. The committed one has
+regular-Vt inverters with 100.3 fF of INV2 gate at tt 27 C. The lvt candidate (pfets of 2 fingers
+at L = 3 um, an nfet at L = 2 um, leg base 2) holds its current far better over temperature, at
+165.0 fF of gate and a narrower output range. The capacitors below are chosen so that both of them
+fit.
 
 ### The loop and its capacitors
 
@@ -304,26 +311,31 @@ the bit's polarity, so the two bits differ by C11 times the span when it is half
 |---|---|---|---|
 | C11 | 2 | 18.5 | kT/C: 13.8 fF at half the noise row's power, and the least even count |
 | reference | 1 | 9.2 | half of C11, one unit, the least MiM that the kit's generator draws |
-| C12 | 8 | 74.0 | the swing of the second integrator, a1 = 1/4 |
-| C21 | 4 | 37.0 | a2 = 1/2, and the bulk of the 45 fF that the amp rows take as the load |
-| C22 | 8 | 74.0 | a2 = 1/2, large beside INV2's 100 fF input so that the leak stays small |
-| total | 23 | 212.6 | |
+| C12 | 20 | 184.9 | the second integrator's swing inside the lvt candidate's gain range, a1 = 1/10 |
+| C21 | 8 | 74.0 | a2 = 1/2 |
+| C22 | 16 | 147.9 | the leak of the second integrator through INV2's gate, against the yield |
+| total | 47 | 434.5 | |
 
 One unit is 9.245 fF in the kit's combined library (2 fF/um2 on a plate grown by 0.15 um each
-way, with no corner or temperature dependence), which the `settle` deck confirmed by an AC on
-copies of C11, C12 and the reference capacitor (18.49, 73.96 and 9.245 fF). The capacitors are in
-`design/sizing.toml` ([capbank]).
+way, with no corner or temperature dependence), which the `settle` deck confirms by an AC on
+copies of the capacitors. The capacitors are in `design/sizing.toml` ([capbank]). The plates
+cover 188 um2. The kit generator's array places a 2 x 2 um unit every 5.06 um by 4.20 um, so the
+47 units take about 999 um2 before the ring of dummies, which the MiM layer allows over the
+switches and logic (`tests/test_layout.py` holds that pitch against Magic).
 
 The reference span is 0.40 VDD (0.72 V at 1.8 V, LSB 0.703 mV), from VREFN at 0.18 VDD to VREFP at
 0.58 VDD, centred on VCM at 0.38 VDD ([bias] of the sizing). A wider span would lower the noise in
 LSB but ask for a larger C12 to keep the swing.
 
-So the 212.6 fF, near the paper's 0.21 pF, is not set by kT/C. Noise sets C11 alone, 9% of the
-total. The other capacitors are ratios to it (the swing and the NTF) or are sized against the
-amplifier's own input capacitance (the leak), and the reference capacitor sits at the MiM minimum.
-Matching does not set any of them, because a ratio error of C11:C12 or of the reference is a gain
-error that the two-point calibration removes, and a2 off by a few per cent only moves the NTF's
-zeros slightly (see the overlap below).
+The total of 434.5 fF is twice the paper's 0.21 pF, and kT/C does not set it. Noise sets C11
+alone, 4% of the total. INV2's gate, 100 to 165 fF, sits on the summing node of whichever
+integrator the amplifier serves, so C12 and C22 must be large beside it to keep the leak (below),
+and C12 must be large beside C11 to keep the second integrator inside the amplifier's gain range
+(Swing). Part 1 first chose C12 = 8, C21 = 4 and C22 = 8 units (212.6 fF) for the committed
+amplifier alone. With the lvt candidate's gate that set needs 48 dB for the yield, and its swing
+leaves the candidate's range at fs 85 C. Matching does not set any of the capacitors, because a
+ratio error of C11:C12 or of the reference is a gain error that the two-point calibration
+removes, and a2 off by a few per cent only moves the NTF's zeros slightly (see the overlap below).
 
 ### Required gain
 
@@ -334,83 +346,120 @@ each integrator leaks
 
     mu1 = (C11 + Cref + Cin) / (A C12),    mu2 = (C21 + Cin) / (A C22)
 
-where Cin is INV2's gate capacitance to AC ground (cgg + cgso, 100.3 fF at tt 27 C). Cin makes up
-most of it, so the leak is about four times what the capacitors alone give. The behavioural loop
-of `arctrim.hand` converts the nine inputs with these leaks and the two-point calibration at 0.15
-and 0.85 of the span, as the conversion_error row does. The error of a 1-bit loop at one input is
-close to a lottery, so each input is also moved by a common offset of -5 to +5 LSB in steps of
-1/8 LSB (the circuit's own offset moves it that way), and the table gives the median and the 90th
-percentile of the worst over the nine.
+where Cin is INV2's gate capacitance to AC ground (cgg + cgso at tt 27 C from the `settle` deck's
+operating point). The behavioural loop of `arctrim.hand` converts the nine inputs with these
+leaks and the two-point calibration at 0.15 and 0.85 of the span, as the conversion_error row
+does. The error of a 1-bit loop at one input is close to a lottery, and each die moves every
+input by its own offset. So each input is also moved by a common offset of -5 to +5 LSB in steps
+of 1/8 LSB, and a die is taken to draw its offset evenly from these 81. The share of offsets
+whose worst error over the nine inputs stays within the conversion_error row's 1 LSB stands for
+the mismatch_yield row, which asks 0.95 of the 40 samples. Both figures are read from the locked
+limits. The least gain for the yield is the least tabulated gain (1 dB steps) from which the
+share stays at 0.95 or more at every greater gain.
 
-| gain dB | mu1 % | mu2 % | at the nine inputs LSB | median over offsets LSB | 90th percentile LSB |
-|---|---|---|---|---|---|
-| no leak | 0 | 0 | 0.42 | 0.53 | 0.60 |
-| 34 | 3.28 | 3.50 | 1.10 | 1.10 | 1.59 |
-| 36 | 2.63 | 2.81 | 1.17 | 1.17 | 1.66 |
-| 38 | 2.11 | 2.26 | 0.71 | 0.74 | 1.24 |
-| 40 | 1.68 | 1.80 | 0.42 | 0.78 | 1.27 |
-| 42 | 1.35 | 1.44 | 0.60 | 0.81 | 0.85 |
-| 44 | 1.07 | 1.15 | 0.35 | 0.85 | 0.85 |
-| 50 | 0.54 | 0.58 | 0.67 | 0.42 | 0.92 |
+With the committed capacitors, at a few of the tabulated gains:
 
-The ideal loop alone leaves 0.42 LSB at the nine inputs, and over a fine sweep of the claimed
-range it reaches 1.0 LSB near the range's ends, where the second integrator's state grows. The
-amp_gain row's 38 dB is the least tabulated gain from which the median stays within 1 LSB (0.74
-LSB), and 36 dB is not enough (1.17 LSB). From 38 dB up the medians lie between 0.42 and 0.85 LSB,
-so the paper's 40 dB (0.78 LSB) buys little over the row, and the quantisation of the loop itself
-sets most of what is left. The 90th percentile stays within 1 LSB only from 42 dB. The extracted
-sbamp's worst gain, 41.9 dB at ff 85 C (run variant-chosen-2026-12-22-2002), sits at that point,
-so we keep 42 dB as the design's own aim for any new sbamp, above the row. With INV2's
-input-to-output overlap on C12 and C22 (below), a2 falls to 0.468, and the medians at 38 and 40
-dB stay at 0.74 and 0.78 LSB.
+| gain dB | committed sbamp: share | median LSB | 95th percentile LSB | lvt candidate: share | median LSB | 95th percentile LSB |
+|---|---|---|---|---|---|---|
+| 34 | 0.802 | 0.78 | 1.27 | 0.259 | 1.17 | 1.70 |
+| 36 | 0.963 | 0.81 | 0.85 | 0.691 | 0.74 | 1.27 |
+| 38 | 0.963 | 0.81 | 0.95 | 0.914 | 0.78 | 1.27 |
+| 39 | 0.975 | 0.60 | 0.88 | 0.951 | 0.81 | 0.92 |
+| 40 | 0.975 | 0.56 | 0.88 | 0.951 | 0.81 | 0.95 |
+| 42 | 1.000 | 0.42 | 0.88 | 0.988 | 0.56 | 0.88 |
+
+The least gain for the yield, for both amplifiers' gates and three sets of C12, C21 and C22:
+
+| C12, C21, C22 units | committed sbamp (100.3 fF) | lvt candidate (165.0 fF) |
+|---|---|---|
+| 8, 4, 8 (the first choice of part 1) | 42 dB | 48 dB |
+| 16, 8, 16 (the same doubled) | 39 dB | 41 dB |
+| 20, 8, 16 (committed) | 36 dB | 39 dB |
+
+The median, which part 1 first judged by, stays within 1 LSB from 32 dB (committed) and 35 dB
+(lvt) here, so it hides most of the yield's need. With the committed capacitors the yield asks 36 dB of the committed
+sbamp and 39 dB of the lvt candidate. The design's own aim for every corner of the extracted
+sbamp is therefore the greater of that gain and the amp_gain row's 38 dB: 38 dB for the
+committed amplifier and 39 dB for the lvt candidate. The signed-off sbamp's worst gain, 41.9 dB
+at ff 85 C (run variant-chosen-2026-12-22-2002), meets its aim by 3.9 dB, and the lvt candidate's
+42.6 dB at fs 85 C (the window probe's extracted figure) would meet its own by 3.6 dB. With INV2's
+input-to-output overlap added to C12 and C22, a2 falls to 0.483 (committed) and 0.497 (lvt), and
+the least gains become 35 and 39 dB. Note that the share moves by a few hundredths from one gain
+to the next, which is the lottery, so the least gain is good to about 1 dB.
 
 ### Swing
 
 The loop's states scale with a1 times the span. `arctrim.hand` takes both integrators' outputs
-over a conversion at the nine inputs, over 801 inputs across the claimed range, and at 0.02 and
-0.98 of the span, in volts from the rest level:
+over a conversion at the nine inputs, at 801 inputs across the claimed range, and at 801 inputs
+across the claimed range widened by the largest offset of the yield study (5 LSB at each end), in
+volts from the rest level, with the first bit fed back at 0:
 
 | input | Vo1 low V | Vo1 high V | Vo2 low V | Vo2 high V |
 |---|---|---|---|---|
-| 0.1 | -0.144 | +0.144 | -0.315 | +0.009 |
-| 0.5 | -0.090 | +0.090 | 0.000 | +0.045 |
-| 0.9 | -0.162 | +0.162 | -0.009 | +0.405 |
-| worst over the claimed range | -0.162 | +0.162 | -0.315 | +0.405 |
-| 0.02 (outside the range) | -0.173 | +0.050 | -2.115 | +0.002 |
-| 0.98 (outside the range) | -0.050 | +0.176 | 0.000 | +2.205 |
+| 0.1 | -0.058 | +0.058 | -0.126 | +0.004 |
+| 0.5 | -0.036 | +0.036 | 0.000 | +0.018 |
+| 0.9 | -0.065 | +0.065 | -0.004 | +0.162 |
+| worst over the claimed range | -0.065 | +0.065 | -0.126 | +0.162 |
+| worst over the claimed range and offsets | -0.065 | +0.065 | -0.141 | +0.172 |
+| 0.02 (outside the range) | -0.069 | +0.020 | -0.846 | +0.001 |
+| 0.98 (outside the range) | -0.020 | +0.071 | 0.000 | +0.882 |
 
 The second integrator swings more than twice as far as the first at the ends of the range, so it
-sets a1. Outside the claimed range the loop overloads and the second integrator runs into the
-rails, which is expected of a second-order loop near full scale. The conversion then returns an
-end code, and no input there is claimed.
+sets a1. It also swings further to one side than to the other. With the first bit at 0 the input
+at 0.9 charges the integrators from the first period on and takes Vo2 to +172 mV, while the input
+at 0.1 reaches only -141 mV. A first bit of 1 gives the same states turned over, and so does an
+integrator of the other sense. Outside the claimed range the loop overloads and the second
+integrator runs into the rails, which is expected of a second-order loop near full scale. The
+conversion then returns an end code, and no input there is claimed.
 
 The `swing` deck (`templates/benches/swing.sp.j2`) sweeps INV2's input at the held code and finds
 the output levels where the gain falls through the amp_gain row's 38 dB, on the schematic,
 because extraction adds only capacitance. Its greatest gain at tt 27 C, 43.12 dB, agrees with the
 amp bench's AC gain of INV2 at 1 kHz (42.95 dB in run hand-2026-12-22-2002 of the hand check above)
 within 0.2 dB, which `tests/test_settle.py` holds to 0.5 dB as a second simulation of the deck's
-derivative. The tightest corners, and the room that the worst swing leaves, are:
+derivative. The edges agree with the second simulation that the review of part 1 made apart from
+the project's decks, 673 mV from the slope of its DC transfer and 676 mV from an AC at a held
+output against the deck's 674 mV above the rest level at ff 85 C.
 
-| corner | rest V | gain of 38 dB from | to | room below, C12 | room above, C12 | room below, C12/2 | room above, C12/2 |
+Both amplifiers hold their gain further above the rest level than below it at most corners, but
+the lvt candidate's range is narrow above it at the fast-nfet corners (+180 mV at fs 85 C). The
+room that the worst swing over the claimed range and offsets leaves, at the tightest corners:
+
+| sbamp | corner | gain of 38 dB from | to | larger side below: room below | room above | larger side above: room below | room above |
 |---|---|---|---|---|---|---|---|
-| sf 85 C | 0.684 | -361 mV | +736 mV | 46 mV | 331 mV | -269 mV | -74 mV |
-| ff 85 C | 0.685 | -367 mV | +674 mV | 52 mV | 269 mV | -263 mV | -136 mV |
-| tt 85 C | 0.685 | -386 mV | +693 mV | 71 mV | 288 mV | -244 mV | -117 mV |
-| ss -40 C | 0.684 | -508 mV | +928 mV | 193 mV | 523 mV | -122 mV | 118 mV |
-| fs -40 C | 0.686 | -518 mV | +872 mV | 203 mV | 467 mV | -112 mV | 62 mV |
+| committed | sf 85 C | -361 mV | +736 mV | 189 mV | 595 mV | 219 mV | 565 mV |
+| committed | ff 85 C | -367 mV | +674 mV | 195 mV | 532 mV | 225 mV | 502 mV |
+| lvt | fs 85 C | -327 mV | +180 mV | 155 mV | 38 mV | 185 mV | 8 mV |
+| lvt | ff 85 C | -286 mV | +234 mV | 114 mV | 92 mV | 144 mV | 62 mV |
+| lvt | sf 85 C | -281 mV | +429 mV | 109 mV | 287 mV | 139 mV | 257 mV |
 
-With the committed capacitors the swing stays inside the range at all 15 corners, by 46 mV at
-the least. We chose the ratios for that, not the input range or VCM: a1 = 1/2 would have put the
-second integrator 270 mV below the range at sf 85 C. Halving C12 doubles every swing, and the
-second integrator then leaves the range below the rest level at every corner, by 112 to 269 mV.
-This is the hand part of design review D4. The loop cannot see the common scale, but the halved
-C12 clips at the ends of the input range at every corner, where the nine-input conversions of
-part 3 can catch it.
+The aim is 30 mV of room at every corner, for the tens of millivolts by which extraction and
+mismatch move the edges. We meet it by a1 and a polarity together:
 
-The ranges agree with the second simulation of the extracted cell that the review of the
-signed-off sbamp made,
-508 and 928 mV against 511 and 928 mV at ss -40 C. At ff 85 C our high edge is 674 mV against the
-review's 767 mV, which we have not traced. The low edge, which binds, agrees within 4 mV.
+- **a1 = 1/10 (C12 = 20 units).** The committed amplifier alone would keep 30 mV in either
+  polarity down to C12 = 11 units, but the lvt candidate would need 23 units for either polarity,
+  because its room above the rest level at fs 85 C is only 180 mV. A lower reference span would
+  do the same as a larger C12, but it raises the noise and every fixed error in LSB.
+- **The larger side below the rest level.** With it, C12 = 20 units leaves 38 mV to the lvt
+  candidate (above the rest level at fs 85 C) and 189 mV to the committed amplifier (below it at
+  sf 85 C). With the larger side above, the lvt candidate keeps only 8 mV at fs 85 C.
+
+So the design commits to the polarity, and `design/sizing.toml` records it (`[loop]
+larger_swing = -1`), which `arctrim hand` judges. This is a requirement of the phase table of
+part 2: the integrators' sense and RST's first bit must put the second integrator's larger
+excursion, the one of inputs near the top of the range with the first bit at 0, below its rest
+level. For example, integrators whose output falls as the input rises and RST forcing the first
+bit to 0 do that. The choice costs nothing in the circuit, because RST's bit is free, and it keeps
+C12 and the MiM area smaller.
+
+Note that the edges are taken at 38 dB, while the lvt candidate's yield asks 39 dB at the rest
+level. Its gain falls to 38 dB only over the outer part of the swing, where the states spend few
+periods, and the leak is a mean over the conversion.
+
+Halving C12 doubles every swing. With the committed amplifier the halved C12 stays inside the
+range at every corner, by 18 mV at the least (sf 85 C), so a 1-bit loop blind to the common scale
+would hardly show it there. With the lvt candidate it leaves the range at eight corners (every 85 C corner and three at 27 C), by up to
+103 mV above the rest level at fs 85 C. This is the hand part of design review D4.
 
 ### Settling
 
@@ -434,7 +483,7 @@ half the 0.109% of the largest step per period that costs 1 LSB (below), so what
 can't matter to the conversion. The spread of a fit is how far its fast tau moves when the fit
 starts half a timing earlier or later, at most 1.74% in the run below.
 
-Run hand-2026-12-23-0239 of `python3 -m arctrim hand --extracted` gives, rising edge first:
+Run hand-2026-12-23-0246 gives, rising edge first:
 
 | corner | cell | 63% timing ns | fast tau ns | tail tau ns | tail share % | hand tau ns | fit / hand |
 |---|---|---|---|---|---|---|---|
@@ -449,6 +498,12 @@ The tail is the VB loop. Its share is its size at the edge in parts of the move,
 the output goes past its final level and comes back. Every fit leaves under 0.005% of the move.
 The extracted cell is 7 to 12% slower than the schematic's hand figure because of its wiring, and
 it is printed without a bound.
+
+The lvt candidate settles more slowly with the same capacitors. At tt 27 C its fast tau is 6.05
+and 6.06 ns, and a tail of 21 ns carries 25 to 27% of the move, so 4.7 to 4.9% of the step is
+still left at the half period. Its own hand model meets the fit at 0.991 and 0.992. Most of this
+is linear in the step like the committed amplifier's tail, but the current-window study must
+weigh it, because the rising and falling steps need not settle alike.
 
 #### The hand model
 
@@ -595,8 +650,8 @@ reference capacitor precharged across VREFP and VREFN every period and connected
 polarity, the taps give the same charge whatever the bit and VIN, and the mean drop is a gain
 error that calibration removes. What is left is the summing node's own error, the output over A,
 which changes the charge the reference capacitor takes back by Cref times that error. At the
-first integrator's largest output of 162 mV and 38 dB the error is 2.04 mV, and the residue is
-R fs Cref times it, 0.094 LSB on VREFP.
+first integrator's largest output of 65 mV and 38 dB the error is 0.82 mV, and the residue is
+R fs Cref times it, 0.038 LSB on VREFP.
 
 The VCM tap must not carry the signal either, because the bias current moves a decade for 0.1 V
 of VCM. Note that C11's top plate sits on IN1 while C11 samples, and IN1 is tied to VCM by sbamp's
