@@ -6,24 +6,24 @@ minutes. This page holds what was measured so far. The full tally of the modulat
 
 ## CI as it stands
 
-`.ci/run` was run on clean clones of main with an empty HOME on this machine (8 cores) on
-2026-12-22, once on all cores in a folder with no `../shared` beside it, where the lock check is
-not applicable, and once held to 2 cores with `taskset -c 0,1` beside `../shared`, where the lock
-check passed.
+`.ci/run` was run on two clean clones of one commit of main with an empty HOME on this machine
+(8 cores) on 2026-12-23, once on all cores in a folder with no `../shared` beside it, where the
+lock check is not applicable, and once held to 2 cores with `taskset -c 0,1` beside `../shared`,
+where the lock check passed.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 109 s | 121 s |
-| pytest (728 tests on 8 cores and 720 on 2, in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, swing and kT/C decks of the hand equations) | 84 s | 75 s |
+| whole `.ci/run` | 99 s | 120 s |
+| pytest (851 tests, in ngspice among them the hand check, the gm/ID cross-check, a fresh tt_27 sweep, the tables' starting point, and the settle, settle_held, swing and kT/C decks of the hand equations) | 79 s | 79 s |
 | drc (Magic and KLayout) | 4 s | 4 s |
 | lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 8 s | 32 s |
-| faults (trim_segment_open rebuilt and LVS) | 6 s | 7 s |
+| spec (45 amp runs on the extracted sbamp) | 8 s | 30 s |
+| faults (trim_segment_open rebuilt and LVS) | 5 s | 5 s |
 
 pytest runs in one process, so it takes about the same time on 2 cores as on 8. Its ngspice tests of
-the hand equations add about 40 s: the swing deck at tt_27 against the amp bench (21 s), the
-settle deck at two time steps (9 s) and once against the hand time constant (5 s), and the kT/C
-deck (4 s).
+the hand equations add about 38 s: the swing deck at tt_27 against the amp bench (18 s), the
+settle deck at two time steps (6 s) and once against the hand model (6 s), the held copy against
+its single pole (5 s), and the kT/C deck (4 s).
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
