@@ -43,7 +43,7 @@ FIT_LEAST_SAMPLES = 20
 # Fitted fast tau over the hand tau on the schematic, as (lowest, highest). We take the least and
 # greatest ratio at tt 27, sf -40 and ff 85 C (0.970 and 1.015), widen them by twice the greatest
 # spread of the fitted fast tau (1.54%) and round outward to 0.01, which bound_from does. Run
-# hand-2026-12-23-0239 of arctrim hand. A factor of 2, the naive feedback factor or the single pole
+# hand-2026-12-23-0246 of arctrim hand. A factor of 2, the naive feedback factor or the single pole
 # with VSP and VSN held all fall far outside.
 TAU_BOUND = (0.94, 1.05)
 # The same for the held deck against the single pole, from 0.987 and 0.993 with a spread of 0.42% in

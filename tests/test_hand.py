@@ -226,7 +226,7 @@ def test_error_at_30_db_is_worse_than_at_60_db():
 
 
 def test_share_median_and_percentile_of_the_offsets():
-    # the same worst errors by hand, over every offset
+    # the same worst errors, one offset at a time
     caps = hand.capacitors(capbank())
     leak1, leak2 = hand.leaks(caps, 100e-15, 10 ** (40 / 20))
     worst = np.array([max(abs(value) for value in hand.errors(LEVELS, CALIBRATION, PERIODS, BITS, leak1, leak2,

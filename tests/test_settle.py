@@ -37,7 +37,7 @@ CAPACITORS = {"c11": 18.49e-15, "cref": 9.245e-15, "c12": 184.9e-15, "c21": 73.9
 # the amp bench's code at tt_27, which the settle bench must pick too
 CODE = 102
 
-# the least and greatest fitted over hand tau of the schematic, run hand-2026-12-23-0239 of arctrim hand
+# the least and greatest fitted over hand tau of the schematic, run hand-2026-12-23-0246 of arctrim hand
 MEASURED = (0.970, 1.015)
 
 
