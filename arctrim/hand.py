@@ -872,6 +872,9 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     print(f"noise cross-check at {noise['corner']}: .noise {noise['noise_uv']:.1f} uV rms, sqrt(kT/C) "
           f"{noise['kt_c_uv']:.1f} uV rms with C11 measured at {noise['capacitance_ff']:.2f} fF, ratio "
           f"{noise['ratio']:.3f}, {'within' if noise['within'] else 'OUTSIDE'} {settle.KTC_BOUND:.0%}")
+    if not noise["within"]:
+        failures.append(f"the .noise run at {noise['corner']} is {noise['ratio']:.3f} of sqrt(kT/C), outside "
+                        f"{settle.KTC_BOUND:.0%}")
 
     # ladder
     print()

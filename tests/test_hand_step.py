@@ -164,3 +164,9 @@ def test_hand_step_without_a_held_edge_fails(faked):
     faked["held"] = records(cell="held", edges=("fall",))
     with pytest.raises(HandError, match=r"tt_27 \(held\) lacks an edge"):
         hand.hand(run="fake")
+
+
+def test_hand_step_fails_where_the_noise_check_misses(faked, monkeypatch):
+    monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: dict(NOISE, ratio=0.5, within=False))
+    with pytest.raises(HandError, match="0.500 of sqrt\\(kT/C\\), outside 10%"):
+        hand.hand(run="fake")
