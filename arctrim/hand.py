@@ -693,11 +693,13 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
           "through C11, the reference capacitor and INV2's input, with every input moved by each of "
           f"{len(SHIFTS_LSB)} offsets from {min(SHIFTS_LSB):g} to {max(SHIFTS_LSB):g} LSB; the yield is the share of "
           f"offsets within the conversion_error row's {wanted.error_lsb:g} LSB against mismatch_yield's {wanted.share:g}")
+    least = {}
     for amplifier in amplifiers:
         print()
         print(f"{amplifier.name} sbamp, INV2 {amplifier.input_f * 1e15:.1f} fF, committed capacitors")
         rows = gain_table(caps, amplifier.input_f, levels, calibration, periods, bits, wanted.error_lsb)
-        for line in gain_lines(rows, least_gain(rows, wanted.share), wanted):
+        least[amplifier.name, caps.units()] = least_gain(rows, wanted.share)
+        for line in gain_lines(rows, least[amplifier.name, caps.units()], wanted):
             print(line)
         bridged = replace(caps, c12=caps.c12 + amplifier.bridge_f, c22=caps.c22 + amplifier.bridge_f)
         # the overlap moves a2 off 1/2, which gain_table would refuse
@@ -709,10 +711,12 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     print("| sbamp | INV2 input fF | C12, C21, C22 units | least gain for the yield dB |")
     print("|---|---|---|---|")
     for amplifier in amplifiers:
-        for compared in (*COMPARED_UNITS, caps.units()):
-            rows = gain_table(caps.with_units(*compared), amplifier.input_f, levels, calibration, periods, bits,
-                              wanted.error_lsb)
-            needed = least_gain(rows, wanted.share)
+        for compared in dict.fromkeys((*COMPARED_UNITS, caps.units())):
+            if (amplifier.name, compared) not in least:
+                rows = gain_table(caps.with_units(*compared), amplifier.input_f, levels, calibration, periods, bits,
+                                  wanted.error_lsb)
+                least[amplifier.name, compared] = least_gain(rows, wanted.share)
+            needed = least[amplifier.name, compared]
             committed = " (committed)" if compared == caps.units() else ""
             print(f"| {amplifier.name} | {amplifier.input_f * 1e15:.1f} | {', '.join(map(str, compared))}{committed} "
                   f"| {'none' if needed is None else f'{needed:g}'} |")
