@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep, variant
+from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -73,8 +73,10 @@ DERIVED = (
     ("power_min", "power_min_w", 1e6, "uW"),
     ("power_max", "power_max_w", 1e6, "uW"),
     ("enob", "enob_bits", 1, "bits"),
-    ("fom", "fom_j", 1e15, "fJ"),
-    ("fom_area", "fom_area_j_mm2", 1e15, "fJ mm2"),
+    ("fom_min", "fom_min_j", 1e15, "fJ at power_min, if the stretch row sndr_behavioural is met"),
+    ("fom_max", "fom_max_j", 1e15, "fJ at power_max, if the stretch row sndr_behavioural is met"),
+    ("fom_area_min", "fom_area_min_j_mm2", 1e15, "fJ mm2 at fom_min and the max of row area"),
+    ("fom_area_max", "fom_area_max_j_mm2", 1e15, "fJ mm2 at fom_max and the max of row area"),
 )
 
 
@@ -160,6 +162,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        if getattr(arguments, "run", None) is not None:
+            check_name(arguments.run)
+        for name in getattr(arguments, "names", []) + getattr(arguments, "candidate", []):
+            check_name(name, "variant")
         code = STEPS[arguments.step][0](arguments)
     except ERRORS as error:
         # KeyError quotes its message, so it is unwrapped here

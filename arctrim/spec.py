@@ -133,6 +133,10 @@ def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
+def is_finite(value):
+    return is_number(value) and math.isfinite(value)
+
+
 def figure(figures, name, error=SpecError):
     """One printed figure as a float, or error naming it as missing or garbled."""
     value = figures.get(name)
@@ -148,7 +152,7 @@ def convert(value, kind, where, key):
         return SpecError(f"{where}: key '{key}' must be {wanted}, not {value!r}")
 
     if kind in (float, float | None):
-        if not is_number(value):
+        if not is_finite(value):
             raise garbled("a number")
         return float(value)
     if kind in (int, int | None):
@@ -164,7 +168,7 @@ def convert(value, kind, where, key):
             raise garbled("true or false")
         return value
     if kind == tuple[float, ...]:
-        if not isinstance(value, list) or not value or not all(map(is_number, value)):
+        if not isinstance(value, list) or not value or not all(map(is_finite, value)):
             raise garbled("a list of numbers")
         return tuple(float(item) for item in value)
     if kind == tuple[str, ...] | None:
@@ -177,7 +181,7 @@ def convert(value, kind, where, key):
         points = {}
         for name, entry in value.items():
             entry = entry if isinstance(entry, list) else [entry]
-            if not entry or not all(map(is_number, entry)):
+            if not entry or not all(map(is_finite, entry)):
                 raise garbled("a table of numbers or lists of numbers")
             points[name] = tuple(float(item) for item in entry)
         return points
@@ -240,7 +244,38 @@ def load_inputs(path=INPUTS):
         if name not in text:
             raise SpecError(f"{file}: missing table '{name}'")
         values[name] = build(cls, text[name], f"{file}: [{name}]")
-    return Inputs(**values)
+    inputs = Inputs(**values)
+    check_inputs(inputs, file)
+    return inputs
+
+
+def check_inputs(inputs, file):
+    """What every step needs of the inputs, so that each refuses the same file before it simulates."""
+    def refuse(key, wanted, value):
+        raise SpecError(f"{file}: key '{key}' must be {wanted}, not {value!r}")
+
+    for key in ("clock.fs_hz", "supply.vdd", "amplifier.load_f", "amplifier.trim_target_ua", "amplifier.trim_vdd"):
+        table, name = key.split(".")
+        value = getattr(getattr(inputs, table), name)
+        if value <= 0:
+            refuse(key, "above zero", value)
+    if inputs.clock.osr < 1:
+        refuse("clock.osr", "a whole number of at least 1", inputs.clock.osr)
+    if inputs.converter.bits < 1:
+        refuse("converter.bits", "a whole number of at least 1", inputs.converter.bits)
+    for key in ("inputs", "calibration"):
+        levels = getattr(inputs.converter, key)
+        if not all(0 < level < 1 for level in levels):
+            refuse(f"converter.{key}", "fractions of the span between 0 and 1", list(levels))
+        if len(set(levels)) != len(levels):
+            refuse(f"converter.{key}", "different fractions", list(levels))
+    calibration = inputs.converter.calibration
+    if len(calibration) != 2 or calibration[0] > calibration[1]:
+        refuse("converter.calibration", "two fractions, the lower first", list(calibration))
+    for field in dataclasses.fields(Guard):
+        value = getattr(inputs.guard, field.name)
+        if value < 0:
+            refuse(f"guard.{field.name}", "zero or more", value)
 
 
 # derived numbers
@@ -297,11 +332,14 @@ class Derived:
     power_min_w: float
     power_max_w: float
     enob_bits: float
-    fom_j: float
-    fom_area_j_mm2: float
+    fom_min_j: float
+    fom_max_j: float
+    fom_area_min_j_mm2: float
+    fom_area_max_j_mm2: float
 
 
-def bound(limits, name, side, unit):
+def bound(limits, name, side):
+    """A row's min or max as it stands. Whether min lies below max is signoff validate's to check."""
     try:
         row = limits.spec(name)
     except KeyError as error:
@@ -309,23 +347,25 @@ def bound(limits, name, side, unit):
     value = getattr(row, side)
     if value is None:
         raise SpecError(f"limits: spec {name} has no {side}")
-    if row.unit != unit:
-        raise SpecError(f"limits: spec {name} is in {row.unit}, not {unit}")
     return value
 
 
 def derived(inputs, limits):
-    """The design's own numbers from its clock and supply and the locked rows that bound them."""
-    low = bound(limits, "supply_current", "min", "uA") * 1e-6
-    high = bound(limits, "supply_current", "max", "uA") * 1e-6
-    if low > high:
-        raise SpecError(f"limits: spec supply_current has min {low * 1e6:g} uA above max {high * 1e6:g} uA")
+    """What the clock, the supply and the locked rows allow, not a measurement.
+
+    The FOM spans the supply_current window and takes the least SNDR of the stretch row
+    sndr_behavioural, since no bench measures the power or the SNDR yet.
+    """
+    low = bound(limits, "supply_current", "min") * 1e-6
+    high = bound(limits, "supply_current", "max") * 1e-6
     middle = (low + high) / 2
 
     clock, vdd = inputs.clock, inputs.supply.vdd
     signal_band = bandwidth(clock.fs_hz, clock.osr)
-    bits = enob(bound(limits, "sndr_behavioural", "min", "dB"))
-    fom = walden_fom(power(middle, vdd), bits, signal_band)
+    bits = enob(bound(limits, "sndr_behavioural", "min"))
+    area_mm2 = bound(limits, "area", "max") * 1e-6
+    fom_min = walden_fom(power(low, vdd), bits, signal_band)
+    fom_max = walden_fom(power(high, vdd), bits, signal_band)
 
     return Derived(
         bandwidth_hz=signal_band,
@@ -335,6 +375,8 @@ def derived(inputs, limits):
         power_min_w=power(low, vdd),
         power_max_w=power(high, vdd),
         enob_bits=bits,
-        fom_j=fom,
-        fom_area_j_mm2=fom_area(fom, bound(limits, "area", "max", "um2") * 1e-6),
+        fom_min_j=fom_min,
+        fom_max_j=fom_max,
+        fom_area_min_j_mm2=fom_area(fom_min, area_mm2),
+        fom_area_max_j_mm2=fom_area(fom_max, area_mm2),
     )

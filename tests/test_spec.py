@@ -86,6 +86,46 @@ def test_unknown_key_fails(tmp_path):
         spec.load_inputs(path)
 
 
+def inputs_with(tmp_path, old, new):
+    path = tmp_path / "inputs.toml"
+    text = (CASES / "inputs_small.toml").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# each just past what the steps take, and a nan or inf where a number stands
+@pytest.mark.parametrize("old, new, words", [
+    ("osr = 64", "osr = 0", "key 'clock.osr' must be a whole number of at least 1, not 0"),
+    ("fs_hz = 20e6", "fs_hz = 0.0", "key 'clock.fs_hz' must be above zero, not 0.0"),
+    ("fs_hz = 20e6", "fs_hz = nan", r"\[clock\]: key 'fs_hz' must be a number, not nan"),
+    ("vdd = 1.8", "vdd = inf", r"\[supply\]: key 'vdd' must be a number, not inf"),
+    ("vdd = 1.8", "vdd = -1.8", "key 'supply.vdd' must be above zero"),
+    ("load_f = 45e-15", "load_f = 0", "key 'amplifier.load_f' must be above zero"),
+    ("trim_target_ua = 8.0", "trim_target_ua = 0.0", "key 'amplifier.trim_target_ua' must be above zero"),
+    ("bits = 10", "bits = 0", "key 'converter.bits' must be a whole number of at least 1"),
+    ("inputs = [0.25, 0.5, 0.75]", "inputs = [0.25, nan, 0.75]", "key 'inputs' must be a list of numbers"),
+    ("inputs = [0.25, 0.5, 0.75]", "inputs = [0.25, 0.5, 1.0]", "key 'converter.inputs' must be fractions"),
+    ("inputs = [0.25, 0.5, 0.75]", "inputs = [0.0, 0.5, 0.75]", "key 'converter.inputs' must be fractions"),
+    ("inputs = [0.25, 0.5, 0.75]", "inputs = [0.25, 0.5, 0.5]", "key 'converter.inputs' must be different"),
+    ("calibration = [0.15, 0.85]", "calibration = [0.85, 0.15]", "two fractions, the lower first"),
+    ("calibration = [0.15, 0.85]", "calibration = [0.15, 0.15]", "key 'converter.calibration' must be different"),
+    ("calibration = [0.15, 0.85]", "calibration = [0.15, 0.5, 0.85]", "two fractions, the lower first"),
+    ("area_fraction = 0.2", "area_fraction = -0.01", "key 'guard.area_fraction' must be zero or more"),
+])
+def test_inputs_out_of_range_fail_naming_file_and_key(tmp_path, old, new, words):
+    with pytest.raises(spec.SpecError, match=f"inputs.toml: .*{words}"):
+        spec.load_inputs(inputs_with(tmp_path, old, new))
+
+
+def test_inputs_at_the_edges_pass(tmp_path):
+    path = inputs_with(tmp_path, "osr = 64", "osr = 1")
+    assert spec.load_inputs(path).clock.osr == 1
+    path.write_text(path.read_text().replace("inputs = [0.25, 0.5, 0.75]", "inputs = [0.001, 0.999]")
+                    .replace("area_fraction = 0.2", "area_fraction = 0.0"))
+    assert spec.load_inputs(path).converter.inputs == (0.001, 0.999)
+
+
 def test_limits_keys_that_arctrim_does_not_use_are_read_past(tmp_path):
     path = tmp_path / "limits.toml"
     text = (CASES / "limits_small.toml").read_text()
@@ -235,8 +275,13 @@ def test_design_numbers_from_the_inputs_and_limits():
     assert numbers.power_w == pytest.approx(28.8e-6)
     assert (numbers.power_min_w, numbers.power_max_w) == (pytest.approx(21.6e-6), pytest.approx(36e-6))
     assert numbers.enob_bits == spec.enob(spec.load_limits().spec("sndr_behavioural").min)
-    assert numbers.fom_j == spec.walden_fom(numbers.power_w, numbers.enob_bits, numbers.bandwidth_hz)
-    assert numbers.fom_area_j_mm2 == spec.fom_area(numbers.fom_j, spec.load_limits().spec("area").max * 1e-6)
+    assert numbers.fom_min_j == spec.walden_fom(numbers.power_min_w, numbers.enob_bits, numbers.bandwidth_hz)
+    assert numbers.fom_max_j == spec.walden_fom(numbers.power_max_w, numbers.enob_bits, numbers.bandwidth_hz)
+    assert (numbers.fom_min_j * 1e15, numbers.fom_max_j * 1e15) == (pytest.approx(119.49, abs=0.01),
+                                                                  pytest.approx(199.15, abs=0.01))
+    area_mm2 = spec.load_limits().spec("area").max * 1e-6
+    assert numbers.fom_area_min_j_mm2 == spec.fom_area(numbers.fom_min_j, area_mm2)
+    assert numbers.fom_area_max_j_mm2 == spec.fom_area(numbers.fom_max_j, area_mm2)
 
 
 def test_design_numbers_follow_the_limits_they_read():
@@ -245,13 +290,13 @@ def test_design_numbers_follow_the_limits_they_read():
     numbers = spec.derived(spec.load_inputs(), limits)
     assert numbers.current_middle_a == pytest.approx(20e-6)
     assert (numbers.power_min_w, numbers.power_max_w) == (pytest.approx(18e-6), pytest.approx(54e-6))
-    assert numbers.fom_area_j_mm2 == pytest.approx(numbers.fom_j * 2000e-6)
+    assert numbers.fom_area_max_j_mm2 == pytest.approx(numbers.fom_max_j * 2000e-6)
+    assert numbers.fom_max_j == pytest.approx(numbers.fom_min_j * 3)
 
 
 @pytest.mark.parametrize("name, changes, words", [
-    ("supply_current", {"min": 20, "max": 12}, "spec supply_current has min 20 uA above max 12 uA"),
     ("supply_current", {"max": None}, "spec supply_current has no max"),
-    ("supply_current", {"unit": "mA"}, "spec supply_current is in mA, not uA"),
+    ("supply_current", {"min": None}, "spec supply_current has no min"),
     ("sndr_behavioural", {"min": 1.75}, "under 1.76 dB"),
     ("area", {"max": 0}, "area must be above zero"),
 ])

@@ -99,7 +99,8 @@ runners needs it.
 
 `python3 -m arctrim derived` computes these from `specs/idsm.toml` and the locked rows
 supply_current, sndr_behavioural and area. The design's column is what those rows allow, not a
-measurement. `tests/test_spec.py` holds each formula to the paper's printed figures (Section IV and
+measurement. No bench measures the power yet, so the FOM is given over the supply_current window,
+and it holds only if the stretch row sndr_behavioural is met. `tests/test_spec.py` holds each formula to the paper's printed figures (Section IV and
 Tables II and III), whose inputs are in `tests/cases/paper_table3.toml`.
 
 | number | formula | design | paper |
@@ -107,8 +108,8 @@ Tables II and III), whose inputs are in `tests/cases/paper_table3.toml`.
 | bandwidth | fs / (2 OSR) | 156.25 kHz | 156.25 kHz (OSR 64), 78.125 kHz (OSR 128) |
 | power | supply current x VDD | 28.8 uW at the middle of the supply_current window, 21.6 to 36 uW at its edges | 29.5 uW (16.4 uA at 1.8 V) |
 | ENOB | (SNDR - 1.76) / 6.02 | 9.18 bits at the min of row sndr_behavioural | 9.3 bits (57.7 dB), 10.1 bits (62.3 dB) |
-| Walden FOM | P / (2^ENOB x 2 BW) | 159 fJ at 28.8 uW and 9.18 bits | 151 fJ (OSR 64), 177 fJ (OSR 128) |
-| FOM_A | FOM x area | 0.637 fJ mm2 at the max of row area | 0.281 fJ mm2 (0.0018656 mm2) |
+| Walden FOM | P / (2^ENOB x 2 BW) | 119 to 199 fJ at 21.6 to 36 uW and 9.18 bits | 151 fJ (OSR 64), 177 fJ (OSR 128) |
+| FOM_A | FOM x area | 0.478 to 0.797 fJ mm2 at the max of row area | 0.281 fJ mm2 (0.0018656 mm2) |
 
 Note that the FOM takes the unrounded ENOB. With the printed 10.1 bits, the paper's 177 fJ would
 come out as 172 fJ.
