@@ -126,7 +126,7 @@ def bench_accuracy(run=None, root=ROOT, tolerances=None, behavior="hsa"):
     run = run or run_name("bench-accuracy")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     text = insert(deck("amp", sizing, inputs, root), tight_lines(trim_loop(sizing, inputs)))
     if tolerances:
         text = with_tolerances(text, tolerances)

@@ -6,14 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from arctrim import ROOT, benches, netlist, run_name, settle, spec, variant
+from arctrim import ROOT, benches, kit, netlist, run_name, settle, spec, variant
 
 # cap_mim_m3_1 as the kit's combined library models it at every corner of the limits: area capacitance
 # only, on a plate grown by 0.15 um in each direction
 MIM_AREA_F_UM2 = 2.00e-15
 MIM_GROWTH_UM = 0.15
-# the least side that the kit's layout generator draws
-MIM_LEAST_UM = 2.0
+MIM_LEAST_UM = kit.MIM_LEAST_UM
 
 # The loop's second coefficient. With both outputs summed at unit weight by the level shift, it
 # gives NTF = (1 - z^-1)^2 whatever the first coefficient is.
@@ -642,7 +641,7 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     run = run or run_name("hand")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     caps = capacitors(sizing)
     check_ntf(caps)
     side = larger_side(sizing)
@@ -660,6 +659,11 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     others = [(name, variant.load(name, root)[1]) for name in candidates]
     units, plate_um2, footprint_um2 = mim_area(sizing)
     failures = []
+
+    # inputs that would otherwise fail only after the runs
+    if extracted:
+        settle.check_extractable(root)
+    shifted_errors(levels, calibration, periods, bits)
 
     # the runs
     schematic = settle.settle(run=f"{run}-settle", root=root)

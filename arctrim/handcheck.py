@@ -174,7 +174,7 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT, folder=None):
     folder = folder or Path(root, "build/runs", run)
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     try:
         corner = limits.corner(corner_name)
     except KeyError:

@@ -15,6 +15,10 @@ DEVICES = {
     "pfet_01v8_lvt": (0.42, 0.35),
 }
 
+# the kit's MiM capacitor and the least side in um that its layout generator draws
+MIM = "cap_mim_m3_1"
+MIM_LEAST_UM = 2.0
+
 
 class KitError(ValueError):
     pass

@@ -1,6 +1,10 @@
 """Cell netlists, bench decks and the layout's sizing table, rendered from design/sizing.toml."""
 
+import math
+import os
 import re
+import shutil
+import tempfile
 from pathlib import Path
 
 import jinja2
@@ -34,7 +38,7 @@ def check_size(file, where, key, value):
         if polarity and not value.startswith(polarity):
             raise NetlistError(f"{name} must name {ARTICLE[polarity]} {polarity}, not {value}")
         return
-    if not spec.is_number(value):
+    if not spec.is_number(value) or not math.isfinite(value):
         raise NetlistError(f"{name} must be a number, not {value!r}")
     if ending.endswith(COUNTS) and (not isinstance(value, int) or value < 1):
         raise NetlistError(f"{name} must be a whole number of at least 1, not {value!r}")
@@ -59,6 +63,49 @@ def load_sizing(path=SIZING):
             check_size(file, name, key, value)
         check_devices(file, name, table)
     return text
+
+
+# sizes that the steps read outside the cell templates, which name their own when one is missing
+DESIGN_SIZES = {
+    "sbamp": ("trim_bits",),
+    "bias": ("vcm_ratio", "vrefp_ratio", "vrefn_ratio"),
+    "loop": ("larger_swing",),
+    "ladder": ("current_ua",),
+    "capbank": ("unit_w", "unit_l", "c11_units", "c12_units", "c21_units", "c22_units", "cref_units"),
+}
+
+
+def load_design(root=ROOT):
+    """design/sizing.toml, read and checked once for every step before it renders or simulates."""
+    path = Path(root, "design/sizing.toml")
+    sizing = load_sizing(path)
+    check_design(sizing, spec.label(path))
+    return sizing
+
+
+def check_design(sizing, file):
+    for table, keys in DESIGN_SIZES.items():
+        if not isinstance(sizing.get(table), dict):
+            raise NetlistError(f"{file}: no table [{table}]")
+        for key in keys:
+            if key not in sizing[table]:
+                raise NetlistError(f"{file}: missing key '{table}.{key}'")
+
+    bias = sizing["bias"]
+    if not bias["vrefn_ratio"] < bias["vcm_ratio"] < bias["vrefp_ratio"]:
+        raise NetlistError(f"{file}: keys 'bias.vrefn_ratio', 'bias.vcm_ratio' and 'bias.vrefp_ratio' must rise in "
+                           f"that order, not {bias['vrefn_ratio']:g}, {bias['vcm_ratio']:g} and "
+                           f"{bias['vrefp_ratio']:g}")
+    if sizing["loop"]["larger_swing"] not in (-1, 1) or isinstance(sizing["loop"]["larger_swing"], float):
+        raise NetlistError(f"{file}: key 'loop.larger_swing' must be -1 (below the rest level) or 1 (above), "
+                           f"not {sizing['loop']['larger_swing']!r}")
+    if not sizing["ladder"]["current_ua"] > 0:
+        raise NetlistError(f"{file}: key 'ladder.current_ua' must be above zero, not {sizing['ladder']['current_ua']!r}")
+    for key in ("unit_w", "unit_l"):
+        size = sizing["capbank"][key]
+        if size < kit.MIM_LEAST_UM - 1e-9:
+            raise NetlistError(f"{file}: key 'capbank.{key}' is {size:g} um, under the {kit.MIM_LEAST_UM:g} um "
+                               f"that {kit.MIM} takes")
 
 
 def check_devices(file, where, table):
@@ -131,15 +178,27 @@ def bench_names(root=ROOT):
     return sorted(path.name.removesuffix(".sp.j2") for path in Path(root, "templates/benches").glob("*.sp.j2"))
 
 
+def publish(texts, folder):
+    """Writes every file into a temporary folder beside the target and moves the set in at the end,
+    so a failure part-way leaves the target as it was."""
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{folder.name}-", dir=folder.parent))
+    try:
+        for name, text in texts.items():
+            Path(staging, name).write_text(text)
+        folder.mkdir(exist_ok=True)
+        for name in texts:
+            os.replace(Path(staging, name), Path(folder, name))
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [Path(folder, name) for name in texts]
+
+
 def write_cells(root=ROOT, sizing=None, out=None, source="design/sizing.toml"):
-    sizing = load_sizing(Path(root, "design/sizing.toml")) if sizing is None else sizing
-    written = []
-    for name in cell_names(root):
-        path = Path(out or Path(root, "cells"), f"{name}.spice")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render_cell(name, sizing, "numbers", root, source))
-        written.append(path)
-    return written
+    sizing = load_design(root) if sizing is None else sizing
+    texts = {f"{name}.spice": render_cell(name, sizing, "numbers", root, source) for name in cell_names(root)}
+    return publish(texts, out or Path(root, "cells"))
 
 
 def render_bench(name, sizing, inputs, root=ROOT, **context):
@@ -156,16 +215,13 @@ def render_bench(name, sizing, inputs, root=ROOT, **context):
 
 def write_benches(root=ROOT, sizing=None, inputs=None, context=None, out=None):
     """context(name, sizing, inputs) gives each bench its own extra names."""
-    sizing = load_sizing(Path(root, "design/sizing.toml")) if sizing is None else sizing
+    sizing = load_design(root) if sizing is None else sizing
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml")) if inputs is None else inputs
-    written = []
+    texts = {}
     for name in bench_names(root):
         extra = context(name, sizing, inputs) if context else {}
-        path = Path(out or Path(root, "benches"), f"{name}.sp")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render_bench(name, sizing, inputs, root, **extra))
-        written.append(path)
-    return written
+        texts[f"{name}.sp"] = render_bench(name, sizing, inputs, root, **extra)
+    return publish(texts, out or Path(root, "benches"))
 
 
 def sizing_tcl(sizing, source="design/sizing.toml"):
@@ -177,7 +233,7 @@ def sizing_tcl(sizing, source="design/sizing.toml"):
 
 
 def write_sizing_tcl(root=ROOT, sizing=None, path=None, source="design/sizing.toml"):
-    sizing = load_sizing(Path(root, "design/sizing.toml")) if sizing is None else sizing
+    sizing = load_design(root) if sizing is None else sizing
     path = Path(path or Path(root, "build/sizing.tcl"))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(sizing_tcl(sizing, source))

@@ -74,7 +74,7 @@ def read_project(root, sizing=None):
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     if sizing is None:
-        sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+        sizing = netlist.load_design(root)
     return limits, inputs, sizing
 
 
@@ -408,16 +408,21 @@ def records(result, run, cell):
     return out
 
 
-def extracted_cell(root=ROOT):
-    """Runs signoff extract on sbamp's GDS and returns the extracted netlist."""
+def check_extractable(root=ROOT):
+    """What extracted_cell needs, checked before a step's first run."""
     root = Path(root)
-    gds = root / "build/gds/sbamp.gds"
     if shutil.which("signoff") is None:
         raise SettleError("signoff is not on the PATH, so sbamp can't be extracted")
     if not (root / SIGNOFF_CONFIG).is_file():
         raise SettleError(f"there is no {SIGNOFF_CONFIG} to extract sbamp with")
-    if not gds.is_file():
+    if not (root / "build/gds/sbamp.gds").is_file():
         raise SettleError("there is no build/gds/sbamp.gds to extract, run make views first")
+
+
+def extracted_cell(root=ROOT):
+    """Runs signoff extract on sbamp's GDS and returns the extracted netlist."""
+    root = Path(root)
+    check_extractable(root)
 
     netlist_path = root / "build/extracted/sbamp.spice"
     started = time.time()

@@ -174,7 +174,7 @@ def start(run=None, root=ROOT, corner_names=CORNERS):
     run = run or run_name("start")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     corners = [limits.corner(name) for name in corner_names]
 
     # INV2's own drain junctions and gate-drain overlaps, which the tables do not hold

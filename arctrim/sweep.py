@@ -68,7 +68,7 @@ def trim_sweep(run=None, root=ROOT):
     run = run or run_name("sweep")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     bits = sizing["sbamp"]["trim_bits"]
     codes = list(range(1 << bits))
     results = run_corners("sweep", deck("sweep", sizing, inputs, root), limits.corners,
@@ -94,7 +94,7 @@ def bench_trim(corner_names=("tt_27", "ss_m40", "ff_85"), run=None, root=ROOT):
     run = run or run_name("bench-trim")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
-    sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    sizing = netlist.load_design(root)
     bits = sizing["sbamp"]["trim_bits"]
     corners = [limits.corner(name) for name in corner_names]
     results = run_corners("amp", deck("amp", sizing, inputs, root), corners, ["code", "trim_ok", "trim_points"],

@@ -29,7 +29,7 @@ def load(name, root=ROOT, base=None):
     path = Path(root, VARIANTS, f"{name}.toml")
     file = spec.label(path)
     text = spec.read_toml(path)
-    base = netlist.load_sizing(Path(root, "design/sizing.toml")) if base is None else base
+    base = netlist.load_design(root) if base is None else base
     about = text.pop("about", None)
     if not isinstance(about, str) or not about:
         raise VariantError(f"{file}: key 'about' must say what the variant changes")
@@ -44,6 +44,7 @@ def load(name, root=ROOT, base=None):
                 raise VariantError(f"{file}: key '{table}.{key}' is not in design/sizing.toml")
             netlist.check_size(file, table, key, value)
             sizing[table][key] = value
+    netlist.check_design(sizing, f"{file} over design/sizing.toml")
     return about, sizing
 
 
@@ -201,7 +202,7 @@ def table(name, about, run, verdict, report_text, layout, schematic, corners, po
 def run_variant(name, run=None, root=ROOT, jobs=None):
     run = run or run_name(f"variant-{name}")
     about, sizing = load(name, root)
-    committed = netlist.load_sizing(Path(root, "design/sizing.toml"))
+    committed = netlist.load_design(root)
     bits = sizing["sbamp"]["trim_bits"]
     if bits != committed["sbamp"]["trim_bits"]:
         raise VariantError(f"{VARIANTS}/{name}.toml: {CONFIG} lists sbamp's ports for "

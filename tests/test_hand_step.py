@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from arctrim import benches, hand, settle
+from arctrim import benches, cli, hand, settle
 from arctrim.hand import HandError
 
 # INV2's figures that the hand step reads, with the rest of the operating point of tt 27 C
@@ -170,3 +170,14 @@ def test_hand_step_fails_where_the_noise_check_misses(faked, monkeypatch):
     monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: dict(NOISE, ratio=0.5, within=False))
     with pytest.raises(HandError, match="0.500 of sqrt\\(kT/C\\), outside 10%"):
         hand.hand(run="fake")
+
+
+def test_each_verdict_of_the_step_exits_non_zero_with_one_line(faked, monkeypatch, capsys):
+    # faked runs like the review's: tau of 30 ns, a kT/C ratio of 0.5 and a gain range of +-0.10 V
+    faked["schematic"] = records()[:1] + [dataclasses.replace(records(edges=("fall",))[0], fit=fit(30.0))]
+    faked["swing"] = [dataclasses.replace(swings()[0], low_v=0.585, high_v=0.785)]
+    monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: dict(NOISE, ratio=0.5, within=False))
+    assert cli.main(["hand", "--run", "fake"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("arctrim hand: the committed sbamp leaves -"), error
+    assert "settling outside its bound at tt_27 fall" in error and "0.500 of sqrt(kT/C)" in error
