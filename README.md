@@ -75,8 +75,8 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 `python3 -m arctrim STEP` (or `arctrim STEP` once the package is installed) runs the steps below.
 Each step that simulates prints one line as each corner or variant ends, and `--run NAME` names
 its run (by default the step, the date and the minute). A run name is one folder name under
-`build/runs/`. Every step reads `specs/idsm.toml` and `design/sizing.toml` through the same reader
-before it renders or simulates anything, and fails with one line naming the file and key where a
+`build/runs/`. Each step reads whichever of `specs/idsm.toml` and `design/sizing.toml` it uses through
+one reader for each, before it renders or simulates anything, and fails with one line naming the file and key where a
 value is missing, garbled (nan and inf included) or outside what the steps take, for example
 `clock.osr` under 1 or a `capbank` unit under the kit's 2 um MiM. A step that judges a figure exits
 non-zero with one line naming each miss. Steps that write a document rewrite a
