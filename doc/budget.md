@@ -100,8 +100,9 @@ runners needs it.
 `python3 -m arctrim derived` computes these from `specs/idsm.toml` and the locked rows
 supply_current, sndr_behavioural and area. The design's column is what those rows allow, not a
 measurement. No bench measures the power yet, so the FOM is given over the supply_current window,
-and it holds only if the stretch row sndr_behavioural is met. `tests/test_spec.py` holds each formula to the paper's printed figures (Section IV and
-Tables II and III), whose inputs are in `tests/cases/paper_table3.toml`.
+and it holds only if the stretch row sndr_behavioural is met. `tests/test_spec.py` holds each
+formula to the paper's printed figures (Section IV and Tables II and III), whose inputs are in
+`tests/cases/paper_table3.toml`.
 
 | number | formula | design | paper |
 |---|---|---|---|
