@@ -170,7 +170,7 @@ def measure(text, cell, corner, folder):
 
 def hand_check(corner_name="tt_27", run=None, root=ROOT, folder=None):
     """Prints each comparison with its bound and returns those outside it."""
-    run = run or run_name("hand")
+    run = run or run_name("hand-check")
     folder = folder or Path(root, "build/runs", run)
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))

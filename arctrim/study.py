@@ -49,7 +49,7 @@ def gate_capacitance(sizing, inputs, folder, root=ROOT, source="design/sizing.to
 
 
 def trim_study(run=None, root=ROOT, names=None):
-    run = run or run_name("study")
+    run = run or run_name("trim-study")
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     corners = [point_corner(*point) for point in POINTS]
     lines = [

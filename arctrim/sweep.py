@@ -65,7 +65,7 @@ def table(results, codes, target_ua):
 
 
 def trim_sweep(run=None, root=ROOT):
-    run = run or run_name("sweep")
+    run = run or run_name("trim-sweep")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))

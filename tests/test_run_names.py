@@ -1,0 +1,67 @@
+import pytest
+
+from arctrim import accuracy, cli, gmid, hand, handcheck, settle, start, study, sweep, variant
+
+MODULES = (accuracy, gmid, hand, handcheck, settle, start, study, sweep, variant)
+NAMED = sorted(name for name, (_, _, named) in cli.STEPS.items() if named)
+
+
+class Named(Exception):
+    pass
+
+
+def stop(step):
+    raise Named(step)
+
+
+@pytest.fixture
+def named(monkeypatch):
+    """Every step stops where it asks for its default run name, before it simulates."""
+    for module in MODULES:
+        monkeypatch.setattr(module, "run_name", stop)
+
+
+def words(step):
+    return [step, "chosen"] if step == "variant" else [step]
+
+
+@pytest.mark.parametrize("step", NAMED)
+def test_default_run_is_named_after_its_own_step(named, step):
+    with pytest.raises(Named) as caught:
+        cli.main(words(step))
+    expected = "variant-chosen" if step == "variant" else step
+    assert caught.value.args[0] == expected
+
+
+def test_the_steps_that_share_a_prefix_name_their_runs_apart(named):
+    found = {}
+    for step in ("hand", "hand-check", "trim-sweep", "bench-trim", "trim-study"):
+        with pytest.raises(Named) as caught:
+            cli.main([step])
+        found[step] = caught.value.args[0]
+    assert len(set(found.values())) == len(found)
+    assert found["hand"] == "hand" and found["hand-check"] == "hand-check"
+
+
+@pytest.mark.parametrize("run", ["hand-check-2026-12-23-1200", "a", "x.1_b"])
+def test_a_plain_run_name_is_taken(named, run, monkeypatch):
+    taken = []
+    monkeypatch.setattr(handcheck, "hand_check", lambda run: taken.append(run) or [])
+    assert cli.main(["hand-check", "--run", run]) == 0
+    assert taken == [run]
+
+
+@pytest.mark.parametrize("run", ["", ".hidden", "../outside", "a/b", "two words", "runé", "_x"])
+def test_a_garbled_run_name_fails(named, run, capsys):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["hand-check", "--run", run])
+    assert caught.value.code == 2
+    assert "is not a run name" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("tail", [[], ["-x"]])
+def test_run_without_a_name_fails(named, tail, capsys):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["trim-sweep", "--run", *tail])
+    assert caught.value.code == 2
+    assert "expected one argument" in capsys.readouterr().err
