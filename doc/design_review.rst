@@ -134,7 +134,7 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
        supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
        tt code gave 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C on the schematic (run
-       study-2026-12-22-1959), so the legs moved to lvt devices. With them the extracted cell keeps
+       trim-study-2026-12-23-0310), so the legs moved to lvt devices. With them the extracted cell keeps
        178 MHz or more at every corner (run variant-chosen-2026-12-22-2002). The later benches and
        the optimiser must use the same loop, which their pending rows say.
      - ``tests/test_trim.py::test_trims_at_27_and_holds_at_corner`` and the amp bench at 15

@@ -76,7 +76,9 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 Each step that simulates prints one line as each corner or variant ends, and `--run NAME` names
 its run (by default the step, the date and the minute). Steps that write a document rewrite a
 committed file, which names its run in its first line, so commit it together with the change that
-it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
+it reflects. The times are those of 2026-12-22 on this project's 8-core machine. Where a second
+time is given, the step ran again on 2026-12-23 held to 2 cores while other work shared the
+machine.
 
 | step | output | time |
 |---|---|---|
@@ -84,11 +86,11 @@ it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
 | `gmid` | `tables/gmid/DEVICE/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at every corner (see `doc/study.md`) | 11 s on 8 cores |
 | `gmid-check` | prints the tables against direct operating points at tt 27 C, and exits non-zero if gm/ID at the check point is off by more than 2% | 5 s |
 | `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held | 9 s |
-| `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
-| `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
+| `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s on 8 cores, 80 s on 2 |
+| `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min on 8 cores, 7.2 min on 2 |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
 | `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 7.1 min on 8 cores with `--extracted --candidate p-lvt-p30-n20-2-1`, 42 core-min, most of it the 30 swing decks |
-| `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s |
+| `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s, 21 s on 2 cores |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
 

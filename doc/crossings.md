@@ -24,7 +24,7 @@ differ from ss_27 and ff_27 only through the extraction.
 At ss -40 C and 1.62 V the held code leaves 1.06 uA in the amplifier and the UGF at 53.6 MHz. The
 regular-Vt inverters and the legs need more headroom than 1.62 V leaves at -40 C, and the code
 cannot follow, because it was set at 27 C and 1.8 V. The cell is not mended for it in this
-release. The schematic attempts in `doc/study.md` (run study-2026-12-22-1959) show that lvt
+release. The schematic attempts in `doc/study.md` (run trim-study-2026-12-23-0310) show that lvt
 inverters at L = 1.5 um bring the UGF there to 149 MHz, with 39.3 to 39.8 dB of gain at 1.8 V, and
 at L = 2 um to 169 MHz with 41.3 dB at that point, at the cost of two to three times the gate
 capacitance. The miss stands in `signoff/pending` as `arctrim:crossing:ss_m40_1v62`, with the

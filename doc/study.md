@@ -42,7 +42,7 @@ VCM near 0.72 V). Three changes were needed, and each was checked by a run.
 **Legs of lvt devices.** The trim is set once per die, at 27 C and 1.8 V, and then held (design
 review R1). The probe's regular-Vt legs sit near threshold, so with the code held their current
 follows temperature. The held tt code gives 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C,
-and 12.75 uA at ff 85 C (run study-2026-12-22-1959, `doc/trim-study.md`, variant regular-legs). Legs of lvt
+and 12.75 uA at ff 85 C (run trim-study-2026-12-23-0310, `doc/trim-study.md`, variant regular-legs). Legs of lvt
 devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow temperature much
 less (4.19 to 9.98 uA over the same points, variant chosen).
 
@@ -62,7 +62,7 @@ fingers, with the gain unchanged (variants narrow-12-4 and narrow-8-3, runs of 2
 current at the cold corners falls further. We took 8 and 3 fingers and raised the leg base to 9
 units to keep the codes centred, which gives 178.0 MHz at sf -40 C (variant chosen, run
 variant-chosen-2026-12-22-2002). The narrow inverters also cut the gate capacitance that the
-amplifier puts on an integrator from 242 fF to 95 fF at tt 27 C (run study-2026-12-22-1959).
+amplifier puts on an integrator from 242 fF to 95 fF at tt 27 C (run trim-study-2026-12-23-0310).
 
 Each figure in the table comes from `python3 -m arctrim variant NAME` (or `make variant
 NAME=...`), which lays `design/variants/NAME.toml` over the committed sizing, draws it, runs
@@ -78,7 +78,7 @@ signoff's drc, lvs, pex and spec checks on it and a schematic sim, and writes
 | narrow-6-2 (base 6) | 213.9 MHz (fs -40 C) | 174.1 MHz (fs -40 C) | 41.9 dB (ff 85 C) | 3.30 to 11.11 uA | 1120.2 um2 | |
 | lvt-2um (lvt inverters at L = 2 um, base 2) | 309.4 MHz (sf -40 C) | 232.4 MHz (ff 85 C) | 41.2 dB (fs 85 C) | 6.56 to 8.99 uA | 1356.4 um2 | 295 fF |
 
-The gate capacitances come from `doc/trim-study.md` (run study-2026-12-22-1959), which does not run the
+The gate capacitances come from `doc/trim-study.md` (run trim-study-2026-12-23-0310), which does not run the
 narrow-12-4 and narrow-6-2 steps. The extracted UGF is 0.74 to 0.76 times the schematic's at
 every corner of the chosen sizing, and the gain and current are the same, since the extraction
 adds capacitance only. narrow-8-3 differs from chosen only in its leg base. Its figures nearly
@@ -93,7 +93,7 @@ Inverters of lvt devices at L = 2 um (8 and 3 fingers, leg base 2) follow temper
 far less. Drawn and extracted (run variant-lvt-2um-2026-12-22-2003, `doc/variants/lvt-2um.md`),
 they give 41.2 to 42.4 dB, 232.4 to 268.7 MHz and 6.56 to 8.99 uA with the code held over the
 15 corners, and 122.0 MHz at sf -40 C and 1.62 V, in 1356.4 um2. The cost is the gate
-capacitance, 295 fF at tt 27 C against 95 fF (run study-2026-12-22-1959). That load lowers the
+capacitance, 295 fF at tt 27 C against 95 fF (run trim-study-2026-12-23-0310). That load lowers the
 integrators' feedback factor, which the open-loop AC bench does not see, so the choice belongs to
 part 1, where the capacitor budget and the required UGF are set with the amplifier's input
 capacitance. Until then the regular-Vt inverters stay, because their held current spread is the
@@ -102,7 +102,7 @@ row (see Trim range below), and that row is not measured yet.
 
 ## Trim range
 
-`doc/trim-sweep.md` (run sweep-2026-12-22-2002) gives I(VDDA) of the schematic in the static state of
+`doc/trim-sweep.md` (run trim-sweep-2026-12-23-0308) gives I(VDDA) of the schematic in the static state of
 the search for every code with both legs at one code, at every corner's own temperature. At
 27 C the codes nearest the 8 uA target run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits a
 leg with nine base units leave at least two codes of margin at each end. The same table is a
@@ -144,7 +144,7 @@ the Python twin in `arctrim/trim.py`.
 `python3 -m arctrim hand-check` sets up the amp bench at tt 27 C with the code that the search
 picks and compares three figures of the amplifying inverter (INV2, phi1 high) with simulation.
 Each ratio of simulation to hand figure has a bound, and the step exits non-zero with one line
-naming any figure outside its bound. In run hand-2026-12-22-2002 the operating point gives gm = 153 uS
+naming any figure outside its bound. In run hand-check-2026-12-23-0308 the operating point gives gm = 153 uS
 in total and gds = 1.09 uS on the schematic.
 
 | figure | hand or operating point | simulation | ratio | bound |
@@ -184,7 +184,7 @@ The stretch rows at 1.62 V are not met. The amplifier stack needs Vtn + |Vtp| of
 inverters plus the drop across the legs, and with the 27 C code held the extracted UGF falls to
 36.4 MHz at sf -40 C (run variant-chosen-2026-12-22-2002) and 53.6 MHz at ss -40 C at the
 crossing of `doc/crossings.md`. Three attempts are recorded, each from `doc/trim-study.md` (run
-study-2026-12-22-1959, at the study's points) and, where drawn, from `doc/variants/`.
+trim-study-2026-12-23-0310, at the study's points) and, where drawn, from `doc/variants/`.
 
 | attempt | worst UGF at 1.62 V | gain at 1.8 V | why it was not kept |
 |---|---|---|---|
@@ -415,7 +415,7 @@ conversion then returns an end code, and no input there is claimed.
 The `swing` deck (`templates/benches/swing.sp.j2`) sweeps INV2's input at the held code and finds
 the output levels where the gain falls through the amp_gain row's 38 dB, on the schematic,
 because extraction adds only capacitance. Its greatest gain at tt 27 C, 43.12 dB, agrees with the
-amp bench's AC gain of INV2 at 1 kHz (42.95 dB in run hand-2026-12-22-2002 of the hand check above)
+amp bench's AC gain of INV2 at 1 kHz (42.95 dB in run hand-check-2026-12-23-0308 of the hand check above)
 within 0.2 dB, which `tests/test_settle.py` holds to 0.5 dB as a second simulation of the deck's
 derivative. The edges agree with the second simulation that the review of part 1 made apart from
 the project's decks, 673 mV from the slope of its DC transfer and 676 mV from an AC at a held
