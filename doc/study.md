@@ -551,8 +551,9 @@ With the sources held the single pole holds within 1.3%, and the whole factor of
 between the bench and the single pole comes from VSP and VSN moving. The DC degeneration accounts
 for 1.51 to 1.65 of it, and the source nodes' capacitance and VB for the rest. The wrong-way kick
 through C12 does not slow the pole. It only lengthens a time constant that is timed from the rest
-level, which the output first leaves the wrong way: the 63% timing runs 1.15 to 1.28 times the
-fitted fast tau (it also picks up part of the tail).
+level, which the output first leaves the wrong way. In run hand-2026-12-23-0246 the 63% timing is
+1.15 to 1.28 times the fitted fast tau on the schematic and 1.11 to 1.24 times it extracted, and it
+also picks up part of the tail.
 
 #### The bound
 
