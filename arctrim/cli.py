@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from concurrent.futures.process import BrokenProcessPool
 
@@ -142,24 +141,13 @@ ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, handcheck.HandC
           BrokenProcessPool)
 
 
-# A run names a folder under build/runs, so it must be one plain path component.
-RUN = re.compile(r"[A-Za-z0-9][A-Za-z0-9._-]*")
-
-
-def run_argument(text):
-    if not RUN.fullmatch(text):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a run name (letters, digits, '.', '_' and '-', "
-                                         "starting with a letter or digit)")
-    return text
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arctrim", description="Sizing and trim of the idsm modulator on SKY130.")
     steps = parser.add_subparsers(dest="step", metavar="STEP", required=True)
     for name, (_, about, named) in STEPS.items():
         command = steps.add_parser(name, help=about, description=about)
         if named:
-            command.add_argument("--run", type=run_argument, help="the run's name (default: the step, date and minute)")
+            command.add_argument("--run", help="the run's name (default: the step, date and minute)")
         if name == "variant":
             command.add_argument("names", nargs="*", metavar="NAME", help="variants to run")
             command.add_argument("--jobs", type=int, help="cores that signoff may use")

@@ -52,7 +52,7 @@ HELD_BOUND = (0.97, 1.01)
 
 # Integrated switch noise over sqrt(kT/C), either way. A switch in triode at Vds = 0 has 4kT/R of
 # channel noise, which integrates to kT/C whatever R is, so the bound leaves room for the kit's noise
-# model alone (0.95 at tt 27 C, run hand-2026-12-22-2312-ktc of arctrim hand).
+# model alone (0.949 at tt 27 C, run hand-2026-12-23-0246 of arctrim hand).
 KTC_BOUND = 0.10
 KTC_FREQUENCIES = (1.0, 1e13)
 KTC_PROBE_HZ = 1e6

@@ -51,12 +51,11 @@ def test_a_plain_run_name_is_taken(named, run, monkeypatch):
     assert taken == [run]
 
 
-@pytest.mark.parametrize("run", ["", ".hidden", "../outside", "a/b", "two words", "runé", "_x"])
+@pytest.mark.parametrize("run", ["", ".hidden", "../outside", "a/b", "two words", "runé", "_x", "a..b"])
 def test_a_garbled_run_name_fails(named, run, capsys):
-    with pytest.raises(SystemExit) as caught:
-        cli.main(["hand-check", "--run", run])
-    assert caught.value.code == 2
-    assert "is not a run name" in capsys.readouterr().err
+    assert cli.main(["hand-check", "--run", run]) == 1
+    assert capsys.readouterr().err == ("arctrim hand-check: a run name is one path element of letters, digits, '.', "
+                                       f"'_' and '-', not {run!r}\n")
 
 
 @pytest.mark.parametrize("tail", [[], ["-x"]])
