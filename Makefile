@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON := python3
 
-.PHONY: all netlist views signoff test install bench-trim bench-accuracy variant crossings size clean
+.PHONY: all netlist views signoff test install tables gmid-check start bench-trim bench-accuracy variant crossings size clean
 
 all: netlist views signoff
 
@@ -35,6 +35,19 @@ test: install
 	$(MAKE) views signoff; status=$$?; \
 	  pytest=$$(cat build/pytest.rc); \
 	  if [ "$$pytest" != 0 ]; then echo "pytest exited with $$pytest"; exit 1; fi; exit $$status
+
+# The gm/ID tables are a view of the installed kit, so they are built, never committed, and built
+# again when the kit's library or the grid changes.
+tables: build/tables/gmid/written.txt
+
+build/tables/gmid/written.txt: $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice templates/gmid/grid.toml templates/gmid/sweep.sp.j2
+	$(PYTHON) -m arctrim gmid $(if $(RUN),--run $(RUN))
+
+gmid-check: tables
+	$(PYTHON) -m arctrim gmid-check $(if $(RUN),--run $(RUN))
+
+start: tables
+	$(PYTHON) -m arctrim start $(if $(RUN),--run $(RUN))
 
 bench-trim:
 	$(PYTHON) -m arctrim bench-trim $(if $(RUN),--run $(RUN))

@@ -98,12 +98,22 @@ def step_gmid(arguments):
     show(gmid.generate(run=arguments.run))
 
 
+def step_gmid_fixture(arguments):
+    show([gmid.write_fixture(run=arguments.run)])
+
+
 def step_gmid_check(arguments):
-    return 0 if gmid.gmid_check(run=arguments.run) else 1
+    found, past = gmid.gmid_check(run=arguments.run)
+    if past:
+        print(f"arctrim gmid-check: {gmid.verdict(found, past)}", file=sys.stderr)
+        return 1
 
 
 def step_start(arguments):
-    start.start(run=arguments.run)
+    _, misses = start.start(run=arguments.run)
+    if misses:
+        print(f"arctrim start: {start.verdict(misses)}", file=sys.stderr)
+        return 1
 
 
 def step_pending(name):
@@ -128,7 +138,8 @@ STEPS = {
     "bench-trim": (step_bench_trim, "count the trim search's operating points at a few corners", True),
     "bench-accuracy": (step_bench_accuracy, "compare the amp bench's operating points with tight-tolerance ones",
                        True),
-    "gmid": (step_gmid, "sweep the kit's 1.8 V transistors at every corner into tables/gmid/", True),
+    "gmid": (step_gmid, "sweep the kit's 1.8 V transistors at every corner into build/tables/gmid/", True),
+    "gmid-fixture": (step_gmid_fixture, f"sweep the small gm/ID table of the tests into {gmid.FIXTURE}", True),
     "gmid-check": (step_gmid_check, "set the gm/ID tables against direct operating points at tt_27", True),
     "start": (step_start, "estimate sbamp from the gm/ID tables at three corners against the amp bench", True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),

@@ -1,8 +1,9 @@
 """gm/ID tables of the kit's 1.8 V transistors: the sweep that makes them and their lookup."""
 
 import math
+import shutil
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,28 +12,11 @@ from scipy.interpolate import CubicSpline, PchipInterpolator
 from arctrim import ROOT, kit, netlist, ngspice, run_name, spec
 from arctrim.sweep import workers
 
-TABLES = "tables/gmid"
+TABLES = "build/tables/gmid"
+INDEX = "written.txt"
+GRID = "templates/gmid/grid.toml"
 TEMPLATE = "templates/gmid/sweep.sp.j2"
-
-# Finger width of each table in um, the one sbamp draws. The kit's threshold moves with W, so a
-# table holds for its own width only, and a wider device is counted in fingers of it.
-WIDTHS = {"nfet_01v8": 3.0, "pfet_01v8": 5.0, "nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0}
-
-# The lengths at which the kit's continuous models are binned, from the least to 8 um. Each
-# bin's parameters follow 1/L between its edges, so the edges are the lengths the models were
-# fitted at, and we interpolate in log L between them (arctrim gmid-check reports how well).
-LENGTHS = {
-    "nfet_01v8": (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
-    "pfet_01v8": (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
-    "nfet_01v8_lvt": (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
-    "pfet_01v8_lvt": (0.35, 0.5, 1.0, 1.5, 2.0, 4.0, 8.0),
-}
-DEVICES = tuple(LENGTHS)
-
-# VGS runs over the corner's supply. VDS and VSB are magnitudes, so a pfet's are the same numbers.
-VGS_STEP = 0.05
-DRAINS = (0.05, 0.15, 0.45, 0.9, 1.8)
-BULKS = (0.0, 0.4)
+FIXTURE = "tests/cases/gmid_nfet_01v8_tt_27.tsv"
 
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w")
 UNITS = {"l": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V", "gm_gds": "1",
@@ -47,6 +31,9 @@ LOGARITHMIC = ("id_w", "gm_gds", "ft", "cgg_w")
 # capacitance of the tables adds cgso and cgdo.
 PARAMETERS = ("id", "gm", "gds", "cgg", "cgso", "cgdo")
 
+# first lines of a table from the full sweep and of the tests' fixture
+WRITERS = {"gmid": "python3 -m arctrim gmid", "gmid-fixture": "python3 -m arctrim gmid-fixture"}
+
 
 class GmidError(ValueError):
     pass
@@ -56,52 +43,146 @@ def side(device):
     return "p" if device.startswith("pfet") else "n"
 
 
-def instance(device, length_index, drain_index, bulk_index):
-    return f"x{side(device)}{DEVICES.index(device)}_{length_index}_{drain_index}_{bulk_index}"
+def significant(value):
+    return float(f"{value:.4g}")
+
+
+@dataclass(frozen=True)
+class Grid:
+    vgs_step: float
+    drains: tuple
+    bulks: tuple
+    steps: int
+    widths: dict
+    edges: dict
+
+    @property
+    def devices(self):
+        return tuple(self.edges)
+
+    def lengths(self, device):
+        """Every bin's edges and the points between them, evenly spaced in 1/L, because the
+        binned model parameters are linear in 1/L inside a bin."""
+        edges = self.edges[device]
+        points = []
+        for low, high in zip(edges[:-1], edges[1:]):
+            inverse = np.linspace(1 / low, 1 / high, self.steps + 1)[:-1]
+            points += [low, *(significant(1 / value) for value in inverse[1:])]
+        return (*points, edges[-1])
+
+    def only(self, bins):
+        """The grid cut to some bins: {device: (low edge, high edge)}."""
+        edges = {}
+        for device, (low, high) in bins.items():
+            known = self.edges.get(device)
+            if known is None or low not in known or high not in known or low >= high:
+                raise GmidError(f"{low:g} to {high:g} um is not a run of bins of {device}")
+            edges[device] = tuple(edge for edge in known if low <= edge <= high)
+        return replace(self, widths={device: self.widths[device] for device in bins}, edges=edges)
+
+
+def load_grid(root=ROOT, path=None):
+    """The grid of templates/gmid/grid.toml, refused where a key is missing or out of order."""
+    path = Path(path) if path else Path(root, GRID)
+    where = spec.label(path)
+    try:
+        found = spec.read_toml(path)
+    except spec.SpecError as error:
+        raise GmidError(str(error)) from None
+
+    def numbers(key, values, least=2):
+        if (not isinstance(values, list) or len(values) < least
+                or not all(spec.is_number(value) and math.isfinite(value) for value in values)
+                or any(later <= earlier for earlier, later in zip(values, values[1:]))):
+            raise GmidError(f"{where}: {key} must list at least {least} rising numbers")
+        return tuple(float(value) for value in values)
+
+    for key in ("vgs_step", "drains", "bulks", "steps", "devices"):
+        if key not in found:
+            raise GmidError(f"{where}: no {key}")
+    step = found["vgs_step"]
+    if not spec.is_number(step) or not 0 < step <= 0.1:
+        raise GmidError(f"{where}: vgs_step must be a number above 0 and at most 0.1 V")
+    drains = numbers("drains", found["drains"])
+    bulks = numbers("bulks", found["bulks"])
+    if drains[0] <= 0 or bulks[0] != 0:
+        raise GmidError(f"{where}: drains must start above 0 V and bulks at 0 V")
+    steps = found["steps"]
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise GmidError(f"{where}: steps must be a whole number from 1")
+    devices = found["devices"]
+    if not isinstance(devices, dict) or not devices:
+        raise GmidError(f"{where}: devices must name at least one device")
+
+    widths, edges = {}, {}
+    for device, about in devices.items():
+        if device not in kit.DEVICES:
+            raise GmidError(f"{where}: devices.{device} is not a transistor the kit module knows")
+        if not isinstance(about, dict) or "width" not in about or "edges" not in about:
+            raise GmidError(f"{where}: devices.{device} needs a width and edges")
+        width = about["width"]
+        if not spec.is_number(width) or width < kit.DEVICES[device][0]:
+            raise GmidError(f"{where}: devices.{device}.width must be a number of at least "
+                            f"{kit.DEVICES[device][0]:g} um")
+        edges[device] = numbers(f"devices.{device}.edges", about["edges"])
+        if edges[device][0] != kit.DEVICES[device][1]:
+            raise GmidError(f"{where}: devices.{device}.edges must start at the least L, "
+                            f"{kit.DEVICES[device][1]:g} um")
+        widths[device] = float(width)
+    return Grid(float(step), drains, bulks, steps, widths, edges)
+
+
+def instance(device, length_index, drain_index, bulk_index, devices):
+    return f"x{side(device)}{devices.index(device)}_{length_index}_{drain_index}_{bulk_index}"
 
 
 def vector(device, name, parameter):
     return f"@m.{name}.msky130_fd_pr__{device}[{parameter}]"
 
 
-def vgs_grid(vdd):
+def vgs_grid(vdd, step):
     if not spec.is_number(vdd) or not math.isfinite(vdd):
         raise GmidError(f"the supply must be a number, not {vdd!r}")
-    count = int(round(vdd / VGS_STEP))
-    if count < 4 or not math.isclose(count * VGS_STEP, vdd, abs_tol=1e-9):
-        raise GmidError(f"a supply of {vdd:g} V is not a whole number of {VGS_STEP:g} V steps")
-    return np.round(np.arange(count + 1) * VGS_STEP, 6)
+    count = int(round(vdd / step))
+    if count < 4 or not math.isclose(count * step, vdd, abs_tol=1e-9):
+        raise GmidError(f"a supply of {vdd:g} V is not a whole number of {step:g} V steps")
+    return np.round(np.arange(count + 1) * step, 6)
 
 
 def data_file(device, length_index):
     return f"gmid-{device}-{length_index}.txt"
 
 
-def render(corner, root=ROOT, devices=DEVICES):
-    """The sweep deck of one corner, with every device, length, VDS and VSB in one DC run."""
+def render(corner, grid, root=ROOT):
+    """The sweep deck of one corner, with every device, length, VDS and VSB of the grid in one DC run."""
+    devices = grid.devices
     blocks = []
     files = []
     saves = []
     for device in devices:
         instances = []
-        for length_index, length in enumerate(LENGTHS[device]):
+        for length_index, length in enumerate(grid.lengths(device)):
             vectors = []
-            for drain_index in range(len(DRAINS)):
-                for bulk_index in range(len(BULKS)):
-                    name = instance(device, length_index, drain_index, bulk_index)
+            for drain_index in range(len(grid.drains)):
+                for bulk_index in range(len(grid.bulks)):
+                    name = instance(device, length_index, drain_index, bulk_index, devices)
                     instances.append({"name": name, "length": f"{length:g}", "drain": drain_index,
                                       "bulk": bulk_index})
                     vectors += [vector(device, name, parameter) for parameter in PARAMETERS]
             files.append({"name": data_file(device, length_index), "vectors": " ".join(vectors)})
             saves += [" ".join(vectors[start:start + 30]) for start in range(0, len(vectors), 30)]
-        blocks.append({"name": device, "side": side(device), "width": f"{WIDTHS[device]:g}",
+        blocks.append({"name": device, "side": side(device), "width": f"{grid.widths[device]:g}",
                        "instances": instances})
 
     header = f"generated by arctrim gmid from {TEMPLATE}"
     return netlist.environment(root).get_template(TEMPLATE).render(
-        header=header, drains=[f"{value:g}" for value in DRAINS], bulks=[f"{value:g}" for value in BULKS],
-        devices=blocks, saves=saves, files=files, vgs_stop=f"{vgs_grid(corner.vdd)[-1]:g}",
-        vgs_step=f"{VGS_STEP:g}")
+        header=header, drains=[f"{value:g}" for value in grid.drains], bulks=[f"{value:g}" for value in grid.bulks],
+        devices=blocks, saves=saves, files=files, vgs_stop=f"{vgs_grid(corner.vdd, grid.vgs_step)[-1]:g}",
+        vgs_step=f"{grid.vgs_step:g}")
+
+
+def inside(value, axis):
+    return min(max(value, axis[0]), axis[-1])
 
 
 @dataclass
@@ -112,6 +193,7 @@ class Table:
     temp: float
     vdd: float
     width: float
+    edges: tuple
     lengths: tuple
     drains: tuple
     bulks: tuple
@@ -122,11 +204,18 @@ class Table:
     def shape(self):
         return len(self.lengths), len(self.drains), len(self.bulks), len(self.vgs)
 
+    def bin(self, length):
+        """Indices of the lengths from the lower to the upper edge of the bin that holds L."""
+        upper = min(int(np.searchsorted(self.edges, length, side="right")), len(self.edges) - 1)
+        low, high = self.edges[upper - 1], self.edges[upper]
+        return self.lengths.index(low), self.lengths.index(high)
+
     def lookup(self, quantity, length, vgs, vds, vsb=0.0):
         """One quantity at a point inside the grid.
 
-        VGS goes through a cubic spline, VDS through a monotone cubic on log VDS, and VSB and
-        log L are linear.
+        VGS goes through a cubic spline, VDS through a monotone cubic on log VDS, VSB through a
+        cubic spline, and L through a cubic spline in 1/L over the points of its own bin only,
+        because the models' slopes jump at the bin edges.
         """
         if quantity not in QUANTITIES:
             raise GmidError(f"no quantity {quantity!r} in the tables, only {', '.join(QUANTITIES)}")
@@ -142,11 +231,13 @@ class Table:
             values = self.data[quantity]
             self.splines[quantity] = CubicSpline(self.vgs, np.log(values) if quantity in LOGARITHMIC else values,
                                                  axis=3)
-        at_vgs = self.splines[quantity](vgs)
-        at_vds = PchipInterpolator(np.log(self.drains), at_vgs, axis=1)(math.log(min(max(vds, self.drains[0]),
-                                                                                     self.drains[-1])))
-        at_vsb = np.array([np.interp(vsb, self.bulks, row) for row in at_vds])
-        value = float(np.interp(math.log(length), np.log(self.lengths), at_vsb))
+        length = inside(length, self.lengths)
+        low, high = self.bin(length)
+        at_vgs = self.splines[quantity](inside(vgs, self.vgs))[low:high + 1]
+        at_vds = PchipInterpolator(np.log(self.drains), at_vgs, axis=1)(math.log(inside(vds, self.drains)))
+        at_vsb = CubicSpline(self.bulks, at_vds, axis=1)(inside(vsb, self.bulks))
+        inverse = 1 / np.array(self.lengths[low:high + 1])
+        value = float(CubicSpline(inverse[::-1], at_vsb[::-1])(1 / length))
         return math.exp(value) if quantity in LOGARITHMIC else value
 
     def point(self, length, vgs, vds, vsb=0.0):
@@ -167,7 +258,7 @@ def quantities(raw, width):
             "cgg_w": gate / width}
 
 
-def read_data(path, device, length_index, vgs, where):
+def read_data(path, device, length_index, vgs, grid, where):
     """Columns of one wrdata file, checked against the names and the VGS grid asked for."""
     if not path.is_file():
         raise GmidError(f"{where}: ngspice wrote no {path.name}")
@@ -193,37 +284,38 @@ def read_data(path, device, length_index, vgs, where):
     columns = {name.lower(): rows[:, index] for index, name in enumerate(head)}
 
     data = {}
-    for drain_index in range(len(DRAINS)):
-        for bulk_index in range(len(BULKS)):
-            name = instance(device, length_index, drain_index, bulk_index)
+    for drain_index in range(len(grid.drains)):
+        for bulk_index in range(len(grid.bulks)):
+            name = instance(device, length_index, drain_index, bulk_index, grid.devices)
             raw = {}
             for parameter in PARAMETERS:
                 key = vector(device, name, parameter).lower()
                 if key not in columns:
                     raise GmidError(f"{where}: {path.name} has no column {key}")
                 raw[parameter] = columns[key]
-            data[drain_index, bulk_index] = quantities(raw, WIDTHS[device])
+            data[drain_index, bulk_index] = quantities(raw, grid.widths[device])
     return data
 
 
-def assemble(folder, corner, devices=DEVICES):
+def assemble(folder, corner, grid):
     """The tables of one corner from the sweep's wrdata files."""
-    vgs = vgs_grid(corner.vdd)
+    vgs = vgs_grid(corner.vdd, grid.vgs_step)
     tables = {}
-    for device in devices:
+    for device in grid.devices:
         where = f"gmid {device} at {corner.name}"
-        shape = (len(LENGTHS[device]), len(DRAINS), len(BULKS), len(vgs))
+        lengths = grid.lengths(device)
+        shape = (len(lengths), len(grid.drains), len(grid.bulks), len(vgs))
         data = {quantity: np.empty(shape) for quantity in QUANTITIES}
-        for length_index in range(len(LENGTHS[device])):
-            found = read_data(Path(folder, data_file(device, length_index)), device, length_index, vgs, where)
+        for length_index in range(len(lengths)):
+            found = read_data(Path(folder, data_file(device, length_index)), device, length_index, vgs, grid, where)
             for (drain_index, bulk_index), values in found.items():
                 for quantity in QUANTITIES:
                     data[quantity][length_index, drain_index, bulk_index] = values[quantity]
         for quantity in QUANTITIES:
             if not np.all(np.isfinite(data[quantity]) & (data[quantity] > 0)):
                 raise GmidError(f"{where}: {quantity} is zero, negative or infinite somewhere, so the sweep is void")
-        tables[device] = Table(device, corner.name, corner.process, corner.temp, corner.vdd, WIDTHS[device],
-                               LENGTHS[device], DRAINS, BULKS, vgs, data)
+        tables[device] = Table(device, corner.name, corner.process, corner.temp, corner.vdd, grid.widths[device],
+                               grid.edges[device], lengths, grid.drains, grid.bulks, vgs, data)
     return tables
 
 
@@ -239,13 +331,18 @@ def units_line():
     return "# units " + " ".join(f"{name} {UNITS[name]}" for name in COLUMNS)
 
 
-def write_table(table, run, root=ROOT):
-    path = table_path(table.device, table.corner, root)
+def edges_line(edges):
+    return "# bin edges um " + " ".join(f"{edge:g}" for edge in edges)
+
+
+def write_table(table, run, root=ROOT, path=None, writer="gmid"):
+    path = Path(path) if path else table_path(table.device, table.corner, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
-        f"# generated by arctrim gmid (python3 -m arctrim gmid), run {run}",
+        f"# generated by arctrim {writer} ({WRITERS[writer]}), run {run}",
         f"# device {table.device} corner {table.corner} process {table.process} temp {table.temp:g} "
         f"vdd {table.vdd:g} w {table.width:g}",
+        edges_line(table.edges),
         units_line(),
         "\t".join(COLUMNS),
     ]
@@ -261,14 +358,18 @@ def write_table(table, run, root=ROOT):
     return path
 
 
-def load(device, corner_name, root=ROOT, path=None):
-    """The committed table of one device at one corner, refused if anything in it is off."""
+def load(device, corner_name, root=ROOT, path=None, grid=None):
+    """The table of one device at one corner, refused if anything in it is off.
+
+    With a grid, the table must hold exactly that grid, so a table left from another grid fails.
+    """
     path = Path(path) if path else table_path(device, corner_name, root)
     where = spec.label(path)
     if not path.is_file():
-        raise GmidError(f"{where}: no such table (python3 -m arctrim gmid writes it)")
+        raise GmidError(f"{where}: no such table (make tables builds the tables)")
     lines = path.read_text().splitlines()
-    if len(lines) < 5 or not lines[0].startswith("# generated by arctrim gmid ("):
+    if len(lines) < 6 or not any(lines[0].startswith(f"# generated by arctrim {writer} ({command}), run ")
+                                 for writer, command in WRITERS.items()):
         raise GmidError(f"{where}: not a table written by arctrim gmid")
 
     words = lines[1].split()
@@ -284,13 +385,20 @@ def load(device, corner_name, root=ROOT, path=None):
         temp, vdd, width = float(about["temp"]), float(about["vdd"]), float(about["w"])
     except ValueError:
         raise GmidError(f"{where}: line 2 has a temp, vdd or w that is not a number") from None
-    if lines[2] != units_line():
-        raise GmidError(f"{where}: line 3 must give the units as {units_line()!r}")
-    if tuple(lines[3].split("\t")) != COLUMNS:
+    words = lines[2].split()
+    try:
+        edges = tuple(float(word) for word in words[4:])
+    except ValueError:
+        edges = ()
+    if words[:4] != ["#", "bin", "edges", "um"] or len(edges) < 2 or list(edges) != sorted(set(edges)):
+        raise GmidError(f"{where}: line 3 must list the bin edges in L as '# bin edges um' and rising numbers")
+    if lines[3] != units_line():
+        raise GmidError(f"{where}: line 4 must give the units as {units_line()!r}")
+    if tuple(lines[4].split("\t")) != COLUMNS:
         raise GmidError(f"{where}: the column line must be {' '.join(COLUMNS)}")
 
     rows = []
-    for number_, line in enumerate(lines[4:], start=5):
+    for number_, line in enumerate(lines[5:], start=6):
         fields = line.split("\t")
         try:
             values = [float(value) for value in fields]
@@ -307,13 +415,28 @@ def load(device, corner_name, root=ROOT, path=None):
         raise GmidError(f"{where}: {len(rows)} rows do not fill the grid of {' x '.join(map(str, shape))}")
     order = np.lexsort((rows[:, 3], rows[:, 2], rows[:, 1], rows[:, 0]))
     rows = rows[order]
-    grid = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 4)
-    if not np.array_equal(rows[:, :4], grid):
+    points = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 4)
+    if not np.array_equal(rows[:, :4], points):
         raise GmidError(f"{where}: the rows do not fill the grid, some point is missing or repeated")
     if any(len(axis) < 2 for axis in axes[:3]) or len(axes[3]) < 4 or axes[0][0] <= 0 or axes[1][0] <= 0:
         raise GmidError(f"{where}: the grid is too small to interpolate")
     if not (math.isclose(axes[3][0], 0, abs_tol=1e-6) and math.isclose(axes[3][-1], vdd, abs_tol=1e-6)):
         raise GmidError(f"{where}: VGS must run from 0 to the vdd of line 2, {vdd:g} V")
+    if not set(edges) <= set(axes[0]) or (edges[0], edges[-1]) != (axes[0][0], axes[0][-1]):
+        raise GmidError(f"{where}: the bin edges of line 3 must be lengths of the table, from its least L to its "
+                        f"greatest")
+
+    if grid is not None:
+        if device not in grid.edges:
+            raise GmidError(f"{where}: {GRID} has no {device}")
+        expected = {"W": (grid.widths[device],), "L": grid.lengths(device), "bin edges": grid.edges[device],
+                    "VDS": grid.drains, "VSB": grid.bulks, "VGS step": (grid.vgs_step,)}
+        found = {"W": (width,), "L": axes[0], "bin edges": edges, "VDS": axes[1], "VSB": axes[2],
+                 "VGS step": (axes[3][1] - axes[3][0],)}
+        for name, value in expected.items():
+            if len(found[name]) != len(value) or not np.allclose(found[name], value, rtol=1e-6, atol=1e-9):
+                raise GmidError(f"{where}: its {name} differ from {GRID}, so the table is stale "
+                                f"(make tables builds it again)")
 
     data = {}
     for index, quantity in enumerate(QUANTITIES):
@@ -321,40 +444,75 @@ def load(device, corner_name, root=ROOT, path=None):
         if not np.all(values > 0):
             raise GmidError(f"{where}: {quantity} must be above zero everywhere")
         data[quantity] = values
-    return Table(device, corner_name, about["process"], temp, vdd, width, axes[0], axes[1], axes[2],
+    return Table(device, corner_name, about["process"], temp, vdd, width, edges, axes[0], axes[1], axes[2],
                  np.array(axes[3]), data)
 
 
 def sweep_corner(job):
-    corner, folder, root = job
-    text = render(corner, root)
+    corner, folder, grid, root = job
+    text = render(corner, grid, root)
     result = ngspice.run("gmid", text, corner, ["gmid_written"], header=kit.model_lines(corner), folder=folder)
-    return result, assemble(folder, corner)
+    return result, assemble(folder, corner, grid)
 
 
 def generate(run=None, root=ROOT, corners=None, jobs=None):
-    """Sweeps every corner, one ngspice a corner, and writes the tables."""
+    """Sweeps every corner and writes the tables into build/tables/gmid.
+
+    Each device has an ngspice of its own at each corner, because one deck of every device holds
+    1.5 GB.
+    """
     run = run or run_name("gmid")
+    grid = load_grid(root)
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     corners = limits.corners if corners is None else corners
     if not corners:
         raise GmidError("no corner to sweep")
-    work = [(corner, Path(root, "build/runs", run, f"gmid-{corner.name}"), root) for corner in corners]
+    for corner in corners:
+        vgs_grid(corner.vdd, grid.vgs_step)
+    kit.library()
+
+    # The index goes last, so make sees a sweep that stopped half-way as not built.
+    folder = Path(root, TABLES)
+    shutil.rmtree(folder, ignore_errors=True)
+    work = [(corner, Path(root, "build/runs", run, f"gmid-{corner.name}-{device}"),
+             grid.only({device: (grid.edges[device][0], grid.edges[device][-1])}), root)
+            for corner in corners for device in grid.devices]
     written = []
     seconds = 0.0
     pool = ProcessPoolExecutor(min(jobs or workers(), len(work)))
     try:
-        futures = {pool.submit(sweep_corner, job): job[0].name for job in work}
+        futures = {pool.submit(sweep_corner, job): f"{job[0].name}, {job[2].devices[0]}" for job in work}
         for done, future in enumerate(as_completed(futures), start=1):
             result, tables = future.result()
             seconds += result.core_seconds or 0.0
-            for device in DEVICES:
-                written.append(write_table(tables[device], run, root))
+            written += [write_table(table, run, root) for table in tables.values()]
             print(f"{run}: gmid at {futures[future]} done, {done} of {len(work)}", flush=True)
     finally:
         pool.shutdown(cancel_futures=True)
+    written.sort()
+    index = [f"# generated by arctrim gmid ({WRITERS['gmid']}), run {run}, {seconds:.0f} core-s of ngspice",
+             *(path.relative_to(folder).as_posix() for path in written)]
+    Path(folder, INDEX).write_text("\n".join(index) + "\n")
     print(f"{run}: {len(written)} tables, {seconds:.0f} core-s of ngspice")
-    return sorted(written)
+    return written
+
+
+# The fixture of the tests: sbamp's inverter nfet at tt 27 C over the one bin that holds the check point.
+FIXTURE_BINS = {"nfet_01v8": (0.5, 1.0)}
+FIXTURE_CORNER = "tt_27"
+
+
+def sweep(grid, corner, folder, root=ROOT):
+    """The tables of a grid at one corner, swept in this process."""
+    return sweep_corner((corner, Path(folder), grid, root))[1]
+
+
+def write_fixture(run=None, root=ROOT):
+    run = run or run_name("gmid-fixture")
+    grid = load_grid(root).only(FIXTURE_BINS)
+    corner = spec.load_limits(Path(root, "signoff/idsm.limits.toml")).corner(FIXTURE_CORNER)
+    [table] = sweep(grid, corner, Path(root, "build/runs", run, f"gmid-{corner.name}"), root).values()
+    return write_table(table, run, path=Path(root, FIXTURE), writer="gmid-fixture")
 
 
 @dataclass(frozen=True)
@@ -370,7 +528,12 @@ class Point:
 # the grid, L included.
 CHECK = Point("nfet_01v8", 0.7, 0.63, 0.62, 0.06)
 CHECK_CORNER = "tt_27"
-CHECK_BOUND = 0.02
+
+# Largest error of the tables against a direct op at the check point. The starting point reads
+# its current, gain and UGF from these four, and start holds its current and gain to 3% of the
+# bench, so the tables may take a third of that. gm/gds moves fastest with VDS and gets 2%,
+# which is 0.17 dB of gain.
+BOUNDS = {"id_w": 0.01, "gm_id": 0.01, "gm_gds": 0.02, "ft": 0.01}
 
 # Further points that gmid-check reports without a bound: sbamp's devices at a bin edge, then
 # each device between two bin edges, in weak and strong inversion, in triode and at short L.
@@ -389,28 +552,48 @@ SURVEY = [
     Point("nfet_01v8", 8.0, 0.47, 0.07, 0.0),
 ]
 
+# Bias of each device for the scan over L, saturated and in moderate inversion, the check point's
+# own for the inverter nfet.
+SCAN = {
+    "nfet_01v8": (CHECK.vgs, CHECK.vds, CHECK.vsb),
+    "pfet_01v8": (0.96, 0.96, 0.16),
+    "nfet_01v8_lvt": (0.55, 0.62, 0.06),
+    "pfet_01v8_lvt": (0.6, 0.96, 0.06),
+}
 
-def point_deck(points, root=ROOT):
+
+def scan_points(grid):
+    """The scan's points, at the middle in 1/L of every interval of each device's L grid."""
+    points = []
+    for device, (vgs, vds, vsb) in SCAN.items():
+        lengths = grid.lengths(device)
+        for shorter, longer in zip(lengths[:-1], lengths[1:]):
+            middle = significant(2 / (1 / shorter + 1 / longer))
+            points.append(Point(device, middle, vgs, vds, vsb))
+    return points
+
+
+def point_deck(points, widths, root=ROOT):
     entries = []
     for index, point in enumerate(points):
         sign = -1 if side(point.device) == "p" else 1
-        entries.append({"device": point.device, "width": f"{WIDTHS[point.device]:g}", "length": f"{point.length:g}",
-                        "name": f"x{index}", "vg": f"{sign * point.vgs:g}", "vd": f"{sign * point.vds:g}",
-                        "vb": f"{-sign * point.vsb:g}"})
+        entries.append({"device": point.device, "width": f"{widths[point.device]:g}",
+                        "length": f"{point.length:g}", "name": f"x{index}", "vg": f"{sign * point.vgs:g}",
+                        "vd": f"{sign * point.vds:g}", "vb": f"{-sign * point.vsb:g}"})
     header = "generated by arctrim gmid-check from templates/gmid/point.sp.j2"
     return netlist.environment(root).get_template("templates/gmid/point.sp.j2").render(
         header=header, points=entries, parameters=PARAMETERS)
 
 
-def simulate_points(points, corner, folder, root=ROOT):
+def simulate_points(points, widths, corner, folder, root=ROOT):
     """The tables' quantities of each point from a direct op."""
     figures = [f"p{index}_{parameter}" for index in range(len(points)) for parameter in PARAMETERS]
-    result = ngspice.run("point", point_deck(points, root), corner, figures, header=kit.model_lines(corner),
-                         folder=folder)
+    result = ngspice.run("point", point_deck(points, widths, root), corner, figures,
+                         header=kit.model_lines(corner), folder=folder)
     found = []
     for index, point in enumerate(points):
         raw = {parameter: np.array([result.figures[f"p{index}_{parameter}"]]) for parameter in PARAMETERS}
-        found.append({quantity: float(value[0]) for quantity, value in quantities(raw, WIDTHS[point.device]).items()})
+        found.append({quantity: float(value[0]) for quantity, value in quantities(raw, widths[point.device]).items()})
     return found
 
 
@@ -435,37 +618,70 @@ def worst(found):
     return max(found.items(), key=lambda item: abs(item[1]))
 
 
-def judge(found, bound=CHECK_BOUND):
-    """The cross-check's verdict: gm/ID from the table within the bound of the op's."""
-    if "gm_id" not in found:
-        raise GmidError("the cross-check has no gm/ID error to judge")
-    error = found["gm_id"]
-    if not spec.is_number(error) or not math.isfinite(error):
-        raise GmidError(f"the gm/ID error is {error!r}, not a number")
-    return abs(error) <= bound
+def judge(found, bounds=BOUNDS):
+    """The bounded quantities whose error lies past its bound, the furthest past first."""
+    past = []
+    for quantity, bound in bounds.items():
+        error = found.get(quantity)
+        if not spec.is_number(error) or not math.isfinite(error):
+            raise GmidError(f"the {quantity} error of the check point is {error!r}, not a number")
+        if abs(error) > bound:
+            past.append(quantity)
+    return sorted(past, key=lambda quantity: abs(found[quantity]) / bounds[quantity], reverse=True)
+
+
+def verdict(found, past, bounds=BOUNDS):
+    return ", and ".join(f"{quantity} of the check point is off by {found[quantity] * 100:+.2f}%, past "
+                         f"{bounds[quantity] * 100:g}%" for quantity in past)
+
+
+def percent(error):
+    return f"{error * 100:+.2f}"
 
 
 def gmid_check(run=None, root=ROOT):
-    """Direct op of the check point and the survey, each set against the committed tables."""
+    """Direct op of the check point, the survey and the scan over L, each set against the tables.
+
+    Returns the errors of the check point and the quantities past their bounds.
+    """
     run = run or run_name("gmid-check")
+    grid = load_grid(root)
     corner = spec.load_limits(Path(root, "signoff/idsm.limits.toml")).corner(CHECK_CORNER)
-    points = [CHECK, *SURVEY]
-    simulated = simulate_points(points, corner, Path(root, "build/runs", run, "point"), root)
+    scan = scan_points(grid)
+    points = [CHECK, *SURVEY, *scan]
+    tables = {device: load(device, corner.name, root, grid=grid) for device in dict.fromkeys(
+        point.device for point in points)}
+    looked_up = [tables[point.device].point(point.length, point.vgs, point.vds, point.vsb) for point in points]
+
+    simulated = simulate_points(points, grid.widths, corner, Path(root, "build/runs", run, "point"), root)
+    found = [errors(table, direct) for table, direct in zip(looked_up, simulated)]
+    past = judge(found[0])
 
     print(f"{run}: tables against a direct op at {corner.name}, error of the table in %")
     print("| device | L um | VGS V | VDS V | VSB V | op gm/ID | " + " | ".join(QUANTITIES) + " | worst |")
     print("|---" * (7 + len(QUANTITIES)) + "|")
-    found = []
-    for point, direct in zip(points, simulated):
-        table = load(point.device, corner.name, root)
-        error = errors(table.point(point.length, point.vgs, point.vds, point.vsb), direct)
-        found.append(error)
+    scanned = len(points) - len(scan)
+    for point, direct, error in zip(points[:scanned], simulated, found):
         print(f"| {point.device} | {point.length:g} | {point.vgs:g} | {point.vds:g} | {point.vsb:g} | "
-              f"{direct['gm_id']:.2f} | " + " | ".join(f"{error[quantity] * 100:+.2f}" for quantity in QUANTITIES)
-              + f" | {worst(error)[0]} |")
+              f"{direct['gm_id']:.2f} | " + " | ".join(map(percent, error.values())) + f" | {worst(error)[0]} |")
 
-    passed = judge(found[0])
-    verdict = "within" if passed else "outside"
-    print(f"{run}: gm/ID of the check point ({CHECK.device}, L = {CHECK.length:g} um) is off by "
-          f"{found[0]['gm_id'] * 100:+.2f}%, {verdict} {CHECK_BOUND * 100:g}%")
-    return passed
+    print(f"{run}: worst error in % over the middles of the L grid between each pair of bin edges, at "
+          f"the bias of each device, * where past the check point's bound")
+    print("| device | VGS V | VDS V | VSB V | bin um | " + " | ".join(BOUNDS) + " |")
+    print("|---" * (5 + len(BOUNDS)) + "|")
+    for device, bias in SCAN.items():
+        edges = grid.edges[device]
+        for low, high in zip(edges[:-1], edges[1:]):
+            inside_bin = [error for point, error in zip(scan, found[scanned:])
+                          if point.device == device and low < point.length < high]
+            cells = []
+            for quantity, bound in BOUNDS.items():
+                largest = max((error[quantity] for error in inside_bin), key=abs)
+                cells.append(percent(largest) + ("*" if abs(largest) > bound else ""))
+            print(f"| {device} | {bias[0]:g} | {bias[1]:g} | {bias[2]:g} | {low:g} to {high:g} | "
+                  + " | ".join(cells) + " |")
+
+    print(f"{run}: the check point ({CHECK.device}, L = {CHECK.length:g} um) is off by "
+          + ", ".join(f"{percent(found[0][quantity])}% in {quantity} (bound {bound * 100:g}%)"
+                      for quantity, bound in BOUNDS.items()))
+    return found[0], past

@@ -107,34 +107,50 @@ class Amplifier:
         }
 
 
-def amplifier(sizing, corner_name, code, vdd, root=ROOT):
-    """sbamp of the sizing at one corner and trim code, built from the committed tables."""
+ROLES = ("inv_n", "inv_p", "leg_n", "leg_p")
+
+
+def sbamp_sizes(sizing):
+    """The [sbamp] and [bias] tables of the sizing, refused where a size that the estimate needs is missing."""
     table = sizing.get("sbamp")
     bias = sizing.get("bias")
     if not isinstance(table, dict) or not isinstance(bias, dict):
         raise StartError("the sizing has no [sbamp] or [bias] table")
     missing = [key for key in ("trim_bits", "leg_base", "inv_n_fingers", "inv_p_fingers",
-                                *(f"{role}_{part}" for role in ("inv_n", "inv_p", "leg_n", "leg_p")
-                                  for part in ("device", "w", "l"))) if key not in table]
+                                *(f"{role}_{part}" for role in ROLES for part in ("device", "w", "l")))
+               if key not in table]
     if missing or "vcm_ratio" not in bias:
         raise StartError(f"the sizing has no size {'sbamp.' + missing[0] if missing else 'bias.vcm_ratio'}")
+    return table, bias
+
+
+def load_tables(sizing, corner_name, root=ROOT, grid=None):
+    """The table of each role's device at one corner, each checked against the grid and the role's width."""
+    table, _ = sbamp_sizes(sizing)
+    grid = grid or gmid.load_grid(root)
+    tables = {}
+    for role in ROLES:
+        name, width = table[f"{role}_device"], table[f"{role}_w"]
+        loaded = gmid.load(name, corner_name, root, grid=grid)
+        if not math.isclose(width, loaded.width):
+            raise StartError(f"sbamp.{role}_w is {width:g} um, but the {name} table holds W = {loaded.width:g} um "
+                             f"only, so its gm/ID can't stand for it")
+        tables[role] = loaded
+    return tables
+
+
+def amplifier(sizing, tables, code, vdd):
+    """sbamp of the sizing at one trim code, built from the tables of one corner."""
+    table, bias = sbamp_sizes(sizing)
     bits = table["trim_bits"]
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << 2 * bits:
         raise StartError(f"code {code!r} is not a trim word of {bits} bits a leg")
     code_p, code_n = code & ((1 << bits) - 1), code >> bits
-
-    def device(role, count):
-        name = table[f"{role}_device"]
-        width, length = table[f"{role}_w"], table[f"{role}_l"]
-        loaded = gmid.load(name, corner_name, root)
-        if not math.isclose(width, loaded.width):
-            raise StartError(f"sbamp.{role}_w is {width:g} um, but the {name} table holds W = {loaded.width:g} um "
-                             f"only, so its gm/ID can't stand for it")
-        return Device(loaded, length, count)
-
     base = table["leg_base"]
-    return Amplifier(device("inv_n", table["inv_n_fingers"]), device("inv_p", table["inv_p_fingers"]),
-                     device("leg_n", base + code_n), device("leg_p", base + code_p), vdd, bias["vcm_ratio"] * vdd)
+    fingers = {"inv_n": table["inv_n_fingers"], "inv_p": table["inv_p_fingers"], "leg_n": base + code_n,
+               "leg_p": base + code_p}
+    devices = [Device(tables[role], table[f"{role}_l"], fingers[role]) for role in ROLES]
+    return Amplifier(*devices, vdd, bias["vcm_ratio"] * vdd)
 
 
 def number(figures, name, corner):
@@ -163,19 +179,45 @@ def ratios(estimate, simulated):
     return out
 
 
-def outside(found, band=0.2):
-    """Names of the ratios that differ from 1 by more than the band, the largest first."""
-    names = [name for name, value in found.items() if abs(value - 1) > band]
-    return sorted(names, key=lambda name: abs(found[name] - 1), reverse=True)
+# Estimate over bench, as (lowest, highest), with INV2's own capacitance in the UGF. The current
+# and the gain come from ID/W and gm/gds, which gmid-check holds to 1% and 2% at the check point.
+# The estimate takes VSP and VSN as still, while at the UGF the output current moves them and slows
+# the bench, so the UGF ratio sits above 1 and grows with the current (1.13 at ff 85 C in run
+# start-2026-12-23-0328).
+BOUNDS = {"idda_ua": (0.97, 1.03), "gain_db": (0.97, 1.03), "ugf_own_mhz": (0.97, 1.15)}
 
 
-def start(run=None, root=ROOT, corner_names=CORNERS):
-    """Runs the amp bench at the corners, estimates each from the tables at its held code, and prints both."""
+def judge(found, bounds=BOUNDS):
+    """Names of the bounded ratios outside their bounds, the furthest out first."""
+    out = {}
+    for name, (low, high) in bounds.items():
+        value = found.get(name)
+        if not spec.is_number(value) or not math.isfinite(value):
+            raise StartError(f"the {name} ratio is {value!r}, not a number")
+        if not low <= value <= high:
+            out[name] = max(low / value, value / high)
+    return sorted(out, key=out.get, reverse=True)
+
+
+def verdict(misses, bounds=BOUNDS):
+    """One line naming each ratio outside its bound, from [(corner, name, value)]."""
+    return ", and ".join(f"the {name} ratio at {corner} is {value:.3f}, outside {bounds[name][0]:.2f} to "
+                         f"{bounds[name][1]:.2f}" for corner, name, value in misses)
+
+
+def start(run=None, root=ROOT, corner_names=CORNERS, grid=None):
+    """Runs the amp bench at the corners, estimates each from the tables at its held code, and prints both.
+
+    Every input, the tables included, is read before the bench runs. Returns the rows and the ratios
+    outside their bounds as (corner, name, value).
+    """
     run = run or run_name("start")
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
     inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     sizing = netlist.load_sizing(Path(root, "design/sizing.toml"))
     corners = [limits.corner(name) for name in corner_names]
+    grid = grid or gmid.load_grid(root)
+    tables = {corner.name: load_tables(sizing, corner.name, root, grid) for corner in corners}
 
     # INV2's own drain junctions and gate-drain overlaps, which the tables do not hold
     own = " + ".join(f"@m.{device}[{quantity}]" for device in handcheck.devices(sizing).values()
@@ -194,8 +236,9 @@ def start(run=None, root=ROOT, corner_names=CORNERS):
         simulated = {name: number(figures, name, corner.name) for name in ("gain_db", "ugf_mhz", "idda_ua")}
         simulated.update({name: number(figures, f"start_{name}", corner.name) for name in NODES})
         own = number(figures, "start_own", corner.name)
-        estimate = amplifier(sizing, corner.name, code, corner.vdd, root).estimate(inputs.amplifier.load_f, own)
+        estimate = amplifier(sizing, tables[corner.name], code, corner.vdd).estimate(inputs.amplifier.load_f, own)
         rows.append((corner.name, code, estimate, simulated, ratios(estimate, simulated)))
+    misses = [(name, key, found[key]) for name, _, _, _, found in rows for key in judge(found)]
 
     print(f"{run}: sbamp from the gm/ID tables against the amp bench (schematic, INV2 amplifying, code held "
           f"from 27 C)")
@@ -207,9 +250,8 @@ def start(run=None, root=ROOT, corner_names=CORNERS):
             return f"{estimate[key]:{form}} / {simulated[key]:{form}}"
         print(f"| {name} | {code} | {pair('idda_ua', '.2f')} | {pair('gain_db', '.1f')} | {pair('ugf_mhz', '.0f')} "
               f"| {pair('vb', '.3f')} | {pair('vsp', '.3f')} | {pair('vsn', '.3f')} | {pair('vtrip', '.3f')} "
-              f"| {estimate['own_ff']:.1f} | {found['idda_ua']:.2f} | {found['ugf_mhz']:.2f} "
-              f"| {found['ugf_own_mhz']:.2f} | {found['gain_db']:.2f} |")
-    for name, _, _, _, found in rows:
-        for key in outside(found):
-            print(f"{run}: at {name} the {key} ratio is {found[key]:.2f}, more than 20% from 1")
-    return rows
+              f"| {estimate['own_ff']:.1f} | {found['idda_ua']:.3f} | {found['ugf_mhz']:.3f} "
+              f"| {found['ugf_own_mhz']:.3f} | {found['gain_db']:.3f} |")
+    print(f"{run}: bounds of the ratios, " + ", ".join(f"{name} {low:.2f} to {high:.2f}"
+                                                      for name, (low, high) in BOUNDS.items()))
+    return rows, misses

@@ -1,4 +1,6 @@
 import copy
+import shutil
+from dataclasses import replace
 
 import pytest
 
@@ -10,6 +12,10 @@ CORNER = spec.load_limits().corner("tt_27")
 # the trim word that the amp bench holds at tt_27 for design/sizing.toml
 CODE = 102
 
+# The bins of sbamp's lengths in one step each, which is enough where every length lies on an edge.
+BINS = {"nfet_01v8": (0.5, 1.0), "pfet_01v8": (0.5, 1.0), "nfet_01v8_lvt": (4.0, 8.0), "pfet_01v8_lvt": (4.0, 8.0)}
+GRID = replace(gmid.load_grid().only(BINS), steps=1)
+
 ESTIMATE = {"idda_ua": 8.0, "ugf_mhz": 500.0, "ugf_own_mhz": 420.0, "gain_db": 46.02}
 SIMULATED = {"idda_ua": 10.0, "ugf_mhz": 400.0, "gain_db": 40.0}
 
@@ -18,6 +24,27 @@ def sized(**changes):
     sizing = copy.deepcopy(SIZING)
     sizing["sbamp"].update(changes)
     return sizing
+
+
+def linked(root):
+    root.mkdir(parents=True, exist_ok=True)
+    for name in ("design", "signoff", "specs", "templates"):
+        (root / name).symlink_to(ROOT / name)
+    return root
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    """A checkout whose tables hold sbamp's bins at tt_27, swept afresh."""
+    root = linked(tmp_path_factory.mktemp("start"))
+    for table in gmid.sweep(GRID, CORNER, root / "build/runs/gmid").values():
+        gmid.write_table(table, "pytest", root)
+    return root
+
+
+@pytest.fixture(scope="module")
+def tables(root):
+    return start.load_tables(SIZING, "tt_27", root, GRID)
 
 
 # ratios
@@ -53,26 +80,53 @@ def test_zero_simulation_fails(name):
         start.ratios(ESTIMATE, dict(SIMULATED, **{name: 0.0}))
 
 
-# ratios outside the band
+# bounds of the ratios
 
-@pytest.mark.parametrize("value, listed", [(1.2001, True), (1.1999, False), (0.8001, False), (0.7999, True)])
-def test_just_past_the_band_is_listed(value, listed):
-    assert start.outside({"idda_ua": 1.0, "ugf_mhz": value}) == (["ugf_mhz"] if listed else [])
+ONES = {"idda_ua": 1.0, "ugf_mhz": 1.0, "ugf_own_mhz": 1.0, "gain_db": 1.0}
 
 
-@pytest.mark.parametrize("high, low, first", [(1.3, 0.6, "gain_db"), (1.5, 0.75, "idda_ua")])
+@pytest.mark.parametrize("name", start.BOUNDS)
+@pytest.mark.parametrize("end", [0, 1])
+@pytest.mark.parametrize("step, outside", [(-1e-4, False), (1e-4, True)])
+def test_just_past_each_end_of_each_bound(name, end, step, outside):
+    bound = start.BOUNDS[name][end]
+    value = bound + (step if end else -step)
+    assert start.judge(dict(ONES, **{name: value})) == ([name] if outside else [])
+
+
+def test_the_ugf_with_the_load_alone_is_not_judged():
+    assert start.judge(dict(ONES, ugf_mhz=1.41)) == []
+
+
 @pytest.mark.parametrize("turned", [False, True])
-def test_larger_miss_comes_first_in_both_orders(high, low, first, turned):
-    found = {"idda_ua": high, "ugf_mhz": 1.0, "gain_db": low}
+def test_furthest_outside_comes_first_in_both_orders(turned):
+    found = {"idda_ua": 1.05, "ugf_mhz": 1.0, "ugf_own_mhz": 0.90, "gain_db": 0.98}
     if turned:
         found = dict(reversed(found.items()))
-    assert start.outside(found) == [first, ({"idda_ua", "gain_db"} - {first}).pop()]
+    assert start.judge(found) == ["ugf_own_mhz", "idda_ua"]
+
+
+@pytest.mark.parametrize("name", start.BOUNDS)
+@pytest.mark.parametrize("value", [None, float("nan"), "1.0", True])
+def test_judge_without_a_number_fails(name, value):
+    found = dict(ONES)
+    if value is None:
+        del found[name]
+    else:
+        found[name] = value
+    with pytest.raises(start.StartError, match=f"the {name} ratio is"):
+        start.judge(found)
+
+
+def test_verdict_names_the_ratio_and_the_corner():
+    assert start.verdict([("ff_85", "ugf_own_mhz", 1.1612)]) == \
+        "the ugf_own_mhz ratio at ff_85 is 1.161, outside 0.97 to 1.15"
 
 
 # current below the table's VDS
 
-def test_current_below_the_least_vds_falls_in_proportion():
-    table = gmid.load("nfet_01v8", "tt_27")
+def test_current_below_the_least_vds_falls_in_proportion(tables):
+    table = tables["inv_n"]
     least = table.drains[0]
     full = start.current(table, 0.5, 0.7, least)
     assert full == pytest.approx(table.current(0.5, 0.7, least))
@@ -83,50 +137,80 @@ def test_current_below_the_least_vds_falls_in_proportion():
 
 # sbamp from the tables
 
-def test_width_other_than_the_table_fails():
+def test_width_other_than_the_table_fails(root):
     with pytest.raises(start.StartError, match="sbamp.inv_n_w is 2 um, but the nfet_01v8 table holds W = 3 um"):
-        start.amplifier(sized(inv_n_w=2.0), "tt_27", CODE, CORNER.vdd)
+        start.load_tables(sized(inv_n_w=2.0), "tt_27", root, GRID)
 
 
 @pytest.mark.parametrize("code", [-1, 256, True, 102.0, "102"])
-def test_code_outside_the_trim_word_fails(code):
+def test_code_outside_the_trim_word_fails(tables, code):
     with pytest.raises(start.StartError, match="is not a trim word of 4 bits a leg"):
-        start.amplifier(SIZING, "tt_27", code, CORNER.vdd)
+        start.amplifier(SIZING, tables, code, CORNER.vdd)
 
 
 @pytest.mark.parametrize("code, legs", [(0, (9, 9)), (0x1F, (24, 10)), (0xF1, (10, 24)), (255, (24, 24))])
-def test_code_sets_the_leg_fingers(code, legs):
-    amplifier = start.amplifier(SIZING, "tt_27", code, CORNER.vdd)
+def test_code_sets_the_leg_fingers(tables, code, legs):
+    amplifier = start.amplifier(SIZING, tables, code, CORNER.vdd)
     assert (amplifier.leg_p.fingers, amplifier.leg_n.fingers) == legs
 
 
-def test_sizing_without_sbamp_fails():
+@pytest.mark.parametrize("table, key", [("sbamp", None), ("bias", None), ("sbamp", "leg_n_l"), ("bias", "vcm_ratio")])
+def test_sizing_without_a_size_fails(root, table, key):
     sizing = copy.deepcopy(SIZING)
-    del sizing["sbamp"]
-    with pytest.raises(start.StartError, match=r"no \[sbamp\]"):
-        start.amplifier(sizing, "tt_27", CODE, CORNER.vdd)
+    if key:
+        del sizing[table][key]
+    else:
+        del sizing[table]
+    with pytest.raises(start.StartError, match=r"no \[sbamp\] or \[bias\]" if key is None else f"no size {table}.{key}"):
+        start.load_tables(sizing, "tt_27", root, GRID)
 
 
-def test_bias_point_at_tt_27_balances_and_draws_the_bench_current():
-    amplifier = start.amplifier(SIZING, "tt_27", CODE, CORNER.vdd)
+def test_bias_point_at_tt_27_balances_and_draws_the_bench_current(tables):
+    amplifier = start.amplifier(SIZING, tables, CODE, CORNER.vdd)
     estimate = amplifier.estimate(spec.load_inputs().amplifier.load_f)
     residuals = amplifier.residuals([estimate[name] for name in ("vb", "vsp", "vsn", "vtrip")])
     assert max(abs(residuals)) < 1e-4
 
-    # I(VDDA) of the amp bench at tt_27, run start-2026-12-22-2101
+    # I(VDDA) of the amp bench at tt_27 with the code held
     assert estimate["idda_ua"] == pytest.approx(7.96, rel=0.03)
 
 
 # the step against the amp bench in ngspice
 
-def test_start_at_tt_27(tmp_path, capsys):
-    for name in ("design", "signoff", "specs", "tables", "templates"):
-        (tmp_path / name).symlink_to(ROOT / name)
-    [row] = start.start(run="pytest", root=tmp_path, corner_names=("tt_27",))
-    name, code, estimate, simulated, found = row
+@pytest.mark.parametrize("change, words", [
+    (lambda path: path.unlink(), "no such table"),
+    (lambda path: path.write_text("\n".join((lines := path.read_text().splitlines())[:20] + [lines[20] + "\tx"]
+                                            + lines[21:]) + "\n"), "line 21 is not numbers"),
+    (lambda path: path.write_text(path.read_text().replace("# bin edges um 4 8", "# bin edges um 4 6 8")),
+     "the bin edges of line 3 must be lengths"),
+])
+def test_a_broken_table_fails_before_the_bench_runs(root, tmp_path, change, words):
+    # tt_27's tables stand in for ff_85's, and the last one that start reads is broken
+    broken = linked(tmp_path / "checkout")
+    shutil.copytree(root / gmid.TABLES, broken / gmid.TABLES)
+    for device in BINS:
+        text = gmid.table_path(device, "tt_27", broken).read_text()
+        gmid.table_path(device, "ff_85", broken).write_text(
+            text.replace("corner tt_27 process tt temp 27", "corner ff_85 process ff temp 85"))
+    change(gmid.table_path("pfet_01v8_lvt", "ff_85", broken))
+    with pytest.raises(gmid.GmidError, match=f"build/tables/gmid/pfet_01v8_lvt/ff_85.tsv: {words}"):
+        start.start(run="pytest", root=broken, corner_names=("tt_27", "ff_85"), grid=GRID)
+    assert not (broken / "build/runs/pytest").exists()
+
+
+def test_a_table_of_another_grid_fails_before_the_bench_runs(root):
+    with pytest.raises(gmid.GmidError, match="nfet_01v8/tt_27.tsv: its L differ from templates/gmid/grid.toml"):
+        start.start(run="pytest-stale", root=root, corner_names=("tt_27",), grid=replace(GRID, steps=2))
+    assert not (root / "build/runs/pytest-stale").exists()
+
+
+def test_start_at_tt_27(root, capsys):
+    rows, misses = start.start(run="pytest", root=root, corner_names=("tt_27",), grid=GRID)
+    [(name, code, estimate, simulated, found)] = rows
     assert (name, code) == ("tt_27", CODE)
-    assert 0.95 <= found["idda_ua"] <= 1.05 and 0.95 <= found["gain_db"] <= 1.05
+    assert misses == []
+    assert 0.97 <= found["idda_ua"] <= 1.03 and 0.97 <= found["gain_db"] <= 1.03
 
     lines = capsys.readouterr().out.splitlines()
     assert f"| tt_27 | {CODE} | {estimate['idda_ua']:.2f} / {simulated['idda_ua']:.2f} | " in "\n".join(lines)
-    assert (tmp_path / "build/runs/pytest/start-tt_27/run.log").is_file()
+    assert (root / "build/runs/pytest/start-tt_27/run.log").is_file()

@@ -43,6 +43,8 @@ Today's result is SIGNOFF OPEN, because most of the modulator is not built yet.
 | `views` | the netlists, then `build/sizing.tcl` and the GDS of every cell with a script in `layout/` (`arctrim draw`) |
 | `signoff` | `signoff run signoff/idsm.toml`, with its output in `build/signoff.out` |
 | `test` | installs the Python packages, runs pytest, then `views` and `signoff` |
+| `tables` | the gm/ID tables in `build/tables/gmid/` (`arctrim gmid`), swept again when the kit's `sky130.lib.spice`, `templates/gmid/grid.toml` or the sweep deck changes |
+| `gmid-check`, `start` | the study steps of the same names, after `tables` |
 | `bench-trim` | runs the amp bench at three corners and counts the trim search's operating points |
 | `bench-accuracy` | runs the amp bench at every corner and compares its currents with tight-tolerance operating points |
 | `variant NAME=...` | draws and judges one or more sizing variants of `design/variants/` (see below) |
@@ -50,9 +52,10 @@ Today's result is SIGNOFF OPEN, because most of the modulator is not built yet.
 | `size` | the optimiser, not built yet |
 | `clean` | removes `build/` |
 
-`RUN=name` names the run of `bench-trim` and `bench-accuracy`. `make crossings` exits non-zero
-where a crossing misses a binding row and ends with a line that names the crossings that missed.
-Today it names `x_ss_m40_1v62`, which is listed in `signoff/pending`.
+`RUN=name` names the run of `tables`, `gmid-check`, `start`, `bench-trim` and `bench-accuracy`.
+`make crossings` exits non-zero where a crossing misses a binding row and ends with a line that
+names the crossings that missed. Today it names `x_ss_m40_1v62`, which is listed in
+`signoff/pending`.
 
 A layout script reads `sizing.tcl` from the folder named by `ARCTRIM_BUILD` (`build` when it is
 unset) and writes `gds/CELL.gds` there. `arctrim draw` sets it, checks for Magic and its start-up
@@ -65,6 +68,7 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 | `build/signoff/idsm/` | the sign-off's `report.json` (verdict, figures and items), and each tool's script, command line and log |
 | `build/signoff.out` | what `make signoff` printed, whose last line is the verdict |
 | `build/gds/` | the GDS of each drawn cell, with Magic's log |
+| `build/tables/gmid/` | the gm/ID tables, `DEVICE/CORNER.tsv`, and `written.txt`, which names the run and lists the tables |
 | `build/runs/RUN/` | one folder per ngspice run of the study steps, with its deck, `.spiceinit` and log |
 | `build/variants/NAME/` | a variant's cells, benches, GDS, sign-off run and schematic sim |
 | `build/crossings/NAME/` | the runs of each crossing |
@@ -76,14 +80,16 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 Each step that simulates prints one line as each corner or variant ends, and `--run NAME` names
 its run (by default the step, the date and the minute). Steps that write a document rewrite a
 committed file, which names its run in its first line, so commit it together with the change that
-it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
+it reflects. The times are those of 2026-12-22 on this project's 8-core machine, and those of
+`gmid`, `gmid-fixture`, `gmid-check` and `start` of 2026-12-23 on 3 of its cores.
 
 | step | output | time |
 |---|---|---|
 | `derived` | prints the bandwidth, power, ENOB and figures of merit that `specs/idsm.toml` and the locked limits give, one `name = value unit` line each (see `doc/budget.md`) | under 1 s |
-| `gmid` | `tables/gmid/DEVICE/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at every corner (see `doc/study.md`) | 11 s on 8 cores |
-| `gmid-check` | prints the tables against direct operating points at tt 27 C, and exits non-zero if gm/ID at the check point is off by more than 2% | 5 s |
-| `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held | 9 s |
+| `gmid` | `build/tables/gmid/DEVICE/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at every corner, which `make tables` builds (see `doc/study.md`) | 3.6 min, 9 core-min |
+| `gmid-fixture` | `tests/cases/gmid_nfet_01v8_tt_27.tsv`, the table of `nfet_01v8` at tt 27 C over the bin of the check point, which the lookup's tests read | 6 s |
+| `gmid-check` | prints the tables against direct operating points at tt 27 C and between every pair of bin edges, and exits non-zero where ID/W, gm/ID, gm/gds or fT at the check point is past its bound (1%, 1%, 2% and 1%) | 7 s |
+| `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound (see `doc/study.md`) | 8 s |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
@@ -118,8 +124,7 @@ because `signoff/idsm.toml` lists sbamp's ports. The trim study reads the same f
 | `cells/`, `benches/` | netlists and decks rendered from the templates (generated, committed) |
 | `design/sizing.toml`, `design/variants/` | the sizing in use, and the variants that the study quotes |
 | `specs/idsm.toml` | the modulator's inputs besides the locked limits |
-| `tables/gmid/` | gm/ID tables of the kit's 1.8 V transistors, one file per device and corner (generated, committed) |
-| `templates/gmid/` | the sweep and operating-point decks of `arctrim gmid` and `gmid-check` |
+| `templates/gmid/` | the grid of the gm/ID tables (`grid.toml`) and the sweep and operating-point decks of `arctrim gmid` and `gmid-check` |
 | `layout/` | Magic Tcl layout scripts, one per cell, and the helpers they share in `lib.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits, the crossings and the pending list |
 | `doc/` | the study, the variants, the crossings, the budget and the design review table |
