@@ -198,89 +198,150 @@ This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1
 
 ## gm/ID tables
 
-`python3 -m arctrim gmid` sweeps VGS of `nfet_01v8`, `pfet_01v8` and their lvt variants at the 15
-corners of the specification, with one ngspice a corner that loads the models once, and writes
-`tables/gmid/DEVICE/CORNER.tsv` (run gmid-2026-12-22-2053, 11 s on 8 cores). Each row holds
-ID/W, gm/ID, gm/gds, fT and Cgg/W at one L, VDS, VSB and VGS. For a pfet the voltages are
-magnitudes. Cgg is the model's cgg plus the gate-source and gate-drain overlaps, because BSIM4's
-cgg leaves the overlaps out, and fT is gm / (2 pi Cgg).
+`make tables` runs `python3 -m arctrim gmid`, which sweeps VGS of `nfet_01v8`, `pfet_01v8` and
+their lvt variants at the 15 corners of the specification and writes
+`build/tables/gmid/DEVICE/CORNER.tsv`. The tables are a view of the installed kit, so they are
+built and never committed. Make sweeps them again when
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the grid in `templates/gmid/grid.toml` or
+the sweep deck changes, and `make gmid-check` and `make start` build them first. Each device has
+one ngspice a corner, which loads the models once. Run gmid-2026-12-23-0322 took 544
+core-s, 3.6 min on 3 cores, with at most 0.54 GB for one ngspice.
+
+Each row holds ID/W, gm/ID, gm/gds, fT and Cgg/W at one L, VDS, VSB and VGS. For a pfet the
+voltages are magnitudes. Cgg is the model's cgg plus the gate-source and gate-drain overlaps,
+because BSIM4's cgg leaves the overlaps out, and fT is gm / (2 pi Cgg).
 
 | axis | points | reason |
 |---|---|---|
 | VGS | 0 to 1.8 V in 50 mV steps | the whole supply |
 | VDS | 0.05, 0.15, 0.45, 0.9 and 1.8 V | the legs sit in triode at 50 to 160 mV, the inverters near 0.6 to 1 V |
-| VSB | 0 and 0.4 V | the inverters' sources sit up to 0.1 V from their rails |
-| L | 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um (0.35, 0.5, 1, 1.5, 2, 4 and 8 um for the lvt pfet) | the edges of the bins of the kit's continuous models, from the least L to 8 um, which are the lengths the models were fitted at |
+| VSB | 0, 0.1, 0.2 and 0.4 V | the inverters' sources sit up to 0.16 V from their rails, and the body effect bends too much for a straight line from 0 to 0.4 V |
+| L | the kit's bin edges, 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um (0.35, 0.5, 1, 1.5, 2, 4 and 8 um for the lvt pfet), and three points between each pair, evenly spaced in 1/L | inside a bin the models' parameters are linear in 1/L |
 | W | 3 um (nfet_01v8), 5 um (pfet_01v8), 1 um (both lvt devices) | sbamp's finger widths |
 
 W is fixed per device because the kit's threshold depends on W (the narrow-width terms of the
 models and the W term of each device's `delvto`), so a table stands only for its own width and a
 wider device is counted in fingers. The lookup (`arctrim.gmid`) fits a cubic spline in VGS, a
-monotone cubic in log VDS, and straight lines in VSB and in log L. ID/W, gm/gds, fT and Cgg/W
-are interpolated as logarithms.
+monotone cubic in log VDS, a cubic spline in VSB and a cubic spline in 1/L through the five
+lengths of the bin that holds L. The spline in L stops at the bin edges, because the models'
+slopes change there. ID/W, gm/gds, fT and Cgg/W are interpolated as logarithms. A table lists its
+bin edges in its third line, and `gmid-check` and `start` refuse a table whose grid differs from
+`grid.toml`, so tables left from another grid fail rather than mislead.
+
+### The check point
 
 `python3 -m arctrim gmid-check` sets the lookup against a direct `op` of the same device at
-points off the grid. The first point is the cross-check: sbamp's inverter nfet near its
-operating point at tt 27 C, moved off every axis of the grid, L included. Its gm/ID must agree
-within 2%, and `tests/test_gmid.py` runs it in CI. The other points show where the tables are
-weak. Run gmid-check-2026-12-22-2101, error of the table in %:
+points off the grid. The check point is sbamp's inverter nfet near its operating point at tt
+27 C, moved off every axis, L included (L = 0.7 um, VGS = 0.63 V, VDS = 0.62 V, VSB = 0.06 V). Each
+of the four figures that the starting point reads has a bound there, and the step exits non-zero
+with one line naming each figure past its bound. The starting point holds its current and gain to
+3% of the bench (below), so the tables may take a third of that. gm/gds moves fastest with VDS and
+gets 2%, which is 0.17 dB of gain.
+
+| figure | bound | run gmid-check-2026-12-22-2101, bin edges alone | run gmid-check-2026-12-23-0328 |
+|---|---|---|---|
+| ID/W | 1% | -8.10% | +0.03% |
+| gm/ID | 1% | -0.60% | +0.01% |
+| gm/gds | 2% | -10.56% | +0.46% |
+| fT | 1% | -8.94% | +0.10% |
+
+The earlier tables held the bin edges alone and were interpolated straight in log L. At the
+same VGS, VDS and VSB with L on the edge at 0.5 um, the same run was within 0.8% in all four
+figures, so the errors at 0.7 um came from L. Inside a bin the threshold shift follows 1/L, and a
+straight line in log L between edges a factor of 2 apart misses it by a few millivolts midway. In
+moderate inversion that moves the current by several percent, and gm/gds and fT with it. The
+straight line in VSB over 0 to 0.4 V added most of the rest, about 0.8% of gm/ID at the edge.
+
+`tests/test_gmid.py` runs the check point in CI against the fixture
+`tests/cases/gmid_nfet_01v8_tt_27.tsv`, the table of `nfet_01v8` at tt 27 C over the bin from 0.5
+to 1 um, which `python3 -m arctrim gmid-fixture` writes. `tests/test_gmid_tables.py` sweeps that
+bin afresh and holds the fixture to it, so CI never needs the full tables.
+
+### Between the bin edges
+
+The same run sets each device against the tables at the middle in 1/L of every interval of its
+L grid, where a lookup lies furthest from a grid point. The inverter nfet sits at the check
+point's VGS, VDS and VSB, and each other device at a saturated bias of its own in moderate
+inversion. The largest error of any bin, in %:
+
+| device | VGS V | VDS V | VSB V | ID/W | gm/ID | gm/gds | fT |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.63 | 0.62 | 0.06 | -0.19 (0.15 to 0.18 um) | +0.11 (2 to 4 um) | +0.92 (0.18 to 0.25 um) | -0.18 (0.15 to 0.18 um) |
+| pfet_01v8 | 0.96 | 0.96 | 0.16 | -0.11 (0.15 to 0.18 um) | +0.10 (0.15 to 0.18 um) | +0.57 (0.25 to 0.5 um) | -0.07 (0.15 to 0.18 um) |
+| nfet_01v8_lvt | 0.55 | 0.62 | 0.06 | -0.14 (0.15 to 0.18 um) | +0.18 (2 to 4 um) | +0.50 (0.5 to 1 um) | +0.35 (1 to 2 um) |
+| pfet_01v8_lvt | 0.6 | 0.96 | 0.06 | +0.06 (0.35 to 0.5 um) | +0.12 (0.35 to 0.5 um) | +0.73 (0.35 to 0.5 um) | +0.15 (0.35 to 0.5 um) |
+
+So in saturation the tables stay within the check point's bounds at every L from the least to
+8 um, and not only near the bin edges. A sizing read from them may take any length.
+
+### Where the tables are weak
+
+The other points of the run show what is left. At a bin edge, with VGS, VDS and VSB between grid
+points, sbamp's inverter devices are within 0.3% in every figure. VDS has five points only, and
+between them the tables are weak in triode and near the edge of saturation, where gds changes
+steeply.
 
 | device | L um | VGS V | VDS V | VSB V | op gm/ID | ID/W | gm/ID | gm/gds | fT | Cgg/W |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 (cross-check) | 0.7 | 0.63 | 0.62 | 0.06 | 20.17 | -8.10 | -0.60 | -10.56 | -8.94 | +0.08 |
-| nfet_01v8 | 0.5 | 0.63 | 0.62 | 0.06 | 21.00 | +0.25 | -0.77 | -0.09 | -0.44 | -0.18 |
-| pfet_01v8 | 0.5 | 0.96 | 0.96 | 0.16 | 17.41 | +2.67 | -1.55 | -0.64 | +1.48 | -0.43 |
+| nfet_01v8 | 0.5 | 0.63 | 0.62 | 0.06 | 21.00 | +0.02 | -0.01 | +0.27 | +0.09 | +0.02 |
+| pfet_01v8 | 0.5 | 0.96 | 0.96 | 0.16 | 17.41 | +0.01 | -0.00 | -0.04 | -0.01 | +0.00 |
 | nfet_01v8_lvt | 8 | 0.9 | 0.06 | 0 | 2.35 | +2.22 | -0.82 | -12.17 | +0.36 | +0.05 |
 | pfet_01v8_lvt | 8 | 0.9 | 0.16 | 0 | 3.38 | -0.95 | -0.01 | +2.79 | -0.85 | +0.49 |
-| pfet_01v8 | 0.7 | 0.95 | 0.9 | 0.1 | 17.40 | +12.56 | -0.46 | -11.18 | +10.57 | +1.30 |
-| nfet_01v8_lvt | 5.6 | 0.55 | 0.08 | 0 | 12.07 | -2.90 | +5.21 | +82.14 | +2.84 | -2.05 |
-| pfet_01v8_lvt | 5.6 | 0.8 | 0.12 | 0 | 4.04 | +3.62 | +0.63 | -6.67 | +4.95 | -1.66 |
-| nfet_01v8 | 0.35 | 0.42 | 0.3 | 0.2 | 26.79 | -15.46 | -0.92 | -2.42 | -17.74 | +1.77 |
-| pfet_01v8 | 0.21 | 0.7 | 1.2 | 0 | 15.39 | +6.46 | +3.71 | +4.66 | +9.57 | +0.69 |
-| nfet_01v8_lvt | 1.4 | 1.23 | 0.3 | 0.3 | 1.72 | +2.33 | +5.62 | +10.38 | +8.79 | -1.91 |
-| pfet_01v8_lvt | 0.7 | 0.52 | 0.7 | 0 | 9.96 | +8.75 | -2.77 | +0.98 | +2.21 | +2.65 |
+| pfet_01v8 | 0.7 | 0.95 | 0.9 | 0.1 | 17.40 | +0.01 | -0.01 | -0.01 | +0.01 | +0.01 |
+| nfet_01v8_lvt | 5.6 | 0.55 | 0.08 | 0 | 12.07 | -2.16 | +4.83 | +80.67 | +3.24 | -2.05 |
+| pfet_01v8_lvt | 5.6 | 0.8 | 0.12 | 0 | 4.04 | +3.45 | +0.78 | -6.41 | +5.07 | -1.81 |
+| nfet_01v8 | 0.35 | 0.42 | 0.3 | 0.2 | 26.79 | +0.35 | -0.01 | -0.97 | +0.34 | +0.08 |
+| pfet_01v8 | 0.21 | 0.7 | 1.2 | 0 | 15.39 | +0.32 | +0.02 | +0.06 | +0.25 | +0.07 |
+| nfet_01v8_lvt | 1.4 | 1.23 | 0.3 | 0.3 | 1.72 | +2.66 | +5.07 | +9.87 | +8.83 | -2.04 |
+| pfet_01v8_lvt | 0.7 | 0.52 | 0.7 | 0 | 9.96 | +0.30 | +0.08 | -1.72 | +0.21 | +0.01 |
 | nfet_01v8 | 8 | 0.47 | 0.07 | 0 | 23.49 | -1.98 | -0.31 | +29.71 | -0.70 | -1.54 |
 
-The cross-check passes at -0.60%. At a bin-edge length, with VGS, VDS and VSB between grid
-points, ID/W stays within 2.7% and gm/ID within 1.6% (rows 2 to 5). Between two bin edges gm/ID
-still stays within 6%, but ID/W at a fixed VGS misses by up to 15%. The threshold does not follow
-log L between the edges, and in weak and moderate inversion a few millivolts of threshold move
-the current by that much. gm/gds is poor wherever VDS lies in deep triode between two grid
-points (up to +82% at 80 mV), since gds changes steeply there. A sizing read from the tables
-therefore takes its lengths at bin edges and does not trust gm/gds of a device in triode.
+The legs at 60 to 160 mV read their current within 3.5%, and gm/gds in triode is off by up to 81%
+(80 mV). A sizing read from the tables therefore does not trust gm/gds of a device in triode, and
+a leg's current from the tables carries a few percent. More VDS points below 0.45 V would close
+both, at the cost of a longer sweep.
 
 ## Starting point from the tables
 
-`python3 -m arctrim start` runs the amp bench (schematic, code searched at 27 C and held) at
-tt 27, sf -40 and ff 85 C, and estimates the same figures from the tables alone at the code the
-bench picked. The estimate solves the bias loop as the bench sets it up. INV1, with its input on
-VCM, drives VB, INV2 sits at its trip point, and the MP and MN legs, with the held code, carry
-the current of both inverters. The gain is (gmn + gmp) / (gdsn + gdsp) of INV2, and the UGF is
-gm / (2 pi 45 fF). Below the tables' least VDS of 50 mV the legs are treated as resistors. Run
-start-2026-12-22-2101, estimate / bench:
+`python3 -m arctrim start` (or `make start`) runs the amp bench (schematic, code searched at 27 C
+and held) at tt 27, sf -40 and ff 85 C, and estimates the same figures from the tables alone at
+the code the bench picked. It reads the sizing and every table it needs before the bench runs.
+The estimate solves the bias loop as the bench sets it up. INV1, with its input on VCM, drives
+VB, INV2 sits at its trip point, and the MP and MN legs, with the held code, carry the current of
+both inverters. The gain is (gmn + gmp) / (gdsn + gdsp) of INV2, and the UGF is gm / 2 pi C, once
+with the 45 fF load alone and once with INV2's own drain junctions and gate-drain overlaps added
+(`capbd` and `cgdo` of the bench's operating point, printed by the step), which the tables do not
+hold. Below the tables' least VDS of 50 mV the legs are treated as resistors. Run
+start-2026-12-23-0328, estimate / bench:
 
-| corner | code | I(VDDA) uA | gain dB | UGF MHz | VB V | VSP V | VSN V | trip point V |
-|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 102 | 8.01 / 7.96 | 42.9 / 43.0 | 539 / 411 | 0.779 / 0.781 | 1.641 / 1.642 | 0.056 / 0.056 | 0.685 / 0.685 |
-| sf -40 C | 152 | 3.61 / 3.61 | 43.5 / 43.5 | 304 / 238 | 0.570 / 0.568 | 1.761 / 1.762 | 0.066 / 0.066 | 0.683 / 0.683 |
-| ff 85 C | 50 | 10.15 / 9.98 | 41.9 / 41.9 | 595 / 422 | 0.780 / 0.784 | 1.546 / 1.545 | 0.094 / 0.095 | 0.685 / 0.685 |
+| corner | code | I(VDDA) uA | gain dB | UGF MHz, 45 fF alone | VB V | VSP V | VSN V | trip point V | INV2's own fF |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 102 | 7.99 / 7.96 | 43.0 / 43.0 | 543 / 411 | 0.778 / 0.781 | 1.642 / 1.642 | 0.056 / 0.056 | 0.685 / 0.685 | 12.2 |
+| sf -40 C | 152 | 3.58 / 3.61 | 43.5 / 43.5 | 301 / 238 | 0.570 / 0.568 | 1.761 / 1.762 | 0.066 / 0.066 | 0.683 / 0.683 | 12.3 |
+| ff 85 C | 50 | 10.14 / 9.98 | 41.9 / 41.9 | 602 / 422 | 0.779 / 0.784 | 1.546 / 1.545 | 0.094 / 0.095 | 0.685 / 0.685 | 11.7 |
 
-| corner | current ratio | gain ratio (V/V) | UGF ratio, 45 fF alone | UGF ratio, with INV2's own 11.7 to 12.3 fF |
+Three ratios of estimate to bench have a bound, and the step exits non-zero with one line naming
+each ratio and corner outside it.
+
+| corner | current | gain (V/V) | UGF, 45 fF alone | UGF with INV2's own capacitance |
 |---|---|---|---|---|
-| tt 27 C | 1.01 | 1.00 | 1.31 | 1.03 |
-| sf -40 C | 1.00 | 1.00 | 1.28 | 1.00 |
-| ff 85 C | 1.02 | 1.00 | 1.41 | 1.12 |
+| tt 27 C | 1.003 | 1.001 | 1.32 | 1.040 |
+| sf -40 C | 0.991 | 1.000 | 1.27 | 0.993 |
+| ff 85 C | 1.015 | 1.003 | 1.42 | 1.130 |
+| bound | 0.97 to 1.03 | 0.97 to 1.03 | none | 0.97 to 1.15 |
 
-The current and the gain come within 2%, and every bias node within 4 mV, so the tables carry
-the held current over process and temperature as well as the bench does. The UGF is the one
-ratio more than 20% from 1, and the reason is the capacitance that the tables do not hold.
-OUT2 carries INV2's own drain junctions and gate-drain overlaps besides the 45 fF load, 11.7 to
-12.3 fF by the bench's operating point (`capbd` and `cgdo`, printed by the step). With that
-capacitance added the ratio falls to 1.00 to 1.03 at tt 27 and sf -40 C and to 1.12 at ff 85 C.
-The remaining 12% at ff 85 C is most likely the loss through the moving source nodes VSP and
-VSN that the hand check describes, which grows with the output current, but we have not
-measured it there. A sizing read from the tables should therefore add about 12 fF to each
-output's load and keep a tenth of UGF margin at the fast corners.
+The current and the gain come within 1.5%, and every bias node within 5 mV, so the tables carry
+the held current over process and temperature as well as the bench does. Their bounds of 3% leave
+room for the tables' own share, 1% of ID/W and 2% of gm/gds at the check point, and for the legs'
+current in triode. The UGF with the load alone is not judged, because it leaves out INV2's own
+11.7 to 12.3 fF. With that capacitance the ratio is 0.99 to 1.04 at tt 27 and sf -40 C and 1.13
+at ff 85 C. The estimate takes VSP and VSN as still, and at the UGF the output current moves them
+and slows the bench, so the ratio sits above 1 and grows with the current. The hand check
+measures 3.5% of this at tt 27 C, and the 13% at ff 85 C is most likely the same loss at the
+larger current, which we have not measured there. The lower bound of 0.97 is the current's, because gm
+follows the current, and the upper bound of 1.15 takes the fast corner. A sizing read from the tables
+should therefore add about 12 fF to each output's load and keep 15% of UGF margin at the fast
+corners.
 
 ## The integrators around sbamp
 
