@@ -247,10 +247,11 @@ gets 2%, which is 0.17 dB of gain.
 
 The earlier tables held the bin edges alone and were interpolated straight in log L. At the
 same VGS, VDS and VSB with L on the edge at 0.5 um, the same run was within 0.8% in all four
-figures, so the errors at 0.7 um came from L. Inside a bin the threshold shift follows 1/L, and a
-straight line in log L between edges a factor of 2 apart misses it by a few millivolts midway. In
-moderate inversion that moves the current by several percent, and gm/gds and fT with it. The
-straight line in VSB over 0 to 0.4 V added most of the rest, about 0.8% of gm/ID at the edge.
+figures, so the errors at 0.7 um came from L. Inside a bin the models' parameters, the threshold
+shift among them, follow 1/L, which a straight line in log L between edges a factor of 2 apart
+does not. With gm/ID at 20 /V the 8.1% of ID/W is only 4 mV of gate voltage, and gm/gds and fT
+move with it. The straight line in VSB over 0 to 0.4 V added most of the rest, about 0.8% of
+gm/ID at the edge.
 
 `tests/test_gmid.py` runs the check point in CI against the fixture
 `tests/cases/gmid_nfet_01v8_tt_27.tsv`, the table of `nfet_01v8` at tt 27 C over the bin from 0.5
