@@ -58,9 +58,12 @@ SETTLE_CAPACITORS = ("c11", "cref", "c12", "c21")
 DEVICE_QUANTITIES = ["gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css", "cgso",
                      "cgdo", "capbd", "capbs"]
 
-# the swing bench's sweep of IN2 around VCM, in parts of VDD and in mV
+# The swing bench's sweep of IN2 around VCM, in parts of VDD, and its steps in mV. The coarse step
+# and the margin of the fine sweeps past each coarse bracket are whole numbers of fine steps.
 SWING_SPAN = 0.035
 SWING_STEP_MV = 0.1
+SWING_COARSE_MV = 2.0
+SWING_MARGIN_MV = 0.5
 
 
 def settle_samples():
@@ -143,16 +146,30 @@ def settle_held(sizing, inputs, max_step_ps=SETTLE_MAX_STEP_PS):
     return {**context, "copies": copies, "held_probes": probed, "kept": kept}
 
 
-def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=None):
+def steps(length_mv, step_mv, name):
+    count = length_mv / step_mv
+    if not count >= 1 or abs(count - round(count)) > 1e-9:
+        raise ValueError(f"the swing bench's {name} of {length_mv:g} mV is not a whole number of {step_mv:g} mV steps")
+    return round(count)
+
+
+def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=None, coarse_mv=SWING_COARSE_MV,
+          margin_mv=SWING_MARGIN_MV):
     vcm = sizing["bias"]["vcm_ratio"]
     if gain_min_db is None:
         gain_min_db = spec.load_limits().spec("amp_gain").min
+    if not step_mv > 0:
+        raise ValueError(f"the swing bench's step must be above zero, not {step_mv!r} mV")
+    steps(coarse_mv, step_mv, "coarse step")
+    steps(margin_mv, step_mv, "margin")
     return {
         **amp(sizing, inputs),
         "low_ratio": f"{vcm - span:g}",
         "high_ratio": f"{vcm + span:g}",
         "span_mv": f"{span * inputs.supply.vdd * 1e3:g}",
         "step_mv": f"{step_mv:g}",
+        "coarse_mv": f"{coarse_mv:g}",
+        "margin_mv": f"{margin_mv:g}",
         "gain_min_db": f"{gain_min_db:g}",
     }
 

@@ -482,33 +482,147 @@ class Swing:
     bottom_v: float
 
 
-def swing_range(rest_v, crossings):
-    """The output levels next to the rest level, below and above it, where the gain falls through the minimum."""
-    rest = figure({"swing_rest_v": rest_v}, "swing_rest_v")
-    if not isinstance(crossings, (list, tuple)) or not crossings:
-        raise SettleError(f"no crossing of the gain minimum to read: {crossings!r}")
-    levels = [figure({"swing_cross_v": value}, "swing_cross_v") for value in crossings]
-    below = [level for level in levels if level < rest]
-    above = [level for level in levels if level > rest]
-    if not below or not above:
-        raise SettleError(f"the gain crosses its minimum at {levels} V, not on both sides of the rest level {rest} V")
-    return max(below), min(above)
+@dataclass(frozen=True)
+class Curve:
+    """One DC sweep of the swing deck in rising input, with the gain in dB at each point."""
+    inputs: tuple
+    outputs: tuple
+    gains: tuple
+
+
+SWEEPS = ("coarse", "rest", "upper", "lower")
+# how far, in volts, a fine sweep's end may fall short of its coarse bracket from the printed digits
+INPUT_TOLERANCE_V = 1e-7
+
+
+def sweep_curve(figures, part):
+    """The points that the deck printed for one sweep."""
+    columns = []
+    for quantity in ("in_v", "out_v", "db"):
+        name = f"swing_{part}_{quantity}"
+        values = figures.get(name)
+        if values is None:
+            raise SettleError(f"figure {name} is missing")
+        values = values if isinstance(values, list) else [values]
+        if not all(spec.is_number(value) and math.isfinite(value) for value in values):
+            raise SettleError(f"figure {name} is garbled: {values!r}")
+        columns.append(tuple(float(value) for value in values))
+    if len({len(column) for column in columns}) != 1 or len(columns[0]) < 2:
+        raise SettleError(f"the {part} sweep printed {[len(column) for column in columns]} inputs, outputs and gains, "
+                          "not two or more of each")
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise SettleError(f"the {part} sweep's input does not rise at every step")
+    return Curve(*columns)
+
+
+def passing(curve, part):
+    """Index of the first point whose output lies under its input, after one that does not."""
+    for index, (level_in, level_out) in enumerate(zip(curve.inputs, curve.outputs)):
+        if level_out < level_in:
+            if index == 0:
+                break
+            return index
+    raise SettleError(f"the output does not pass its input inside the {part} sweep, from "
+                      f"{curve.outputs[0]:.3f} to {curve.outputs[-1]:.3f} V")
+
+
+def rest_level(curve):
+    """The output where it passes its input, between the points either side."""
+    index = passing(curve, "rest")
+    before = curve.outputs[index - 1] - curve.inputs[index - 1]
+    after = curve.outputs[index] - curve.inputs[index]
+    share = before / (before - after)
+    return curve.outputs[index - 1] + share * (curve.outputs[index] - curve.outputs[index - 1])
+
+
+def first_under(curve, start, direction, gain_min_db):
+    """Index and output level where the gain first falls under gain_min_db, walking from the point
+    start by direction (-1 or +1), or None where it holds to the end of the sweep."""
+    if curve.gains[start] < gain_min_db:
+        raise SettleError(f"the gain is {curve.gains[start]:.2f} dB at {curve.outputs[start]:.4f} V, where the walk "
+                          f"starts, under the minimum of {gain_min_db:g} dB")
+    index = start + direction
+    while 0 <= index < len(curve.inputs):
+        if curve.gains[index] < gain_min_db:
+            before = index - direction
+            share = (gain_min_db - curve.gains[before]) / (curve.gains[index] - curve.gains[before])
+            level = curve.outputs[before] + share * (curve.outputs[index] - curve.outputs[before])
+            return index, level
+        index += direction
+    return None
+
+
+def covers(window, low_v, high_v, part):
+    if window.inputs[0] > low_v + INPUT_TOLERANCE_V or window.inputs[-1] < high_v - INPUT_TOLERANCE_V:
+        raise SettleError(f"the {part} sweep from {window.inputs[0]:.5f} to {window.inputs[-1]:.5f} V of input misses "
+                          f"its bracket of the coarse sweep, {low_v:.5f} to {high_v:.5f} V")
+
+
+def brackets(gain_min_db, coarse):
+    """Index of the coarse sweep's first point under the rest level's input, and of the first point
+    on each side, walking outward, whose gain is under the minimum."""
+    index = passing(coarse, "coarse")
+    found = []
+    for side, start, direction in (("above", index - 1, -1), ("below", index, 1)):
+        if coarse.gains[start] < gain_min_db:
+            raise SettleError(f"the gain is {coarse.gains[start]:.2f} dB next to the rest level, under the minimum of "
+                              f"{gain_min_db:g} dB, so there is no swing range")
+        crossing = first_under(coarse, start, direction, gain_min_db)
+        if crossing is None:
+            end = coarse.outputs[0 if direction < 0 else -1]
+            raise SettleError(f"the gain holds {gain_min_db:g} dB {side} the rest level up to the end of the sweep at "
+                              f"{end:.3f} V, so the sweep is too short to find the edge")
+        found.append(crossing[0])
+    return index, *found
+
+
+def swing_range(gain_min_db, coarse, rest, upper, lower):
+    """The rest level and the output levels next to it, below and above, where the gain falls
+    through the minimum. Where the gain dips under the minimum and recovers, the range ends at the
+    dip nearest the rest level.
+
+    The coarse sweep brackets each crossing, and the fine sweeps must cover those brackets. The
+    fine sweeps then walk outward from the rest level once more, so a crossing that the coarse
+    step placed one step too far out is still the one taken."""
+    index, above, below = brackets(gain_min_db, coarse)
+    covers(rest, coarse.inputs[index - 1], coarse.inputs[index], "rest")
+    covers(upper, coarse.inputs[above], coarse.inputs[above + 1], "upper")
+    covers(lower, coarse.inputs[below - 1], coarse.inputs[below], "lower")
+    level = rest_level(rest)
+    edges = {}
+    for side, window, start, direction in (("above", upper, len(upper.inputs) - 1, -1), ("below", lower, 0, 1)):
+        crossing = first_under(window, start, direction, gain_min_db)
+        if crossing is None:
+            raise SettleError(f"the gain holds {gain_min_db:g} dB over the whole fine sweep {side} the rest level, "
+                              "where the coarse sweep put the crossing")
+        edges[side] = crossing[1]
+    if not edges["below"] < level < edges["above"]:
+        raise SettleError(f"the edges {edges['below']:.4f} and {edges['above']:.4f} V do not straddle the rest level "
+                          f"{level:.4f} V")
+    return level, edges["below"], edges["above"]
 
 
 def swing_record(result, run, gain_min_db):
+    """The swing range of one corner from the deck's printed sweeps."""
     figures = result.figures
-    peak = figure(figures, "swing_gain_db")
-    if peak < gain_min_db:
-        raise SettleError(f"{result.corner}: INV2's gain peaks at {peak:.2f} dB, under the minimum of "
-                          f"{gain_min_db:g} dB, so it has no swing range")
-    rest = figure(figures, "swing_rest_v")
-    low, high = swing_range(rest, [figures.get("swing_cross_first"), figures.get("swing_cross_last")])
-    return Swing(run, result.corner, int(figure(figures, "code")), rest, low, high, peak,
-                 figure(figures, "swing_top_v"), figure(figures, "swing_bottom_v"))
+    try:
+        coarse = sweep_curve(figures, "coarse")
+        if max(coarse.gains) < gain_min_db:
+            raise SettleError(f"INV2's gain peaks at {max(coarse.gains):.2f} dB, under the minimum of "
+                              f"{gain_min_db:g} dB, so it has no swing range")
+        # the coarse sweep's own faults first, because the deck skips the fine sweeps after them
+        brackets(gain_min_db, coarse)
+        curves = [coarse, *(sweep_curve(figures, part) for part in SWEEPS[1:])]
+        rest, low, high = swing_range(gain_min_db, *curves)
+        code = int(figure(figures, "code"))
+    except SettleError as error:
+        raise SettleError(f"{result.corner}: {error}") from None
+    peak = max(gain for curve in curves for gain in curve.gains)
+    return Swing(run, result.corner, code, rest, low, high, peak, coarse.outputs[0], coarse.outputs[-1])
 
 
 def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_mv=benches.SWING_STEP_MV,
-          sizing=None):
+          sizing=None, coarse_mv=benches.SWING_COARSE_MV):
     """Output levels between which INV2's gain stays above the amp_gain row's minimum, per corner."""
     # The schematic is enough, because extraction adds only capacitance and the sweep is DC.
     run = run or run_name("swing")
@@ -516,8 +630,10 @@ def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_
     corners = corners_of(limits, corner_names)
     gain_min = limits.spec("amp_gain").min
     text = netlist.render_bench("swing", sizing, inputs, root,
-                                **benches.swing(sizing, inputs, span=span, step_mv=step_mv, gain_min_db=gain_min))
-    figures = TRIM + ["swing_rest_v", "swing_gain_db", "swing_top_v", "swing_bottom_v"]
+                                **benches.swing(sizing, inputs, span=span, step_mv=step_mv, gain_min_db=gain_min,
+                                                coarse_mv=coarse_mv))
+    # the fine sweeps are checked by swing_record, because the deck skips them where the coarse one has no bracket
+    figures = TRIM + [f"swing_coarse_{quantity}" for quantity in ("in_v", "out_v", "db")]
     results = sweep.run_corners("swing", text, corners, figures, run, sweep.schematic(sizing, root), root)
     return [swing_record(result, run, gain_min) for result in results]
 

@@ -375,45 +375,6 @@ def test_records_name_the_edge_whose_fit_fails():
         settle.records(Result("settle", "tt_27", figures), "pytest", "schematic")
 
 
-# swing parser
-
-@pytest.mark.parametrize("crossings", [[1.45, 0.32], [0.32, 1.45]])
-def test_swing_range_in_either_order(crossings):
-    assert settle.swing_range(0.68, crossings) == (0.32, 1.45)
-
-
-@pytest.mark.parametrize("crossings", [[1.45, 0.32, 0.30, 1.50], [0.30, 1.50, 1.45, 0.32]])
-def test_swing_range_takes_the_crossings_next_to_the_rest_level(crossings):
-    assert settle.swing_range(0.68, crossings) == (0.32, 1.45)
-
-
-@pytest.mark.parametrize("crossings", [[0.32, 0.25], [1.45, 1.5], []])
-def test_swing_range_needs_a_crossing_on_each_side(crossings):
-    with pytest.raises(settle.SettleError):
-        settle.swing_range(0.68, crossings)
-
-
-@pytest.mark.parametrize("crossings", [[None, 1.45], [0.32, float("nan")], [0.32, "1.45"], None, 0.32])
-def test_swing_range_refuses_garbled_crossings(crossings):
-    with pytest.raises(settle.SettleError):
-        settle.swing_range(0.68, crossings)
-
-
-@pytest.mark.parametrize("rest", [None, float("nan"), "0.68"])
-def test_swing_range_refuses_a_garbled_rest_level(rest):
-    with pytest.raises(settle.SettleError, match="swing_rest_v"):
-        settle.swing_range(rest, [0.32, 1.45])
-
-
-def test_swing_record_refuses_a_gain_under_the_minimum():
-    figures = {"code": 102.0, "swing_rest_v": 0.68, "swing_gain_db": 37.9, "swing_cross_first": 1.45,
-               "swing_cross_last": 0.32, "swing_top_v": 1.66, "swing_bottom_v": 0.04}
-    with pytest.raises(settle.SettleError, match="37.90 dB"):
-        settle.swing_record(Result("swing", "tt_27", figures), "pytest", 38)
-    record = settle.swing_record(Result("swing", "tt_27", dict(figures, swing_gain_db=38.1)), "pytest", 38)
-    assert (record.low_v, record.high_v) == (0.32, 1.45)
-
-
 # kT/C
 
 def test_kt_c_ratio():
@@ -506,11 +467,11 @@ def test_kt_c_at_tt_27(tree):
 
 def test_swing_gain_against_the_amp_bench_at_tt_27(tree):
     # A second simulation of the swing deck's derivative: its greatest gain must be the amp bench's
-    # AC gain of INV2 at 1 kHz at the same code. A 1 mV step is coarse for the edges but fine here.
+    # AC gain of INV2 at 1 kHz at the same code.
     from arctrim import ngspice, spec, sweep
     from arctrim.netlist import load_sizing
 
-    found = settle.swing(("tt_27",), run="pytest", root=tree, step_mv=1.0)
+    found = settle.swing(("tt_27",), run="pytest", root=tree)
     sizing = load_sizing(ROOT / "design/sizing.toml")
     inputs = spec.load_inputs(ROOT / "specs/idsm.toml")
     corner = spec.load_limits().corner("tt_27")

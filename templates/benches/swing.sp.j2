@@ -35,22 +35,76 @@ CLc outc2 0 {{ load_ff }}f
 {{ trim_loop }}
 * transfer at the corner with the code held
 option {{ tolerances }}
+{%- macro dump(part) %}
+let gain_db = db(abs(deriv(v(outc2))) + 1e-6)
+let index = 0
+while index lt length(v(outc2))
+  let point_in = v(inc2)[index]
+  let point_out = v(outc2)[index]
+  let point_db = gain_db[index]
+  echo "swing_{{ part }}_in_v = $&point_in"
+  echo "swing_{{ part }}_out_v = $&point_out"
+  echo "swing_{{ part }}_db = $&point_db"
+  let index = index + 1
+end
+{%- endmacro %}
 * In HSPICE compatibility ngspice runs a whole operating point at every step of a DC sweep, about
-* 0.1 s here, so the sweep covers VCM +-{{ span_mv }} mV only, which takes OUT2 from above 1.5 V to
-* under 0.1 V at every corner.
-* Halving the {{ step_mv }} mV step moved the swing range by under 0.05% at tt_27.
+* 0.1 s here. So steps of {{ coarse_mv }} mV cover VCM +-{{ span_mv }} mV, which takes OUT2 from above
+* 1.5 V to under 0.1 V at every corner, and steps of {{ step_mv }} mV run only where the output passes
+* its input and where the gain first falls under {{ gain_min_db }} dB on either side of that point.
+* Every point lies on the grid of a {{ step_mv }} mV sweep over the whole span.
 let sweep_low = {{ low_ratio }} * $corner_vdd
 let sweep_high = {{ high_ratio }} * $corner_vdd
-dc vin $&sweep_low $&sweep_high {{ step_mv }}m
-let gain = -deriv(v(outc2))
-let gain_db = db(abs(gain) + 1e-6)
-meas dc swing_rest_v find v(outc2) when v(outc2)=v(inc2)
-meas dc swing_gain_db max gain_db
-meas dc swing_cross_first find v(outc2) when gain_db={{ gain_min_db }} cross=1
-meas dc swing_cross_last find v(outc2) when gain_db={{ gain_min_db }} cross=last
-let swing_top_v = v(outc2)[0]
-let swing_bottom_v = v(outc2)[length(v(outc2)) - 1]
-echo "swing_top_v = $&swing_top_v"
-echo "swing_bottom_v = $&swing_bottom_v"
+dc vin $&sweep_low $&sweep_high {{ coarse_mv }}m
+{{- dump("coarse") }}
+let count = length(v(outc2))
+
+* the first step whose output lies under its input
+let rest = 0
+while rest lt count
+  if v(outc2)[rest] lt v(inc2)[rest]
+    break
+  end
+  let rest = rest + 1
+end
+
+* from there outward, the first step on each side whose gain is under the minimum
+let upper = rest - 1
+while upper ge 0
+  if gain_db[upper] lt {{ gain_min_db }}
+    break
+  end
+  let upper = upper - 1
+end
+let lower = rest
+while lower lt count
+  if gain_db[lower] lt {{ gain_min_db }}
+    break
+  end
+  let lower = lower + 1
+end
+
+* The fine sweeps need a bracket on each side. Where one is missing the coarse sweep alone is
+* printed, and the reading says which side lacks it.
+if (rest gt 0) and (upper ge 0) and (lower lt count)
+  let window_from = v(inc2)[rest - 1]
+  let window_to = v(inc2)[rest]
+  set rest_from = "$&window_from"
+  set rest_to = "$&window_to"
+  let window_from = v(inc2)[upper] - {{ margin_mv }}e-3
+  let window_to = v(inc2)[upper + 1] + {{ margin_mv }}e-3
+  set upper_from = "$&window_from"
+  set upper_to = "$&window_to"
+  let window_from = v(inc2)[lower - 1] - {{ margin_mv }}e-3
+  let window_to = v(inc2)[lower] + {{ margin_mv }}e-3
+  set lower_from = "$&window_from"
+  set lower_to = "$&window_to"
+  dc vin $rest_from $rest_to {{ step_mv }}m
+{{- dump("rest") | indent(2) }}
+  dc vin $upper_from $upper_to {{ step_mv }}m
+{{- dump("upper") | indent(2) }}
+  dc vin $lower_from $lower_to {{ step_mv }}m
+{{- dump("lower") | indent(2) }}
+end
 .endc
 .end
