@@ -63,7 +63,7 @@ DEVICE_QUANTITIES = ["gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cd
 SWING_SPAN = 0.035
 SWING_STEP_MV = 0.1
 SWING_COARSE_MV = 2.0
-SWING_MARGIN_MV = 0.5
+SWING_MARGIN_MV = 1.0
 
 
 def settle_samples():

@@ -581,11 +581,14 @@ def swing_range(gain_min_db, coarse, rest, upper, lower):
     through the minimum. Where the gain dips under the minimum and recovers, the range ends at the
     dip nearest the rest level.
 
-    The coarse sweep brackets each crossing, and the fine sweeps must cover those brackets. The
-    fine sweeps then walk outward from the rest level once more, so a crossing that the coarse
-    step placed one step too far out is still the one taken."""
+    The coarse sweep brackets the rest point, its own greatest gain and each crossing, and the
+    fine sweeps must cover those brackets. The fine sweeps then walk outward from the rest level
+    once more, so a crossing that the coarse step placed a step too far out is still the one
+    taken."""
     index, above, below = brackets(gain_min_db, coarse)
-    covers(rest, coarse.inputs[index - 1], coarse.inputs[index], "rest")
+    peak = max(range(len(coarse.gains)), key=coarse.gains.__getitem__)
+    covers(rest, coarse.inputs[max(min(index, peak) - 1, 0)],
+           coarse.inputs[min(max(index, peak + 1), len(coarse.inputs) - 1)], "rest")
     covers(upper, coarse.inputs[above], coarse.inputs[above + 1], "upper")
     covers(lower, coarse.inputs[below - 1], coarse.inputs[below], "lower")
     level = rest_level(rest)

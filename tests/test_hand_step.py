@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from arctrim import benches, hand, settle
+from arctrim import ROOT, benches, hand, netlist, settle, spec
 from arctrim.hand import HandError
 
 # INV2's figures that the hand step reads, with the rest of the operating point of tt 27 C
@@ -111,6 +111,53 @@ def test_hand_step_fails_where_the_swing_leaves_too_little_room(faked, low_v, fa
     faked["swing"] = [dataclasses.replace(swings()[0], low_v=low_v)]
     if fails:
         with pytest.raises(HandError, match="mV of room below the rest level at ff_85, under 30 mV"):
+            hand.hand(run="fake")
+    else:
+        hand.hand(run="fake")
+
+
+@pytest.fixture(scope="module")
+def hot_ranges(tmp_path_factory):
+    """The swing deck's ranges at the two corners of least room, sf 85 C and ff 85 C."""
+    folder = tmp_path_factory.mktemp("tree")
+    for part in ("design", "signoff", "specs", "templates"):
+        (folder / part).symlink_to(ROOT / part)
+    return settle.swing(("sf_85", "ff_85"), run="pytest-swing", root=folder)
+
+
+def committed_worst():
+    """The hand step's worst swing over the claimed range and offsets, on the committed side."""
+    sizing = netlist.load_sizing(ROOT / "design/sizing.toml")
+    inputs = spec.load_inputs(ROOT / "specs/idsm.toml")
+    _, ratios = hand.ladder_of(sizing, inputs.supply.vdd)
+    span = (ratios["vrefp"] - ratios["vrefn"]) * inputs.supply.vdd
+    rows = hand.swing(hand.capacitors(sizing), span, inputs.converter.inputs, inputs.clock.osr,
+                      hand.offset_span(inputs.converter.bits))
+    return hand.row_named(rows, hand.WIDENED).placed(hand.larger_side(sizing))
+
+
+@pytest.mark.parametrize("past_mv", [None, -1, 1])
+def test_swing_room_at_sf_85_and_ff_85(faked, hot_ranges, past_mv):
+    # The simulated ranges must leave the aim, and the step must fail once the tightest edge is
+    # moved to leave 1 mV less than the aim.
+    worst = committed_worst()
+    room, corner, where = hand.tightest(hand.room_rows(hot_ranges, worst))
+    assert [found.corner for found in hot_ranges] == ["sf_85", "ff_85"]
+    assert room >= hand.SWING_ROOM_V
+    ranges = list(hot_ranges)
+    if past_mv is not None:
+        index = [found.corner for found in ranges].index(corner)
+        found = ranges[index]
+        wanted = hand.SWING_ROOM_V + past_mv * 1e-3
+        if where == "below":
+            ranges[index] = dataclasses.replace(found, low_v=found.rest_v + worst.low - wanted)
+        else:
+            ranges[index] = dataclasses.replace(found, high_v=found.rest_v + worst.high + wanted)
+    faked["swing"] = ranges
+    if past_mv is not None and past_mv < 0:
+        aim_mv = hand.SWING_ROOM_V * 1e3
+        with pytest.raises(HandError, match=f"leaves {aim_mv - 1:.0f} mV of room {where} the rest level at {corner}, "
+                                            f"under {aim_mv:.0f} mV"):
             hand.hand(run="fake")
     else:
         hand.hand(run="fake")

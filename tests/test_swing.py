@@ -151,6 +151,16 @@ def test_swing_range_with_a_fine_sweep_short_of_its_bracket_fails(which, first, 
         settle.swing_range(GAIN_MIN_DB, coarse, *found)
 
 
+def test_swing_range_needs_the_rest_sweep_to_reach_past_the_greatest_gain():
+    # the coarse gain peaks at point 3, two steps above the rest point, so the rest sweep must reach point 2
+    coarse = line((30, 36, 41, 44, 42, 41, 40, 36, 39, 30))
+    upper, lower = part(coarse, 0, 3), part(coarse, 5, 8)
+    level, _, _ = settle.swing_range(GAIN_MIN_DB, coarse, part(coarse, 2, 5), upper, lower)
+    assert level == pytest.approx(0.6795)
+    with pytest.raises(SettleError, match="the rest sweep .* misses its bracket"):
+        settle.swing_range(GAIN_MIN_DB, coarse, part(coarse, 3, 5), upper, lower)
+
+
 def test_swing_range_where_a_fine_sweep_starts_under_the_minimum_fails():
     # the coarse sweep holds at point 3 while the fine one, nearer the rest level, does not
     coarse = line(TWO_DIPS)

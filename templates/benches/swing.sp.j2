@@ -52,6 +52,7 @@ end
 * 0.1 s here. So steps of {{ coarse_mv }} mV cover VCM +-{{ span_mv }} mV, which takes OUT2 from above
 * 1.5 V to under 0.1 V at every corner, and steps of {{ step_mv }} mV run only where the output passes
 * its input and where the gain first falls under {{ gain_min_db }} dB on either side of that point.
+* The fine sweep of the rest point reaches the steps either side of the greatest gain as well.
 * Every point lies on the grid of a {{ step_mv }} mV sweep over the whole span.
 let sweep_low = {{ low_ratio }} * $corner_vdd
 let sweep_high = {{ high_ratio }} * $corner_vdd
@@ -68,7 +69,17 @@ while rest lt count
   let rest = rest + 1
 end
 
-* from there outward, the first step on each side whose gain is under the minimum
+* the step of greatest gain
+let peak = 0
+let index = 1
+while index lt count
+  if gain_db[index] gt gain_db[peak]
+    let peak = index
+  end
+  let index = index + 1
+end
+
+* from the rest point outward, the first step on each side whose gain is under the minimum
 let upper = rest - 1
 while upper ge 0
   if gain_db[upper] lt {{ gain_min_db }}
@@ -87,8 +98,22 @@ end
 * The fine sweeps need a bracket on each side. Where one is missing the coarse sweep alone is
 * printed, and the reading says which side lacks it.
 if (rest gt 0) and (upper ge 0) and (lower lt count)
-  let window_from = v(inc2)[rest - 1]
-  let window_to = v(inc2)[rest]
+  let first = rest - 1
+  if peak - 1 lt first
+    let first = peak - 1
+  end
+  if first lt 0
+    let first = 0
+  end
+  let last = rest
+  if peak + 1 gt last
+    let last = peak + 1
+  end
+  if last ge count
+    let last = count - 1
+  end
+  let window_from = v(inc2)[first]
+  let window_to = v(inc2)[last]
   set rest_from = "$&window_from"
   set rest_to = "$&window_to"
   let window_from = v(inc2)[upper] - {{ margin_mv }}e-3
