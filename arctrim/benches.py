@@ -146,7 +146,7 @@ def settle_held(sizing, inputs, max_step_ps=SETTLE_MAX_STEP_PS):
     return {**context, "copies": copies, "held_probes": probed, "kept": kept}
 
 
-def steps(length_mv, step_mv, name):
+def whole_steps(length_mv, step_mv, name):
     count = length_mv / step_mv
     if not count >= 1 or abs(count - round(count)) > 1e-9:
         raise ValueError(f"the swing bench's {name} of {length_mv:g} mV is not a whole number of {step_mv:g} mV steps")
@@ -160,8 +160,8 @@ def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=No
         gain_min_db = spec.load_limits().spec("amp_gain").min
     if not step_mv > 0:
         raise ValueError(f"the swing bench's step must be above zero, not {step_mv!r} mV")
-    steps(coarse_mv, step_mv, "coarse step")
-    steps(margin_mv, step_mv, "margin")
+    whole_steps(coarse_mv, step_mv, "coarse step")
+    whole_steps(margin_mv, step_mv, "margin")
     return {
         **amp(sizing, inputs),
         "low_ratio": f"{vcm - span:g}",

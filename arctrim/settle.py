@@ -605,22 +605,26 @@ def swing_range(gain_min_db, coarse, rest, upper, lower):
     return level, edges["below"], edges["above"]
 
 
+def read_sweeps(figures, gain_min_db):
+    """The coarse sweep, the rest level, the edges and the greatest gain from the deck's printed sweeps."""
+    coarse = sweep_curve(figures, "coarse")
+    if max(coarse.gains) < gain_min_db:
+        raise SettleError(f"INV2's gain peaks at {max(coarse.gains):.2f} dB, under the minimum of "
+                          f"{gain_min_db:g} dB, so it has no swing range")
+    # the coarse sweep's own faults first, because the deck skips the fine sweeps after them
+    brackets(gain_min_db, coarse)
+    curves = [coarse, *(sweep_curve(figures, part) for part in SWEEPS[1:])]
+    rest, low, high = swing_range(gain_min_db, *curves)
+    return coarse, rest, low, high, max(gain for curve in curves for gain in curve.gains)
+
+
 def swing_record(result, run, gain_min_db):
-    """The swing range of one corner from the deck's printed sweeps."""
-    figures = result.figures
+    """The swing range of one corner."""
     try:
-        coarse = sweep_curve(figures, "coarse")
-        if max(coarse.gains) < gain_min_db:
-            raise SettleError(f"INV2's gain peaks at {max(coarse.gains):.2f} dB, under the minimum of "
-                              f"{gain_min_db:g} dB, so it has no swing range")
-        # the coarse sweep's own faults first, because the deck skips the fine sweeps after them
-        brackets(gain_min_db, coarse)
-        curves = [coarse, *(sweep_curve(figures, part) for part in SWEEPS[1:])]
-        rest, low, high = swing_range(gain_min_db, *curves)
-        code = int(figure(figures, "code"))
+        coarse, rest, low, high, peak = read_sweeps(result.figures, gain_min_db)
+        code = int(figure(result.figures, "code"))
     except SettleError as error:
         raise SettleError(f"{result.corner}: {error}") from None
-    peak = max(gain for curve in curves for gain in curve.gains)
     return Swing(run, result.corner, code, rest, low, high, peak, coarse.outputs[0], coarse.outputs[-1])
 
 

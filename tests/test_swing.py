@@ -1,12 +1,14 @@
 import math
 
+import jinja2
 import pytest
 
-from arctrim import ROOT, benches, netlist, settle, spec, sweep
+from arctrim import ROOT, benches, kit, netlist, ngspice, settle, spec
 from arctrim.ngspice import Result
 from arctrim.settle import Curve, SettleError
 
 GAIN_MIN_DB = 38.0
+CASES = ROOT / "tests/cases"
 
 
 def line(gains, rest=5, first=0.680, step=1e-3):
@@ -161,6 +163,20 @@ def test_swing_range_needs_the_rest_sweep_to_reach_past_the_greatest_gain():
         settle.swing_range(GAIN_MIN_DB, coarse, part(coarse, 3, 5), upper, lower)
 
 
+@pytest.mark.parametrize("short, fails", [(0.9, False), (1.1, True)])
+def test_fine_sweep_just_short_of_its_bracket(short, fails):
+    # the printed digits leave the ends of a fine sweep up to INPUT_TOLERANCE_V off the coarse grid
+    coarse = line(TWO_DIPS)
+    rest, _, lower = windows(coarse)
+    upper = part(coarse, 2, 4)
+    moved = Curve((upper.inputs[0] + short * settle.INPUT_TOLERANCE_V, *upper.inputs[1:]), upper.outputs, upper.gains)
+    if fails:
+        with pytest.raises(SettleError, match="the upper sweep .* misses its bracket"):
+            settle.swing_range(GAIN_MIN_DB, coarse, rest, moved, lower)
+    else:
+        settle.swing_range(GAIN_MIN_DB, coarse, rest, moved, lower)
+
+
 def test_swing_range_where_a_fine_sweep_starts_under_the_minimum_fails():
     # the coarse sweep holds at point 3 while the fine one, nearer the rest level, does not
     coarse = line(TWO_DIPS)
@@ -209,3 +225,56 @@ def test_swing_steps_off_the_fine_grid_fail(coarse_mv, margin_mv):
     with pytest.raises(ValueError, match="whole number of 0.1 mV steps"):
         benches.swing(sizing, spec.load_inputs(ROOT / "specs/idsm.toml"), gain_min_db=GAIN_MIN_DB,
                       coarse_mv=coarse_mv, margin_mv=margin_mv)
+
+
+# a real gain that dips under the minimum and recovers
+
+# The second inverter's sizes, the shift of the sum and the sweep, with the second hump above the
+# rest level (a lower threshold) or below it (a higher one).
+TWO_HUMPS = {
+    "above": {"second_p_w": 2, "second_n_w": 2, "shift_v": 0.23, "low_v": 0.60, "high_v": 0.72},
+    "below": {"second_p_w": 12, "second_n_w": 1, "shift_v": -0.67, "low_v": 0.64, "high_v": 0.76},
+}
+
+
+@pytest.fixture(scope="module", params=list(TWO_HUMPS))
+def two_humps(request, tmp_path_factory):
+    """The swing deck's sweeps run on two inverters whose summed gain has two humps, at tt 27 C."""
+    loader = jinja2.FileSystemLoader([str(ROOT), str(CASES)])
+    template = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined).get_template(
+        "templates/benches/two_dips.sp.j2")
+    text = template.render(**TWO_HUMPS[request.param], coarse_mv=benches.SWING_COARSE_MV,
+                           step_mv=benches.SWING_STEP_MV, margin_mv=benches.SWING_MARGIN_MV, gain_min_db=GAIN_MIN_DB)
+    corner = spec.load_limits().corner("tt_27")
+    folder = tmp_path_factory.mktemp(f"two-dips-{request.param}")
+    result = ngspice.run("two_dips", text, corner, [f"swing_{name}_db" for name in settle.SWEEPS],
+                         header=kit.model_lines(corner), folder=folder)
+    return request.param, result
+
+
+def test_two_humps_end_the_range_at_the_dip_nearest_the_rest_level(two_humps):
+    side, result = two_humps
+    coarse, rest, low, high, peak = settle.read_sweeps(result.figures, GAIN_MIN_DB)
+    assert low < rest < high and peak > GAIN_MIN_DB
+    edge, sign = (high, 1) if side == "above" else (low, -1)
+
+    # beyond the edge taken, the gain dips under the minimum and holds it again over the second hump
+    beyond = [gain for level, gain in zip(coarse.outputs, coarse.gains) if sign * (level - edge) > 0]
+    dip = next(index for index, gain in enumerate(beyond[::-sign]) if gain < GAIN_MIN_DB)
+    assert any(gain >= GAIN_MIN_DB for gain in beyond[::-sign][dip:])
+
+    # the outermost crossing, which the first and last crossing of the sweep would give, lies far out
+    crossings = [index for index in range(len(coarse.gains) - 1)
+                 if (coarse.gains[index] < GAIN_MIN_DB) != (coarse.gains[index + 1] < GAIN_MIN_DB)]
+    assert len(crossings) == 4
+    outermost = coarse.outputs[crossings[0] if side == "above" else crossings[-1] + 1]
+    assert sign * (outermost - edge) > 0.5
+
+
+def test_two_humps_without_the_fine_sweep_of_a_side_fail(two_humps):
+    _, result = two_humps
+    for name in ("swing_upper_out_v", "swing_lower_db"):
+        figures = dict(result.figures)
+        del figures[name]
+        with pytest.raises(SettleError, match=f"figure {name} is missing"):
+            settle.read_sweeps(figures, GAIN_MIN_DB)

@@ -35,19 +35,6 @@ CLc outc2 0 {{ load_ff }}f
 {{ trim_loop }}
 * transfer at the corner with the code held
 option {{ tolerances }}
-{%- macro dump(part) %}
-let gain_db = db(abs(deriv(v(outc2))) + 1e-6)
-let index = 0
-while index lt length(v(outc2))
-  let point_in = v(inc2)[index]
-  let point_out = v(outc2)[index]
-  let point_db = gain_db[index]
-  echo "swing_{{ part }}_in_v = $&point_in"
-  echo "swing_{{ part }}_out_v = $&point_out"
-  echo "swing_{{ part }}_db = $&point_db"
-  let index = index + 1
-end
-{%- endmacro %}
 * In HSPICE compatibility ngspice runs a whole operating point at every step of a DC sweep, about
 * 0.1 s here. So steps of {{ coarse_mv }} mV cover VCM +-{{ span_mv }} mV, which takes OUT2 from above
 * 1.5 V to under 0.1 V at every corner, and steps of {{ step_mv }} mV run only where the output passes
@@ -56,80 +43,7 @@ end
 * Every point lies on the grid of a {{ step_mv }} mV sweep over the whole span.
 let sweep_low = {{ low_ratio }} * $corner_vdd
 let sweep_high = {{ high_ratio }} * $corner_vdd
-dc vin $&sweep_low $&sweep_high {{ coarse_mv }}m
-{{- dump("coarse") }}
-let count = length(v(outc2))
-
-* the first step whose output lies under its input
-let rest = 0
-while rest lt count
-  if v(outc2)[rest] lt v(inc2)[rest]
-    break
-  end
-  let rest = rest + 1
-end
-
-* the step of greatest gain
-let peak = 0
-let index = 1
-while index lt count
-  if gain_db[index] gt gain_db[peak]
-    let peak = index
-  end
-  let index = index + 1
-end
-
-* from the rest point outward, the first step on each side whose gain is under the minimum
-let upper = rest - 1
-while upper ge 0
-  if gain_db[upper] lt {{ gain_min_db }}
-    break
-  end
-  let upper = upper - 1
-end
-let lower = rest
-while lower lt count
-  if gain_db[lower] lt {{ gain_min_db }}
-    break
-  end
-  let lower = lower + 1
-end
-
-* The fine sweeps need a bracket on each side. Where one is missing the coarse sweep alone is
-* printed, and the reading says which side lacks it.
-if (rest gt 0) and (upper ge 0) and (lower lt count)
-  let first = rest - 1
-  if peak - 1 lt first
-    let first = peak - 1
-  end
-  if first lt 0
-    let first = 0
-  end
-  let last = rest
-  if peak + 1 gt last
-    let last = peak + 1
-  end
-  if last ge count
-    let last = count - 1
-  end
-  let window_from = v(inc2)[first]
-  let window_to = v(inc2)[last]
-  set rest_from = "$&window_from"
-  set rest_to = "$&window_to"
-  let window_from = v(inc2)[upper] - {{ margin_mv }}e-3
-  let window_to = v(inc2)[upper + 1] + {{ margin_mv }}e-3
-  set upper_from = "$&window_from"
-  set upper_to = "$&window_to"
-  let window_from = v(inc2)[lower - 1] - {{ margin_mv }}e-3
-  let window_to = v(inc2)[lower] + {{ margin_mv }}e-3
-  set lower_from = "$&window_from"
-  set lower_to = "$&window_to"
-  dc vin $rest_from $rest_to {{ step_mv }}m
-{{- dump("rest") | indent(2) }}
-  dc vin $upper_from $upper_to {{ step_mv }}m
-{{- dump("upper") | indent(2) }}
-  dc vin $lower_from $lower_to {{ step_mv }}m
-{{- dump("lower") | indent(2) }}
-end
+{% from "templates/benches/swing_sweeps.j2" import sweeps -%}
+{{ sweeps("vin", "inc2", "outc2", "$&sweep_low", "$&sweep_high", coarse_mv, step_mv, margin_mv, gain_min_db) }}
 .endc
 .end
