@@ -13,7 +13,9 @@ On a fresh machine, from the project's root:
     make test    # installs what is missing, runs pytest, draws the layout and runs the sign-off
     make         # renders the netlists, draws the layout and runs the sign-off
 
-`.ci/run` calls `make test` and prints `signoff/pending`.
+On 3 cores of this project's 8-core machine, with the packages installed, `make test` took 3.2
+min (2.4 min of it pytest) and `make` 42 s on 2026-12-23. `.ci/run` calls `make test` and prints
+`signoff/pending`.
 
 The project needs Python 3.11 or later (for `tomllib`) and these tools on the PATH: `signoff`
 (the project's sign-off command), ngspice, Magic and netgen, with the SKY130 kit under
@@ -76,7 +78,8 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 Each step that simulates prints one line as each corner or variant ends, and `--run NAME` names
 its run (by default the step, the date and the minute). Steps that write a document rewrite a
 committed file, which names its run in its first line, so commit it together with the change that
-it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
+it reflects. The times are those of 2026-12-22 on this project's 8-core machine, except those of
+`hand`, which were taken on 2026-12-23 on 3 of its cores.
 
 | step | output | time |
 |---|---|---|
@@ -87,7 +90,7 @@ it reflects. The times are those of 2026-12-22 on this project's 8-core machine.
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
-| `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 7.1 min on 8 cores with `--extracted --candidate p-lvt-p30-n20-2-1`, 42 core-min, most of it the 30 swing decks |
+| `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 2.1 min on 3 cores, of which each of the 15 swing decks takes 11 to 33 s, and 4.4 min on 3 cores with `--extracted --candidate p-lvt-p30-n20-2-1` |
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
