@@ -582,9 +582,10 @@ def swing_range(gain_min_db, coarse, rest, upper, lower):
     dip nearest the rest level.
 
     The coarse sweep brackets the rest point, its own greatest gain and each crossing, and the
-    fine sweeps must cover those brackets. The fine sweeps then walk outward from the rest level
-    once more, so a crossing that the coarse step placed a step too far out is still the one
-    taken."""
+    fine sweeps must cover those brackets. Each fine sweep of a crossing then walks outward once
+    more from its end nearer the rest level, where the gain must still hold, so a crossing that
+    the coarse step misplaced by less than the sweep's margin is still found, and one misplaced
+    further fails the reading."""
     index, above, below = brackets(gain_min_db, coarse)
     peak = max(range(len(coarse.gains)), key=coarse.gains.__getitem__)
     covers(rest, coarse.inputs[max(min(index, peak) - 1, 0)],
