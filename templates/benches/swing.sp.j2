@@ -36,21 +36,14 @@ CLc outc2 0 {{ load_ff }}f
 * transfer at the corner with the code held
 option {{ tolerances }}
 * In HSPICE compatibility ngspice runs a whole operating point at every step of a DC sweep, about
-* 0.1 s here, so the sweep covers VCM +-{{ span_mv }} mV only, which takes OUT2 from above 1.5 V to
-* under 0.1 V at every corner.
-* Halving the {{ step_mv }} mV step moved the swing range by under 0.05% at tt_27.
+* 0.1 s here. So steps of {{ coarse_mv }} mV cover VCM +-{{ span_mv }} mV, which takes OUT2 from above
+* 1.5 V to under 0.1 V at every corner, and steps of {{ step_mv }} mV run only where the output passes
+* its input and where the gain first falls under {{ gain_min_db }} dB on either side of that point.
+* The fine sweep of the rest point reaches the steps either side of the greatest gain as well.
+* Every point lies on the grid of a {{ step_mv }} mV sweep over the whole span.
 let sweep_low = {{ low_ratio }} * $corner_vdd
 let sweep_high = {{ high_ratio }} * $corner_vdd
-dc vin $&sweep_low $&sweep_high {{ step_mv }}m
-let gain = -deriv(v(outc2))
-let gain_db = db(abs(gain) + 1e-6)
-meas dc swing_rest_v find v(outc2) when v(outc2)=v(inc2)
-meas dc swing_gain_db max gain_db
-meas dc swing_cross_first find v(outc2) when gain_db={{ gain_min_db }} cross=1
-meas dc swing_cross_last find v(outc2) when gain_db={{ gain_min_db }} cross=last
-let swing_top_v = v(outc2)[0]
-let swing_bottom_v = v(outc2)[length(v(outc2)) - 1]
-echo "swing_top_v = $&swing_top_v"
-echo "swing_bottom_v = $&swing_bottom_v"
+{% from "templates/benches/swing_sweeps.j2" import sweeps -%}
+{{ sweeps("vin", "inc2", "outc2", "$&sweep_low", "$&sweep_high", coarse_mv, step_mv, margin_mv, gain_min_db) }}
 .endc
 .end
