@@ -124,12 +124,9 @@ def test_grid_cut_off_the_edges_fails(bins):
     ("edges = [0.35,", "edges = [0.36,", "devices.pfet_01v8_lvt.edges must start at the least L, 0.35 um"),
     ("steps = 4", "steps = 4\nsteps = 5", "not valid TOML"),
 ])
-def test_garbled_grid_fails(tmp_path, old, new, words):
-    text = (ROOT / gmid.GRID).read_text()
-    assert old in text
-    (tmp_path / "grid.toml").write_text(text.replace(old, new, 1))
+def test_garbled_grid_fails(spoil, old, new, words):
     with pytest.raises(gmid.GmidError, match=re.escape(words)):
-        gmid.load_grid(path=tmp_path / "grid.toml")
+        gmid.load_grid(path=spoil(ROOT / gmid.GRID, old, new, "grid.toml"))
 
 
 def test_missing_grid_fails(tmp_path):
@@ -397,14 +394,9 @@ def test_furthest_past_its_bound_comes_first_in_both_orders(turned):
 
 @pytest.mark.parametrize("value", [None, float("nan"), "0.01", True])
 @pytest.mark.parametrize("quantity", gmid.BOUNDS)
-def test_judge_without_a_number_fails(quantity, value):
-    found = dict(ZEROS)
-    if value is None:
-        del found[quantity]
-    else:
-        found[quantity] = value
+def test_judge_without_a_number_fails(figures_with, quantity, value):
     with pytest.raises(gmid.GmidError, match=f"the {quantity} error of the check point is"):
-        gmid.judge(found)
+        gmid.judge(figures_with(ZEROS, quantity, value))
 
 
 @pytest.mark.parametrize("found", [{"id_w": 0.03, "gm_id": -0.05, "ft": 0.04},

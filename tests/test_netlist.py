@@ -134,14 +134,6 @@ def test_bench_that_fails_leaves_the_decks_as_they_were(tmp_path, tiny):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["benches", "templates"]
 
 
-def sizing_with(tmp_path, old, new):
-    path = tmp_path / "sizing.toml"
-    text = (CASES / "sizing_tiny.toml").read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    return path
-
-
 @pytest.mark.parametrize("old, new, words", [
     ("n_w = 1.5", "n_w = 0", "key 'tiny.n_w' must be above zero, not 0"),
     ("n_w = 1.5", "n_w = -5", "key 'tiny.n_w' must be above zero, not -5"),
@@ -160,9 +152,9 @@ def sizing_with(tmp_path, old, new):
     ("n_w = 1.5", 'n_w = 1.5\np_device = "pfet_01v8_lvt"\np_l = 0.34',
      "key 'tiny.p_l' is 0.34 um, under the 0.35 um that pfet_01v8_lvt"),
 ])
-def test_size_out_of_range_fails_naming_its_key(tmp_path, old, new, words):
+def test_size_out_of_range_fails_naming_its_key(spoil, old, new, words):
     with pytest.raises(netlist.NetlistError, match=re.escape(words)):
-        netlist.load_sizing(sizing_with(tmp_path, old, new))
+        netlist.load_sizing(spoil(CASES / "sizing_tiny.toml", old, new, "sizing.toml"))
 
 
 @pytest.mark.parametrize("old, new", [
@@ -174,8 +166,8 @@ def test_size_out_of_range_fails_naming_its_key(tmp_path, old, new, words):
     ("n_w = 1.5", 'n_w = 0.42\nn_device = "nfet_01v8"'),
     ("n_w = 1.5", 'n_w = 1.5\np_device = "pfet_01v8_lvt"\np_l = 0.35'),
 ])
-def test_size_just_inside_its_range_reads(tmp_path, old, new):
-    netlist.load_sizing(sizing_with(tmp_path, old, new))
+def test_size_just_inside_its_range_reads(spoil, old, new):
+    netlist.load_sizing(spoil(CASES / "sizing_tiny.toml", old, new, "sizing.toml"))
 
 
 def test_key_above_the_first_table_fails(tmp_path):
@@ -199,14 +191,6 @@ def test_device_renders_as_its_name_in_both_modes(tiny, tmp_path):
 
 # the design's own sizes, read once for every step
 
-def design_with(tmp_path, old, new):
-    text = (ROOT / "design/sizing.toml").read_text()
-    assert old in text
-    (tmp_path / "design").mkdir(exist_ok=True)
-    (tmp_path / "design/sizing.toml").write_text(text.replace(old, new))
-    return tmp_path
-
-
 def test_design_reads_as_committed():
     sizing = netlist.load_design()
     assert sizing == netlist.load_sizing()
@@ -226,9 +210,9 @@ def test_design_reads_as_committed():
     ("vrefn_ratio = 0.18", "vrefn_ratio = 0.38", "must rise in that order, not 0.38, 0.38 and 0.58"),
     ("trim_bits = 4\n", "", "missing key 'sbamp.trim_bits'"),
 ])
-def test_design_out_of_range_fails_naming_file_and_key(tmp_path, old, new, words):
+def test_design_out_of_range_fails_naming_file_and_key(spoil, old, new, words):
     with pytest.raises(netlist.NetlistError, match=f"design/sizing.toml: .*{re.escape(words)}"):
-        netlist.load_design(design_with(tmp_path, old, new))
+        netlist.load_design(spoil(ROOT / "design/sizing.toml", old, new, "design/sizing.toml").parents[1])
 
 
 @pytest.mark.parametrize("old, new", [
@@ -237,5 +221,5 @@ def test_design_out_of_range_fails_naming_file_and_key(tmp_path, old, new, words
     ("current_ua = 2.5", "current_ua = 0.001"),
     ("vcm_ratio = 0.38", "vcm_ratio = 0.5799"),
 ])
-def test_design_just_inside_reads(tmp_path, old, new):
-    netlist.load_design(design_with(tmp_path, old, new))
+def test_design_just_inside_reads(spoil, old, new):
+    netlist.load_design(spoil(ROOT / "design/sizing.toml", old, new, "design/sizing.toml").parents[1])

@@ -86,14 +86,6 @@ def test_unknown_key_fails(tmp_path):
         spec.load_inputs(path)
 
 
-def inputs_with(tmp_path, old, new):
-    path = tmp_path / "inputs.toml"
-    text = (CASES / "inputs_small.toml").read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    return path
-
-
 # each just past what the steps take, and a nan or inf where a number stands
 @pytest.mark.parametrize("old, new, words", [
     ("osr = 64", "osr = 0", "key 'clock.osr' must be a whole number of at least 1, not 0"),
@@ -113,13 +105,13 @@ def inputs_with(tmp_path, old, new):
     ("calibration = [0.15, 0.85]", "calibration = [0.15, 0.5, 0.85]", "two fractions, the lower first"),
     ("area_fraction = 0.2", "area_fraction = -0.01", "key 'guard.area_fraction' must be zero or more"),
 ])
-def test_inputs_out_of_range_fail_naming_file_and_key(tmp_path, old, new, words):
-    with pytest.raises(spec.SpecError, match=f"inputs.toml: .*{words}"):
-        spec.load_inputs(inputs_with(tmp_path, old, new))
+def test_inputs_out_of_range_fail_naming_file_and_key(spoil, old, new, words):
+    with pytest.raises(spec.SpecError, match=f"inputs_small.toml: .*{words}"):
+        spec.load_inputs(spoil(CASES / "inputs_small.toml", old, new))
 
 
-def test_inputs_at_the_edges_pass(tmp_path):
-    path = inputs_with(tmp_path, "osr = 64", "osr = 1")
+def test_inputs_at_the_edges_pass(spoil):
+    path = spoil(CASES / "inputs_small.toml", "osr = 64", "osr = 1")
     assert spec.load_inputs(path).clock.osr == 1
     path.write_text(path.read_text().replace("inputs = [0.25, 0.5, 0.75]", "inputs = [0.001, 0.999]")
                     .replace("area_fraction = 0.2", "area_fraction = 0.0"))
@@ -205,13 +197,9 @@ def test_fom_takes_the_unrounded_enob():
     ('fom_fj = "177"', 'fom_fj = "about 177"', "key 'fom_fj' must be a printed number in quotes"),
     ('fom_fj = "177"', "fom_fj = 177", "key 'fom_fj' must be a printed number in quotes"),
 ])
-def test_bad_paper_case_fails(old, new, words, tmp_path):
-    path = tmp_path / "paper.toml"
-    text = PAPER.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+def test_bad_paper_case_fails(old, new, words, spoil):
     with pytest.raises(spec.SpecError, match=re.escape(words)):
-        paper_figures(path)
+        paper_figures(spoil(PAPER, old, new, "paper.toml"))
 
 
 # limits of the formulas

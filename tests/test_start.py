@@ -108,14 +108,9 @@ def test_furthest_outside_comes_first_in_both_orders(turned):
 
 @pytest.mark.parametrize("name", start.BOUNDS)
 @pytest.mark.parametrize("value", [None, float("nan"), "1.0", True])
-def test_judge_without_a_number_fails(name, value):
-    found = dict(ONES)
-    if value is None:
-        del found[name]
-    else:
-        found[name] = value
+def test_judge_without_a_number_fails(figures_with, name, value):
     with pytest.raises(start.StartError, match=f"the {name} ratio is"):
-        start.judge(found)
+        start.judge(figures_with(ONES, name, value))
 
 
 def test_verdict_names_the_ratio_and_the_corner():
