@@ -41,6 +41,8 @@ def swings():
     return [settle.Swing("fake", "ff_85", 50, 0.685, 0.318, 1.358, 42.0, 1.6, 0.05)]
 
 
+CHECK_EXTRACTABLE = settle.check_extractable
+
 NOISE = {"run": "fake", "corner": "tt_27", "units": 2, "capacitance_ff": 19.26, "noise_uv": 440.1,
          "kt_c_uv": 463.9, "ratio": 0.949, "within": True}
 
@@ -54,6 +56,8 @@ def faked(monkeypatch):
     monkeypatch.setattr(settle, "held", lambda corner_names=None, run=None, root=None, sizing=None: found["held"])
     monkeypatch.setattr(settle, "swing", lambda run=None, root=None, sizing=None: found["swing"])
     monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: NOISE)
+    # no GDS in a clean clone, and the faked extracted runs need none
+    monkeypatch.setattr(settle, "check_extractable", lambda root=None: None)
     return found
 
 
@@ -176,6 +180,19 @@ def test_hand_step_with_an_unknown_candidate_fails_before_any_run(faked, monkeyp
     monkeypatch.setattr(settle, "settle", refuse)
     with pytest.raises(ValueError, match="nokit-amplifier"):
         hand.hand(run="fake", candidates=["nokit-amplifier"])
+
+
+def test_hand_step_without_a_gds_fails_before_any_run(faked, monkeypatch, tmp_path):
+    def refuse(*arguments, **keywords):
+        raise AssertionError("a deck ran before the GDS was looked for")
+    monkeypatch.setattr(settle, "settle", refuse)
+    monkeypatch.setattr(settle, "check_extractable", CHECK_EXTRACTABLE)
+    monkeypatch.setattr(settle.shutil, "which", lambda name: f"/usr/bin/{name}")
+    for name in ("specs/idsm.toml", "design/sizing.toml", "signoff/idsm.limits.toml", "signoff/idsm.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    with pytest.raises(settle.SettleError, match="there is no build/gds/sbamp.gds"):
+        hand.hand(run="fake", extracted=True, root=tmp_path)
 
 
 @pytest.mark.parametrize("end, step", [(0, -2e-3), (1, 2e-3)])
