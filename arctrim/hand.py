@@ -656,7 +656,7 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     taps, ratios = ladder_of(sizing, vdd)
     span = (ratios["vrefp"] - ratios["vrefn"]) * vdd
     lsb = span / (1 << bits)
-    others = [(name, variant.load(name, root)[1]) for name in candidates]
+    others = [(name, variant.load(name, root)[1], variant.inputs_for(name, inputs, root)) for name in candidates]
     units, plate_um2, footprint_um2 = mim_area(sizing)
     failures = []
 
@@ -672,10 +672,11 @@ def hand(run=None, extracted=False, root=ROOT, candidates=()):
     noise = settle.kt_c(run=f"{run}-ktc", root=root)
     input_f, bridge_f = operating_point(schematic, "the committed sbamp")
     amplifiers = [Amplifier("committed", input_f, bridge_f, ranges, schematic)]
-    for name, other in others:
-        records = settle.settle(("tt_27",), run=f"{run}-{name}-settle", root=root, sizing=other)
+    for name, other, own in others:
+        records = settle.settle(("tt_27",), run=f"{run}-{name}-settle", root=root, sizing=other, inputs=own)
         amplifiers.append(Amplifier(name, *operating_point(records, name),
-                                    settle.swing(run=f"{run}-{name}-swing", root=root, sizing=other), records))
+                                    settle.swing(run=f"{run}-{name}-swing", root=root, sizing=other, inputs=own),
+                                    records))
 
     print(f"{run}: hand equations of the integrators, {periods} periods, {bits} bits, span {span:.3f} V "
           f"(LSB {lsb * 1e3:.3f} mV)")

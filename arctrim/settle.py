@@ -69,10 +69,11 @@ def figure(figures, name):
     return spec.figure(figures, name, SettleError)
 
 
-def read_project(root, sizing=None):
-    """The limits, the inputs and the committed sizing, or the sizing given (a variant laid over it)."""
+def read_project(root, sizing=None, inputs=None):
+    """The limits, the inputs and the committed sizing, or the sizing and inputs given (a variant's)."""
     limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
-    inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
+    if inputs is None:
+        inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
     if sizing is None:
         sizing = netlist.load_design(root)
     return limits, inputs, sizing
@@ -441,8 +442,8 @@ def extracted_cell(root=ROOT):
     return netlist_path.read_text()
 
 
-def run_settle(deck, corner_names, run, cell, kind, root, max_step_ps, sizing, probes):
-    limits, inputs, sizing = read_project(root, sizing)
+def run_settle(deck, corner_names, run, cell, kind, root, max_step_ps, sizing, probes, inputs=None):
+    limits, inputs, sizing = read_project(root, sizing, inputs)
     corners = corners_of(limits, corner_names)
     context = benches.CONTEXTS[deck](sizing, inputs, max_step_ps=max_step_ps, **probes)
     text = netlist.render_bench(deck, sizing, inputs, root, **context)
@@ -453,7 +454,7 @@ def run_settle(deck, corner_names, run, cell, kind, root, max_step_ps, sizing, p
 
 
 def settle(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, extracted=False, root=ROOT,
-           max_step_ps=benches.SETTLE_MAX_STEP_PS, sizing=None):
+           max_step_ps=benches.SETTLE_MAX_STEP_PS, sizing=None, inputs=None):
     """Runs the settle bench at the corners and returns one Settling per corner and edge."""
     run = run or run_name("settle")
     if extracted and sizing is not None:
@@ -461,7 +462,7 @@ def settle(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, extracted=False,
     cell = extracted_cell(root) if extracted else None
     # the extracted cell renumbers INV2's devices, so its deck goes without the @m prints
     return run_settle("settle", corner_names, run, cell, "extracted" if extracted else "schematic", root,
-                      max_step_ps, sizing, {"probes": not extracted})
+                      max_step_ps, sizing, {"probes": not extracted}, inputs)
 
 
 def held(corner_names=("tt_27", "sf_m40", "ff_85"), run=None, root=ROOT, max_step_ps=benches.SETTLE_MAX_STEP_PS,
@@ -635,11 +636,11 @@ def swing_record(result, run, gain_min_db):
 
 
 def swing(corner_names=None, run=None, root=ROOT, span=benches.SWING_SPAN, step_mv=benches.SWING_STEP_MV,
-          sizing=None, coarse_mv=benches.SWING_COARSE_MV):
+          sizing=None, coarse_mv=benches.SWING_COARSE_MV, inputs=None):
     """Output levels between which INV2's gain stays above the amp_gain row's minimum, per corner."""
     # The schematic is enough, because extraction adds only capacitance and the sweep is DC.
     run = run or run_name("swing")
-    limits, inputs, sizing = read_project(root, sizing)
+    limits, inputs, sizing = read_project(root, sizing, inputs)
     corners = corners_of(limits, corner_names)
     gain_min = limits.spec("amp_gain").min
     text = netlist.render_bench("swing", sizing, inputs, root,

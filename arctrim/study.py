@@ -67,10 +67,11 @@ def trim_study(run=None, root=ROOT, names=None):
     names = names or STUDIED
     for count, name in enumerate(names, 1):
         about, sizing = variant.load(name, root)
-        text, cell = variant_deck(sizing, inputs, root, source=variant.source(name))
+        own = variant.inputs_for(name, inputs, root)
+        text, cell = variant_deck(sizing, own, root, source=variant.source(name))
         results = run_corners("amp", text, corners, ["code", "trim_ok", "idda_ua", "gain_db", "ugf_mhz"],
                               f"{run}/{name}", cell, root)
-        gate = gate_capacitance(sizing, inputs, Path(root, "build/runs", run, name, "gate"), root, variant.source(name))
+        gate = gate_capacitance(sizing, own, Path(root, "build/runs", run, name, "gate"), root, variant.source(name))
         notes.append(f"- {name}: {about}. Gate capacitance of the amplifying inverter at tt 27 C: {gate:.0f} fF.")
         for result in results:
             figures = result.figures

@@ -51,10 +51,10 @@ NOISE = {"run": "fake", "corner": "tt_27", "units": 2, "capacitance_ff": 19.26, 
 def faked(monkeypatch):
     found = {"schematic": records(), "extracted": records(cell="extracted"), "held": records(cell="held"),
              "swing": swings()}
-    monkeypatch.setattr(settle, "settle", lambda corner_names=None, run=None, extracted=False, root=None, sizing=None:
+    monkeypatch.setattr(settle, "settle", lambda corner_names=None, run=None, extracted=False, root=None, sizing=None, inputs=None:
                         found["extracted" if extracted else "schematic"])
     monkeypatch.setattr(settle, "held", lambda corner_names=None, run=None, root=None, sizing=None: found["held"])
-    monkeypatch.setattr(settle, "swing", lambda run=None, root=None, sizing=None: found["swing"])
+    monkeypatch.setattr(settle, "swing", lambda run=None, root=None, sizing=None, inputs=None: found["swing"])
     monkeypatch.setattr(settle, "kt_c", lambda run=None, root=None: NOISE)
     # no GDS in a clean clone, and the faked extracted runs need none
     monkeypatch.setattr(settle, "check_extractable", lambda root=None: None)
