@@ -101,6 +101,12 @@ def source_probes(sizing):
     return probes
 
 
+def switch_probes():
+    """@m conductance of INV1's role switches in xb, which are on while INV2 amplifies."""
+    return [(f"settle_{switch}{side}_gds", f"@m.xb.x{switch}{side}.msky130_fd_pr__{kind}_01v8[gds]")
+            for switch in ("r1i", "r1o") for side, kind in (("n", "nfet"), ("p", "pfet"))]
+
+
 def settle_edges():
     timing = SETTLE_TIMING
     edges = []

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from arctrim import ROOT, kit, netlist, ngspice, run_name, spec
+from arctrim import ROOT, benches, kit, netlist, ngspice, run_name, settle, spec
 from arctrim.sweep import deck
 
 # AC over hand, as (lowest, highest)
@@ -12,9 +12,10 @@ from arctrim.sweep import deck
 # loads OUT2, so the gains agree to 1e-4. Keep the bound tight, because INV1 probed in error differs
 # by only 1.5% (same current, drain on VB).
 GAIN_BOUND = (0.99, 1.01)
-# The hand UGF takes VSP and VSN as still, but at the UGF the output current returns through them
-# and they move, which only slows the AC. Feed-forward through the overlaps speeds it by under 1%.
-UGF_BOUND = (0.90, 1.01)
+# The hand UGF comes from the small-signal model of INV2, INV1, the legs and INV1's role switches
+# (settle.open_loop_gain). The switches matter because INV1's gate and drain reach VCM and VB
+# through them: with the lvt inverters' 164 fF of gate, leaving them out puts the hand UGF 28% high.
+UGF_BOUND = (0.97, 1.03)
 # The AC gate current also carries the gate-source and gate-drain overlaps, which cgg leaves out.
 GATE_BOUND = (1.00, 1.20)
 
@@ -63,11 +64,22 @@ def devices(sizing):
     return names
 
 
+def model_figures(sizing):
+    """Names of the small-signal figures of INV2, INV1 and the legs that the UGF model reads."""
+    return [name for name, _ in model_probes(sizing)]
+
+
+def model_probes(sizing):
+    return benches.inv2_probes(sizing) + benches.source_probes(sizing) + benches.switch_probes()
+
+
 def probe_deck(text, sizing):
-    """The amp deck with INV2's operating point printed after the held current."""
+    """The amp deck with INV2's operating point, and INV1's and the legs' for the model, printed
+    after the held current."""
     probes = {f"hand_{quantity}_{side}": f"@m.{device}[{quantity}]"
               for side, device in devices(sizing).items() for quantity in QUANTITIES}
     probes.update({f"hand_{name}": f"v({node})" for name, node in NODES.items()})
+    probes.update(model_probes(sizing))
     lines = []
     for name, value in probes.items():
         lines += [f"let {name} = {value}", f'echo "{name} = $&{name}"']
@@ -115,12 +127,17 @@ def compare(figures, load_f):
         raise HandCheckError(f"operating point out of range: cgg {gate} fF")
 
     gain_ratio = 10 ** ((gain - estimate["gain_db"]) / 20)
-    ugf_ratio = ugf / estimate["ugf_mhz"]
+    try:
+        model = settle.open_loop_ugf(figures, load_f) / 1e6
+    except settle.SettleError as error:
+        raise HandCheckError(str(error)) from None
+    ugf_ratio = ugf / model
     return [
         Comparison("gain", f"hand {estimate['gain_db']:.2f} dB, AC {gain:.2f} dB, AC/hand {gain_ratio:.3f} in V/V",
                    gain_ratio, GAIN_BOUND),
-        Comparison("UGF", f"hand {estimate['ugf_mhz']:.0f} MHz with the drain junctions and overlaps "
-                          f"({estimate['own_ff']:.1f} fF), AC {ugf:.0f} MHz, AC/hand {ugf_ratio:.3f}",
+        Comparison("UGF", f"hand {model:.0f} MHz from the model with VSP, VSN, VB and INV1's switches "
+                          f"({estimate['ugf_mhz']:.0f} MHz with only the drain junctions and overlaps, "
+                          f"{estimate['own_ff']:.1f} fF), AC {ugf:.0f} MHz, AC/hand {ugf_ratio:.3f}",
                    ugf_ratio, UGF_BOUND),
         Comparison("gate capacitance", f"op cgg {gate:.1f} fF with {overlaps * 1e15:.1f} fF of overlaps besides, "
                                        f"AC at the same bias {gate_ac:.1f} fF, "
@@ -159,9 +176,9 @@ def gate_by_ac(cell, figures, corner, folder):
     return result.figures["gate_ac"]
 
 
-def measure(text, cell, corner, folder):
+def measure(text, cell, corner, folder, model=()):
     """Figures of the probed amp deck and of the gate deck at the same bias."""
-    result = ngspice.run("hand", text, corner, FIGURES + ["gain_inv2", "ugf_inv2"],
+    result = ngspice.run("hand", text, corner, FIGURES + list(model) + ["gain_inv2", "ugf_inv2"],
                          header=[*kit.model_lines(corner), cell], folder=Path(folder, corner.name))
     figures = dict(result.figures)
     figures["gate_ac"] = gate_by_ac(cell, figures, corner, Path(folder, f"{corner.name}-gate"))
@@ -182,7 +199,7 @@ def hand_check(corner_name="tt_27", run=None, root=ROOT, folder=None):
 
     cell = netlist.render_cell("sbamp", sizing, "numbers", root)
     text = probe_deck(deck("amp", sizing, inputs, root), sizing)
-    figures = measure(text, cell, corner, folder)
+    figures = measure(text, cell, corner, folder, model_figures(sizing))
     comparisons = compare(figures, inputs.amplifier.load_f)
     estimate = hand(figures, inputs.amplifier.load_f)
 

@@ -155,6 +155,11 @@ def held_tau(figures, capacitors_f):
 NODES = ("in", "out", "vsp", "vsn", "vb")
 DEVICES = (("", "out", "in", "vsp", "p"), ("", "out", "in", "vsn", "n"), ("inv1", "vb", None, "vsp", "p"),
            ("inv1", "vb", None, "vsn", "n"), ("leg", "vsp", "vb", None, "p"), ("leg", "vsn", "vb", None, "n"))
+# The open-loop model of the amp bench adds INV1's gate and drain, which reach VCM and VB through
+# the role switches R1I and R1O
+OPEN_NODES = (*NODES, "in1", "out1")
+OPEN_DEVICES = (*DEVICES[:2], ("inv1", "out1", "in1", "vsp", "p"), ("inv1", "out1", "in1", "vsn", "n"), *DEVICES[4:])
+SWITCHES = (("in1", None, "r1i"), ("out1", "vb", "r1o"))
 # a mode slower than this is the integrator itself
 INTEGRATOR_S = 1e-3
 
@@ -162,16 +167,63 @@ INTEGRATOR_S = 1e-3
 def small_signal(figures, capacitors_f):
     """Conductance and capacitance matrices of INV2 with its source nodes free: INV2, INV1 with its
     gate on VCM and its drain on VB, the legs with their gates on VB, and the capacitors."""
-    index = {node: number for number, node in enumerate(NODES)}
-    conductance = np.zeros((len(NODES), len(NODES)))
-    capacitance = np.zeros((len(NODES), len(NODES)))
+    conductance, capacitance = device_matrices(figures)
+    c11, cref, c12, c21 = circuit_capacitors(capacitors_f)
+    add_capacitor(capacitance, NODES, "in", None, c11 + cref)
+    add_capacitor(capacitance, NODES, "in", "out", c12)
+    add_capacitor(capacitance, NODES, "out", None, c21)
+    return conductance, capacitance
 
-    def between(first, second, value):
-        for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
-            if row is not None and column is not None:
-                capacitance[index[row], index[column]] += sign * value
 
-    for device, drain, gate, source, side in DEVICES:
+def add_capacitor(capacitance, nodes, first, second, value):
+    for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+        if row is not None and column is not None:
+            capacitance[nodes.index(row), nodes.index(column)] += sign * value
+
+
+def add_conductance(conductance, nodes, first, second, value):
+    add_capacitor(conductance, nodes, first, second, value)
+
+
+def open_loop_gain(figures, load_f, frequency_hz):
+    """OUT2 over IN2 of the device model with IN2 driven and the load on OUT2, at one frequency.
+    INV1's gate and drain reach VCM and VB through their role switches, whose resistance with
+    INV1's own capacitance matters near the UGF."""
+    conductance, capacitance = device_matrices(figures, OPEN_NODES, OPEN_DEVICES)
+    for first, second, name in SWITCHES:
+        value = sum(figure(figures, f"settle_{name}{side}_gds") for side in SIDES)
+        if value <= 0:
+            raise SettleError(f"operating point out of range: role switch {name} conducts {value}")
+        add_conductance(conductance, OPEN_NODES, first, second, value)
+    add_capacitor(capacitance, OPEN_NODES, "out", None, load_f)
+    admittance = conductance + 2j * math.pi * frequency_hz * capacitance
+    driven = OPEN_NODES.index("in")
+    free = [number for number in range(len(OPEN_NODES)) if number != driven]
+    voltages = np.linalg.solve(admittance[np.ix_(free, free)], -admittance[free, driven])
+    return complex(voltages[free.index(OPEN_NODES.index("out"))])
+
+
+def open_loop_ugf(figures, load_f, low_hz=1e5, high_hz=1e11):
+    """Frequency where the model's open-loop gain falls through one, by bisection in log f."""
+    if not load_f > 0:
+        raise SettleError(f"the load must be above zero, not {load_f!r}")
+    if not abs(open_loop_gain(figures, load_f, low_hz)) > 1 > abs(open_loop_gain(figures, load_f, high_hz)):
+        raise SettleError(f"the model's gain does not fall through one between {low_hz:g} and {high_hz:g} Hz")
+    for _ in range(60):
+        middle = math.sqrt(low_hz * high_hz)
+        if abs(open_loop_gain(figures, load_f, middle)) > 1:
+            low_hz = middle
+        else:
+            high_hz = middle
+    return math.sqrt(low_hz * high_hz)
+
+
+def device_matrices(figures, nodes=NODES, devices=DEVICES):
+    """The devices' part of small_signal, without the capacitors around INV2."""
+    conductance = np.zeros((len(nodes), len(nodes)))
+    capacitance = np.zeros((len(nodes), len(nodes)))
+
+    for device, drain, gate, source, side in devices:
         def value(quantity):
             return device_figure(figures, device, quantity, side)
 
@@ -183,7 +235,7 @@ def small_signal(figures, capacitors_f):
                 continue
             for node, term in terms:
                 if node is not None:
-                    conductance[index[terminal], index[node]] += sign * term
+                    conductance[nodes.index(terminal), nodes.index(node)] += sign * term
 
         # intrinsic charges of gate, drain and source, then the overlaps and junctions
         terminals = {"g": gate, "d": drain, "s": source}
@@ -191,16 +243,11 @@ def small_signal(figures, capacitors_f):
             for voltage in "gds":
                 row, column = terminals[charge], terminals[voltage]
                 if row is not None and column is not None:
-                    capacitance[index[row], index[column]] += value(f"c{charge}{voltage}")
-        between(gate, source, value("cgso"))
-        between(gate, drain, value("cgdo"))
-        between(drain, None, value("capbd"))
-        between(source, None, value("capbs"))
-
-    c11, cref, c12, c21 = circuit_capacitors(capacitors_f)
-    between("in", None, c11 + cref)
-    between("in", "out", c12)
-    between("out", None, c21)
+                    capacitance[nodes.index(row), nodes.index(column)] += value(f"c{charge}{voltage}")
+        add_capacitor(capacitance, nodes, gate, source, value("cgso"))
+        add_capacitor(capacitance, nodes, gate, drain, value("cgdo"))
+        add_capacitor(capacitance, nodes, drain, None, value("capbd"))
+        add_capacitor(capacitance, nodes, source, None, value("capbs"))
     return conductance, capacitance
 
 

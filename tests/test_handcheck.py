@@ -3,24 +3,29 @@ from pathlib import Path
 
 import pytest
 
-from arctrim import ROOT, cli, handcheck, netlist, spec
+from arctrim import ROOT, cli, handcheck, netlist, settle, spec
 from arctrim.sweep import deck
+from test_hand_step import OP
+
+# INV1's role switches, on while INV2 amplifies
+SWITCHES = {"settle_r1in_gds": 60e-6, "settle_r1ip_gds": 40e-6, "settle_r1on_gds": 60e-6, "settle_r1op_gds": 40e-6}
 
 LOAD_F = 45e-15
 OPERATING_POINT = {
     "hand_gm_p": 70e-6, "hand_gm_n": 80e-6, "hand_gds_p": 0.5e-6, "hand_gds_n": 0.5e-6,
     "hand_capbd_p": 5e-15, "hand_capbd_n": 1e-15, "hand_cgdo_p": 3e-15, "hand_cgdo_n": 1e-15,
     "hand_cgso_p": 3e-15, "hand_cgso_n": 1e-15, "hand_cgg_p": 75e-15, "hand_cgg_n": 20e-15,
+    **OP, **SWITCHES,
 }
 BOUNDS = {"gain": handcheck.GAIN_BOUND, "UGF": handcheck.UGF_BOUND, "gate capacitance": handcheck.GATE_BOUND}
 
 
-def figures(gain=1.0, ugf=0.95, gate=1.1):
+def figures(gain=1.0, ugf=1.0, gate=1.1):
     """An operating point with its AC figures at the given ratios to the hand figures."""
     estimate = handcheck.hand(OPERATING_POINT, LOAD_F)
     return dict(OPERATING_POINT,
                 gain_inv2=estimate["gain_db"] + 20 * math.log10(gain),
-                ugf_inv2=estimate["ugf_mhz"] * ugf * 1e6,
+                ugf_inv2=settle.open_loop_ugf(OPERATING_POINT, LOAD_F) * ugf,
                 gate_ac=95e-15 * gate)
 
 
@@ -87,6 +92,32 @@ def test_missing_or_garbled_figure_fails(name, value):
         handcheck.compare(values, LOAD_F)
 
 
+def test_model_ugf_against_the_amp_bench_by_hand():
+    # With the switches shorted, INV1's gate on VCM and its drain on VB, the model must come near the
+    # single pole of INV2's gm into the load and its own output capacitance, and the switches slow it.
+    shorted = dict(OPERATING_POINT, **{name: 1.0 for name in SWITCHES})
+    pole = handcheck.hand(OPERATING_POINT, LOAD_F)["ugf_mhz"] * 1e6
+    assert settle.open_loop_ugf(shorted, LOAD_F) == pytest.approx(pole, rel=0.25)
+    assert settle.open_loop_ugf(OPERATING_POINT, LOAD_F) < settle.open_loop_ugf(shorted, LOAD_F)
+
+
+@pytest.mark.parametrize("name, value", [("settle_r1on_gds", None), ("settle_r1ip_gds", float("nan")),
+                                         ("settle_leg_gm_p", "high")])
+def test_missing_or_garbled_model_figure_fails(name, value):
+    values = figures()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(ValueError, match=f"figure {name} is (missing|garbled)"):
+        handcheck.compare(values, LOAD_F)
+
+
+def test_switch_that_does_not_conduct_fails():
+    with pytest.raises(handcheck.HandCheckError, match="role switch r1i conducts"):
+        handcheck.compare(dict(figures(), settle_r1in_gds=0.0, settle_r1ip_gds=0.0), LOAD_F)
+
+
 def test_zero_gate_capacitance_fails():
     with pytest.raises(handcheck.HandCheckError, match="cgg"):
         handcheck.compare(dict(figures(), hand_cgg_p=0.0, hand_cgg_n=0.0), LOAD_F)
@@ -96,8 +127,8 @@ def test_line_names_bound_and_verdict():
     comparisons = handcheck.compare(figures(ugf=0.5), LOAD_F)
     lines = [comparison.line() for comparison in comparisons]
     assert lines[0].startswith("gain: ") and lines[0].endswith(", bound 0.99 to 1.01, pass")
-    assert lines[1].startswith("UGF: ") and lines[1].endswith(", bound 0.90 to 1.01, FAIL")
-    assert handcheck.verdict([comparisons[1]]) == "UGF ratio 0.500 is outside 0.90 to 1.01"
+    assert lines[1].startswith("UGF: ") and lines[1].endswith(", bound 0.97 to 1.03, FAIL")
+    assert handcheck.verdict([comparisons[1]]) == "UGF ratio 0.500 is outside 0.97 to 1.03"
 
 
 # the step's exit
@@ -107,7 +138,7 @@ def test_step_fails_with_one_line(monkeypatch, capsys):
                if not comparison.passed]
     monkeypatch.setattr(handcheck, "hand_check", lambda run=None: outside)
     assert cli.main(["hand-check"]) == 1
-    assert capsys.readouterr().err == "arctrim hand-check: UGF ratio 0.450 is outside 0.90 to 1.01\n"
+    assert capsys.readouterr().err == "arctrim hand-check: UGF ratio 0.450 is outside 0.97 to 1.03\n"
 
 
 def test_step_fails_on_a_garbled_figure(monkeypatch, capsys):
@@ -167,5 +198,5 @@ def test_second_load_fails_the_ugf_bound(tmp_path):
     assert text.count(load + "\n") == 1
     text = handcheck.probe_deck(text.replace(load + "\n", f"{load}\n{load.replace('CLb', 'CLb2')}\n"), sizing)
     cell = netlist.render_cell("sbamp", sizing, "numbers")
-    values = handcheck.measure(text, cell, limits.corner("tt_27"), tmp_path)
+    values = handcheck.measure(text, cell, limits.corner("tt_27"), tmp_path, handcheck.model_figures(sizing))
     assert verdicts(values, inputs.amplifier.load_f) == {"gain": True, "UGF": False, "gate capacitance": True}
