@@ -35,7 +35,7 @@ INV2 = {key: value for key, value in OPERATING_POINT.items() if key in settle.IN
 CAPACITORS = {"c11": 18.49e-15, "cref": 9.245e-15, "c12": 184.9e-15, "c21": 73.96e-15}
 
 # the amp bench's code at tt_27, which the settle bench must pick too
-CODE = 102
+CODE = 136
 
 # the least and greatest fitted over hand tau of the schematic, run hand-2026-12-23-0246 of arctrim hand
 MEASURED = (0.970, 1.015)
