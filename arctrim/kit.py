@@ -6,6 +6,9 @@ from pathlib import Path
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# sections of typical transistors with both passives at one end, for a deck whose figure is a passive's
+PASSIVES = {"low": "ll", "high": "hh"}
+
 # transistors a sizing may name, without the sky130_fd_pr__ prefix, with the least W and L in um
 # that the models bin and the layout generators draw
 DEVICES = {
@@ -64,3 +67,10 @@ def model_lines(corner, kit="sky130", seed=None):
         lines.append(f".option seed={seed}")
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return lines
+
+
+def passive_lines(level, temp, vdd, kit="sky130"):
+    """Model lines of a resistor and capacitor corner, with typical transistors."""
+    if level not in PASSIVES:
+        raise KitError(f"unknown passive corner {level!r} for kit {kit}, one of {' '.join(PASSIVES)}")
+    return [f".lib {library(kit)} {PASSIVES[level]}", f".temp {temp:g}", f".param vdd={vdd:g}"]

@@ -81,3 +81,22 @@ def test_kit_has_every_section_the_corners_use():
     for corner in limits.corners:
         assert kit.section(corner.process) in sections
         assert kit.section(corner.process, mismatch=True) in sections
+
+
+def test_passive_corner_lines(pdk):
+    assert kit.passive_lines("high", 27, 1.8) == [
+        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice hh",
+        ".temp 27",
+        ".param vdd=1.8",
+    ]
+
+
+def test_unknown_passive_corner_fails(pdk):
+    with pytest.raises(kit.KitError, match="unknown passive corner 'typical'"):
+        kit.passive_lines("typical", 27, 1.8)
+
+
+def test_kit_has_both_passive_sections():
+    path = kit.library()
+    sections = set(re.findall(r"^\.lib (\w+)\s*$", Path(path).read_text(), re.M))
+    assert set(kit.PASSIVES.values()) <= sections
