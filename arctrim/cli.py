@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep, variant
+from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, rest, spec, start, study, sweep, variant
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -118,6 +118,13 @@ def step_start(arguments):
         return 1
 
 
+def step_rest_current(arguments):
+    _, _, misses = rest.rest_current(run=arguments.run)
+    if misses:
+        print(f"arctrim rest-current: {rest.verdict(misses)}", file=sys.stderr)
+        return 1
+
+
 def step_pending(name):
     def step(arguments):
         reason, row = PENDING[name]
@@ -144,11 +151,13 @@ STEPS = {
     "gmid-fixture": (step_gmid_fixture, f"sweep the small gm/ID table of the tests into {gmid.FIXTURE}", True),
     "gmid-check": (step_gmid_check, "set the gm/ID tables against direct operating points at tt_27", True),
     "start": (step_start, "estimate sbamp from the gm/ID tables at three corners against the amp bench", True),
+    "rest-current": (step_rest_current, "tabulate the ladder's, drivers' and comparator's current at every corner",
+                     True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),
     **{name: (step_pending(name), f"not built yet ({row})", False) for name, (_, row) in PENDING.items()},
 }
 
-ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, handcheck.HandCheckError, jinja2.TemplateError,
+ERRORS = (ValueError, KeyError, SimulationError, draw.DrawError, handcheck.HandCheckError, rest.RestError, jinja2.TemplateError,
           BrokenProcessPool)
 
 

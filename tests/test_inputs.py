@@ -23,6 +23,7 @@ STEPS = {
     "trim-study": [],
     "bench-trim": [],
     "bench-accuracy": [],
+    "rest-current": [],
     "variant": ["p-lvt-p30-n20-2-1"],
 }
 
