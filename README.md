@@ -102,6 +102,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
 | `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 2.1 min on 3 cores, of which each of the 15 swing decks takes 11 to 33 s, and 4.4 min on 3 cores with `--extracted --candidate p-lvt-p30-n20-2-1` |
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s, 21 s on 2 cores |
+| `rest-current` | prints the current of the ladder, the clock and switch drivers and the comparator at every corner and at the resistor's low and high corners, with the ladder's V/R by hand at tt 27 C and a driver pair's transient against C V f, and exits non-zero where either leaves its bound (see `doc/budget.md`) | 2.6 min on 2 cores |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
 

@@ -98,6 +98,110 @@ runners needs it.
 | ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-23-0246 |
 | ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-23-0246 |
 
+## Current of the rest of the modulator
+
+`python3 -m arctrim rest-current` estimates what the modulator draws from VDD besides sbamp, part by
+part, at the 15 corners and at the resistor's low and high corners (sections ll and hh of the
+combined library, typical transistors, 27 C). The figures below are from run
+rest-current-2026-12-23-0442, at fs = 20 MHz and the committed sizing. The loads that it counts are
+listed in `templates/rest/parts.toml`, so a changed ladder current, switch count or comparator is a
+rerun away.
+
+| corner | ladder uA | drivers uA | comparator uA | rest uA | driver pair, transient / C V f |
+|---|---|---|---|---|---|
+| tt_m40 | 2.502 | 2.636 | 0.653 | 5.792 | 0.860 |
+| tt_27 | 2.501 | 2.714 | 0.678 | 5.893 | 0.853 |
+| tt_85 | 2.504 | 2.788 | 0.698 | 5.990 | 0.878 |
+| ss_m40 | 2.502 | 2.556 | 0.636 | 5.694 | 0.875 |
+| ss_27 | 2.501 | 2.634 | 0.662 | 5.797 | 0.858 |
+| ss_85 | 2.504 | 2.703 | 0.683 | 5.889 | 0.857 |
+| ff_m40 | 2.502 | 2.719 | 0.669 | 5.890 | 0.849 |
+| ff_27 | 2.501 | 2.801 | 0.693 | 5.996 | 0.862 |
+| ff_85 | 2.504 | 2.875 | 0.712 | 6.090 | 1.015 |
+| sf_m40 | 2.502 | 2.624 | 0.641 | 5.767 | 0.856 |
+| sf_27 | 2.501 | 2.694 | 0.665 | 5.860 | 0.846 |
+| sf_85 | 2.504 | 2.756 | 0.684 | 5.944 | 0.856 |
+| fs_m40 | 2.502 | 2.657 | 0.666 | 5.825 | 0.856 |
+| fs_27 | 2.501 | 2.738 | 0.689 | 5.928 | 0.857 |
+| fs_85 | 2.504 | 2.818 | 0.709 | 6.031 | 0.958 |
+| res_low_27 | 2.941 | 2.714 | 0.678 | 6.333 | 0.853 |
+| res_high_27 | 2.176 | 2.714 | 0.678 | 5.567 | 0.853 |
+
+| part | least over the 15 corners | greatest over the 15 corners | resistor corners |
+|---|---|---|---|
+| ladder | 2.501 uA (tt_27) | 2.504 uA (tt_85) | 2.176 uA (high) to 2.941 uA (low) |
+| drivers | 2.556 uA (ss_m40) | 2.875 uA (ff_85) | as tt_27 |
+| comparator | 0.636 uA (ss_m40) | 0.712 uA (ff_85) | as tt_27 |
+| rest | 5.694 uA (ss_m40) | 6.090 uA (ff_85) | 5.567 to 6.333 uA |
+
+So the rest draws about 5.7 to 6.1 uA at the corners, and up to 6.3 uA with the resistor low,
+against the 8 uA that `specs/idsm.toml` sets aside for it. The drivers take almost half of it.
+
+### Ladder
+
+The ladder is drawn in `res_xhigh_po` at 0.35 um, the narrowest width of the kit's generator, as 50
+equal units, the least count that puts VREFP, VCM and VREFN of [bias] on joints (0.58, 0.38 and
+0.18 of the string). The unit's length follows from a sheet run at tt 27 C, two resistors of 10 and
+50 um at 0.1 V, which gives 7375.9 Ohm per um of length (2582 Ohm a drawn square, against the
+kit's nominal 2000, because the body is narrower than drawn) and -213.2 Ohm a unit for its ends
+(the heads less the length that the body loses). For [ladder] current_ua = 2.5 the units are
+1.9812 um long, above the generator's least length of 0.5 um.
+
+The hand calculation at tt 27 C is V/R = 1.8 V / 720.0 kOhm = 2.5000 uA, and the string draws
+2.5011 uA, a ratio of 1.0004 against a bound of 1% (the step fails outside it). The resistor's
+corners move it by +17.6% and -13.0%. The ss and ff sections do not move it.
+
+The temperature coefficient read from the tt runs is -5.7 ppm/K, which is the heads' alone. Note
+that the kit's model text gives the body tc1 = -2.47e-3 /K, but its value is an expression in the
+body's own voltage, and ngspice then ignores the model's coefficients (a plain resistor with the
+same model card moves by 17% from 27 to 85 C, the kit's body by nothing). The simulated ladder is
+therefore flat over temperature. Were the model's coefficients real, the ladder would draw about
+15% less at -40 C and 16% more at 85 C than at 25 C, so the hot corners would gain about 0.4 uA.
+
+### Clock and switch drivers
+
+The drivers' figure is C V f at fs, with every load's charge taken from the kit's devices at each
+corner. An AC run at 19 bias points from 0 to VDD gives each terminal's capacitance, and its mean
+over the swing times VDD is the charge of one swing. The switch gates see their source and drain at
+VCM, and a logic device's drain swings against its gate, so each gate-drain overlap is counted
+twice on both of its nodes. At tt 27 C, in fF:
+
+| terminal | devices | charge of one swing over VDD |
+|---|---|---|
+| switch nfet gate | 0.42 / 0.15 | 0.391 |
+| switch pfet gate | 0.84 / 0.15 | 0.507 |
+| logic nfet gate | 0.42 / 0.15 | 0.631 |
+| logic pfet gate | 0.84 / 0.15 | 0.979 |
+| logic nfet drain | 0.42 / 0.15 | 0.407 |
+| logic pfet drain | 0.84 / 0.15 | 0.580 |
+
+Until part 2 draws the phase table, the switches are counted from the loop as `doc/study.md`
+describes it (The loop and its capacitors). Per period, 20 transmission gates close in phi1 or
+phi2: C11's sampling and transfer switches (4), the reference capacitor's precharge (2), C12's
+and C22's connections to their inverters (4), C21's sampling and transfer switches (4), S1 and S2
+(2), and sbamp's four role switches. The role switches are inside sbamp, but their gates are
+driven through PHI1, PHI1B, PHI2 and PHI2B from outside, so their charge is not in sbamp's I(VDDA).
+The reference capacitor's four switches with the bit close half as often, and the two reset
+switches once a conversion. The phase drivers, the reference switches' gating and the clock
+generator (two cross-coupled NOR2 with two delay inverters each) are minimum gates. In all, 75.4 fF
+rises each period at tt 27 C, of which the clock generator's nodes are 34 fF.
+
+The check is a transient of one driver pair (two minimum inverters giving EN and ENB to one
+transmission gate, fed at fs by an inverter on another supply), whose mean supply current over two
+periods is compared with C V f at every corner. The pair draws 0.85 to 0.88 of C V f, because the
+input swings before the output, and part of the overlap charge that C V f counts twice returns to
+the supply. At ff 85 C and fs 85 C leakage, which C V f leaves out, lifts the ratio to 1.015 and
+0.958. The step fails outside 0.80 to 1.10. C V f is therefore about 15% high for the dynamic
+charge, and it leaves out the leakage of the modulator's logic at the hot fast corners.
+
+### Comparator
+
+The comparator is not drawn yet (part 2), so its figure is an estimate: a StrongARM latch of
+minimum devices with an SR latch of two NAND2 and a DOUT buffer, counted with the same terminal
+charges. Its strobe, inner nodes, tail and one output swing every period and the SR latch when the
+decision changes, which is taken as every other period. That gives 18.8 fF a period and 0.64 to
+0.71 uA.
+
 ## Derived numbers
 
 `python3 -m arctrim derived` computes these from `specs/idsm.toml` and the locked rows
