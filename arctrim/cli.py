@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, rest, spec, start, study, sweep, variant
+from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, rest, spec, start, study, sweep, variant, window
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -125,6 +125,13 @@ def step_rest_current(arguments):
         return 1
 
 
+def step_window(arguments):
+    misses = window.window(run=arguments.run)
+    if misses:
+        print(f"arctrim window: {'; '.join(misses)}", file=sys.stderr)
+        return 1
+
+
 def step_pending(name):
     def step(arguments):
         reason, row = PENDING[name]
@@ -151,6 +158,8 @@ STEPS = {
     "gmid-fixture": (step_gmid_fixture, f"sweep the small gm/ID table of the tests into {gmid.FIXTURE}", True),
     "gmid-check": (step_gmid_check, "set the gm/ID tables against direct operating points at tt_27", True),
     "start": (step_start, "estimate sbamp from the gm/ID tables at three corners against the amp bench", True),
+    "window": (step_window, "add sbamp's held current from make signoff to the rest's at every corner, against "
+                            "supply_current", True),
     "rest-current": (step_rest_current, "tabulate the ladder's, drivers' and comparator's current at every corner",
                      True),
     "variant": (step_variant, "draw, extract and judge sizing variants of design/variants/ into doc/variants/", True),

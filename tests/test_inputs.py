@@ -24,6 +24,7 @@ STEPS = {
     "bench-trim": [],
     "bench-accuracy": [],
     "rest-current": [],
+    "window": [],
     "variant": ["p-lvt-p30-n20-2-1"],
 }
 
