@@ -1,36 +1,35 @@
 # Crossings of sbamp
 
 The amp bench ran once outside CI at each crossing of the specification's ranges, on the
-extracted `sbamp` (`make crossings`, run on 2026-12-22 at 20:04, which calls `signoff sim
-signoff/crossings.toml amp --corner NAME --out build/crossings/NAME` for each corner of
-`signoff/crossings.toml`, exits non-zero where a binding row is missed and names the crossings that
-missed). As at every
-corner, the code is searched at 27 C and 1.8 V for the crossing's process and then held at the
-crossing's temperature and supply. Gain and UGF are the lower of the two roles.
+extracted `sbamp` with the lvt inverters (`make crossings`, run on 2026-12-23 at 05:05, which calls
+`signoff sim signoff/crossings.toml amp --corner NAME --out build/crossings/NAME` for each corner
+of `signoff/crossings.toml`, exits non-zero where a binding row is missed and names the crossings
+that missed). As at every corner, the code is searched at 27 C and 1.8 V for the crossing's
+process and then held at the crossing's temperature and supply. Gain and UGF are the lower of the
+two roles.
 
 | crossing | process, temperature, supply, passives | code (MP, MN) | I(VDDA) | gain | UGF | rows |
 |---|---|---|---|---|---|---|
-| slow and cold, low supply | ss, -40 C, 1.62 V, high | 12, 13 | 1.06 uA | 43.6 dB | 53.6 MHz | amp_ugf missed |
-| fast and hot, low supply | ff, 85 C, 1.62 V, low | 2, 3 | 5.95 uA | 41.7 dB | 196 MHz | met |
-| fast and hot, high supply | ff, 85 C, 1.98 V, low | 2, 3 | 15.24 uA | 42.0 dB | 474 MHz | met |
-| slow transistors, fast passives | ss, 27 C, 1.8 V, low | 12, 13 | 8.05 uA | 43.3 dB | 317 MHz | met |
-| fast transistors, slow passives | ff, 27 C, 1.8 V, high | 2, 3 | 7.98 uA | 42.5 dB | 302 MHz | met |
+| slow and cold, low supply | ss, -40 C, 1.62 V, high | 12, 13 | 2.99 uA | 44.0 dB | 118.0 MHz | amp_ugf missed |
+| fast and hot, low supply | ff, 85 C, 1.62 V, low | 5, 6 | 5.67 uA | 43.0 dB | 139.9 MHz | amp_ugf missed |
+| fast and hot, high supply | ff, 85 C, 1.98 V, low | 5, 6 | 12.00 uA | 42.8 dB | 236.8 MHz | met |
+| slow transistors, fast passives | ss, 27 C, 1.8 V, low | 12, 13 | 7.97 uA | 44.1 dB | 209.4 MHz | met |
+| fast transistors, slow passives | ff, 27 C, 1.8 V, high | 5, 6 | 8.00 uA | 43.6 dB | 201.1 MHz | met |
 
 The passives do not reach `sbamp`, which has no resistor or capacitor, so the last two crossings
 differ from ss_27 and ff_27 only through the extraction.
 
-## The miss at slow and cold, low supply
+## The misses at low supply
 
-At ss -40 C and 1.62 V the held code leaves 1.06 uA in the amplifier and the UGF at 53.6 MHz. The
-regular-Vt inverters and the legs need more headroom than 1.62 V leaves at -40 C, and the code
-cannot follow, because it was set at 27 C and 1.8 V. The cell is not mended for it in this
-release. The schematic attempts in `doc/study.md` (run trim-study-2026-12-23-0310) show that lvt
-inverters at L = 1.5 um bring the UGF there to 149 MHz, with 39.3 to 39.8 dB of gain at 1.8 V, and
-at L = 2 um to 169 MHz with 41.3 dB at that point, at the cost of two to three times the gate
-capacitance. The miss stands in `signoff/pending` as `arctrim:crossing:ss_m40_1v62`, with the
-stretch row amp_ugf_supply, and the crossing is not kept as a corner of `signoff/idsm.toml` until it
-is met.
+At 1.62 V both crossings miss the amp_ugf row. At ss -40 C the held code leaves 2.99 uA and
+118.0 MHz, against 1.06 uA and 53.6 MHz for the regular-Vt inverters committed before the
+current window (`doc/study.md`). At ff 85 C the lvt inverters give 139.9 MHz, where the regular-Vt
+ones gave 196 MHz, because their UGF follows the current and the held current falls to 5.67 uA.
+The code cannot follow the supply, because it was set at 27 C and 1.8 V. The cell is not mended
+for it in this release. Both misses stand in `signoff/pending` (`arctrim:crossing:ss_m40_1v62` and
+`arctrim:crossing:ff_85_1v62`), with the stretch row amp_ugf_supply, and neither crossing is kept
+as a corner of `signoff/idsm.toml` until it is met.
 
 The high-supply crossing shows the other side of the same sensitivity. At ff 85 C and 1.98 V the
-amplifier draws 15.2 uA, which leaves under 5 uA for the rest of the modulator in the stretch row
-supply_current_supply.
+amplifier draws 12.0 uA, against 8.5 uA at 1.8 V, which leaves the rest of the modulator 8 uA
+in the stretch row supply_current_supply.

@@ -23,16 +23,20 @@ in phi2 the roles swap.
 
 | device | kit device | W/L (um) | count |
 |---|---|---|---|
-| INV1, INV2 pfet | pfet_01v8 | 5/0.5 | 8 fingers |
-| INV1, INV2 nfet | nfet_01v8 | 3/0.5 | 3 fingers |
-| MP unit | pfet_01v8_lvt | 1/8 | 9 base units, plus 1, 2, 4 and 8 switched |
-| MN unit | nfet_01v8_lvt | 1/8 | 9 base units, plus 1, 2, 4 and 8 switched |
+| INV1, INV2 pfet | pfet_01v8_lvt | 5/3 | 2 fingers |
+| INV1, INV2 nfet | nfet_01v8_lvt | 3/2 | 1 finger |
+| MP unit | pfet_01v8_lvt | 1/8 | 2 base units, plus 1, 2, 4 and 8 switched |
+| MN unit | nfet_01v8_lvt | 1/8 | 2 base units, plus 1, 2, 4 and 8 switched |
 | role switches and trim selectors | nfet_01v8, pfet_01v8 | 0.42/0.15 and 0.84/0.15 | transmission gates |
 | trim inverters and tie-offs | nfet_01v8, pfet_01v8 | 0.42/0.15 and 0.84/0.15 | one inverter a bit, on VDDA |
 
 An enabled segment's gate joins VB through a transmission gate. A disabled one's gate is tied to
 its rail (VDDA for an MP segment, VSS for an MN segment) by a small device, so it is off. The
 binary ratios come from `m` on the kit's device, never from `m=` on a subcircuit.
+
+The inverters are of lvt devices since the supply-current window below. The sections up to it
+tell how the regular-Vt sizing before it was reached, which stays as the variant
+`regular-inverters`.
 
 ## What changed from the trim probe, and why
 
@@ -93,12 +97,59 @@ Inverters of lvt devices at L = 2 um (8 and 3 fingers, leg base 2) follow temper
 far less. Drawn and extracted (run variant-lvt-2um-2026-12-22-2003, `doc/variants/lvt-2um.md`),
 they give 41.2 to 42.4 dB, 232.4 to 268.7 MHz and 6.56 to 8.99 uA with the code held over the
 15 corners, and 122.0 MHz at sf -40 C and 1.62 V, in 1356.4 um2. The cost is the gate
-capacitance, 295 fF at tt 27 C against 95 fF (run trim-study-2026-12-23-0310). That load lowers the
-integrators' feedback factor, which the open-loop AC bench does not see, so the choice belongs to
-part 1, where the capacitor budget and the required UGF are set with the amplifier's input
-capacitance. Until then the regular-Vt inverters stay, because their held current spread is the
-one figure that threatens a binding
-row (see Trim range below), and that row is not measured yet.
+capacitance, 295 fF at tt 27 C against 95 fF (run trim-study-2026-12-23-0310), which lowers the
+integrators' feedback factor. The supply-current window below takes up an lvt amplifier with
+far less gate.
+
+## The supply-current window
+
+The trim is set at 27 C and 1.8 V and held (design review R1), and the supply_current row asks
+12 to 20 uA for the whole modulator at every corner. We aim for 0.5 uA of room to each end, which
+leaves 7 uA for the spread of the amplifier and of the rest together. With the code held, the
+regular-Vt sbamp drew 3.61 uA at sf -40 C and 10.89 uA at sf 85 C on the extracted cell (run
+variant-chosen-2026-12-22-2002), a spread of 7.3 uA, because its inverters and legs share a
+headroom of VDD less both thresholds, and both move with temperature. So no rest of the
+modulator could close the window around it.
+
+The rest of the modulator draws 3.2 to 3.6 uA besides the ladder at the 15 corners (drivers and
+comparator, `doc/budget.md`), and the ladder does not move with temperature there. We weighed
+these candidates, each a committed variant run through `python3 -m arctrim variant NAME`:
+
+| candidate | held I(VDDA), extracted | least gain | least UGF, extracted | least UGF at 1.62 V | INV2 gate at tt 27 C | run |
+|---|---|---|---|---|---|---|
+| regular-inverters, 8 uA | 3.61 to 10.89 uA | 41.9 dB | 178.0 MHz (sf -40 C) | 36.4 MHz | 100.3 fF | variant-chosen-2026-12-22-2002 |
+| regular-7ua, the same trimmed to 7 uA | 3.26 to 9.52 uA | 41.9 dB | 156.9 MHz (sf -40 C) | 34.1 MHz | | variant-regular-7ua-2026-12-23-0429 |
+| p-lvt-p30-n20-2-1, lvt pfets 2 of 5/3 um, an nfet of 3/2 um, leg base 2 | 6.67 to 8.91 uA | 42.6 dB | 178.2 MHz (fs 85 C) | 115.8 MHz | 165.0 fF | variant-p-lvt-p30-n20-2-1-2026-12-23-0428 |
+| lvt-w2-p30-n20, the same with pfets of 2/3 and an nfet of 1/2 um | trim reaches 6.6 uA at most | 39.2 dB | 92.4 MHz (ss 85 C), schematic | | | `python3 -m arctrim variant lvt-w2-p30-n20`, exit 1 |
+| lvt-w2-p30-n20-base5, the same with a leg base of 5 | trim reaches 4.5 uA at most | 39.1 dB | 94.7 MHz (ss 85 C), schematic | | | `python3 -m arctrim variant lvt-w2-p30-n20-base5`, exit 1 |
+
+The regular-Vt sbamp at 7 uA would need the rest within 9.24 to 9.98 uA at sf -40 C and
+sf 85 C, which a ladder of 6.0 to 6.5 uA gives at the 15 corners. That leaves 0.3 uA beside the
+aim, which the ladder's resistor corners (-13% and +18%) take many times over at the crossings,
+and its UGF keeps only 4.6% over the amp_ugf row. Narrower lvt fingers cut the gate further, but
+they need more gate overdrive, so the trim can no longer reach 8 uA and the UGF falls far under
+the row. We took p-lvt-p30-n20-2-1 at the 8 uA trim target of `specs/idsm.toml`, with the ladder
+at 5 uA. `python3 -m arctrim window` adds the rest to the held current of the sign-off's own amp
+runs, and gives 14.86 uA (ss -40 C) to 17.37 uA (sf 85 C), at least 2.63 uA from either end
+(`doc/budget.md`).
+
+What the lvt amplifier costs the integrators comes from `python3 -m arctrim hand --extracted
+--run hand-window-1`, which passed every judged figure:
+
+- INV2's gate is 165.0 fF at tt 27 C, so the committed capacitors need 39 dB for the yield, and
+  the amplifier's least gain is 42.6 dB (fs 85 C).
+- The least swing room is 38 mV above the rest level at fs 85 C, against the 30 mV aim, with the
+  second integrator's larger excursion below the rest level as committed. C12 halved now leaves
+  the gain range at eight corners, by up to 103 mV, so it can show in the conversion itself
+  (design review D4).
+- The fit of the settle deck meets the hand model at 0.991 to 1.035 on the schematic. The output
+  settles more slowly than with the regular-Vt inverters (fast tau 6.05 to 8.24 ns, and a VB tail
+  of 14 to 21 ns whose share is 25% at tt 27 C and up to 115% at ff 85 C). What matters is the
+  difference between the rising and the falling step, which now costs up to 0.50 LSB (sf -40 C,
+  schematic) against 0.31 LSB before. That is half of the conversion_error row's 1 LSB, so the
+  conv bench of part 3 must show the total inside the row.
+- The hand check's UGF needed INV1's role switches in its model, because with 164 fF of gate on
+  INV1 their resistance puts a pole near the UGF (see Hand check below).
 
 ## Trim range
 
@@ -144,57 +195,60 @@ the Python twin in `arctrim/trim.py`.
 `python3 -m arctrim hand-check` sets up the amp bench at tt 27 C with the code that the search
 picks and compares three figures of the amplifying inverter (INV2, phi1 high) with simulation.
 Each ratio of simulation to hand figure has a bound, and the step exits non-zero with one line
-naming any figure outside its bound. In run hand-check-2026-12-23-0308 the operating point gives gm = 153 uS
-in total and gds = 1.09 uS on the schematic.
+naming any figure outside its bound. In run hand-check-2026-12-23-0505 the operating point gives
+gm = 83.8 uS in total and gds = 0.534 uS on the schematic.
 
 | figure | hand or operating point | simulation | ratio | bound |
 |---|---|---|---|---|
-| DC gain, (gmn + gmp)/(gdsn + gdsp), against the AC at 1 kHz | 42.95 dB | 42.95 dB | 1.000 in V/V | 0.99 to 1.01 |
-| UGF, gm / 2 pi C with the 45 fF load alone | 541 MHz | 411 MHz | 0.76 | none |
-| UGF, with the drain junctions and gate-drain overlaps (12.2 fF) added to the load | 426 MHz | 411 MHz | 0.965 | 0.90 to 1.01 |
-| gate capacitance of INV2, op parameter cgg against the gate current in AC at the same bias | 95.1 fF | 105.4 fF | 1.108 | 1.00 to 1.20 |
+| DC gain, (gmn + gmp)/(gdsn + gdsp), against the AC at 1 kHz | 43.91 dB | 43.91 dB | 0.999 in V/V | 0.99 to 1.01 |
+| UGF, gm / 2 pi C with the 45 fF load alone | 296 MHz | 218 MHz | 0.74 | none |
+| UGF, with the drain junctions and gate-drain overlaps (2.7 fF) added to the load | 280 MHz | 218 MHz | 0.78 | none |
+| UGF of the small-signal model with VSP, VSN, VB and INV1's role switches | 217 MHz | 218 MHz | 1.004 | 0.97 to 1.03 |
+| gate capacitance of INV2, op parameter cgg against the gate current in AC at the same bias | 164.0 fF | 165.9 fF | 1.011 | 1.00 to 1.20 |
 
 The bounds follow from what each hand figure leaves out.
 
 - **Gain.** At 1 kHz the AC and the operating point linearise INV2 at the same point, and apart
   from the off role switches nothing else loads OUT2, so the two gains agree to the third decimal.
   We allow 1%.
-- **UGF.** The hand figure takes VSP and VSN as still. At the UGF the output current returns
-  through them, so they move and take some of the drive, and the AC lands 3.5% under the hand
-  figure. This loss grows with the output current and so with the load. A second 45 fF load on
-  OUT2 brings the AC to 192 MHz and the ratio to 0.452 (the second-load case in
-  `tests/test_handcheck.py`), where gm over the doubled load and the drain junctions gives 238 MHz.
-  The lower bound of 0.90 leaves room for that loss at other sizings. The only effect that speeds
-  the AC is feed-forward through the gate-drain overlaps, which is well under 1%, so the upper
-  bound is 1.01 and a hand figure with too much capacitance fails.
+- **UGF.** The model (`open_loop_gain` in `arctrim/settle.py`) drives IN2 and leaves OUT2, VSP,
+  VSN, VB, IN1 and OUT1 free, with every device's conductances and charges from the operating
+  point and INV1's role switches as the conductances that the op gives them. The switches are what
+  the single pole of INV2 missed. INV1 sets the bias through a minimum transmission gate from IN1
+  to VCM and another from OUT1 to VB, and with 164 fF of gate on INV1 their resistance puts a pole
+  near the UGF, which takes a quarter of the drive. With the regular-Vt inverters of 95 fF the
+  single pole had landed within 3.5%. A second 45 fF load on OUT2 brings the AC to 94 MHz and the
+  ratio to 0.433 (the second-load case in `tests/test_handcheck.py`), while the model with the
+  doubled load gives 92.5 MHz, so the model follows the load as well. Leaving the switches out
+  fails the bound, and so does a factor of 2.
 - **Gate capacitance.** cgg is the intrinsic gate capacitance. The gate current in AC also
-  carries the gate-source and gate-drain overlaps, 10.3 fF here, which is the whole gap
-  (95.1 + 10.3 = 105.4 fF). The AC must therefore read above cgg, and we allow the overlaps up to
-  a fifth of cgg.
+  carries the gate-source and gate-drain overlaps, 1.9 fF here, which is the whole gap. The AC must
+  therefore read above cgg, and we allow the overlaps up to a fifth of cgg.
 
-A factor of 2 in any figure fails its bound. The extracted cell adds the wiring and the couplings
-of OUT to VSP and IN (about 10 fF an output), which brings the AC to 307 MHz at tt 27 C on the
-extracted netlist (run variant-chosen-2026-12-22-2002). The hand check runs on the schematic only.
-The gate capacitance that `doc/trim-study.md` quotes for each variant is the operating point's
-cgg, so those figures compare variants but understate the load by the overlaps, a tenth here.
+The extracted cell adds the wiring and the couplings of OUT to VSP and IN, which brings the AC to
+199.2 MHz at tt 27 C on the extracted netlist (run variant-chosen-2026-12-23-0504). The hand check
+runs on the schematic only. The gate capacitance that `doc/trim-study.md` quotes for each variant
+is the operating point's cgg, so those figures compare variants but understate the load by the
+overlaps.
 
 ## Low supply
 
-The stretch rows at 1.62 V are not met. The amplifier stack needs Vtn + |Vtp| of the regular-Vt
-inverters plus the drop across the legs, and with the 27 C code held the extracted UGF falls to
-36.4 MHz at sf -40 C (run variant-chosen-2026-12-22-2002) and 53.6 MHz at ss -40 C at the
-crossing of `doc/crossings.md`. Three attempts are recorded, each from `doc/trim-study.md` (run
+The stretch rows at 1.62 V are not met. The amplifier stack needs Vtn + |Vtp| of the inverters
+plus the drop across the legs, and with the 27 C code held the extracted UGF of the lvt sbamp
+falls to 115.8 MHz at fs -40 C (run variant-chosen-2026-12-23-0504), and to 118.0 and 139.9 MHz
+at the crossings of `doc/crossings.md` (ss -40 C and ff 85 C). The regular-Vt inverters before it
+gave 36.4 MHz at sf -40 C. The attempts are recorded from `doc/trim-study.md` (run
 trim-study-2026-12-23-0310, at the study's points) and, where drawn, from `doc/variants/`.
 
 | attempt | worst UGF at 1.62 V | gain at 1.8 V | why it was not kept |
 |---|---|---|---|
-| regular-Vt inverters, VCM 0.38 VDD (chosen) | 55 MHz schematic at fs -40 C; 47.4 MHz schematic and 36.4 MHz extracted at sf -40 C (variant chosen) | 41.9 to 43.9 dB | best input capacitance and gain margin |
+| lvt inverters, pfets 2 of 5/3 um and an nfet of 3/2 um (committed) | 124.1 MHz schematic and 115.8 MHz extracted at fs -40 C (variant chosen) | 42.6 to 44.3 dB | kept for the supply-current window |
+| regular-Vt inverters, VCM 0.38 VDD (regular-inverters) | 55 MHz schematic at fs -40 C; 47.4 MHz schematic and 36.4 MHz extracted at sf -40 C (run variant-chosen-2026-12-22-2002) | 41.9 to 43.9 dB | a held current spread of 7.3 uA |
 | lvt pfet inverters at L = 1 um (lvt-pfet-1um) | 65 MHz schematic | 36.6 to 37.7 dB | misses the gain row |
 | lvt inverters at L = 1.5 um (lvt-1v5um) | 149 MHz schematic at ss -40 C | 39.3 to 39.8 dB | keeps the gain row by 1.3 dB, with 207 fF of gate capacitance |
-| lvt inverters at L = 2 um (lvt-2um) | 169 MHz schematic at ss -40 C; 156.0 MHz schematic and 122.0 MHz extracted at sf -40 C (variant lvt-2um) | 41.2 to 42.4 dB | three times the gate capacitance, for part 1 to weigh |
+| lvt inverters at L = 2 um (lvt-2um) | 169 MHz schematic at ss -40 C; 156.0 MHz schematic and 122.0 MHz extracted at sf -40 C (variant lvt-2um) | 41.2 to 42.4 dB | 295 fF of gate capacitance |
 
-This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1.62 V
-(`doc/crossings.md`).
+This miss stays in `signoff/pending`, and so do the crossings at 1.62 V (`doc/crossings.md`).
 
 ## gm/ID tables
 
