@@ -89,53 +89,100 @@ runners needs it.
 
 ## Current and area
 
+The supply_current row asks 12 to 20 uA for the whole modulator at every corner, with the trim set
+at 27 C and 1.8 V and held. `python3 -m arctrim window` adds sbamp's held I(VDDA) from the
+sign-off's own amp runs on the extracted cell (`make signoff`) to the rest of the modulator part by
+part (below), and exits non-zero where the total leaves under 0.5 uA to either end. Run
+window-2026-12-23-0508:
+
+| corner | sbamp uA | rest uA | total uA | room to the min uA | to the max uA |
+|---|---|---|---|---|---|
+| tt_m40 | 7.03 | 8.30 | 15.33 | 3.33 | 4.67 |
+| tt_27 | 7.92 | 8.39 | 16.31 | 4.31 | 3.69 |
+| tt_85 | 8.53 | 8.50 | 17.03 | 5.03 | 2.97 |
+| ss_m40 | 6.67 | 8.20 | 14.86 | 2.86 | 5.14 |
+| ss_27 | 7.97 | 8.30 | 16.27 | 4.27 | 3.73 |
+| ss_85 | 8.85 | 8.40 | 17.25 | 5.25 | 2.75 |
+| ff_m40 | 7.42 | 8.39 | 15.81 | 3.81 | 4.19 |
+| ff_27 | 8.00 | 8.50 | 16.50 | 4.50 | 3.50 |
+| ff_85 | 8.52 | 8.60 | 17.12 | 5.12 | 2.88 |
+| sf_m40 | 6.73 | 8.27 | 15.00 | 3.00 | 5.00 |
+| sf_27 | 8.00 | 8.36 | 16.36 | 4.36 | 3.64 |
+| sf_85 | 8.91 | 8.45 | 17.37 | 5.37 | 2.63 |
+| fs_m40 | 6.89 | 8.33 | 15.22 | 3.22 | 4.78 |
+| fs_27 | 7.93 | 8.43 | 16.36 | 4.36 | 3.64 |
+| fs_85 | 8.63 | 8.54 | 17.17 | 5.17 | 2.83 |
+
+The total runs from 14.86 uA (ss -40 C) to 17.37 uA (sf 85 C), at least 2.63 uA from either end.
+The amplifier is measured, and the rest is estimated until `idsm` exists (the power bench of part 3
+measures the row itself, `idsm:spec:supply_current` in `signoff/pending`).
+
 | item | figure | where it comes from |
 |---|---|---|
-| sbamp trim target | 8 uA at 27 C and 1.8 V | `specs/idsm.toml`, the supply_current window's middle less 8 uA for the rest |
-| sbamp with the code held, 1.8 V | 3.61 uA (sf -40 C) to 10.89 uA (sf 85 C) over the 15 corners | run variant-chosen-2026-12-22-2002 |
-| rest of the modulator | 8 uA allowed, not measured | part 2 and part 3 |
-| sbamp area | 1224.5 um2 | run variant-chosen-2026-12-22-2002, against 4000 um2 for the whole `idsm` |
-| ladder current | 2.5 uA of the 12 to 20 uA window, a first figure until the window is closed | `design/sizing.toml` [ladder], run hand-2026-12-23-0246 |
-| ladder tap resistance | 175 kOhm at VREFP, 170 kOhm at VCM, 106 kOhm at VREFN (720 kOhm in all) | run hand-2026-12-23-0246 |
+| sbamp trim target | 8 uA at 27 C and 1.8 V | `specs/idsm.toml`, chosen for the window (`doc/study.md`, The supply-current window) |
+| sbamp with the code held, 1.8 V | 6.67 uA (ss -40 C) to 8.91 uA (sf 85 C) over the 15 corners | run variant-chosen-2026-12-23-0504 |
+| rest of the modulator | 8.20 uA (ss -40 C) to 8.60 uA (ff 85 C), estimated by part | run window-2026-12-23-0508 |
+| sbamp area | 1131.1 um2 | run variant-chosen-2026-12-23-0504, against 4000 um2 for the whole `idsm` |
+| ladder current | 5 uA | `design/sizing.toml` [ladder] |
+| ladder tap resistance | 88 kOhm at VREFP, 85 kOhm at VCM, 53 kOhm at VREFN (360 kOhm in all) | run hand-2026-12-23-0508 |
 
 ## Current of the rest of the modulator
 
 `python3 -m arctrim rest-current` estimates what the modulator draws from VDD besides sbamp, part by
 part, at the 15 corners and at the resistor's low and high corners (sections ll and hh of the
-combined library, typical transistors, 27 C). The figures below are from run
-rest-current-2026-12-23-0442, at fs = 20 MHz and the committed sizing. The loads that it counts are
-listed in `templates/rest/parts.toml`, so a changed ladder current, switch count or comparator is a
-rerun away.
+combined library, typical transistors, 27 C), and `arctrim window` runs the same. The figures below
+are from run window-2026-12-23-0508, at fs = 20 MHz and the committed sizing. The loads that it
+counts are listed in `templates/rest/parts.toml`, so a changed ladder current, switch count or
+comparator is a rerun away.
 
 | corner | ladder uA | drivers uA | comparator uA | rest uA | driver pair, transient / C V f |
 |---|---|---|---|---|---|
-| tt_m40 | 2.502 | 2.636 | 0.653 | 5.792 | 0.860 |
-| tt_27 | 2.501 | 2.714 | 0.678 | 5.893 | 0.853 |
-| tt_85 | 2.504 | 2.788 | 0.698 | 5.990 | 0.878 |
-| ss_m40 | 2.502 | 2.556 | 0.636 | 5.694 | 0.875 |
-| ss_27 | 2.501 | 2.634 | 0.662 | 5.797 | 0.858 |
-| ss_85 | 2.504 | 2.703 | 0.683 | 5.889 | 0.857 |
-| ff_m40 | 2.502 | 2.719 | 0.669 | 5.890 | 0.849 |
-| ff_27 | 2.501 | 2.801 | 0.693 | 5.996 | 0.862 |
-| ff_85 | 2.504 | 2.875 | 0.712 | 6.090 | 1.015 |
-| sf_m40 | 2.502 | 2.624 | 0.641 | 5.767 | 0.856 |
-| sf_27 | 2.501 | 2.694 | 0.665 | 5.860 | 0.846 |
-| sf_85 | 2.504 | 2.756 | 0.684 | 5.944 | 0.856 |
-| fs_m40 | 2.502 | 2.657 | 0.666 | 5.825 | 0.856 |
-| fs_27 | 2.501 | 2.738 | 0.689 | 5.928 | 0.857 |
-| fs_85 | 2.504 | 2.818 | 0.709 | 6.031 | 0.958 |
-| res_low_27 | 2.941 | 2.714 | 0.678 | 6.333 | 0.853 |
-| res_high_27 | 2.176 | 2.714 | 0.678 | 5.567 | 0.853 |
+| tt_m40 | 5.006 | 2.636 | 0.653 | 8.296 | 0.860 |
+| tt_27 | 5.002 | 2.714 | 0.678 | 8.394 | 0.853 |
+| tt_85 | 5.013 | 2.788 | 0.698 | 8.499 | 0.878 |
+| ss_m40 | 5.006 | 2.556 | 0.636 | 8.198 | 0.875 |
+| ss_27 | 5.002 | 2.634 | 0.662 | 8.298 | 0.858 |
+| ss_85 | 5.013 | 2.703 | 0.683 | 8.399 | 0.857 |
+| ff_m40 | 5.006 | 2.719 | 0.669 | 8.394 | 0.849 |
+| ff_27 | 5.002 | 2.801 | 0.693 | 8.497 | 0.862 |
+| ff_85 | 5.013 | 2.875 | 0.712 | 8.600 | 1.015 |
+| sf_m40 | 5.006 | 2.624 | 0.641 | 8.271 | 0.856 |
+| sf_27 | 5.002 | 2.694 | 0.665 | 8.361 | 0.846 |
+| sf_85 | 5.013 | 2.756 | 0.684 | 8.454 | 0.856 |
+| fs_m40 | 5.006 | 2.657 | 0.666 | 8.329 | 0.856 |
+| fs_27 | 5.002 | 2.738 | 0.689 | 8.429 | 0.857 |
+| fs_85 | 5.013 | 2.818 | 0.709 | 8.540 | 0.958 |
+| res_low_27 | 5.879 | 2.714 | 0.678 | 9.271 | 0.853 |
+| res_high_27 | 4.353 | 2.714 | 0.678 | 7.744 | 0.853 |
+| corner | sbamp uA | rest uA | total uA | room to the min uA | to the max uA |
+|---|---|---|---|---|---|
+| tt_m40 | 7.03 | 8.30 | 15.33 | 3.33 | 4.67 |
+| tt_27 | 7.92 | 8.39 | 16.31 | 4.31 | 3.69 |
+| tt_85 | 8.53 | 8.50 | 17.03 | 5.03 | 2.97 |
+| ss_m40 | 6.67 | 8.20 | 14.86 | 2.86 | 5.14 |
+| ss_27 | 7.97 | 8.30 | 16.27 | 4.27 | 3.73 |
+| ss_85 | 8.85 | 8.40 | 17.25 | 5.25 | 2.75 |
+| ff_m40 | 7.42 | 8.39 | 15.81 | 3.81 | 4.19 |
+| ff_27 | 8.00 | 8.50 | 16.50 | 4.50 | 3.50 |
+| ff_85 | 8.52 | 8.60 | 17.12 | 5.12 | 2.88 |
+| sf_m40 | 6.73 | 8.27 | 15.00 | 3.00 | 5.00 |
+| sf_27 | 8.00 | 8.36 | 16.36 | 4.36 | 3.64 |
+| sf_85 | 8.91 | 8.45 | 17.37 | 5.37 | 2.63 |
+| fs_m40 | 6.89 | 8.33 | 15.22 | 3.22 | 4.78 |
+| fs_27 | 7.93 | 8.43 | 16.36 | 4.36 | 3.64 |
+| fs_85 | 8.63 | 8.54 | 17.17 | 5.17 | 2.83 |
 
 | part | least over the 15 corners | greatest over the 15 corners | resistor corners |
 |---|---|---|---|
-| ladder | 2.501 uA (tt_27) | 2.504 uA (tt_85) | 2.176 uA (high) to 2.941 uA (low) |
+| ladder | 5.002 uA (tt_27) | 5.013 uA (tt_85) | 4.353 uA (high) to 5.879 uA (low) |
 | drivers | 2.556 uA (ss_m40) | 2.875 uA (ff_85) | as tt_27 |
 | comparator | 0.636 uA (ss_m40) | 0.712 uA (ff_85) | as tt_27 |
-| rest | 5.694 uA (ss_m40) | 6.090 uA (ff_85) | 5.567 to 6.333 uA |
+| rest | 8.198 uA (ss_m40) | 8.600 uA (ff_85) | 7.744 to 9.271 uA |
 
-So the rest draws about 5.7 to 6.1 uA at the corners, and up to 6.3 uA with the resistor low,
-against the 8 uA that `specs/idsm.toml` sets aside for it. The drivers take almost half of it.
+So the rest draws 8.2 to 8.6 uA at the corners, and the ladder's resistor corners move it by
+-0.65 and +0.88 uA, which the 2.6 uA of room takes at the crossings. The ladder is more than half
+of it, because 5 uA centres the total in the window with the lvt sbamp and halves the taps'
+resistance (design review D9).
 
 ### Ladder
 
@@ -144,11 +191,11 @@ equal units, the least count that puts VREFP, VCM and VREFN of [bias] on joints 
 0.18 of the string). The unit's length follows from a sheet run at tt 27 C, two resistors of 10 and
 50 um at 0.1 V, which gives 7375.9 Ohm per um of length (2582 Ohm a drawn square, against the
 kit's nominal 2000, because the body is narrower than drawn) and -213.2 Ohm a unit for its ends
-(the heads less the length that the body loses). For [ladder] current_ua = 2.5 the units are
-1.9812 um long, above the generator's least length of 0.5 um.
+(the heads less the length that the body loses). For [ladder] current_ua = 5 the units are
+1.00506 um long, above the generator's least length of 0.5 um.
 
-The hand calculation at tt 27 C is V/R = 1.8 V / 720.0 kOhm = 2.5000 uA, and the string draws
-2.5011 uA, a ratio of 1.0004 against a bound of 1% (the step fails outside it). The resistor's
+The hand calculation at tt 27 C is V/R = 1.8 V / 360.0 kOhm = 5.0000 uA, and the string draws
+5.0021 uA, a ratio of 1.0004 against a bound of 1% (the step fails outside it). The resistor's
 corners move it by +17.6% and -13.0%. The ss and ff sections do not move it.
 
 The temperature coefficient read from the tt runs is -5.7 ppm/K, which is the heads' alone. Note
@@ -156,7 +203,8 @@ that the kit's model text gives the body tc1 = -2.47e-3 /K, but its value is an 
 body's own voltage, and ngspice then ignores the model's coefficients (a plain resistor with the
 same model card moves by 17% from 27 to 85 C, the kit's body by nothing). The simulated ladder is
 therefore flat over temperature. Were the model's coefficients real, the ladder would draw about
-15% less at -40 C and 16% more at 85 C than at 25 C, so the hot corners would gain about 0.4 uA.
+15% less at -40 C and 16% more at 85 C than at 25 C, so the hot corners would gain about 0.8 uA
+and the cold ones lose about 0.75 uA, inside the window's room.
 
 ### Clock and switch drivers
 
@@ -224,18 +272,19 @@ come out as 172 fJ.
 
 ## Reference and capacitance
 
-These lines come from `python3 -m arctrim hand --extracted --candidate p-lvt-p30-n20-2-1`, run
-hand-2026-12-23-0246, and `doc/study.md` (The integrators around sbamp) gives their reasons.
+These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-23-0508, on the lvt
+sbamp and the 5 uA ladder, and `doc/study.md` (The integrators around sbamp, The supply-current
+window) gives their reasons.
 
 | item | figure |
 |---|---|
-| ladder current | 2.5 uA from VDD to VSS, 12.5% of the supply_current row's 20 uA |
-| tap resistance | 175 kOhm (VREFP, 0.58 VDD), 170 kOhm (VCM, 0.38 VDD), 106 kOhm (VREFN, 0.18 VDD) |
-| S-shaped error of a tap whose charge follows the bit and VIN | k = R fs C11 = 0.0649 at 175 kOhm, up to 7.2 LSB by the closed form and 7.9 LSB by the loop, 2.8 LSB left after calibration |
-| residue once each tap's charge per period is fixed | 0.038 LSB on VREFP (the summing node's 0.82 mV error at 38 dB, times R fs Cref) |
-| VCM, were C11 to sample through sbamp's role switch | 36 mV over the claimed range, so C11 samples against its own node |
+| ladder current | 5 uA from VDD to VSS, 25% of the supply_current row's 20 uA |
+| tap resistance | 88 kOhm (VREFP, 0.58 VDD), 85 kOhm (VCM, 0.38 VDD), 53 kOhm (VREFN, 0.18 VDD) |
+| S-shaped error of a tap whose charge follows the bit and VIN | k = R fs C11 = 0.0324 at 88 kOhm, up to 3.6 LSB by the closed form and 3.9 LSB by the loop, 1.4 LSB left after calibration |
+| residue once each tap's charge per period is fixed | 0.019 LSB on VREFP (the summing node's 0.82 mV error at 38 dB, times R fs Cref) |
+| VCM, were C11 to sample through sbamp's role switch | 18 mV over the claimed range, so C11 samples against its own node |
 | kT/C after decimation | 128.8 uV rms, 0.183 LSB at 85 C, against 0.212 LSB, half the input_noise row's power; 13.8 fF of C11 would do |
 | `.noise` against sqrt(kT/C), tt 27 C | 440.1 against 463.9 uV rms, ratio 0.949, bound 10% |
 | total capacitance | 434.5 fF in 47 units of 9.245 fF (C11 2, reference 1, C12 20, C21 8, C22 16), against the paper's 0.21 pF |
 | MiM area | 188 um2 of plates, about 999 um2 at the kit generator's array pitch of 5.06 x 4.20 um, before the ring of dummies |
-| settling, one integrator held in one phase | at most 0.31 LSB (the rising step against the falling one at ff 85 C), the VB loop's tail 0.012 LSB |
+| settling, one integrator held in one phase | at most 0.50 LSB (the rising step against the falling one at sf -40 C), the VB loop's tail 0.015 LSB, against 0.31 LSB with the regular-Vt inverters (run hand-2026-12-23-0246) |

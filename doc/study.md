@@ -133,8 +133,8 @@ at 5 uA. `python3 -m arctrim window` adds the rest to the held current of the si
 runs, and gives 14.86 uA (ss -40 C) to 17.37 uA (sf 85 C), at least 2.63 uA from either end
 (`doc/budget.md`).
 
-What the lvt amplifier costs the integrators comes from `python3 -m arctrim hand --extracted
---run hand-window-1`, which passed every judged figure:
+What the lvt amplifier costs the integrators comes from `python3 -m arctrim hand --extracted`, run
+hand-2026-12-23-0508, which passed every judged figure:
 
 - INV2's gate is 165.0 fF at tt 27 C, so the committed capacitors need 39 dB for the yield, and
   the amplifier's least gain is 42.6 dB (fs 85 C).
@@ -407,11 +407,14 @@ besides the hand equations, on the committed sbamp and on the lvt candidate of
 `design/variants/p-lvt-p30-n20-2-1.toml`. The hand equations are in `arctrim/hand.py`, the decks in
 `arctrim/settle.py`. The step exits non-zero where a judged figure misses its aim.
 
-The two amplifiers are those that the current window can choose from. The committed one has
-regular-Vt inverters with 100.3 fF of INV2 gate at tt 27 C. The lvt candidate (pfets of 2 fingers
-at L = 3 um, an nfet at L = 2 um, leg base 2) holds its current far better over temperature, at
-165.0 fF of gate and a narrower output range. The capacitors below are chosen so that both of them
-fit.
+The two amplifiers are those that the current window chose from. In this part "the committed
+sbamp" is the one committed when the run was made, with regular-Vt inverters and 100.3 fF of INV2
+gate at tt 27 C, now the variant `regular-inverters`. The lvt candidate (pfets of 2 fingers at
+L = 3 um, an nfet at L = 2 um, leg base 2) holds its current far better over temperature, at
+165.0 fF of gate and a narrower output range, and it is the sbamp committed since the window. The
+capacitors below are chosen so that both of them fit. The ladder ran at 2.5 uA in that run, and
+the window took it to 5 uA. The lvt sbamp's own figures and the ladder's at 5 uA are in The
+supply-current window above and in `doc/budget.md` (run hand-2026-12-23-0508).
 
 ### The loop and its capacitors
 
