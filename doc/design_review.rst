@@ -22,8 +22,9 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - high
      - ``sbamp`` has its own supply pin VDDA, and the search trims on I(VDDA) in one static state
        (phi1 high, INV2 amplifying with its DC loop closed). The amplifier rows are judged at the
-       code picked. The target is 8 uA, the middle of the supply_current window less an allowance
-       of 8 uA for the rest of the modulator, until ``idsm`` exists and its share is measured.
+       code picked. The target is 8 uA, chosen with the lvt sbamp and the 5 uA ladder so that the
+       whole modulator stays within supply_current at every corner with the code held
+       (``arctrim window``, run window-2026-12-23-0508), until ``idsm`` measures its share.
      - The amp bench prints ``code``. The check that amp, power and conv agree on the code comes
        with the power and conv benches (``arctrim:part:benches``).
    * - D2
@@ -47,14 +48,14 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - C11:C12 is 1:10 with a span of 0.72 V, and the phase table must put the second
        integrator's larger excursion below its rest level. The worst swing over the claimed range
        and the offsets of the yield study then stays inside the range where the gain holds 38 dB
-       at all 15 corners, by 189 mV for the committed sbamp and by 38 mV for the lvt candidate
-       (fs 85 C). Halved, C12 doubles the swing. For the lvt candidate that leaves the range at
-       eight corners, by up to 103 mV (fs 85 C), so the halved C12 clips at the ends of the input
-       range. For the committed sbamp it stays inside by 18 mV (sf 85 C), so there the fault can
-       show only through the doubled leak of the first integrator. The nine-input runs of C12
-       and C12/2 are not built yet, and the fault stays open until they show it.
-     - Hand part: ``arctrim hand --candidate p-lvt-p30-n20-2-1``, run hand-2026-12-23-0246 (``doc/study.md``,
-       Swing). The nine-input study: ``arctrim:part:benches`` and
+       at all 15 corners, by 38 mV for the lvt sbamp committed since the supply-current window
+       (fs 85 C), and by 189 mV for the regular-Vt inverters before it. Halved, C12 doubles the
+       swing. For the lvt sbamp that leaves the range at eight corners, by up to 103 mV (fs 85 C),
+       so the halved C12 clips at the ends of the input range. The nine-input runs of C12 and
+       C12/2 are not built yet, and the fault stays open until they show it.
+     - Hand part: ``arctrim hand --extracted``, run hand-2026-12-23-0508, and run
+       hand-2026-12-23-0246 for the regular-Vt inverters (``doc/study.md``, Swing and The
+       supply-current window). The nine-input study: ``arctrim:part:benches`` and
        ``idsm:faults:c12_halved_conversion``
    * - D5
      - A trim table per mismatch sample from the project's own seeds need not hold the samples
@@ -86,12 +87,12 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - high
      - The reference capacitor (one unit, half of C11) is precharged across VREFP and VREFN every
        period and connected with the bit's polarity, so each tap gives the same charge whatever
-       the bit and VIN, and C11 samples against a node of its own rather than VCM. With a ladder
-       of 2.5 uA (taps of 106 to 175 kOhm) a tap whose charge followed the bit would give up to
-       7.2 LSB, 2.8 LSB after calibration. The fixed charge leaves 0.038 LSB with a1 = 1/10. The
+       the bit and VIN, and C11 samples against a node of its own rather than VCM. With the ladder
+       at 5 uA (taps of 53 to 88 kOhm) a tap whose charge followed the bit would give up to
+       3.6 LSB, 1.4 LSB after calibration. The fixed charge leaves 0.019 LSB with a1 = 1/10. The
        ladder cell is not built yet.
-     - Hand bound: ``arctrim hand``, run hand-2026-12-23-0246 (``doc/study.md``, The reference
-       ladder), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
+     - Hand bound: ``arctrim hand``, run hand-2026-12-23-0508 (``doc/budget.md``, Reference and
+       capacitance), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
        conversions: ``arctrim:cell:ladder`` and ``arctrim:part:benches``
    * - D10
      - The CI tally counted only conversions.
@@ -134,8 +135,10 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
        supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
        tt code gave 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C on the schematic (run
-       trim-study-2026-12-23-0310), so the legs moved to lvt devices. With them the extracted cell keeps
-       178 MHz or more at every corner (run variant-chosen-2026-12-22-2002). The later benches and
+       trim-study-2026-12-23-0310), so the legs moved to lvt devices. The regular-Vt inverters
+       still spread the held current from 3.61 to 10.89 uA, so the inverters moved to lvt devices
+       too for the supply-current window. The extracted cell keeps 178.2 MHz or more and 6.67 to
+       8.91 uA at every corner (run variant-chosen-2026-12-23-0504). The later benches and
        the optimiser must use the same loop, which their pending rows say.
      - ``tests/test_trim.py::test_trims_at_27_and_holds_at_corner`` and the amp bench at 15
        corners
