@@ -56,8 +56,8 @@ Today's result is SIGNOFF OPEN, because most of the modulator is not built yet.
 
 `RUN=name` names the run of `tables`, `gmid-check`, `start`, `bench-trim` and `bench-accuracy`.
 `make crossings` exits non-zero where a crossing misses a binding row and ends with a line that
-names the crossings that missed. Today it names `x_ss_m40_1v62`, which is listed in
-`signoff/pending`.
+names the crossings that missed. Today it names `x_ss_m40_1v62` and `x_ff_85_1v62`, which are
+listed in `signoff/pending`.
 
 A layout script reads `sizing.tcl` from the folder named by `ARCTRIM_BUILD` (`build` when it is
 unset) and writes `gds/CELL.gds` there. `arctrim draw` sets it, checks for Magic and its start-up
