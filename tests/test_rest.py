@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arctrim import ROOT, cli, rest
+from arctrim import ROOT, cli, netlist, rest
 
 PARTS = ROOT / rest.PARTS
 FS = 20e6
@@ -239,8 +239,10 @@ def test_real_run_at_tt_27(tmp_path, capsys):
     main, passive, misses = rest.rest_current(run="test", root=tmp_path, corner_names=["tt_27"], resistor_corners=())
     assert (misses, passive, [point.name for point in main]) == ([], [], ["tt_27"])
     point = main[0]
-    assert point.ladder_ua == pytest.approx(2.5, rel=0.01)
+    current_ua = netlist.load_design()["ladder"]["current_ua"]
+    assert point.ladder_ua == pytest.approx(current_ua, rel=0.01)
     assert 0.3 < point.capacitance_f["switch_n_gate"] * 1e15 < 0.5
     assert 1.0 < point.parts_ua["drivers"] < 5.0
     assert math.isclose(point.total_ua, point.ladder_ua + sum(point.parts_ua.values()))
-    assert "ladder at tt_27: V/R = 1.8 V / 720.0 kOhm = 2.5000 uA by hand" in capsys.readouterr().out
+    assert (f"ladder at tt_27: V/R = 1.8 V / {1.8 / current_ua * 1e3:.1f} kOhm = {current_ua:.4f} uA by hand"
+            in capsys.readouterr().out)
