@@ -24,7 +24,7 @@ signoff:
 # We install the dependencies only, not the package, because an editable install would point
 # at whichever clone ran last. The recipes and pytest take arctrim from the checkout.
 install:
-	@$(PYTHON) -c "import jinja2, numpy, scipy, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import jinja2, numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --root-user-action=ignore --disable-pip-version-check \
 	    $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 

@@ -139,5 +139,6 @@ because `signoff/idsm.toml` lists sbamp's ports. The trim study reads the same f
 
 ## Packages
 
-The Python packages come from the package registry by name: jinja2, numpy, scipy and pytest.
+The Python packages come from the package registry by name: jinja2, numpy, scipy, matplotlib
+(for the plot of `trim-range`) and pytest.
 Optuna joins them with the optimiser.
