@@ -4,7 +4,8 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep, variant
+from arctrim import (ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, spec, start, study, sweep,
+                     trimrange, variant)
 from arctrim.ngspice import SimulationError
 
 # steps not built yet, each with its row in signoff/pending
@@ -47,6 +48,14 @@ def step_bench_accuracy(arguments):
 
 def step_trim_sweep(arguments):
     show([sweep.trim_sweep(run=arguments.run)])
+
+
+def step_trim_range(arguments):
+    paths, misses = trimrange.trim_range(run=arguments.run, variants=arguments.variant, ratios=arguments.vcm)
+    show(paths)
+    if misses:
+        print(f"arctrim trim-range: {misses}", file=sys.stderr)
+        return 1
 
 
 def step_trim_study(arguments):
@@ -134,6 +143,7 @@ STEPS = {
     "draw": (step_draw, "draw build/gds/CELL.gds with Magic from build/sizing.tcl", False),
     "derived": (step_derived, "print the bandwidth, power, ENOB and figures of merit that the inputs give", False),
     "trim-sweep": (step_trim_sweep, "sweep sbamp's current over the trim codes at every corner", True),
+    "trim-range": (step_trim_range, "tabulate sbamp's held current over the corners, VCM ratios and codes", True),
     "trim-study": (step_trim_study, "run the amp bench for the sizing variants of sbamp with the trim held", True),
     "hand": (step_hand, "print the hand equations of the integrators with the runs that check them", True),
     "hand-check": (step_hand_check, "check sbamp's hand gain, UGF and gate capacitance against simulation at tt_27", True),
@@ -167,6 +177,11 @@ def main(argv=None):
                                  help="run the settle bench on the extracted sbamp as well (make views first)")
             command.add_argument("--candidate", action="append", default=[], metavar="NAME",
                                  help="judge the amplifier of design/variants/NAME.toml against the capacitors too")
+        if name == "trim-range":
+            command.add_argument("--variant", action="append", default=[], metavar="NAME",
+                                 help="run design/variants/NAME.toml beside the committed sizing")
+            command.add_argument("--vcm", action="append", type=float, metavar="RATIO",
+                                 help=f"VCM as a ratio of VDD (default {' '.join(f'{ratio:g}' for ratio in trimrange.VCM_RATIOS)})")
         if name == "bench-accuracy":
             command.add_argument("--tolerances", help="option line for the bench's own analyses, such as 'reltol=1e-2'")
             command.add_argument("--ngbehavior", default="hsa", help="compatibility mode of the runs, or none")
@@ -175,7 +190,8 @@ def main(argv=None):
     try:
         if getattr(arguments, "run", None) is not None:
             check_name(arguments.run)
-        for name in getattr(arguments, "names", []) + getattr(arguments, "candidate", []):
+        for name in getattr(arguments, "names", []) + getattr(arguments, "candidate", []) + \
+                getattr(arguments, "variant", []):
             check_name(name, "variant")
         code = STEPS[arguments.step][0](arguments)
     except ERRORS as error:

@@ -20,6 +20,7 @@ STEPS = {
     "hand": ["--extracted"],
     "hand-check": [],
     "trim-sweep": [],
+    "trim-range": ["--variant", "lvt-2um"],
     "trim-study": [],
     "bench-trim": [],
     "bench-accuracy": [],

@@ -1,8 +1,8 @@
 import pytest
 
-from arctrim import accuracy, cli, gmid, hand, handcheck, settle, start, study, sweep, variant
+from arctrim import accuracy, cli, gmid, hand, handcheck, settle, start, study, sweep, trimrange, variant
 
-MODULES = (accuracy, gmid, hand, handcheck, settle, start, study, sweep, variant)
+MODULES = (accuracy, gmid, hand, handcheck, settle, start, study, sweep, trimrange, variant)
 NAMED = sorted(name for name, (_, _, named) in cli.STEPS.items() if named)
 
 
