@@ -102,19 +102,47 @@ row (see Trim range below), and that row is not measured yet.
 
 ## Trim range
 
-`doc/trim-sweep.md` (run trim-sweep-2026-12-23-0308) gives I(VDDA) of the schematic in the static state of
-the search for every code with both legs at one code, at every corner's own temperature. At
-27 C the codes nearest the 8 uA target run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits a
-leg with nine base units leave at least two codes of margin at each end. The same table is a
-second simulation of the amp bench's search: at tt 27 C the bench picks 6 on both legs and reads
-7.96 uA, the sweep's figure for code 6.
+`python3 -m arctrim trim-range --variant lvt-2um` (run trim-range-2026-12-23-0502,
+`doc/trim-range.md` and `doc/trim-range.png`) sweeps I(VDDA) of the schematic in the static state
+of the search for every code, with both legs at one code, at the 15 corners and at VCM from 0.34
+to 0.42 VDD. For each process it takes the code nearest the 8 uA target at 27 C and holds it at
+-40 and 85 C, as the die's trim would.
 
-With the code held, the extracted amplifier draws 3.61 uA at sf -40 C and up to 10.89 uA at
-sf 85 C (run variant-chosen-2026-12-22-2002). Note that this spread matters for the supply_current
-row once `idsm` exists. It uses 7.3 uA of the 8 uA window of 12 to 20 uA, so with a constant 8 uA
-for the rest of the modulator the total would sit at 11.6 uA at sf -40 C, under the 12 uA
-minimum. The 8 uA allowance is an estimate until part 2 measures it (`arctrim:amp-target` in
-`signoff/pending`), and the lvt inverter alternative above holds the spread to 2.4 uA.
+At the committed 0.38 VDD the held codes run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits
+a leg with nine base units leave two codes of margin at the bottom and three at the top. These
+figures repeat `doc/trim-sweep.md` (run trim-sweep-2026-12-23-0308). The held current runs from
+3.59 uA (sf -40 C) to 10.70 uA (sf 85 C), a spread of 7.11 uA, so the rest of the modulator would
+have to draw between 8.41 and 9.30 uA at every corner to keep the supply_current row. The range
+is also narrow in VCM. At 0.36 VDD the ss and fs corners stay under 8 uA with every segment on, at
+0.42 VDD the sf corner does, and at 0.34 VDD no process reaches the target. At 0.40 VDD every
+process is reached, but the spread grows to 9.33 uA, wider than the window.
+
+The trim sets the 27 C level only, so no number of bits and no unit size narrows the spread over
+temperature. Near the target one code moves the current by 0.25 uA (ss) to 0.55 uA (ff), which
+leaves the held currents at 27 C between 7.77 and 7.96 uA, small against the 7.1 uA that
+temperature adds. The regular-Vt inverters therefore keep four bits a leg, the 1/8 unit and the
+base of nine. What they do ask for is a VCM tap held near 0.38 VDD. Of the ratios swept, only 0.38
+and 0.40 VDD let every process reach the target, because 0.36 VDD puts ss and fs out of reach and
+0.42 VDD puts sf out.
+
+The lvt inverters of lvt-2um (base of two units) hold 6.49 to 8.86 uA at 0.38 VDD, 2.37 uA or a
+ratio of 1.36, and reach the target at every ratio from 0.34 to 0.42 VDD with codes 4 to 12 and at
+least three codes of margin. With a base of two, one code moves the current by 0.7 to 1.2 uA at
+the target, so after the first pass the held currents at 27 C lie between 7.74 and 8.19 uA, and
+those 0.45 uA are a fifth of the spread. The bench's second pass halves that step. An lvt sizing
+therefore wants a finer unit. Half the unit's conductance (W/L 1/16) with a base of four units
+keeps the leg and roughly doubles every code, so it needs a fifth bit a leg, which changes sbamp's
+trim ports and the port list of the sign-off configuration. That sizing has not been run yet.
+
+The amp bench agrees with the sweep. At tt 27 C and 0.38 VDD its search picks 6 on both legs and
+reads 7.965 uA, the sweep's figure for code 6. Its second pass, on the MN leg alone, can move the
+code by one fine step, as at 0.40 VDD, where it holds MP 5 and MN 7 at 7.990 uA against the sweep's
+8.159 uA at code 6, and for lvt-2um at 0.38 VDD (MP 5 and MN 7 at 8.017 uA against 8.187 uA at 6).
+
+With the code held, the extracted amplifier draws 3.61 to 10.89 uA (run
+variant-chosen-2026-12-22-2002), close to the schematic's range above. The 8 uA allowed for the
+rest of the modulator is an estimate until part 2 measures it (`arctrim:amp-target` in
+`signoff/pending`).
 
 ## Trim search
 
