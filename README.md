@@ -98,7 +98,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `gmid-check` | prints the tables against direct operating points at tt 27 C and between every pair of bin edges, and exits non-zero where ID/W, gm/ID, gm/gds or fT at the check point is past its bound (1%, 1%, 2% and 1%) | 7 s on 3 cores |
 | `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound (see `doc/study.md`) | 8 s on 3 cores |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s, 80 s on 2 cores |
-| `trim-range` | `doc/trim-range.md` and `doc/trim-range.png`, sbamp's held current at every corner for the committed sizing and each `--variant NAME`, at the VCM ratios of `--vcm` (0.34 to 0.42 VDD by default), with the code of each process taken at 27 C, and exits non-zero with one line naming each sizing and ratio whose codes miss the trim target | 3.3 min on 3 cores (run trim-range-2026-12-23-0447), 4.5 min on 3 cores with `--variant lvt-2um` (run trim-range-2026-12-23-0502) |
+| `trim-range` | `doc/trim-range.md` and `doc/trim-range.png`, sbamp's held current at every corner for the committed sizing and each `--variant NAME`, at the VCM ratios of `--vcm` (0.34 to 0.42 VDD by default), with the code of each process taken at 27 C, and exits non-zero with one line naming each sizing and ratio whose codes miss the trim target | 3.3 min on 3 cores (run trim-range-2026-12-23-0447), 4.3 min on 3 cores with `--variant lvt-2um` (run trim-range-2026-12-23-0509) |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min, 7.2 min on 2 cores |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
 | `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 2.1 min on 3 cores, of which each of the 15 swing decks takes 11 to 33 s, and 4.4 min on 3 cores with `--extracted --candidate p-lvt-p30-n20-2-1` |

@@ -102,7 +102,7 @@ row (see Trim range below), and that row is not measured yet.
 
 ## Trim range
 
-`python3 -m arctrim trim-range --variant lvt-2um` (run trim-range-2026-12-23-0502,
+`python3 -m arctrim trim-range --variant lvt-2um` (run trim-range-2026-12-23-0509,
 `doc/trim-range.md` and `doc/trim-range.png`) sweeps I(VDDA) of the schematic in the static state
 of the search for every code, with both legs at one code, at the 15 corners and at VCM from 0.34
 to 0.42 VDD. For each process it takes the code nearest the 8 uA target at 27 C and holds it at
