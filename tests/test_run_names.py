@@ -1,8 +1,12 @@
+import sys
+
 import pytest
 
-from arctrim import accuracy, cli, gmid, hand, handcheck, rest, settle, start, study, sweep, variant
+from arctrim import cli, handcheck
 
-MODULES = (accuracy, gmid, hand, handcheck, rest, settle, start, study, sweep, variant)
+# every module of the package that names a run, so that a new step can't run for real here
+MODULES = [module for name, module in sorted(sys.modules.items())
+           if name.startswith("arctrim.") and hasattr(module, "run_name")]
 NAMED = sorted(name for name, (_, _, named) in cli.STEPS.items() if named)
 
 
