@@ -153,47 +153,39 @@ hand-2026-12-23-0508, which passed every judged figure:
 
 ## Trim range
 
-`python3 -m arctrim trim-range --variant lvt-2um` (run trim-range-2026-12-23-0509,
+`python3 -m arctrim trim-range --variant regular-inverters` (run trim-range-2026-12-23-0517,
 `doc/trim-range.md` and `doc/trim-range.png`) sweeps I(VDDA) of the schematic in the static state
 of the search for every code, with both legs at one code, at the 15 corners and at VCM from 0.34
-to 0.42 VDD. For each process it takes the code nearest the 8 uA target at 27 C and holds it at
--40 and 85 C, as the die's trim would.
+to 0.42 VDD, for the committed lvt sbamp and for the regular-Vt inverters before it. For each
+process it takes the code nearest the 8 uA target at 27 C and holds it at -40 and 85 C, as the
+die's trim would. The step exits non-zero because at some ratios a process can't reach the
+target with any code, which the document lists.
 
-At the committed 0.38 VDD the held codes run from 2 (ff) to 12 (ss) out of 0 to 15, so four bits
-a leg with nine base units leave two codes of margin at the bottom and three at the top. These
-figures repeat `doc/trim-sweep.md` (run trim-sweep-2026-12-23-0308). The held current runs from
-3.59 uA (sf -40 C) to 10.70 uA (sf 85 C), a spread of 7.11 uA, so the rest of the modulator would
-have to draw between 8.41 and 9.30 uA at every corner to keep the supply_current row. The range
-is also narrow in VCM. At 0.36 VDD the ss and fs corners stay under 8 uA with every segment on, at
-0.42 VDD the sf corner does, and at 0.34 VDD no process reaches the target. At 0.40 VDD every
-process is reached, but the spread grows to 9.33 uA, wider than the window.
+At the committed 0.38 VDD the held codes of the lvt sbamp run from 5 (ff) to 13 (ss) out of 0 to
+15, so four bits a leg with a base of two units leave two codes of margin at the top. The held
+current runs from 6.56 uA (sf -40 C) to 9.02 uA (ss 85 C), a spread of 2.45 uA, so the rest of the
+modulator may draw anything from 5.44 to 10.98 uA at every corner. VCM is less critical than with
+the regular-Vt inverters. Every process reaches the target from 0.38 to 0.42 VDD, with spreads of
+2.45 to 2.99 uA, while 0.36 VDD puts ss and fs out of reach. The regular-Vt inverters spread by
+7.11 uA at 0.38 VDD, which left the rest only 8.41 to 9.30 uA, and by 9.33 uA at 0.40 VDD, wider
+than the window.
 
 The trim sets the 27 C level only, so no number of bits and no unit size narrows the spread over
-temperature. Near the target one code moves the current by 0.25 uA (ss) to 0.55 uA (ff), which
-leaves the held currents at 27 C between 7.77 and 7.96 uA, small against the 7.1 uA that
-temperature adds. The regular-Vt inverters therefore keep four bits a leg, the 1/8 unit and the
-base of nine. What they do ask for is a VCM tap held near 0.38 VDD. Of the ratios swept, only 0.38
-and 0.40 VDD let every process reach the target, because 0.36 VDD puts ss and fs out of reach and
-0.42 VDD puts sf out.
+temperature. With a base of two units one code moves the lvt sbamp's current by 0.34 (ss) to
+0.86 uA (ff) near the target, so after the first pass the held currents at 27 C lie between 7.60 and 8.12 uA, and the
+bench's second pass on the MN leg halves that step. That error of a few tenths of a uA is small
+against the 2.6 uA of room that the window leaves (`doc/budget.md`), so the lvt sbamp keeps four
+bits a leg, the 1/8 unit and the base of two. A finer unit would need a fifth bit a leg, which
+changes sbamp's trim ports and the sign-off's port list, and the window does not ask for it.
 
-The lvt inverters of lvt-2um (base of two units) hold 6.49 to 8.86 uA at 0.38 VDD, 2.37 uA or a
-ratio of 1.36, and reach the target at every ratio from 0.34 to 0.42 VDD with codes 4 to 12 and at
-least three codes of margin. With a base of two, one code moves the current by 0.7 to 1.2 uA at
-the target, so after the first pass the held currents at 27 C lie between 7.74 and 8.19 uA, and
-those 0.45 uA are a fifth of the spread. The bench's second pass halves that step. An lvt sizing
-therefore wants a finer unit. Half the unit's conductance (W/L 1/16) with a base of four units
-keeps the leg and roughly doubles every code, so it needs a fifth bit a leg, which changes sbamp's
-trim ports and the port list of the sign-off configuration. That sizing has not been run yet.
+The amp bench agrees with the sweep. At tt 27 C and 0.38 VDD its search picks 8 on both legs and
+reads 7.921 uA, the sweep's figure for code 8. Its second pass, on the MN leg alone, can move the
+code by one fine step, as at 0.42 VDD, where it holds MP 6 and MN 8 at 8.010 uA against the
+sweep's 8.255 uA at code 7.
 
-The amp bench agrees with the sweep. At tt 27 C and 0.38 VDD its search picks 6 on both legs and
-reads 7.965 uA, the sweep's figure for code 6. Its second pass, on the MN leg alone, can move the
-code by one fine step, as at 0.40 VDD, where it holds MP 5 and MN 7 at 7.990 uA against the sweep's
-8.159 uA at code 6, and for lvt-2um at 0.38 VDD (MP 5 and MN 7 at 8.017 uA against 8.187 uA at 6).
-
-With the code held, the extracted amplifier draws 3.61 to 10.89 uA (run
-variant-chosen-2026-12-22-2002), close to the schematic's range above. The 8 uA allowed for the
-rest of the modulator is an estimate until part 2 measures it (`arctrim:amp-target` in
-`signoff/pending`).
+With the code held, the extracted amplifier draws 6.67 to 8.91 uA (run
+variant-chosen-2026-12-23-0504), close to the schematic's range above. The rest of the modulator
+is estimated part by part until part 2 draws it (`doc/budget.md`).
 
 ## Trim search
 
