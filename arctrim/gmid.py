@@ -60,6 +60,22 @@ class Grid:
     def devices(self):
         return tuple(self.edges)
 
+    def sets(self):
+        """Every device and width that has a table, as (device, width)."""
+        return tuple((device, width) for device in self.devices for width in self.widths[device])
+
+    def width(self, device, width):
+        """The grid's own figure for a width of a device, refused where the grid holds no table of it."""
+        if device not in self.widths:
+            raise GmidError(f"{GRID} has no {device}")
+        if spec.is_number(width) and math.isfinite(width):
+            for known in self.widths[device]:
+                if math.isclose(known, width, rel_tol=1e-6):
+                    return known
+        shown = f"{width:g}" if spec.is_number(width) else repr(width)
+        raise GmidError(f"{GRID} holds {device} tables at W = {listed(self.widths[device])} um only, not at "
+                        f"{shown} um")
+
     def lengths(self, device):
         """Every bin's edges and the points between them, evenly spaced in 1/L, because the
         binned model parameters are linear in 1/L inside a bin."""
@@ -70,15 +86,25 @@ class Grid:
             points += [low, *(significant(1 / value) for value in inverse[1:])]
         return (*points, edges[-1])
 
-    def only(self, bins):
-        """The grid cut to some bins: {device: (low edge, high edge)}."""
+    def only(self, bins, widths=None):
+        """The grid cut to some bins, {device: (low edge, high edge)}, and to some of their widths,
+        {device: (width, ...)}, or to every width of each device without them."""
         edges = {}
         for device, (low, high) in bins.items():
             known = self.edges.get(device)
             if known is None or low not in known or high not in known or low >= high:
                 raise GmidError(f"{low:g} to {high:g} um is not a run of bins of {device}")
             edges[device] = tuple(edge for edge in known if low <= edge <= high)
-        return replace(self, widths={device: self.widths[device] for device in bins}, edges=edges)
+        chosen = {device: self.widths[device] for device in bins}
+        for device, picked in (widths or {}).items():
+            if device not in bins:
+                raise GmidError(f"{device} has widths but no bins")
+            chosen[device] = tuple(sorted({self.width(device, width) for width in picked}))
+        return replace(self, widths=chosen, edges=edges)
+
+
+def listed(widths):
+    return " and ".join(f"{width:g}" for width in widths)
 
 
 def load_grid(root=ROOT, path=None):
@@ -118,22 +144,26 @@ def load_grid(root=ROOT, path=None):
     for device, about in devices.items():
         if device not in kit.DEVICES:
             raise GmidError(f"{where}: devices.{device} is not a transistor the kit module knows")
-        if not isinstance(about, dict) or "width" not in about or "edges" not in about:
-            raise GmidError(f"{where}: devices.{device} needs a width and edges")
-        width = about["width"]
-        if not spec.is_number(width) or width < kit.DEVICES[device][0]:
-            raise GmidError(f"{where}: devices.{device}.width must be a number of at least "
-                            f"{kit.DEVICES[device][0]:g} um")
+        if not isinstance(about, dict) or "widths" not in about or "edges" not in about:
+            raise GmidError(f"{where}: devices.{device} needs widths and edges")
+        least = kit.DEVICES[device][0]
+        listing = about["widths"]
+        if (not isinstance(listing, list) or not listing
+                or not all(spec.is_number(width) and math.isfinite(width) and width >= least for width in listing)):
+            raise GmidError(f"{where}: devices.{device}.widths must list numbers of at least {least:g} um")
+        repeated = [width for index, width in enumerate(listing) if width in listing[:index]]
+        if repeated:
+            raise GmidError(f"{where}: devices.{device}.widths lists {repeated[0]:g} um twice")
         edges[device] = numbers(f"devices.{device}.edges", about["edges"])
         if edges[device][0] != kit.DEVICES[device][1]:
             raise GmidError(f"{where}: devices.{device}.edges must start at the least L, "
                             f"{kit.DEVICES[device][1]:g} um")
-        widths[device] = float(width)
+        widths[device] = tuple(sorted(float(width) for width in listing))
     return Grid(float(step), drains, bulks, steps, widths, edges)
 
 
-def instance(device, length_index, drain_index, bulk_index, devices):
-    return f"x{side(device)}{devices.index(device)}_{length_index}_{drain_index}_{bulk_index}"
+def instance(device, width, length_index, drain_index, bulk_index, grid):
+    return f"x{side(device)}{grid.sets().index((device, width))}_{length_index}_{drain_index}_{bulk_index}"
 
 
 def vector(device, name, parameter):
@@ -149,30 +179,28 @@ def vgs_grid(vdd, step):
     return np.round(np.arange(count + 1) * step, 6)
 
 
-def data_file(device, length_index):
-    return f"gmid-{device}-{length_index}.txt"
+def data_file(device, width, length_index):
+    return f"gmid-{device}-w{width:g}-{length_index}.txt"
 
 
 def render(corner, grid, root=ROOT):
-    """The sweep deck of one corner, with every device, length, VDS and VSB of the grid in one DC run."""
-    devices = grid.devices
+    """The sweep deck of one corner, with every device, width, length, VDS and VSB of the grid in one DC run."""
     blocks = []
     files = []
     saves = []
-    for device in devices:
+    for device, width in grid.sets():
         instances = []
         for length_index, length in enumerate(grid.lengths(device)):
             vectors = []
             for drain_index in range(len(grid.drains)):
                 for bulk_index in range(len(grid.bulks)):
-                    name = instance(device, length_index, drain_index, bulk_index, devices)
+                    name = instance(device, width, length_index, drain_index, bulk_index, grid)
                     instances.append({"name": name, "length": f"{length:g}", "drain": drain_index,
                                       "bulk": bulk_index})
                     vectors += [vector(device, name, parameter) for parameter in PARAMETERS]
-            files.append({"name": data_file(device, length_index), "vectors": " ".join(vectors)})
+            files.append({"name": data_file(device, width, length_index), "vectors": " ".join(vectors)})
             saves += [" ".join(vectors[start:start + 30]) for start in range(0, len(vectors), 30)]
-        blocks.append({"name": device, "side": side(device), "width": f"{grid.widths[device]:g}",
-                       "instances": instances})
+        blocks.append({"name": device, "side": side(device), "width": f"{width:g}", "instances": instances})
 
     header = f"generated by arctrim gmid from {TEMPLATE}"
     return netlist.environment(root).get_template(TEMPLATE).render(
@@ -258,7 +286,7 @@ def quantities(raw, width):
             "cgg_w": gate / width}
 
 
-def read_data(path, device, length_index, vgs, grid, where):
+def read_data(path, device, width, length_index, vgs, grid, where):
     """Columns of one wrdata file, checked against the names and the VGS grid asked for."""
     if not path.is_file():
         raise GmidError(f"{where}: ngspice wrote no {path.name}")
@@ -286,41 +314,42 @@ def read_data(path, device, length_index, vgs, grid, where):
     data = {}
     for drain_index in range(len(grid.drains)):
         for bulk_index in range(len(grid.bulks)):
-            name = instance(device, length_index, drain_index, bulk_index, grid.devices)
+            name = instance(device, width, length_index, drain_index, bulk_index, grid)
             raw = {}
             for parameter in PARAMETERS:
                 key = vector(device, name, parameter).lower()
                 if key not in columns:
                     raise GmidError(f"{where}: {path.name} has no column {key}")
                 raw[parameter] = columns[key]
-            data[drain_index, bulk_index] = quantities(raw, grid.widths[device])
+            data[drain_index, bulk_index] = quantities(raw, width)
     return data
 
 
 def assemble(folder, corner, grid):
-    """The tables of one corner from the sweep's wrdata files."""
+    """The tables of one corner from the sweep's wrdata files, as {(device, width): table}."""
     vgs = vgs_grid(corner.vdd, grid.vgs_step)
     tables = {}
-    for device in grid.devices:
-        where = f"gmid {device} at {corner.name}"
+    for device, width in grid.sets():
+        where = f"gmid {device} at W = {width:g} um at {corner.name}"
         lengths = grid.lengths(device)
         shape = (len(lengths), len(grid.drains), len(grid.bulks), len(vgs))
         data = {quantity: np.empty(shape) for quantity in QUANTITIES}
         for length_index in range(len(lengths)):
-            found = read_data(Path(folder, data_file(device, length_index)), device, length_index, vgs, grid, where)
+            found = read_data(Path(folder, data_file(device, width, length_index)), device, width, length_index, vgs,
+                              grid, where)
             for (drain_index, bulk_index), values in found.items():
                 for quantity in QUANTITIES:
                     data[quantity][length_index, drain_index, bulk_index] = values[quantity]
         for quantity in QUANTITIES:
             if not np.all(np.isfinite(data[quantity]) & (data[quantity] > 0)):
                 raise GmidError(f"{where}: {quantity} is zero, negative or infinite somewhere, so the sweep is void")
-        tables[device] = Table(device, corner.name, corner.process, corner.temp, corner.vdd, grid.widths[device],
-                               grid.edges[device], lengths, grid.drains, grid.bulks, vgs, data)
+        tables[device, width] = Table(device, corner.name, corner.process, corner.temp, corner.vdd, width,
+                                      grid.edges[device], lengths, grid.drains, grid.bulks, vgs, data)
     return tables
 
 
-def table_path(device, corner_name, root=ROOT):
-    return Path(root, TABLES, device, f"{corner_name}.tsv")
+def table_path(device, width, corner_name, root=ROOT):
+    return Path(root, TABLES, device, f"w{width:g}", f"{corner_name}.tsv")
 
 
 def number(value):
@@ -336,7 +365,7 @@ def edges_line(edges):
 
 
 def write_table(table, run, root=ROOT, path=None, writer="gmid"):
-    path = Path(path) if path else table_path(table.device, table.corner, root)
+    path = Path(path) if path else table_path(table.device, table.width, table.corner, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
         f"# generated by arctrim {writer} ({WRITERS[writer]}), run {run}",
@@ -358,12 +387,12 @@ def write_table(table, run, root=ROOT, path=None, writer="gmid"):
     return path
 
 
-def load(device, corner_name, root=ROOT, path=None, grid=None):
-    """The table of one device at one corner, refused if anything in it is off.
+def load(device, width, corner_name, root=ROOT, path=None, grid=None):
+    """The table of one device at one width and corner, refused if anything in it is off.
 
     With a grid, the table must hold exactly that grid, so a table left from another grid fails.
     """
-    path = Path(path) if path else table_path(device, corner_name, root)
+    path = Path(path) if path else table_path(device, width, corner_name, root)
     where = spec.label(path)
     if not path.is_file():
         raise GmidError(f"{where}: no such table (make tables builds the tables)")
@@ -382,9 +411,11 @@ def load(device, corner_name, root=ROOT, path=None, grid=None):
     if about["device"] != device or about["corner"] != corner_name:
         raise GmidError(f"{where}: holds {about['device']} at {about['corner']}, not {device} at {corner_name}")
     try:
-        temp, vdd, width = float(about["temp"]), float(about["vdd"]), float(about["w"])
+        temp, vdd, table_width = float(about["temp"]), float(about["vdd"]), float(about["w"])
     except ValueError:
         raise GmidError(f"{where}: line 2 has a temp, vdd or w that is not a number") from None
+    if not math.isclose(table_width, width, rel_tol=1e-6):
+        raise GmidError(f"{where}: holds {device} at W = {table_width:g} um, not at {width:g} um")
     words = lines[2].split()
     try:
         edges = tuple(float(word) for word in words[4:])
@@ -429,7 +460,8 @@ def load(device, corner_name, root=ROOT, path=None, grid=None):
     if grid is not None:
         if device not in grid.edges:
             raise GmidError(f"{where}: {GRID} has no {device}")
-        expected = {"W": (grid.widths[device],), "L": grid.lengths(device), "bin edges": grid.edges[device],
+        known = [other for other in grid.widths[device] if math.isclose(other, width, rel_tol=1e-6)]
+        expected = {"W": known or grid.widths[device], "L": grid.lengths(device), "bin edges": grid.edges[device],
                     "VDS": grid.drains, "VSB": grid.bulks, "VGS step": (grid.vgs_step,)}
         found = {"W": (width,), "L": axes[0], "bin edges": edges, "VDS": axes[1], "VSB": axes[2],
                  "VGS step": (axes[3][1] - axes[3][0],)}
@@ -458,8 +490,8 @@ def sweep_corner(job):
 def generate(run=None, root=ROOT, corners=None, jobs=None):
     """Sweeps every corner and writes the tables into build/tables/gmid.
 
-    Each device has an ngspice of its own at each corner, because one deck of every device holds
-    1.5 GB.
+    Each device has an ngspice of its own at each width and corner, because one deck of every
+    device holds 1.5 GB.
     """
     run = run or run_name("gmid")
     grid = load_grid(root)
@@ -474,14 +506,15 @@ def generate(run=None, root=ROOT, corners=None, jobs=None):
     # The index goes last, so make sees a sweep that stopped half-way as not built.
     folder = Path(root, TABLES)
     shutil.rmtree(folder, ignore_errors=True)
-    work = [(corner, Path(root, "build/runs", run, f"gmid-{corner.name}-{device}"),
-             grid.only({device: (grid.edges[device][0], grid.edges[device][-1])}), root)
-            for corner in corners for device in grid.devices]
+    work = [(corner, Path(root, "build/runs", run, f"gmid-{corner.name}-{device}-w{width:g}"),
+             grid.only({device: (grid.edges[device][0], grid.edges[device][-1])}, {device: (width,)}), root)
+            for corner in corners for device, width in grid.sets()]
     written = []
     seconds = 0.0
     pool = ProcessPoolExecutor(min(jobs or workers(), len(work)))
     try:
-        futures = {pool.submit(sweep_corner, job): f"{job[0].name}, {job[2].devices[0]}" for job in work}
+        futures = {pool.submit(sweep_corner, job): "{}, {} at W = {:g} um".format(job[0].name, *job[2].sets()[0])
+                   for job in work}
         for done, future in enumerate(as_completed(futures), start=1):
             result, tables = future.result()
             seconds += result.core_seconds or 0.0
@@ -499,6 +532,7 @@ def generate(run=None, root=ROOT, corners=None, jobs=None):
 
 # The fixture of the tests: sbamp's inverter nfet at tt 27 C over the one bin that holds the check point.
 FIXTURE_BINS = {"nfet_01v8": (0.5, 1.0)}
+FIXTURE_WIDTHS = {"nfet_01v8": (3.0,)}
 FIXTURE_CORNER = "tt_27"
 
 
@@ -509,7 +543,7 @@ def sweep(grid, corner, folder, root=ROOT):
 
 def write_fixture(run=None, root=ROOT):
     run = run or run_name("gmid-fixture")
-    grid = load_grid(root).only(FIXTURE_BINS)
+    grid = load_grid(root).only(FIXTURE_BINS, FIXTURE_WIDTHS)
     corner = spec.load_limits(Path(root, "signoff/idsm.limits.toml")).corner(FIXTURE_CORNER)
     [table] = sweep(grid, corner, Path(root, "build/runs", run, f"gmid-{corner.name}"), root).values()
     return write_table(table, run, path=Path(root, FIXTURE), writer="gmid-fixture")
@@ -518,6 +552,7 @@ def write_fixture(run=None, root=ROOT):
 @dataclass(frozen=True)
 class Point:
     device: str
+    width: float
     length: float
     vgs: float
     vds: float
@@ -526,7 +561,7 @@ class Point:
 
 # The cross-check: sbamp's INV nfet near its operating point at tt 27 C, moved off every axis of
 # the grid, L included.
-CHECK = Point("nfet_01v8", 0.7, 0.63, 0.62, 0.06)
+CHECK = Point("nfet_01v8", 3.0, 0.7, 0.63, 0.62, 0.06)
 CHECK_CORNER = "tt_27"
 
 # Largest error of the tables against a direct op at the check point. The starting point reads
@@ -538,18 +573,18 @@ BOUNDS = {"id_w": 0.01, "gm_id": 0.01, "gm_gds": 0.02, "ft": 0.01}
 # Further points that gmid-check reports without a bound: sbamp's devices at a bin edge, then
 # each device between two bin edges, in weak and strong inversion, in triode and at short L.
 SURVEY = [
-    Point("nfet_01v8", 0.5, 0.63, 0.62, 0.06),
-    Point("pfet_01v8", 0.5, 0.96, 0.96, 0.16),
-    Point("nfet_01v8_lvt", 8.0, 0.9, 0.06, 0.0),
-    Point("pfet_01v8_lvt", 8.0, 0.9, 0.16, 0.0),
-    Point("pfet_01v8", 0.7, 0.95, 0.9, 0.1),
-    Point("nfet_01v8_lvt", 5.6, 0.55, 0.08, 0.0),
-    Point("pfet_01v8_lvt", 5.6, 0.8, 0.12, 0.0),
-    Point("nfet_01v8", 0.35, 0.42, 0.3, 0.2),
-    Point("pfet_01v8", 0.21, 0.7, 1.2, 0.0),
-    Point("nfet_01v8_lvt", 1.4, 1.23, 0.3, 0.3),
-    Point("pfet_01v8_lvt", 0.7, 0.52, 0.7, 0.0),
-    Point("nfet_01v8", 8.0, 0.47, 0.07, 0.0),
+    Point("nfet_01v8", 3.0, 0.5, 0.63, 0.62, 0.06),
+    Point("pfet_01v8", 5.0, 0.5, 0.96, 0.96, 0.16),
+    Point("nfet_01v8_lvt", 1.0, 8.0, 0.9, 0.06, 0.0),
+    Point("pfet_01v8_lvt", 1.0, 8.0, 0.9, 0.16, 0.0),
+    Point("pfet_01v8", 5.0, 0.7, 0.95, 0.9, 0.1),
+    Point("nfet_01v8_lvt", 1.0, 5.6, 0.55, 0.08, 0.0),
+    Point("pfet_01v8_lvt", 1.0, 5.6, 0.8, 0.12, 0.0),
+    Point("nfet_01v8", 3.0, 0.35, 0.42, 0.3, 0.2),
+    Point("pfet_01v8", 5.0, 0.21, 0.7, 1.2, 0.0),
+    Point("nfet_01v8_lvt", 1.0, 1.4, 1.23, 0.3, 0.3),
+    Point("pfet_01v8_lvt", 1.0, 0.7, 0.52, 0.7, 0.0),
+    Point("nfet_01v8", 3.0, 8.0, 0.47, 0.07, 0.0),
 ]
 
 # Bias of each device for the scan over L, saturated and in moderate inversion, the check point's
@@ -563,21 +598,22 @@ SCAN = {
 
 
 def scan_points(grid):
-    """The scan's points, at the middle in 1/L of every interval of each device's L grid."""
+    """The scan's points, at the middle in 1/L of every interval of each device's L grid, at every width."""
     points = []
     for device, (vgs, vds, vsb) in SCAN.items():
         lengths = grid.lengths(device)
-        for shorter, longer in zip(lengths[:-1], lengths[1:]):
-            middle = significant(2 / (1 / shorter + 1 / longer))
-            points.append(Point(device, middle, vgs, vds, vsb))
+        for width in grid.widths[device]:
+            for shorter, longer in zip(lengths[:-1], lengths[1:]):
+                middle = significant(2 / (1 / shorter + 1 / longer))
+                points.append(Point(device, width, middle, vgs, vds, vsb))
     return points
 
 
-def point_deck(points, widths, root=ROOT):
+def point_deck(points, root=ROOT):
     entries = []
     for index, point in enumerate(points):
         sign = -1 if side(point.device) == "p" else 1
-        entries.append({"device": point.device, "width": f"{widths[point.device]:g}",
+        entries.append({"device": point.device, "width": f"{point.width:g}",
                         "length": f"{point.length:g}", "name": f"x{index}", "vg": f"{sign * point.vgs:g}",
                         "vd": f"{sign * point.vds:g}", "vb": f"{-sign * point.vsb:g}"})
     header = "generated by arctrim gmid-check from templates/gmid/point.sp.j2"
@@ -585,15 +621,15 @@ def point_deck(points, widths, root=ROOT):
         header=header, points=entries, parameters=PARAMETERS)
 
 
-def simulate_points(points, widths, corner, folder, root=ROOT):
+def simulate_points(points, corner, folder, root=ROOT):
     """The tables' quantities of each point from a direct op."""
     figures = [f"p{index}_{parameter}" for index in range(len(points)) for parameter in PARAMETERS]
-    result = ngspice.run("point", point_deck(points, widths, root), corner, figures,
+    result = ngspice.run("point", point_deck(points, root), corner, figures,
                          header=kit.model_lines(corner), folder=folder)
     found = []
     for index, point in enumerate(points):
         raw = {parameter: np.array([result.figures[f"p{index}_{parameter}"]]) for parameter in PARAMETERS}
-        found.append({quantity: float(value[0]) for quantity, value in quantities(raw, widths[point.device]).items()})
+        found.append({quantity: float(value[0]) for quantity, value in quantities(raw, point.width).items()})
     return found
 
 
@@ -649,39 +685,41 @@ def gmid_check(run=None, root=ROOT):
     corner = spec.load_limits(Path(root, "signoff/idsm.limits.toml")).corner(CHECK_CORNER)
     scan = scan_points(grid)
     points = [CHECK, *SURVEY, *scan]
-    tables = {device: load(device, corner.name, root, grid=grid) for device in dict.fromkeys(
-        point.device for point in points)}
-    looked_up = [tables[point.device].point(point.length, point.vgs, point.vds, point.vsb) for point in points]
+    tables = {(device, width): load(device, width, corner.name, root, grid=grid) for device, width in dict.fromkeys(
+        (point.device, point.width) for point in points)}
+    looked_up = [tables[point.device, point.width].point(point.length, point.vgs, point.vds, point.vsb)
+                 for point in points]
 
-    simulated = simulate_points(points, grid.widths, corner, Path(root, "build/runs", run, "point"), root)
+    simulated = simulate_points(points, corner, Path(root, "build/runs", run, "point"), root)
     found = [errors(table, direct) for table, direct in zip(looked_up, simulated)]
     past = judge(found[0])
 
     print(f"{run}: tables against a direct op at {corner.name}, error of the table in %")
-    print("| device | L um | VGS V | VDS V | VSB V | op gm/ID | " + " | ".join(QUANTITIES) + " | worst |")
-    print("|---" * (7 + len(QUANTITIES)) + "|")
+    print("| device | W um | L um | VGS V | VDS V | VSB V | op gm/ID | " + " | ".join(QUANTITIES) + " | worst |")
+    print("|---" * (8 + len(QUANTITIES)) + "|")
     scanned = len(points) - len(scan)
     for point, direct, error in zip(points[:scanned], simulated, found):
-        print(f"| {point.device} | {point.length:g} | {point.vgs:g} | {point.vds:g} | {point.vsb:g} | "
+        print(f"| {point.device} | {point.width:g} | {point.length:g} | {point.vgs:g} | {point.vds:g} | {point.vsb:g} | "
               f"{direct['gm_id']:.2f} | " + " | ".join(map(percent, error.values())) + f" | {worst(error)[0]} |")
 
     print(f"{run}: worst error in % over the middles of the L grid between each pair of bin edges, at "
           f"the bias of each device, * where past the check point's bound")
-    print("| device | VGS V | VDS V | VSB V | bin um | " + " | ".join(BOUNDS) + " |")
-    print("|---" * (5 + len(BOUNDS)) + "|")
+    print("| device | W um | VGS V | VDS V | VSB V | bin um | " + " | ".join(BOUNDS) + " |")
+    print("|---" * (6 + len(BOUNDS)) + "|")
     for device, bias in SCAN.items():
         edges = grid.edges[device]
-        for low, high in zip(edges[:-1], edges[1:]):
-            inside_bin = [error for point, error in zip(scan, found[scanned:])
-                          if point.device == device and low < point.length < high]
-            cells = []
-            for quantity, bound in BOUNDS.items():
-                largest = max((error[quantity] for error in inside_bin), key=abs)
-                cells.append(percent(largest) + ("*" if abs(largest) > bound else ""))
-            print(f"| {device} | {bias[0]:g} | {bias[1]:g} | {bias[2]:g} | {low:g} to {high:g} | "
-                  + " | ".join(cells) + " |")
+        for width in grid.widths[device]:
+            for low, high in zip(edges[:-1], edges[1:]):
+                inside_bin = [error for point, error in zip(scan, found[scanned:])
+                              if (point.device, point.width) == (device, width) and low < point.length < high]
+                cells = []
+                for quantity, bound in BOUNDS.items():
+                    largest = max((error[quantity] for error in inside_bin), key=abs)
+                    cells.append(percent(largest) + ("*" if abs(largest) > bound else ""))
+                print(f"| {device} | {width:g} | {bias[0]:g} | {bias[1]:g} | {bias[2]:g} | {low:g} to {high:g} | "
+                      + " | ".join(cells) + " |")
 
-    print(f"{run}: the check point ({CHECK.device}, L = {CHECK.length:g} um) is off by "
+    print(f"{run}: the check point ({CHECK.device}, W = {CHECK.width:g} um, L = {CHECK.length:g} um) is off by "
           + ", ".join(f"{percent(found[0][quantity])}% in {quantity} (bound {bound * 100:g}%)"
                       for quantity, bound in BOUNDS.items()))
     return found[0], past

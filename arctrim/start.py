@@ -125,17 +125,23 @@ def sbamp_sizes(sizing):
 
 
 def load_tables(sizing, corner_name, root=ROOT, grid=None):
-    """The table of each role's device at one corner, each checked against the grid and the role's width."""
+    """The table of each role's device at the role's own width and one corner, each checked against the grid."""
     table, _ = sbamp_sizes(sizing)
     grid = grid or gmid.load_grid(root)
+    loaded = {}
     tables = {}
     for role in ROLES:
         name, width = table[f"{role}_device"], table[f"{role}_w"]
-        loaded = gmid.load(name, corner_name, root, grid=grid)
-        if not math.isclose(width, loaded.width):
-            raise StartError(f"sbamp.{role}_w is {width:g} um, but the {name} table holds W = {loaded.width:g} um "
-                             f"only, so its gm/ID can't stand for it")
-        tables[role] = loaded
+        if name not in grid.widths:
+            raise StartError(f"sbamp.{role}_device is {name}, which has no gm/ID table in {gmid.GRID}")
+        try:
+            width = grid.width(name, width)
+        except gmid.GmidError:
+            raise StartError(f"sbamp.{role}_w is {width:g} um, but the {name} tables hold W = "
+                             f"{gmid.listed(grid.widths[name])} um only, so their gm/ID can't stand for it") from None
+        if (name, width) not in loaded:
+            loaded[name, width] = gmid.load(name, width, corner_name, root, grid=grid)
+        tables[role] = loaded[name, width]
     return tables
 
 

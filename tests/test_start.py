@@ -1,19 +1,25 @@
 import copy
+import re
 import shutil
 from dataclasses import replace
 
 import pytest
 
-from arctrim import ROOT, gmid, netlist, spec, start
+from arctrim import ROOT, gmid, netlist, spec, start, variant
 
 SIZING = netlist.load_sizing(ROOT / "design/sizing.toml")
+
+# the lvt inverters, pfet_01v8_lvt at W = 5 um and nfet_01v8_lvt at W = 3 um, beside the lvt legs at 1 um
+LVT = variant.load("p-lvt-p30-n20-2-1")[1]
 CORNER = spec.load_limits().corner("tt_27")
 
-# the trim word that the amp bench holds at tt_27 for design/sizing.toml
+# the trim word that the amp bench holds at tt_27 for design/sizing.toml, and for the lvt sizing
 CODE = 102
+LVT_CODE = 136
 
-# The bins of sbamp's lengths in one step each, which is enough where every length lies on an edge.
-BINS = {"nfet_01v8": (0.5, 1.0), "pfet_01v8": (0.5, 1.0), "nfet_01v8_lvt": (4.0, 8.0), "pfet_01v8_lvt": (4.0, 8.0)}
+# The bins of sbamp's lengths in one step each, which is enough where every length lies on an edge. The
+# lvt devices span the bins of the lvt inverters (2 and 3 um) and of the legs (8 um), at both widths.
+BINS = {"nfet_01v8": (0.5, 1.0), "pfet_01v8": (0.5, 1.0), "nfet_01v8_lvt": (2.0, 8.0), "pfet_01v8_lvt": (2.0, 8.0)}
 GRID = replace(gmid.load_grid().only(BINS), steps=1)
 
 ESTIMATE = {"idda_ua": 8.0, "ugf_mhz": 500.0, "ugf_own_mhz": 420.0, "gain_db": 46.02}
@@ -132,9 +138,43 @@ def test_current_below_the_least_vds_falls_in_proportion(tables):
 
 # sbamp from the tables
 
-def test_width_other_than_the_table_fails(root):
-    with pytest.raises(start.StartError, match="sbamp.inv_n_w is 2 um, but the nfet_01v8 table holds W = 3 um"):
-        start.load_tables(sized(inv_n_w=2.0), "tt_27", root, GRID)
+@pytest.mark.parametrize("sizing, words", [
+    (sized(inv_n_w=2.0), "sbamp.inv_n_w is 2 um, but the nfet_01v8 tables hold W = 3 um only"),
+    (sized(inv_p_w=1.0), "sbamp.inv_p_w is 1 um, but the pfet_01v8 tables hold W = 5 um only"),
+    ({**LVT, "sbamp": {**LVT["sbamp"], "inv_p_w": 3.0}},
+     "sbamp.inv_p_w is 3 um, but the pfet_01v8_lvt tables hold W = 1 and 5 um only"),
+    ({**LVT, "sbamp": {**LVT["sbamp"], "leg_n_w": 5.0}},
+     "sbamp.leg_n_w is 5 um, but the nfet_01v8_lvt tables hold W = 1 and 3 um only"),
+])
+def test_width_that_no_table_holds_fails_in_one_line(root, sizing, words):
+    with pytest.raises(start.StartError, match=re.escape(words)) as error:
+        start.load_tables(sizing, "tt_27", root, GRID)
+    assert "\n" not in str(error.value)
+
+
+def test_device_that_the_grid_lacks_fails(root):
+    grid = replace(GRID, widths={device: GRID.widths[device] for device in BINS if device != "pfet_01v8"},
+                   edges={device: GRID.edges[device] for device in BINS if device != "pfet_01v8"})
+    with pytest.raises(start.StartError, match="sbamp.inv_p_device is pfet_01v8, which has no gm/ID table in"):
+        start.load_tables(SIZING, "tt_27", root, grid)
+
+
+def test_each_role_reads_the_table_of_its_own_width(root):
+    tables = start.load_tables(LVT, "tt_27", root, GRID)
+    assert {role: (table.device, table.width) for role, table in tables.items()} == {
+        "inv_n": ("nfet_01v8_lvt", 3.0), "inv_p": ("pfet_01v8_lvt", 5.0), "leg_n": ("nfet_01v8_lvt", 1.0),
+        "leg_p": ("pfet_01v8_lvt", 1.0)}
+
+
+@pytest.mark.parametrize("inverter, leg", [(3.0, 1.0), (1.0, 3.0)])
+def test_two_roles_of_one_device_at_unequal_widths_in_both_orders(root, inverter, leg):
+    sizing = {**LVT, "sbamp": {**LVT["sbamp"], "inv_n_w": inverter, "leg_n_w": leg}}
+    tables = start.load_tables(sizing, "tt_27", root, GRID)
+    assert (tables["inv_n"].width, tables["leg_n"].width) == (inverter, leg)
+
+    # the kit's threshold moves with W, so the two tables differ in more than the width
+    narrow, wide = sorted((tables["inv_n"], tables["leg_n"]), key=lambda table: table.width)
+    assert wide.lookup("id_w", 4.0, 0.6, 0.9) != pytest.approx(narrow.lookup("id_w", 4.0, 0.6, 0.9), rel=1e-2)
 
 
 @pytest.mark.parametrize("code", [-1, 256, True, 102.0, "102"])
@@ -170,31 +210,38 @@ def test_bias_point_at_tt_27_balances_and_draws_the_bench_current(tables):
     assert estimate["idda_ua"] == pytest.approx(7.96, rel=0.03)
 
 
+def test_bias_point_of_the_lvt_inverters_balances(root):
+    amplifier = start.amplifier(LVT, start.load_tables(LVT, "tt_27", root, GRID), LVT_CODE, CORNER.vdd)
+    estimate = amplifier.estimate(spec.load_inputs().amplifier.load_f)
+    residuals = amplifier.residuals([estimate[name] for name in ("vb", "vsp", "vsn", "vtrip")])
+    assert max(abs(residuals)) < 1e-4
+
+
 # the step against the amp bench in ngspice
 
 @pytest.mark.parametrize("change, words", [
     (lambda path: path.unlink(), "no such table"),
     (lambda path: path.write_text("\n".join((lines := path.read_text().splitlines())[:20] + [lines[20] + "\tx"]
                                             + lines[21:]) + "\n"), "line 21 is not numbers"),
-    (lambda path: path.write_text(path.read_text().replace("# bin edges um 4 8", "# bin edges um 4 6 8")),
+    (lambda path: path.write_text(path.read_text().replace("# bin edges um 2 4 8", "# bin edges um 2 4 6 8")),
      "the bin edges of line 3 must be lengths"),
 ])
 def test_a_broken_table_fails_before_the_bench_runs(root, tmp_path, change, words):
     # tt_27's tables stand in for ff_85's, and the last one that start reads is broken
     broken = linked(tmp_path / "checkout")
     shutil.copytree(root / gmid.TABLES, broken / gmid.TABLES)
-    for device in BINS:
-        text = gmid.table_path(device, "tt_27", broken).read_text()
-        gmid.table_path(device, "ff_85", broken).write_text(
+    for device, width in GRID.sets():
+        text = gmid.table_path(device, width, "tt_27", broken).read_text()
+        gmid.table_path(device, width, "ff_85", broken).write_text(
             text.replace("corner tt_27 process tt temp 27", "corner ff_85 process ff temp 85"))
-    change(gmid.table_path("pfet_01v8_lvt", "ff_85", broken))
-    with pytest.raises(gmid.GmidError, match=f"build/tables/gmid/pfet_01v8_lvt/ff_85.tsv: {words}"):
+    change(gmid.table_path("pfet_01v8_lvt", 1.0, "ff_85", broken))
+    with pytest.raises(gmid.GmidError, match=f"build/tables/gmid/pfet_01v8_lvt/w1/ff_85.tsv: {words}"):
         start.start(run="pytest", root=broken, corner_names=("tt_27", "ff_85"), grid=GRID)
     assert not (broken / "build/runs/pytest").exists()
 
 
 def test_a_table_of_another_grid_fails_before_the_bench_runs(root):
-    with pytest.raises(gmid.GmidError, match="nfet_01v8/tt_27.tsv: its L differ from templates/gmid/grid.toml"):
+    with pytest.raises(gmid.GmidError, match="nfet_01v8/w3/tt_27.tsv: its L differ from templates/gmid/grid.toml"):
         start.start(run="pytest-stale", root=root, corner_names=("tt_27",), grid=replace(GRID, steps=2))
     assert not (root / "build/runs/pytest-stale").exists()
 

@@ -70,7 +70,7 @@ file under `$PDK_ROOT` first, and fails where a script writes no GDS.
 | `build/signoff/idsm/` | the sign-off's `report.json` (verdict, figures and items), and each tool's script, command line and log |
 | `build/signoff.out` | what `make signoff` printed, whose last line is the verdict |
 | `build/gds/` | the GDS of each drawn cell, with Magic's log |
-| `build/tables/gmid/` | the gm/ID tables, `DEVICE/CORNER.tsv`, and `written.txt`, which names the run and lists the tables |
+| `build/tables/gmid/` | the gm/ID tables, `DEVICE/wW/CORNER.tsv` with W in um (`nfet_01v8_lvt/w3/tt_27.tsv`), and `written.txt`, which names the run and lists the tables |
 | `build/runs/RUN/` | one folder per ngspice run of the study steps, with its deck, `.spiceinit` and log |
 | `build/variants/NAME/` | a variant's cells, benches, GDS, sign-off run and schematic sim |
 | `build/crossings/NAME/` | the runs of each crossing |

@@ -199,12 +199,12 @@ This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1
 ## gm/ID tables
 
 `make tables` runs `python3 -m arctrim gmid`, which sweeps VGS of `nfet_01v8`, `pfet_01v8` and
-their lvt variants at the 15 corners of the specification and writes
-`build/tables/gmid/DEVICE/CORNER.tsv`. The tables are a view of the installed kit, so they are
+their lvt variants at each width of the grid and the 15 corners of the specification, and writes
+`build/tables/gmid/DEVICE/wW/CORNER.tsv` with W in um (`nfet_01v8_lvt/w3/tt_27.tsv`). The tables are a view of the installed kit, so they are
 built and never committed. Make sweeps them again when
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the grid in `templates/gmid/grid.toml` or
 the sweep deck changes, and `make gmid-check` and `make start` build them first. Each device has
-one ngspice a corner, which loads the models once. Run gmid-2026-12-23-0322 took 544
+one ngspice a width and corner, which loads the models once. Run gmid-2026-12-23-0322 took 544
 core-s, 3.6 min on 3 cores, with at most 0.54 GB for one ngspice.
 
 Each row holds ID/W, gm/ID, gm/gds, fT and Cgg/W at one L, VDS, VSB and VGS. For a pfet the
@@ -217,11 +217,14 @@ because BSIM4's cgg leaves the overlaps out, and fT is gm / (2 pi Cgg).
 | VDS | 0.05, 0.15, 0.45, 0.9 and 1.8 V | the legs sit in triode at 50 to 160 mV, the inverters near 0.6 to 1 V |
 | VSB | 0, 0.1, 0.2 and 0.4 V | the inverters' sources sit up to 0.16 V from their rails, and the body effect bends too much for a straight line from 0 to 0.4 V |
 | L | the kit's bin edges, 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um (0.35, 0.5, 1, 1.5, 2, 4 and 8 um for the lvt pfet), and three points between each pair, evenly spaced in 1/L | inside a bin the models' parameters are linear in 1/L |
-| W | 3 um (nfet_01v8), 5 um (pfet_01v8), 1 um (both lvt devices) | sbamp's finger widths |
+| W | 3 um (nfet_01v8), 5 um (pfet_01v8), 1 and 3 um (nfet_01v8_lvt), 1 and 5 um (pfet_01v8_lvt) | sbamp's finger widths, the lvt devices' in the legs and in the lvt inverters |
 
-W is fixed per device because the kit's threshold depends on W (the narrow-width terms of the
-models and the W term of each device's `delvto`), so a table stands only for its own width and a
-wider device is counted in fingers. The lookup (`arctrim.gmid`) fits a cubic spline in VGS, a
+Each table holds one W, because the kit bins its models in W as well as L and its threshold
+depends on W (the narrow-width terms of the models and the W term of each device's `delvto`). A
+table therefore stands only for its own width, and a wider device is counted in fingers. At VGS
+= VDS = 0.9 V and L = 8 um, for example, nfet_01v8_lvt draws 13% more ID/W at 3 um than at 1 um.
+`start` reads each role's table at the role's own W and fails with one line where the grid holds
+no table of that width, and a table whose line 2 gives another W than its folder is refused. The lookup (`arctrim.gmid`) fits a cubic spline in VGS, a
 monotone cubic in log VDS, a cubic spline in VSB and a cubic spline in 1/L through the five
 lengths of the bin that holds L. The spline in L stops at the bin edges, because the models'
 slopes change there. ID/W, gm/gds, fT and Cgg/W are interpolated as logarithms. A table lists its
