@@ -571,7 +571,8 @@ CHECK_CORNER = "tt_27"
 BOUNDS = {"id_w": 0.01, "gm_id": 0.01, "gm_gds": 0.02, "ft": 0.01}
 
 # Further points that gmid-check reports without a bound: sbamp's devices at a bin edge, then
-# each device between two bin edges, in weak and strong inversion, in triode and at short L.
+# each device between two bin edges, in weak and strong inversion, in triode and at short L, and
+# last the lvt inverters at their trip point of ff 85 C.
 SURVEY = [
     Point("nfet_01v8", 3.0, 0.5, 0.63, 0.62, 0.06),
     Point("pfet_01v8", 5.0, 0.5, 0.96, 0.96, 0.16),
@@ -585,6 +586,8 @@ SURVEY = [
     Point("nfet_01v8_lvt", 1.0, 1.4, 1.23, 0.3, 0.3),
     Point("pfet_01v8_lvt", 1.0, 0.7, 0.52, 0.7, 0.0),
     Point("nfet_01v8", 3.0, 8.0, 0.47, 0.07, 0.0),
+    Point("pfet_01v8_lvt", 5.0, 3.0, 0.63, 0.63, 0.49),
+    Point("nfet_01v8_lvt", 3.0, 2.0, 0.57, 0.57, 0.11),
 ]
 
 # Bias of each device for the scan over L, saturated and in moderate inversion, the check point's

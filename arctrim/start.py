@@ -17,8 +17,8 @@ CORNERS = ("tt_27", "sf_m40", "ff_85")
 NODES = {"vb": "xb.vb", "vsp": "xb.vsp", "vsn": "xb.vsn", "vtrip": "outb2"}
 FIGURES = ["gain_db", "ugf_mhz", "idda_ua", "code", "start_own", *(f"start_{name}" for name in NODES)]
 
-# Solver bounds in V, inside the tables' VSB range of 0 to 0.4 V.
-HEADROOM = (0.002, 0.398)
+# The solver keeps VSP and VSN this many volts inside the inverters' VSB range of the tables.
+MARGIN = 0.002
 
 
 class StartError(ValueError):
@@ -75,13 +75,16 @@ class Amplifier:
     def solve(self):
         """Bias point with INV1 at VCM setting VB and INV2 at its trip point, as in the amp bench."""
         vdd = self.vdd
-        low = [0.05, vdd - HEADROOM[1], HEADROOM[0], 0.1]
-        high = [vdd - 0.05, vdd - HEADROOM[0], HEADROOM[1], vdd - 0.1]
+        reach = min(self.inv_n.table.bulks[-1], self.inv_p.table.bulks[-1]) - MARGIN
+        low = [0.05, vdd - reach, MARGIN, 0.1]
+        high = [vdd - 0.05, vdd - MARGIN, reach, vdd - 0.1]
         start = [vdd / 2, vdd - 0.1, 0.05, self.vcm]
         fit = least_squares(self.residuals, start, bounds=(low, high), xtol=1e-12, ftol=1e-12, gtol=1e-12)
         if not fit.success or np.max(np.abs(fit.fun)) > 1e-4:
-            raise StartError(f"the bias point did not settle: currents differ by up to "
-                             f"{np.max(np.abs(fit.fun)) * 100:.1f}% at {fit.x}")
+            raise StartError(f"the bias point did not settle with VDD - VSP and VSN inside the tables' VSB of "
+                             f"{MARGIN:g} to {reach:g} V: currents differ by up to "
+                             f"{np.max(np.abs(fit.fun)) * 100:.1f}% at VB, VSP, VSN, trip = "
+                             + ", ".join(f"{value:.3f}" for value in fit.x) + " V")
         return dict(zip(("vb", "vsp", "vsn", "vtrip"), map(float, fit.x)))
 
     def estimate(self, load_f, own_f=0.0):
@@ -188,8 +191,8 @@ def ratios(estimate, simulated):
 # Estimate over bench, as (lowest, highest), with INV2's own capacitance in the UGF. The current
 # and the gain come from ID/W and gm/gds, which gmid-check holds to 1% and 2% at the check point.
 # The estimate takes VSP and VSN as still, while at the UGF the output current moves them and slows
-# the bench, so the UGF ratio sits above 1 and grows with the current (1.13 at ff 85 C in run
-# start-2026-12-23-0328).
+# the bench, so the UGF ratio sits above 1 and grows with the current (1.12 at ff 85 C in run
+# start-2026-12-23-0514).
 BOUNDS = {"idda_ua": (0.97, 1.03), "gain_db": (0.97, 1.03), "ugf_own_mhz": (0.97, 1.15)}
 
 

@@ -151,10 +151,10 @@ def test_grid_without_the_width_fails_in_one_line(device, asked, words):
     ("vgs_step = 0.05", "", "no vgs_step"),
     ("vgs_step = 0.05", "vgs_step = 0", "vgs_step must be"),
     ("steps = 4", "steps = 1.5", "steps must be a whole number"),
-    ("bulks = [0.0, 0.1, 0.2, 0.4]", "bulks = [0.0, 0.2, 0.1, 0.4]", "bulks must list at least 2 rising numbers"),
-    ("bulks = [0.0, 0.1, 0.2, 0.4]", "bulks = [0.1, 0.2, 0.4]", "bulks at 0 V"),
-    ("drains = [0.05, 0.15, 0.45, 0.9, 1.8]", "drains = [0.05]", "drains must list at least 2"),
-    ("drains = [0.05, 0.15, 0.45, 0.9, 1.8]", "drains = [0.05, \"0.15\"]", "drains must list"),
+    ("bulks = [0.0, 0.1, 0.2, 0.4, 0.6]", "bulks = [0.0, 0.2, 0.1, 0.4]", "bulks must list at least 2 rising numbers"),
+    ("bulks = [0.0, 0.1, 0.2, 0.4, 0.6]", "bulks = [0.1, 0.2, 0.4]", "bulks at 0 V"),
+    ("drains = [0.05, 0.15, 0.45, 0.6, 0.9, 1.8]", "drains = [0.05]", "drains must list at least 2"),
+    ("drains = [0.05, 0.15, 0.45, 0.6, 0.9, 1.8]", "drains = [0.05, \"0.15\"]", "drains must list"),
     ("[devices.pfet_01v8]", "[devices.pfet_03v3]", "devices.pfet_03v3 is not a transistor"),
     ("widths = [5.0]", "widths = [0.2]", "devices.pfet_01v8.widths must list numbers of at least 0.42 um"),
     ("widths = [1.0, 5.0]", "widths = [1.0, 0.41]", "devices.pfet_01v8_lvt.widths must list numbers of at least 0.42"),
@@ -215,7 +215,7 @@ def test_one_spline_across_a_bin_edge_would_miss_the_kink():
 
 
 INSIDE = {"length": 0.7, "vgs": 0.6, "vds": 0.6, "vsb": 0.1}
-EDGES = {"length": (0.5, 1.0), "vgs": (0.0, 1.8), "vds": (0.05, 1.8), "vsb": (0.0, 0.4)}
+EDGES = {"length": (0.5, 1.0), "vgs": (0.0, 1.8), "vds": (0.05, 1.8), "vsb": (0.0, 0.6)}
 
 
 @pytest.mark.parametrize("axis", EDGES)
@@ -507,7 +507,7 @@ def test_sweep_deck_names_every_instance_once():
                 for device, width in GRID.sets() for length_index in range(len(GRID.lengths(device)))
                 for drain_index in range(len(GRID.drains)) for bulk_index in range(len(GRID.bulks))]
     # the lvt devices have two widths each
-    assert len(names) == (4 * 29 + 2 * 25) * 5 * 4
+    assert len(names) == (4 * 29 + 2 * 25) * 6 * 5
     assert sorted(names) == sorted(expected)
 
 

@@ -93,10 +93,10 @@ Where a time names fewer cores, the step ran held to them while other work share
 | step | output | time |
 |---|---|---|
 | `derived` | prints the bandwidth, power, ENOB and figures of merit that `specs/idsm.toml` and the locked limits give, one `name = value unit` line each (see `doc/budget.md`) | under 1 s |
-| `gmid` | `build/tables/gmid/DEVICE/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at every corner, which `make tables` builds (see `doc/study.md`) | 3.6 min on 3 cores, 9 core-min |
+| `gmid` | `build/tables/gmid/DEVICE/wW/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at each width of `templates/gmid/grid.toml` and every corner, which `make tables` builds (see `doc/study.md`) | 9.1 min on 2 cores, 17 core-min |
 | `gmid-fixture` | `tests/cases/gmid_nfet_01v8_tt_27.tsv`, the table of `nfet_01v8` at tt 27 C over the bin of the check point, which the lookup's tests read | 6 s on 3 cores |
-| `gmid-check` | prints the tables against direct operating points at tt 27 C and between every pair of bin edges, and exits non-zero where ID/W, gm/ID, gm/gds or fT at the check point is past its bound (1%, 1%, 2% and 1%) | 7 s on 3 cores |
-| `start` | prints sbamp's bias, current, gain and UGF from the tables against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound (see `doc/study.md`) | 8 s on 3 cores |
+| `gmid-check` | prints the tables against direct operating points at tt 27 C and between every pair of bin edges at each width, and exits non-zero where ID/W, gm/ID, gm/gds or fT at the check point is past its bound (1%, 1%, 2% and 1%) | 7 s on 2 cores |
+| `start` | prints sbamp's bias, current, gain and UGF from the tables of each device's own width against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound (see `doc/study.md`) | 12 s on 2 cores |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s, 80 s on 2 cores |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min, 7.2 min on 2 cores |
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |

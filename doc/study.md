@@ -200,12 +200,12 @@ This miss stays in `signoff/pending`, and so does the crossing at ss -40 C and 1
 
 `make tables` runs `python3 -m arctrim gmid`, which sweeps VGS of `nfet_01v8`, `pfet_01v8` and
 their lvt variants at each width of the grid and the 15 corners of the specification, and writes
-`build/tables/gmid/DEVICE/wW/CORNER.tsv` with W in um (`nfet_01v8_lvt/w3/tt_27.tsv`). The tables are a view of the installed kit, so they are
-built and never committed. Make sweeps them again when
-`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the grid in `templates/gmid/grid.toml` or
-the sweep deck changes, and `make gmid-check` and `make start` build them first. Each device has
-one ngspice a width and corner, which loads the models once. Run gmid-2026-12-23-0322 took 544
-core-s, 3.6 min on 3 cores, with at most 0.54 GB for one ngspice.
+`build/tables/gmid/DEVICE/wW/CORNER.tsv` with W in um (`nfet_01v8_lvt/w3/tt_27.tsv`). The tables
+are a view of the installed kit, so they are built and never committed. Make sweeps them again
+when `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the grid in
+`templates/gmid/grid.toml` or the sweep deck changes, and `make gmid-check` and `make start` build
+them first. Each device has one ngspice a width and corner, which loads the models once. Run
+gmid-2026-12-23-0504 took 1019 core-s, 9.1 min on 2 cores, with at most 0.79 GB for one ngspice.
 
 Each row holds ID/W, gm/ID, gm/gds, fT and Cgg/W at one L, VDS, VSB and VGS. For a pfet the
 voltages are magnitudes. Cgg is the model's cgg plus the gate-source and gate-drain overlaps,
@@ -214,22 +214,25 @@ because BSIM4's cgg leaves the overlaps out, and fT is gm / (2 pi Cgg).
 | axis | points | reason |
 |---|---|---|
 | VGS | 0 to 1.8 V in 50 mV steps | the whole supply |
-| VDS | 0.05, 0.15, 0.45, 0.9 and 1.8 V | the legs sit in triode at 50 to 160 mV, the inverters near 0.6 to 1 V |
-| VSB | 0, 0.1, 0.2 and 0.4 V | the inverters' sources sit up to 0.16 V from their rails, and the body effect bends too much for a straight line from 0 to 0.4 V |
+| VDS | 0.05, 0.15, 0.45, 0.6, 0.9 and 1.8 V | the legs sit in triode at 50 to 160 mV, the inverters near 0.55 to 1 V, and the gds of the lvt inverters' pfet bends too sharply between 0.45 and 0.9 V for one interval |
+| VSB | 0, 0.1, 0.2, 0.4 and 0.6 V | the regular inverters' sources sit up to 0.16 V from their rails and the lvt inverters' VSP up to 0.49 V under VDD, and the body effect bends too much for a straight line from 0 to 0.4 V |
 | L | the kit's bin edges, 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um (0.35, 0.5, 1, 1.5, 2, 4 and 8 um for the lvt pfet), and three points between each pair, evenly spaced in 1/L | inside a bin the models' parameters are linear in 1/L |
-| W | 3 um (nfet_01v8), 5 um (pfet_01v8), 1 and 3 um (nfet_01v8_lvt), 1 and 5 um (pfet_01v8_lvt) | sbamp's finger widths, the lvt devices' in the legs and in the lvt inverters |
+| W | 3 um (nfet_01v8), 5 um (pfet_01v8), 1 and 3 um (nfet_01v8_lvt), 1 and 5 um (pfet_01v8_lvt) | sbamp's finger widths, those of the lvt devices in the legs and in the lvt inverters |
 
 Each table holds one W, because the kit bins its models in W as well as L and its threshold
 depends on W (the narrow-width terms of the models and the W term of each device's `delvto`). A
-table therefore stands only for its own width, and a wider device is counted in fingers. At VGS
-= VDS = 0.9 V and L = 8 um, for example, nfet_01v8_lvt draws 13% more ID/W at 3 um than at 1 um.
-`start` reads each role's table at the role's own W and fails with one line where the grid holds
-no table of that width, and a table whose line 2 gives another W than its folder is refused. The lookup (`arctrim.gmid`) fits a cubic spline in VGS, a
-monotone cubic in log VDS, a cubic spline in VSB and a cubic spline in 1/L through the five
-lengths of the bin that holds L. The spline in L stops at the bin edges, because the models'
-slopes change there. ID/W, gm/gds, fT and Cgg/W are interpolated as logarithms. A table lists its
-bin edges in its third line, and `gmid-check` and `start` refuse a table whose grid differs from
-`grid.toml`, so tables left from another grid fail rather than mislead.
+table therefore stands only for its own width, and a wider device is counted in fingers. In run
+gmid-2026-12-23-0504 at tt 27 C, with VGS = VDS = 0.9 V and L = 8 um, nfet_01v8_lvt draws 13% more
+ID/W at 3 um than at 1 um. `start` reads each role's table at the role's own W and fails with one
+line where the grid holds no table of that width, and a table whose second line gives another W
+than its folder is refused.
+
+The lookup (`arctrim.gmid`) fits a cubic spline in VGS, a monotone cubic in log VDS, a cubic
+spline in VSB and a cubic spline in 1/L through the five lengths of the bin that holds L. The
+spline in L stops at the bin edges, because the models' slopes change there. ID/W, gm/gds, fT and
+Cgg/W are interpolated as logarithms. A table lists its bin edges in its third line, and
+`gmid-check` and `start` refuse a table whose grid differs from `grid.toml`, so tables left from
+another grid fail rather than mislead.
 
 ### The check point
 
@@ -241,12 +244,12 @@ with one line naming each figure past its bound. The starting point holds its cu
 3% of the bench (below), so the tables may take a third of that. gm/gds moves fastest with VDS and
 gets 2%, which is 0.17 dB of gain.
 
-| figure | bound | run gmid-check-2026-12-22-2101, bin edges alone | run gmid-check-2026-12-23-0328 |
-|---|---|---|---|
-| ID/W | 1% | -8.10% | +0.03% |
-| gm/ID | 1% | -0.60% | +0.01% |
-| gm/gds | 2% | -10.56% | +0.46% |
-| fT | 1% | -8.94% | +0.10% |
+| figure | bound | run gmid-check-2026-12-22-2101, bin edges alone | run gmid-check-2026-12-23-0328 | run gmid-check-2026-12-23-0517, VDS point at 0.6 V |
+|---|---|---|---|---|
+| ID/W | 1% | -8.10% | +0.03% | -0.00% |
+| gm/ID | 1% | -0.60% | +0.01% | -0.02% |
+| gm/gds | 2% | -10.56% | +0.46% | +0.06% |
+| fT | 1% | -8.94% | +0.10% | -0.02% |
 
 The earlier tables held the bin edges alone and were interpolated straight in log L. At the
 same VGS, VDS and VSB with L on the edge at 0.5 um, the same run was within 0.8% in all four
@@ -263,17 +266,19 @@ bin afresh and holds the fixture to it, so CI never needs the full tables.
 
 ### Between the bin edges
 
-The same run sets each device against the tables at the middle in 1/L of every interval of its
-L grid, where a lookup lies furthest from a grid point. The inverter nfet sits at the check
-point's VGS, VDS and VSB, and each other device at a saturated bias of its own in moderate
-inversion. The largest error of any bin, in %:
+Run gmid-check-2026-12-23-0517 also sets each device at each of its widths against the tables at
+the middle in 1/L of every interval of its L grid, where a lookup lies furthest from a grid
+point. The inverter nfet sits at the check point's VGS, VDS and VSB, and each other device at a
+saturated bias of its own in moderate inversion. The largest error of any bin, in %:
 
-| device | VGS V | VDS V | VSB V | ID/W | gm/ID | gm/gds | fT |
-|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.63 | 0.62 | 0.06 | -0.19 (0.15 to 0.18 um) | +0.11 (2 to 4 um) | +0.92 (0.18 to 0.25 um) | -0.18 (0.15 to 0.18 um) |
-| pfet_01v8 | 0.96 | 0.96 | 0.16 | -0.11 (0.15 to 0.18 um) | +0.10 (0.15 to 0.18 um) | +0.57 (0.25 to 0.5 um) | -0.07 (0.15 to 0.18 um) |
-| nfet_01v8_lvt | 0.55 | 0.62 | 0.06 | -0.14 (0.15 to 0.18 um) | +0.18 (2 to 4 um) | +0.50 (0.5 to 1 um) | +0.35 (1 to 2 um) |
-| pfet_01v8_lvt | 0.6 | 0.96 | 0.06 | +0.06 (0.35 to 0.5 um) | +0.12 (0.35 to 0.5 um) | +0.73 (0.35 to 0.5 um) | +0.15 (0.35 to 0.5 um) |
+| device | W um | VGS V | VDS V | VSB V | ID/W | gm/ID | gm/gds | fT |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 3 | 0.63 | 0.62 | 0.06 | -0.06 (4 to 8 um) | +0.06 (4 to 8 um) | +0.54 (0.18 to 0.25 um) | +0.10 (0.18 to 0.25 um) |
+| pfet_01v8 | 5 | 0.96 | 0.96 | 0.16 | +0.07 (0.18 to 0.25 um) | +0.04 (0.18 to 0.25 um) | +0.55 (0.25 to 0.5 um) | -0.06 (0.25 to 0.5 um) |
+| nfet_01v8_lvt | 1 | 0.55 | 0.62 | 0.06 | -0.06 (2 to 4 um) | -0.04 (1 to 2 um) | -0.06 (0.25 to 0.5 um) | -0.10 (0.25 to 0.5 um) |
+| nfet_01v8_lvt | 3 | 0.55 | 0.62 | 0.06 | +0.22 (0.25 to 0.5 um) | -0.08 (2 to 4 um) | -0.57 (0.25 to 0.5 um) | +0.18 (0.25 to 0.5 um) |
+| pfet_01v8_lvt | 1 | 0.6 | 0.96 | 0.06 | +0.06 (0.35 to 0.5 um) | -0.06 (4 to 8 um) | +0.40 (0.35 to 0.5 um) | +0.11 (0.5 to 1 um) |
+| pfet_01v8_lvt | 5 | 0.6 | 0.96 | 0.06 | +0.05 (0.35 to 0.5 um) | -0.05 (1.5 to 2 um) | +0.33 (0.5 to 1 um) | +0.07 (0.35 to 0.5 um) |
 
 So in saturation the tables stay within the check point's bounds at every L from the least to
 8 um, and not only near the bin edges. A sizing read from them may take any length.
@@ -281,29 +286,37 @@ So in saturation the tables stay within the check point's bounds at every L from
 ### Where the tables are weak
 
 The other points of the run show what is left. At a bin edge, with VGS, VDS and VSB between grid
-points, sbamp's inverter devices are within 0.3% in every figure. VDS has five points only, and
+points, sbamp's inverter devices are within 0.1% in every figure. VDS has six points only, and
 between them the tables are weak in triode and near the edge of saturation, where gds changes
 steeply.
 
-| device | L um | VGS V | VDS V | VSB V | op gm/ID | ID/W | gm/ID | gm/gds | fT | Cgg/W |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.5 | 0.63 | 0.62 | 0.06 | 21.00 | +0.02 | -0.01 | +0.27 | +0.09 | +0.02 |
-| pfet_01v8 | 0.5 | 0.96 | 0.96 | 0.16 | 17.41 | +0.01 | -0.00 | -0.04 | -0.01 | +0.00 |
-| nfet_01v8_lvt | 8 | 0.9 | 0.06 | 0 | 2.35 | +2.22 | -0.82 | -12.17 | +0.36 | +0.05 |
-| pfet_01v8_lvt | 8 | 0.9 | 0.16 | 0 | 3.38 | -0.95 | -0.01 | +2.79 | -0.85 | +0.49 |
-| pfet_01v8 | 0.7 | 0.95 | 0.9 | 0.1 | 17.40 | +0.01 | -0.01 | -0.01 | +0.01 | +0.01 |
-| nfet_01v8_lvt | 5.6 | 0.55 | 0.08 | 0 | 12.07 | -2.16 | +4.83 | +80.67 | +3.24 | -2.05 |
-| pfet_01v8_lvt | 5.6 | 0.8 | 0.12 | 0 | 4.04 | +3.45 | +0.78 | -6.41 | +5.07 | -1.81 |
-| nfet_01v8 | 0.35 | 0.42 | 0.3 | 0.2 | 26.79 | +0.35 | -0.01 | -0.97 | +0.34 | +0.08 |
-| pfet_01v8 | 0.21 | 0.7 | 1.2 | 0 | 15.39 | +0.32 | +0.02 | +0.06 | +0.25 | +0.07 |
-| nfet_01v8_lvt | 1.4 | 1.23 | 0.3 | 0.3 | 1.72 | +2.66 | +5.07 | +9.87 | +8.83 | -2.04 |
-| pfet_01v8_lvt | 0.7 | 0.52 | 0.7 | 0 | 9.96 | +0.30 | +0.08 | -1.72 | +0.21 | +0.01 |
-| nfet_01v8 | 8 | 0.47 | 0.07 | 0 | 23.49 | -1.98 | -0.31 | +29.71 | -0.70 | -1.54 |
+| device | W um | L um | VGS V | VDS V | VSB V | op gm/ID | ID/W | gm/ID | gm/gds | fT | Cgg/W |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 3 | 0.5 | 0.63 | 0.62 | 0.06 | 21.00 | +0.00 | -0.05 | -0.03 | +0.00 | +0.01 |
+| pfet_01v8 | 5 | 0.5 | 0.96 | 0.96 | 0.16 | 17.41 | +0.02 | -0.01 | -0.07 | -0.01 | +0.01 |
+| nfet_01v8_lvt | 1 | 8 | 0.9 | 0.06 | 0 | 2.35 | +2.22 | -0.82 | -12.17 | +0.36 | +0.05 |
+| pfet_01v8_lvt | 1 | 8 | 0.9 | 0.16 | 0 | 3.38 | -0.96 | -0.03 | +2.49 | -0.87 | +0.49 |
+| pfet_01v8 | 5 | 0.7 | 0.95 | 0.9 | 0.1 | 17.40 | +0.01 | -0.01 | -0.01 | +0.01 | +0.01 |
+| nfet_01v8_lvt | 1 | 5.6 | 0.55 | 0.08 | 0 | 12.07 | -2.16 | +4.83 | +80.67 | +3.24 | -2.05 |
+| pfet_01v8_lvt | 1 | 5.6 | 0.8 | 0.12 | 0 | 4.04 | +3.45 | +0.78 | -6.41 | +5.07 | -1.81 |
+| nfet_01v8 | 3 | 0.35 | 0.42 | 0.3 | 0.2 | 26.79 | +0.45 | -0.02 | -1.43 | +0.44 | +0.08 |
+| pfet_01v8 | 5 | 0.21 | 0.7 | 1.2 | 0 | 15.39 | +0.50 | +0.02 | +0.04 | +0.44 | +0.06 |
+| nfet_01v8_lvt | 1 | 1.4 | 1.23 | 0.3 | 0.3 | 1.72 | +0.80 | +3.14 | +4.21 | +3.45 | -1.54 |
+| pfet_01v8_lvt | 1 | 0.7 | 0.52 | 0.7 | 0 | 9.96 | +0.03 | +0.05 | -0.27 | +0.03 | +0.00 |
+| nfet_01v8 | 3 | 8 | 0.47 | 0.07 | 0 | 23.49 | -1.98 | -0.31 | +29.71 | -0.70 | -1.54 |
+| pfet_01v8_lvt | 5 | 3 | 0.63 | 0.63 | 0.49 | 14.72 | +0.00 | -0.03 | -0.13 | +0.05 | +0.02 |
+| nfet_01v8_lvt | 3 | 2 | 0.57 | 0.57 | 0.11 | 15.22 | -0.02 | +0.00 | +0.04 | +0.01 | -0.01 |
 
 The legs at 60 to 160 mV read their current within 3.5%, and gm/gds in triode is off by up to 81%
 (80 mV). A sizing read from the tables therefore does not trust gm/gds of a device in triode, and
 a leg's current from the tables carries a few percent. More VDS points below 0.45 V would close
 both, at the cost of a longer sweep.
+
+The VDS point at 0.6 V came with the lvt inverters. At ff 85 C their pfet (5 um, L = 3 um) sits
+at VGS = VDS = 0.63 V, near the edge of saturation, where the spline between 0.45 and 0.9 V alone
+read gm/gds so low that `start` put the gain under its bound. The last two rows above are the
+lvt inverters at that trip point. The VSB point at 0.6 V is there for the same pfet, whose
+source lies 0.49 V under VDD at that corner.
 
 ## Starting point from the tables
 
@@ -315,33 +328,36 @@ VB, INV2 sits at its trip point, and the MP and MN legs, with the held code, car
 both inverters. The gain is (gmn + gmp) / (gdsn + gdsp) of INV2, and the UGF is gm / 2 pi C, once
 with the 45 fF load alone and once with INV2's own drain junctions and gate-drain overlaps added
 (`capbd` and `cgdo` of the bench's operating point, printed by the step), which the tables do not
-hold. Below the tables' least VDS of 50 mV the legs are treated as resistors. Run
-start-2026-12-23-0328, estimate / bench:
+hold. Below the tables' least VDS of 50 mV the legs are treated as resistors. The bias point is
+solved with VDD - VSP and VSN inside the tables' VSB range, and where it lies outside the step
+fails with one line naming that range. Each role's table is the one at the role's own W, so the
+lvt inverters read nfet_01v8_lvt at 3 um and pfet_01v8_lvt at 5 um, and their legs the same
+devices at 1 um. Run start-2026-12-23-0514, estimate / bench:
 
 | corner | code | I(VDDA) uA | gain dB | UGF MHz, 45 fF alone | VB V | VSP V | VSN V | trip point V | INV2's own fF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 102 | 7.99 / 7.96 | 43.0 / 43.0 | 543 / 411 | 0.778 / 0.781 | 1.642 / 1.642 | 0.056 / 0.056 | 0.685 / 0.685 | 12.2 |
+| tt 27 C | 102 | 7.99 / 7.96 | 42.9 / 43.0 | 543 / 411 | 0.778 / 0.781 | 1.642 / 1.642 | 0.056 / 0.056 | 0.685 / 0.685 | 12.2 |
 | sf -40 C | 152 | 3.58 / 3.61 | 43.5 / 43.5 | 301 / 238 | 0.570 / 0.568 | 1.761 / 1.762 | 0.066 / 0.066 | 0.683 / 0.683 | 12.3 |
-| ff 85 C | 50 | 10.14 / 9.98 | 41.9 / 41.9 | 602 / 422 | 0.779 / 0.784 | 1.546 / 1.545 | 0.094 / 0.095 | 0.685 / 0.685 | 11.7 |
+| ff 85 C | 50 | 10.05 / 9.98 | 41.9 / 41.9 | 597 / 422 | 0.775 / 0.784 | 1.546 / 1.545 | 0.094 / 0.095 | 0.685 / 0.685 | 11.7 |
 
 Three ratios of estimate to bench have a bound, and the step exits non-zero with one line naming
 each ratio and corner outside it.
 
 | corner | current | gain (V/V) | UGF, 45 fF alone | UGF with INV2's own capacitance |
 |---|---|---|---|---|
-| tt 27 C | 1.003 | 1.001 | 1.32 | 1.040 |
-| sf -40 C | 0.991 | 1.000 | 1.27 | 0.993 |
-| ff 85 C | 1.015 | 1.003 | 1.42 | 1.130 |
+| tt 27 C | 1.003 | 1.000 | 1.32 | 1.040 |
+| sf -40 C | 0.991 | 0.999 | 1.27 | 0.994 |
+| ff 85 C | 1.007 | 1.001 | 1.41 | 1.121 |
 | bound | 0.97 to 1.03 | 0.97 to 1.03 | none | 0.97 to 1.15 |
 
-The current and the gain come within 1.5%, and every bias node within 5 mV, so the tables carry
+The current and the gain come within 1%, and every bias node within 9 mV, so the tables carry
 the held current over process and temperature as well as the bench does. Their bounds of 3% leave
 room for the tables' own share, 1% of ID/W and 2% of gm/gds at the check point, and for the legs'
 current in triode. The UGF with the load alone is not judged, because it leaves out INV2's own
-11.7 to 12.3 fF. With that capacitance the ratio is 0.99 to 1.04 at tt 27 and sf -40 C and 1.13
+11.7 to 12.3 fF. With that capacitance the ratio is 0.99 to 1.04 at tt 27 and sf -40 C and 1.12
 at ff 85 C. The estimate takes VSP and VSN as still, and at the UGF the output current moves them
 and slows the bench, so the ratio sits above 1 and grows with the current. The hand check
-measures 3.5% of this at tt 27 C, and the 13% at ff 85 C is most likely the same loss at the
+measures 3.5% of this at tt 27 C, and the 12% at ff 85 C is most likely the same loss at the
 larger current, which we have not measured there. The lower bound of 0.97 is the current's, because gm
 follows the current, and the upper bound of 1.15 takes the fast corner. A sizing read from the tables
 should therefore add about 12 fF to each output's load and keep 15% of UGF margin at the fast
