@@ -15,7 +15,7 @@ POINTS = [
 ]
 
 # variants of design/variants/ in the order of the study's table
-STUDIED = ["chosen", "regular-legs", "wide", "vcm-0v64", "vcm-0v72", "lvt-pfet-1um", "lvt-1v5um", "lvt-2um"]
+STUDIED = ["chosen", "regular-inverters", "regular-legs", "wide", "vcm-0v64", "vcm-0v72", "lvt-pfet-1um", "lvt-1v5um", "lvt-2um"]
 
 
 def point_corner(process, temp, vdd):

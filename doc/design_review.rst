@@ -135,7 +135,7 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - The search runs at 27 C and 1.8 V and the code is held at the corner's temperature and
        supply (``arctrim/trim.py``). The case held: with the trim probe's regular-Vt legs, a held
        tt code gave 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C on the schematic (run
-       trim-study-2026-12-23-0310), so the legs moved to lvt devices. The regular-Vt inverters
+       trim-study-2026-12-23-0523), so the legs moved to lvt devices. The regular-Vt inverters
        still spread the held current from 3.61 to 10.89 uA, so the inverters moved to lvt devices
        too for the supply-current window. The extracted cell keeps 178.2 MHz or more and 6.67 to
        8.91 uA at every corner (run variant-chosen-2026-12-23-0504). The later benches and

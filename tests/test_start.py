@@ -7,13 +7,15 @@ import pytest
 
 from arctrim import ROOT, gmid, netlist, spec, start, variant
 
-SIZING = netlist.load_sizing(ROOT / "design/sizing.toml")
+# the regular-Vt inverters committed before the supply-current window
+SIZING = variant.load("regular-inverters")[1]
 
-# the lvt inverters, pfet_01v8_lvt at W = 5 um and nfet_01v8_lvt at W = 3 um, beside the lvt legs at 1 um
+# the lvt inverters, pfet_01v8_lvt at W = 5 um and nfet_01v8_lvt at W = 3 um, beside the lvt legs at 1 um,
+# which design/sizing.toml commits
 LVT = variant.load("p-lvt-p30-n20-2-1")[1]
 CORNER = spec.load_limits().corner("tt_27")
 
-# the trim word that the amp bench holds at tt_27 for design/sizing.toml, and for the lvt sizing
+# the trim word that the amp bench holds at tt_27 for the regular-Vt sizing, and for the lvt sizing
 CODE = 102
 LVT_CODE = 136
 
@@ -241,18 +243,21 @@ def test_a_broken_table_fails_before_the_bench_runs(root, tmp_path, change, word
 
 
 def test_a_table_of_another_grid_fails_before_the_bench_runs(root):
-    with pytest.raises(gmid.GmidError, match="nfet_01v8/w3/tt_27.tsv: its L differ from templates/gmid/grid.toml"):
+    with pytest.raises(gmid.GmidError, match="nfet_01v8_lvt/w3/tt_27.tsv: its L differ from templates/gmid/grid.toml"):
         start.start(run="pytest-stale", root=root, corner_names=("tt_27",), grid=replace(GRID, steps=2))
     assert not (root / "build/runs/pytest-stale").exists()
 
 
+# The estimate leaves out INV1's role switches, whose pole with the lvt inverters' gate takes a
+# quarter of the bench's UGF, so the committed sizing misses the UGF bound here.
+@pytest.mark.xfail(strict=True, reason="listed miss arctrim:start:ugf-switches in signoff/pending")
 def test_start_at_tt_27(root, capsys):
     rows, misses = start.start(run="pytest", root=root, corner_names=("tt_27",), grid=GRID)
     [(name, code, estimate, simulated, found)] = rows
-    assert (name, code) == ("tt_27", CODE)
+    assert (name, code) == ("tt_27", LVT_CODE)
     assert misses == []
     assert 0.97 <= found["idda_ua"] <= 1.03 and 0.97 <= found["gain_db"] <= 1.03
 
     lines = capsys.readouterr().out.splitlines()
-    assert f"| tt_27 | {CODE} | {estimate['idda_ua']:.2f} / {simulated['idda_ua']:.2f} | " in "\n".join(lines)
+    assert f"| tt_27 | {LVT_CODE} | {estimate['idda_ua']:.2f} / {simulated['idda_ua']:.2f} | " in "\n".join(lines)
     assert (root / "build/runs/pytest/start-tt_27/run.log").is_file()

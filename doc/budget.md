@@ -77,7 +77,7 @@ the tight reruns included.
 The run made first was the slower one each time, by 10 to 13 core-s, so the tolerances cost less
 than the spread between repeats can show. About 4 s of each run is loading `sky130.lib.spice`.
 The sign-off's worst figures did not move with the change: amp_gain 41.8963 dB at ff_85 and
-amp_ugf 177.988 MHz at sf_m40, as in run variant-chosen-2026-12-22-2002.
+amp_ugf 177.988 MHz at sf_m40, as in run variant-regular-inverters-2026-12-23-0527.
 
 Note that the figures depend on `set ngbehavior=hsa` in `.spiceinit`, which both arctrim's runner
 and signoff write. Without it (run bench-accuracy-2026-12-22-nohsa, `--ngbehavior none`) the

@@ -46,9 +46,9 @@ VCM near 0.72 V). Three changes were needed, and each was checked by a run.
 **Legs of lvt devices.** The trim is set once per die, at 27 C and 1.8 V, and then held (design
 review R1). The probe's regular-Vt legs sit near threshold, so with the code held their current
 follows temperature. The held tt code gives 2.85 uA and 179 MHz at -40 C against 8.02 uA at 27 C,
-and 12.75 uA at ff 85 C (run trim-study-2026-12-23-0310, `doc/trim-study.md`, variant regular-legs). Legs of lvt
+and 12.75 uA at ff 85 C (run trim-study-2026-12-23-0523, `doc/trim-study.md`, variant regular-legs). Legs of lvt
 devices at W/L = 1/8 have more gate overdrive, act more like resistors and follow temperature much
-less (4.19 to 9.98 uA over the same points, variant chosen).
+less (4.19 to 9.98 uA over the same points, variant regular-inverters).
 
 **VCM at 0.38 VDD.** With the legs fixed we swept VCM. At 0.3556 VDD (0.64 V, with the wide
 inverters of the first choice) the cold fs corner fell to 178 MHz, and at 0.4 VDD the cold ss
@@ -64,9 +64,9 @@ of 6 raise the worst extracted UGF to 170.9 MHz at 12 and 4 fingers and to 177.6
 fingers, with the gain unchanged (variants narrow-12-4 and narrow-8-3, runs of 2026-12-22 at
 20:03). Six and two fingers give 174.1 MHz at fs -40 C (variant narrow-6-2), because the held
 current at the cold corners falls further. We took 8 and 3 fingers and raised the leg base to 9
-units to keep the codes centred, which gives 178.0 MHz at sf -40 C (variant chosen, run
-variant-chosen-2026-12-22-2002). The narrow inverters also cut the gate capacitance that the
-amplifier puts on an integrator from 242 fF to 95 fF at tt 27 C (run trim-study-2026-12-23-0310).
+units to keep the codes centred, which gives 178.0 MHz at sf -40 C (variant regular-inverters, run
+variant-regular-inverters-2026-12-23-0527). The narrow inverters also cut the gate capacitance that the
+amplifier puts on an integrator from 242 fF to 95 fF at tt 27 C (run trim-study-2026-12-23-0523).
 
 Each figure in the table comes from `python3 -m arctrim variant NAME` (or `make variant
 NAME=...`), which lays `design/variants/NAME.toml` over the committed sizing, draws it, runs
@@ -75,18 +75,18 @@ signoff's drc, lvs, pex and spec checks on it and a schematic sim, and writes
 
 | sizing | worst UGF at 1.8 V, schematic | extracted | worst gain at 1.8 V | I(VDDA) at 1.8 V | area | gate capacitance |
 |---|---|---|---|---|---|---|
-| chosen (8 and 3 fingers, base 9) | 237.8 MHz (sf -40 C) | 178.0 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 1224.5 um2 | 95 fF |
+| regular-inverters (8 and 3 fingers, base 9) | 237.8 MHz (sf -40 C) | 178.0 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 1224.5 um2 | 95 fF |
 | wide (24 and 8, base 6) | 249.5 MHz (sf -40 C) | 129.1 MHz (sf -40 C) | 41.7 dB (ff 85 C) | 4.47 to 10.18 uA | 1384.8 um2 | 242 fF |
 | narrow-12-4 (base 6) | 249.0 MHz (sf -40 C) | 170.9 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.98 to 10.71 uA | 1276.8 um2 | |
 | narrow-8-3 (base 6) | 237.5 MHz (sf -40 C) | 177.6 MHz (sf -40 C) | 41.9 dB (ff 85 C) | 3.61 to 10.89 uA | 1224.5 um2 | 95 fF |
 | narrow-6-2 (base 6) | 213.9 MHz (fs -40 C) | 174.1 MHz (fs -40 C) | 41.9 dB (ff 85 C) | 3.30 to 11.11 uA | 1120.2 um2 | |
 | lvt-2um (lvt inverters at L = 2 um, base 2) | 309.4 MHz (sf -40 C) | 232.4 MHz (ff 85 C) | 41.2 dB (fs 85 C) | 6.56 to 8.99 uA | 1356.4 um2 | 295 fF |
 
-The gate capacitances come from `doc/trim-study.md` (run trim-study-2026-12-23-0310), which does not run the
+The gate capacitances come from `doc/trim-study.md` (run trim-study-2026-12-23-0523), which does not run the
 narrow-12-4 and narrow-6-2 steps. The extracted UGF is 0.74 to 0.76 times the schematic's at
-every corner of the chosen sizing, and the gain and current are the same, since the extraction
-adds capacitance only. narrow-8-3 differs from chosen only in its leg base. Its figures nearly
-repeat the chosen ones, but the ss code is 255, both legs at the top of their range, which is why
+every corner of the regular-inverters sizing, and the gain and current are the same, since the extraction
+adds capacitance only. narrow-8-3 differs from regular-inverters only in its leg base. Its figures nearly
+repeat those of regular-inverters, but the ss code is 255, both legs at the top of their range, which is why
 the leg base went to 9.
 
 The gain margin at ff 85 C is 3.9 dB over the 38 dB row, against 2.4 dB in the probe.
@@ -97,7 +97,7 @@ Inverters of lvt devices at L = 2 um (8 and 3 fingers, leg base 2) follow temper
 far less. Drawn and extracted (run variant-lvt-2um-2026-12-22-2003, `doc/variants/lvt-2um.md`),
 they give 41.2 to 42.4 dB, 232.4 to 268.7 MHz and 6.56 to 8.99 uA with the code held over the
 15 corners, and 122.0 MHz at sf -40 C and 1.62 V, in 1356.4 um2. The cost is the gate
-capacitance, 295 fF at tt 27 C against 95 fF (run trim-study-2026-12-23-0310), which lowers the
+capacitance, 295 fF at tt 27 C against 95 fF (run trim-study-2026-12-23-0523), which lowers the
 integrators' feedback factor. The supply-current window below takes up an lvt amplifier with
 far less gate.
 
@@ -107,7 +107,7 @@ The trim is set at 27 C and 1.8 V and held (design review R1), and the supply_cu
 12 to 20 uA for the whole modulator at every corner. We aim for 0.5 uA of room to each end, which
 leaves 7 uA for the spread of the amplifier and of the rest together. With the code held, the
 regular-Vt sbamp drew 3.61 uA at sf -40 C and 10.89 uA at sf 85 C on the extracted cell (run
-variant-chosen-2026-12-22-2002), a spread of 7.3 uA, because its inverters and legs share a
+variant-regular-inverters-2026-12-23-0527), a spread of 7.3 uA, because its inverters and legs share a
 headroom of VDD less both thresholds, and both move with temperature. So no rest of the
 modulator could close the window around it.
 
@@ -117,7 +117,7 @@ these candidates, each a committed variant run through `python3 -m arctrim varia
 
 | candidate | held I(VDDA), extracted | least gain | least UGF, extracted | least UGF at 1.62 V | INV2 gate at tt 27 C | run |
 |---|---|---|---|---|---|---|
-| regular-inverters, 8 uA | 3.61 to 10.89 uA | 41.9 dB | 178.0 MHz (sf -40 C) | 36.4 MHz | 100.3 fF | variant-chosen-2026-12-22-2002 |
+| regular-inverters, 8 uA | 3.61 to 10.89 uA | 41.9 dB | 178.0 MHz (sf -40 C) | 36.4 MHz | 100.3 fF | variant-regular-inverters-2026-12-23-0527 |
 | regular-7ua, the same trimmed to 7 uA | 3.26 to 9.52 uA | 41.9 dB | 156.9 MHz (sf -40 C) | 34.1 MHz | | variant-regular-7ua-2026-12-23-0429 |
 | p-lvt-p30-n20-2-1, lvt pfets 2 of 5/3 um, an nfet of 3/2 um, leg base 2 | 6.67 to 8.91 uA | 42.6 dB | 178.2 MHz (fs 85 C) | 115.8 MHz | 165.0 fF | variant-p-lvt-p30-n20-2-1-2026-12-23-0428 |
 | lvt-w2-p30-n20, the same with pfets of 2/3 and an nfet of 1/2 um | trim reaches 6.6 uA at most | 39.2 dB | 92.4 MHz (ss 85 C), schematic | | | `python3 -m arctrim variant lvt-w2-p30-n20`, exit 1 |
@@ -258,12 +258,12 @@ plus the drop across the legs, and with the 27 C code held the extracted UGF of 
 falls to 115.8 MHz at fs -40 C (run variant-chosen-2026-12-23-0504), and to 118.0 and 139.9 MHz
 at the crossings of `doc/crossings.md` (ss -40 C and ff 85 C). The regular-Vt inverters before it
 gave 36.4 MHz at sf -40 C. The attempts are recorded from `doc/trim-study.md` (run
-trim-study-2026-12-23-0310, at the study's points) and, where drawn, from `doc/variants/`.
+trim-study-2026-12-23-0523, at the study's points) and, where drawn, from `doc/variants/`.
 
 | attempt | worst UGF at 1.62 V | gain at 1.8 V | why it was not kept |
 |---|---|---|---|
 | lvt inverters, pfets 2 of 5/3 um and an nfet of 3/2 um (committed) | 124.1 MHz schematic and 115.8 MHz extracted at fs -40 C (variant chosen) | 42.6 to 44.3 dB | kept for the supply-current window |
-| regular-Vt inverters, VCM 0.38 VDD (regular-inverters) | 55 MHz schematic at fs -40 C; 47.4 MHz schematic and 36.4 MHz extracted at sf -40 C (run variant-chosen-2026-12-22-2002) | 41.9 to 43.9 dB | a held current spread of 7.3 uA |
+| regular-Vt inverters, VCM 0.38 VDD (regular-inverters) | 55 MHz schematic at fs -40 C; 47.4 MHz schematic and 36.4 MHz extracted at sf -40 C (run variant-regular-inverters-2026-12-23-0527) | 41.9 to 43.9 dB | a held current spread of 7.3 uA |
 | lvt pfet inverters at L = 1 um (lvt-pfet-1um) | 65 MHz schematic | 36.6 to 37.7 dB | misses the gain row |
 | lvt inverters at L = 1.5 um (lvt-1v5um) | 149 MHz schematic at ss -40 C | 39.3 to 39.8 dB | keeps the gain row by 1.3 dB, with 207 fF of gate capacitance |
 | lvt inverters at L = 2 um (lvt-2um) | 169 MHz schematic at ss -40 C; 156.0 MHz schematic and 122.0 MHz extracted at sf -40 C (variant lvt-2um) | 41.2 to 42.4 dB | 295 fF of gate capacitance |
@@ -538,9 +538,9 @@ The median, which part 1 first judged by, stays within 1 LSB from 32 dB (committ
 (lvt) here, so it hides most of the yield's need. With the committed capacitors the yield asks 36 dB of the committed
 sbamp and 39 dB of the lvt candidate. The design's own aim for every corner of the extracted
 sbamp is therefore the greater of that gain and the amp_gain row's 38 dB: 38 dB for the
-committed amplifier and 39 dB for the lvt candidate. The signed-off sbamp's worst gain, 41.9 dB
-at ff 85 C (run variant-chosen-2026-12-22-2002), meets its aim by 3.9 dB, and the lvt candidate's
-42.6 dB at fs 85 C (the window probe's extracted figure) would meet its own by 3.6 dB. With INV2's
+committed amplifier and 39 dB for the lvt candidate. The regular-Vt sbamp's worst gain, 41.9 dB
+at ff 85 C (run variant-regular-inverters-2026-12-23-0527), meets its aim by 3.9 dB, and the lvt candidate's
+42.6 dB at fs 85 C (run variant-chosen-2026-12-23-0504, now committed) meets its own by 3.6 dB. With INV2's
 input-to-output overlap added to C12 and C22, a2 falls to 0.483 (committed) and 0.497 (lvt), and
 the least gains become 35 and 39 dB. Note that the share moves by a few hundredths from one gain
 to the next, which is the lottery, so the least gain is good to about 1 dB.
