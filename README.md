@@ -96,7 +96,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `gmid` | `build/tables/gmid/DEVICE/wW/CORNER.tsv`, the gm/ID tables of the four 1.8 V transistors at each width of `templates/gmid/grid.toml` and every corner, which `make tables` builds (see `doc/study.md`) | 9.1 min on 2 cores, 17 core-min |
 | `gmid-fixture` | `tests/cases/gmid_nfet_01v8_tt_27.tsv`, the table of `nfet_01v8` at tt 27 C over the bin of the check point, which the lookup's tests read | 6 s on 3 cores |
 | `gmid-check` | prints the tables against direct operating points at tt 27 C and between every pair of bin edges at each width, and exits non-zero where ID/W, gm/ID, gm/gds or fT at the check point is past its bound (1%, 1%, 2% and 1%) | 7 s on 2 cores |
-| `start` | prints sbamp's bias, current, gain and UGF from the tables of each device's own width against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound (see `doc/study.md`) | 12 s on 2 cores |
+| `start` | prints sbamp's bias, current, gain and UGF from the tables of each device's own width against the amp bench at tt 27, sf -40 and ff 85 C, with the code held, and exits non-zero where the ratio of current, gain or UGF with INV2's own capacitance leaves its bound, as the UGF does today with the lvt sbamp (`arctrim:start:ugf-switches` in `signoff/pending`, see `doc/study.md`) | 12 s on 2 cores |
 | `trim-sweep` | `doc/trim-sweep.md`, I(VDDA) of sbamp per corner and per trim code | 12 s, 80 s on 2 cores |
 | `trim-range` | `doc/trim-range.md` and `doc/trim-range.png`, sbamp's held current at every corner for the committed sizing and each `--variant NAME`, at the VCM ratios of `--vcm` (0.34 to 0.42 VDD by default), with the code of each process taken at 27 C, and exits non-zero with one line naming each sizing and ratio whose codes miss the trim target | 3.3 min on 3 cores (run trim-range-2026-12-23-0447), 4.3 min on 3 cores with `--variant lvt-2um` (run trim-range-2026-12-23-0509) |
 | `trim-study` | `doc/trim-study.md`, the study's variants at ten points with the trim held | 2.3 min, 7.2 min on 2 cores |

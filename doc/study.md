@@ -406,36 +406,42 @@ hold. Below the tables' least VDS of 50 mV the legs are treated as resistors. Th
 solved with VDD - VSP and VSN inside the tables' VSB range, and where it lies outside the step
 fails with one line naming that range. Each role's table is the one at the role's own W, so the
 lvt inverters read nfet_01v8_lvt at 3 um and pfet_01v8_lvt at 5 um, and their legs the same
-devices at 1 um. Run start-2026-12-23-0514, estimate / bench:
+devices at 1 um. Run start-2026-12-23-0529 (`make start`) on the committed lvt sbamp, estimate /
+bench:
 
 | corner | code | I(VDDA) uA | gain dB | UGF MHz, 45 fF alone | VB V | VSP V | VSN V | trip point V | INV2's own fF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 102 | 7.99 / 7.96 | 42.9 / 43.0 | 543 / 411 | 0.778 / 0.781 | 1.642 / 1.642 | 0.056 / 0.056 | 0.685 / 0.685 | 12.2 |
-| sf -40 C | 152 | 3.58 / 3.61 | 43.5 / 43.5 | 301 / 238 | 0.570 / 0.568 | 1.761 / 1.762 | 0.066 / 0.066 | 0.683 / 0.683 | 12.3 |
-| ff 85 C | 50 | 10.05 / 9.98 | 41.9 / 41.9 | 597 / 422 | 0.775 / 0.784 | 1.546 / 1.545 | 0.094 / 0.095 | 0.685 / 0.685 | 11.7 |
+| tt 27 C | 136 | 8.06 / 7.92 | 43.9 / 43.9 | 299 / 218 | 0.810 / 0.815 | 1.440 / 1.439 | 0.078 / 0.079 | 0.685 / 0.685 | 2.7 |
+| sf -40 C | 169 | 6.66 / 6.73 | 44.2 / 44.2 | 321 / 280 | 0.656 / 0.662 | 1.608 / 1.609 | 0.087 / 0.087 | 0.684 / 0.684 | 2.7 |
+| ff 85 C | 101 | 8.51 / 8.52 | 42.9 / 42.9 | 277 / 205 | 0.814 / 0.820 | 1.315 / 1.313 | 0.112 / 0.113 | 0.685 / 0.685 | 2.6 |
 
 Three ratios of estimate to bench have a bound, and the step exits non-zero with one line naming
 each ratio and corner outside it.
 
 | corner | current | gain (V/V) | UGF, 45 fF alone | UGF with INV2's own capacitance |
 |---|---|---|---|---|
-| tt 27 C | 1.003 | 1.000 | 1.32 | 1.040 |
-| sf -40 C | 0.991 | 0.999 | 1.27 | 0.994 |
-| ff 85 C | 1.007 | 1.001 | 1.41 | 1.121 |
+| tt 27 C | 1.017 | 0.999 | 1.374 | 1.296 |
+| sf -40 C | 0.990 | 1.000 | 1.149 | 1.083 |
+| ff 85 C | 0.999 | 0.997 | 1.353 | 1.280 |
 | bound | 0.97 to 1.03 | 0.97 to 1.03 | none | 0.97 to 1.15 |
 
-The current and the gain come within 1%, and every bias node within 9 mV, so the tables carry
+The current and the gain come within 2%, and every bias node within 6 mV, so the tables carry
 the held current over process and temperature as well as the bench does. Their bounds of 3% leave
 room for the tables' own share, 1% of ID/W and 2% of gm/gds at the check point, and for the legs'
 current in triode. The UGF with the load alone is not judged, because it leaves out INV2's own
-11.7 to 12.3 fF. With that capacitance the ratio is 0.99 to 1.04 at tt 27 and sf -40 C and 1.12
-at ff 85 C. The estimate takes VSP and VSN as still, and at the UGF the output current moves them
-and slows the bench, so the ratio sits above 1 and grows with the current. The hand check
-measures 3.5% of this at tt 27 C, and the 12% at ff 85 C is most likely the same loss at the
-larger current, which we have not measured there. The lower bound of 0.97 is the current's, because gm
-follows the current, and the upper bound of 1.15 takes the fast corner. A sizing read from the tables
-should therefore add about 12 fF to each output's load and keep 15% of UGF margin at the fast
-corners.
+drain capacitance.
+
+With the lvt sbamp the UGF with INV2's own capacitance misses its bound at tt 27 C and ff 85 C,
+so `make start` exits non-zero, and the miss stands in `signoff/pending`
+(`arctrim:start:ugf-switches`). The estimate takes INV1's gate and drain as tied to VCM and VB,
+but they reach them through minimum role switches. With 164 fF of gate on INV1 their resistance
+puts a pole near the UGF, which takes a quarter of the bench's UGF. The hand check's small-signal
+model with those switches meets the bench within 1% (Hand check above), so the cause is known.
+Bringing it into the estimate needs tables of the switch devices near zero VDS and the gate's
+charge split into Cgs and Cgd, which the tables do not hold yet. With the regular-Vt inverters of
+`regular-inverters` (run start-2026-12-23-0514, on the sizing committed then) the same ratio was
+0.99 to 1.12, inside the bound, because their 95 fF of gate leaves the switches' pole well above
+the UGF.
 
 ## The integrators around sbamp
 
