@@ -107,7 +107,7 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
        operating points for n bits a leg, and one more only where every visited point lies above
        the target. The rows are judged only at the pick.
      - ``tests/test_trim.py`` and ``make bench-trim`` (8 points at tt_27, ss_m40 and ff_85, run
-       bench-trim-2026-12-22-2002)
+       bench-trim-2026-12-23-0533)
    * - D12
      - The optimiser could not afford the conversion row, and a journal in ``build/`` was lost
        between sessions.

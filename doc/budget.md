@@ -36,7 +36,7 @@ most of it the model load, and 45 points run in CI (15 corners, and the 30 point
 
 One search takes 2n operating points for n bits a leg, and one more only where every visited
 point lies above the target. With four bits a leg that is 8, and `make bench-trim` counted 8 at
-tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-22-2002).
+tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-23-0533).
 
 ## Bench tolerances
 

@@ -206,7 +206,7 @@ the netlist is never parsed again and a mismatch sample keeps its mismatch.
 6. The bench returns to the corner's temperature and supply with the code held.
 
 So one search takes 2n operating points for n bits a leg (8 here), and 2n + 1 only in step 4.
-`make bench-trim` counted 8 at tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-22-2002).
+`make bench-trim` counted 8 at tt_27, ss_m40 and ff_85 (run bench-trim-2026-12-23-0533).
 `tests/test_trim.py` runs the rendered loop in ngspice on a stand-in circuit and checks it against
 the Python twin in `arctrim/trim.py`.
 
