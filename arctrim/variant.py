@@ -15,6 +15,8 @@ CONFIG = "signoff/idsm.toml"
 CHECKS = ("drc", "lvs", "pex", "spec")
 FIGURES = ["code", "idda_ua", "gain_db", "ugf_mhz"]
 TIMEOUT = 3600
+# the last line of a signoff sim that ran to its end
+SIM_END = "Not a sign-off."
 
 
 class VariantError(ValueError):
@@ -97,7 +99,8 @@ def signoff(arguments, build, out, root=ROOT, timeout=TIMEOUT, judged=True, jobs
     verdict = lines[-1] if lines else ""
     if judged and (done.returncode not in (0, 1) or not verdict.startswith("SIGNOFF")):
         raise VariantError(f"{' '.join(command[:3])} ended with exit {done.returncode} and no verdict (see {log})")
-    if not judged and done.returncode != 0:
+    # A sim that missed a row exits 1 after its closing line, and its figures still go in the table.
+    if not judged and not (done.returncode == 0 or (done.returncode == 1 and verdict.startswith(SIM_END))):
         raise VariantError(f"{' '.join(command[:3])} ended with exit {done.returncode} (see {log})")
     return verdict
 

@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -159,3 +160,28 @@ def test_table_names_its_run_and_worst_points(tmp_path):
 
 def test_supply_points_come_from_the_amp_rows():
     assert variant.supplies(spec.load_limits()) == [1.62, 1.98]
+
+
+def fake_signoff(tmp_path, monkeypatch, lines, code):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "signoff"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines) + f"exit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    (tmp_path / "build/trial").mkdir(parents=True)
+
+
+@pytest.mark.parametrize("lines, code, passes", [
+    (["row amp_ugf, met", "Not a sign-off. Schematic of sbamp"], 0, True),
+    (["row amp_ugf, missed on the schematic", "Not a sign-off. Schematic of sbamp"], 1, True),
+    (["Traceback (most recent call last)"], 1, False),
+    (["row amp_ugf, missed", "Not a sign-off. Schematic of sbamp"], 2, False),
+])
+def test_a_sim_that_misses_a_row_still_gives_its_figures(tmp_path, monkeypatch, lines, code, passes):
+    fake_signoff(tmp_path, monkeypatch, lines, code)
+    if passes:
+        assert variant.signoff(["sim"], "build/trial", "schematic", tmp_path, judged=False) == lines[-1]
+    else:
+        with pytest.raises(variant.VariantError, match=f"ended with exit {code}"):
+            variant.signoff(["sim"], "build/trial", "schematic", tmp_path, judged=False)

@@ -120,8 +120,8 @@ these candidates, each a committed variant run through `python3 -m arctrim varia
 | regular-inverters, 8 uA | 3.61 to 10.89 uA | 41.9 dB | 178.0 MHz (sf -40 C) | 36.4 MHz | 100.3 fF | variant-regular-inverters-2026-12-23-0527 |
 | regular-7ua, the same trimmed to 7 uA | 3.26 to 9.52 uA | 41.9 dB | 156.9 MHz (sf -40 C) | 34.1 MHz | | variant-regular-7ua-2026-12-23-0429 |
 | p-lvt-p30-n20-2-1, lvt pfets 2 of 5/3 um, an nfet of 3/2 um, leg base 2 | 6.67 to 8.91 uA | 42.6 dB | 178.2 MHz (fs 85 C) | 115.8 MHz | 165.0 fF | variant-p-lvt-p30-n20-2-1-2026-12-23-0428 |
-| lvt-w2-p30-n20, the same with pfets of 2/3 and an nfet of 1/2 um | trim reaches 6.6 uA at most | 39.2 dB | 92.4 MHz (ss 85 C), schematic | | | `python3 -m arctrim variant lvt-w2-p30-n20`, exit 1 |
-| lvt-w2-p30-n20-base5, the same with a leg base of 5 | trim reaches 4.5 uA at most | 39.1 dB | 94.7 MHz (ss 85 C), schematic | | | `python3 -m arctrim variant lvt-w2-p30-n20-base5`, exit 1 |
+| lvt-w2-p30-n20, the same with pfets of 2/3 and an nfet of 1/2 um | 3.13 to 7.46 uA, the trim short of 8 uA at every process | 39.2 dB | 86.9 MHz (ss 85 C) | 47.0 MHz | | variant-lvt-w2-p30-n20-2026-12-23-0533 |
+| lvt-w2-p30-n20-base5, the same with a leg base of 5 | 3.22 to 7.74 uA, the trim short of 8 uA at every process | 39.1 dB | 89.4 MHz (ss 85 C) | 48.2 MHz | | variant-lvt-w2-p30-n20-base5-2026-12-23-0534 |
 
 The regular-Vt sbamp at 7 uA would need the rest within 9.24 to 9.98 uA at sf -40 C and
 sf 85 C, which a ladder of 6.0 to 6.5 uA gives at the 15 corners. That leaves 0.3 uA beside the
