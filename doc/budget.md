@@ -6,27 +6,28 @@ minutes. This page holds what was measured so far. The full tally of the modulat
 
 ## CI as it stands
 
-`.ci/run` was run on two clean clones of commit 8971e3f of main with an empty HOME on this machine
+`.ci/run` was run on two clean clones of commit 69e19fa of main with an empty HOME on this machine
 (8 cores) on 2026-12-23, once on all cores in a folder with no `../shared` beside it, where the
 lock check is not applicable, and once held to 2 cores with `taskset -c 0,1` beside `../shared`,
-where the lock check passed. Both ran the same 991 tests.
+where the lock check passed. Both ran the same 1162 tests and the one listed miss
+(`arctrim:start:ugf-switches`).
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| whole `.ci/run` | 156 s | 173 s |
-| pytest (991 tests) | 132 s | 123 s |
-| drc (Magic and KLayout) | 4 s | 4 s |
+| whole `.ci/run` | 165 s | 193 s |
+| pytest (1162 tests and one listed miss) | 145 s | 152 s |
+| drc (Magic and KLayout) | 3 s | 5 s |
 | lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 10 s | 36 s |
-| faults (trim_segment_open rebuilt and LVS) | 7 s | 8 s |
+| spec (45 amp runs on the extracted sbamp) | 7 s | 28 s |
+| faults (trim_segment_open rebuilt and LVS) | 6 s | 6 s |
 
 pytest runs in one process, so it takes about the same time on 2 cores as on 8. Its slowest tests,
 from `pytest --durations` held to 2 cores on the same commit, are the swing deck at tt 27 C against
-the amp bench (24 s), the swing room at sf 85 C and ff 85 C (12 s), the hand check and its second
-load (11 s and 10 s), the settle deck at half the time step (6 s), the settle fit and the held
-copy against their hand models (5 s each), `start` at tt 27 C, the gm/ID cross-check and the
-fixture against a fresh sweep (4 to 5 s each), the two-hump swing cases (4 s each) and the kT/C
-deck (4 s). The steps run on spoiled inputs in `tests/test_inputs.py` take about 5 s.
+the amp bench (21 s), the swing room at sf 85 C and ff 85 C (18 s), the hand check and its second
+load (9 s and 8 s), the rest of the modulator at tt 27 C (9 s), the start tests' sweep of sbamp's
+bins (8 s), the settle deck at half the time step and the held copy against its single pole (6 s
+each), the settle fit against its hand model (5 s), and the trim-range sweep, `start` at tt 27 C
+and the two-hump swing cases (4 to 5 s each).
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
