@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from arctrim import ROOT, kit, netlist, ngspice, run_name, spec
+from arctrim import ROOT, handcheck, kit, netlist, ngspice, run_name, spec
 
 PARTS = "templates/rest/parts.toml"
 SHEET = "templates/rest/sheet.sp.j2"
@@ -106,22 +106,8 @@ class Point:
         return self.pair_ua / self.pair_cvf_ua
 
 
-@dataclass(frozen=True)
-class Check:
-    name: str
-    detail: str
-    ratio: float
-    bound: tuple
-
-    @property
-    def passed(self):
-        return self.bound[0] <= self.ratio <= self.bound[1]
-
-    def bound_text(self):
-        return f"{self.bound[0]:.2f} to {self.bound[1]:.2f}"
-
-    def line(self):
-        return f"{self.name}: {self.detail}, bound {self.bound_text()}, {'pass' if self.passed else 'FAIL'}"
+# a figure's ratio to its hand calculation, with its bound, as the hand check keeps it
+Check = handcheck.Comparison
 
 
 # the parts file

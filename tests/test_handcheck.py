@@ -80,16 +80,11 @@ def test_factor_of_two_fails(name, ratio):
 
 
 @pytest.mark.parametrize("name", ["hand_gm_n", "hand_cgdo_p", "hand_cgso_n", "hand_cgg_n", "gain_inv2", "ugf_inv2",
-                                  "gate_ac"])
+                                  "gate_ac", "settle_r1on_gds", "settle_r1ip_gds", "settle_leg_gm_p"])
 @pytest.mark.parametrize("value", [None, float("nan"), [1e-6, 2e-6], "high"])
-def test_missing_or_garbled_figure_fails(name, value):
-    values = figures()
-    if value is None:
-        del values[name]
-    else:
-        values[name] = value
+def test_missing_or_garbled_figure_fails(figures_with, name, value):
     with pytest.raises(handcheck.HandCheckError, match=f"figure {name} is (missing|garbled)"):
-        handcheck.compare(values, LOAD_F)
+        handcheck.compare(figures_with(figures(), name, value), LOAD_F)
 
 
 def test_model_ugf_against_the_amp_bench_by_hand():
@@ -99,18 +94,6 @@ def test_model_ugf_against_the_amp_bench_by_hand():
     pole = handcheck.hand(OPERATING_POINT, LOAD_F)["ugf_mhz"] * 1e6
     assert settle.open_loop_ugf(shorted, LOAD_F) == pytest.approx(pole, rel=0.25)
     assert settle.open_loop_ugf(OPERATING_POINT, LOAD_F) < settle.open_loop_ugf(shorted, LOAD_F)
-
-
-@pytest.mark.parametrize("name, value", [("settle_r1on_gds", None), ("settle_r1ip_gds", float("nan")),
-                                         ("settle_leg_gm_p", "high")])
-def test_missing_or_garbled_model_figure_fails(name, value):
-    values = figures()
-    if value is None:
-        del values[name]
-    else:
-        values[name] = value
-    with pytest.raises(ValueError, match=f"figure {name} is (missing|garbled)"):
-        handcheck.compare(values, LOAD_F)
 
 
 def test_switch_that_does_not_conduct_fails():
