@@ -223,3 +223,14 @@ def test_design_out_of_range_fails_naming_file_and_key(spoil, old, new, words):
 ])
 def test_design_just_inside_reads(spoil, old, new):
     netlist.load_design(spoil(ROOT / "design/sizing.toml", old, new, "design/sizing.toml").parents[1])
+
+
+def test_cell_without_trim_bits_renders_unless_its_template_reads_them(tmp_path, tiny):
+    (tmp_path / "templates/cells").mkdir(parents=True)
+    (tmp_path / "templates/cells/plain.spice.j2").write_text("* {{ header }}\nR1 A B {{ value('r') }}\n")
+    (tmp_path / "templates/cells/trimmed.spice.j2").write_text("* {{ header }}\n{% for bit in range(bits) %}X{{ bit }}\n"
+                                                               "{% endfor %}")
+    sizing = {"plain": {"r": 1000}, "trimmed": {"r": 1000}}
+    assert netlist.render_cell("plain", sizing, root=tmp_path).endswith("R1 A B 1000\n")
+    with pytest.raises(netlist.NetlistError, match="no size trimmed.trim_bits"):
+        netlist.render_cell("trimmed", sizing, root=tmp_path)
