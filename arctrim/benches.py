@@ -184,6 +184,11 @@ CONTEXTS = {"amp": amp, "sweep": sweep, "settle": settle, "settle_held": settle_
 
 
 def context(name, sizing, inputs):
-    if name not in CONTEXTS:
-        raise KeyError(f"no bench context for templates/benches/{name}.sp.j2")
-    return CONTEXTS[name](sizing, inputs)
+    """The names that a bench template needs, from CONTEXTS or from its cell bench's own module."""
+    from arctrim import cellbench
+
+    if name in CONTEXTS:
+        return CONTEXTS[name](sizing, inputs)
+    if name in cellbench.names():
+        return cellbench.module(name).context(sizing, inputs)
+    raise KeyError(f"no bench context for templates/benches/{name}.sp.j2")

@@ -4,7 +4,7 @@ from concurrent.futures.process import BrokenProcessPool
 
 import jinja2
 
-from arctrim import (ROOT, check_name, accuracy, benches, draw, gmid, hand, handcheck, netlist, rest, spec, start, study,
+from arctrim import (ROOT, check_name, accuracy, benches, cellbench, draw, gmid, hand, handcheck, netlist, rest, spec, start, study,
                      sweep, trimrange, variant, window)
 from arctrim.ngspice import SimulationError
 
@@ -141,6 +141,21 @@ def step_window(arguments):
         return 1
 
 
+def step_cell(arguments):
+    names = arguments.names or cellbench.names()
+    if not names:
+        raise cellbench.CellBenchError("no cell bench is built yet")
+    modules = [cellbench.module(name) for name in names]
+    if arguments.run and len(names) > 1:
+        raise cellbench.CellBenchError("--run names one cell's run, so give one cell with it")
+    misses = []
+    for name, module in zip(names, modules):
+        misses += [f"{name}: {miss}" for miss in module.bench(run=arguments.run)]
+    if misses:
+        print(f"arctrim cell: {'; '.join(misses)}", file=sys.stderr)
+        return 1
+
+
 def step_pending(name):
     def step(arguments):
         reason, row = PENDING[name]
@@ -168,6 +183,7 @@ STEPS = {
     "gmid-fixture": (step_gmid_fixture, f"sweep the small gm/ID table of the tests into {gmid.FIXTURE}", True),
     "gmid-check": (step_gmid_check, "set the gm/ID tables against direct operating points at tt_27", True),
     "start": (step_start, "estimate sbamp from the gm/ID tables at three corners against the amp bench", True),
+    "cell": (step_cell, "run the bench of each cell around sbamp (or of the cells named) at every corner", True),
     "window": (step_window, "add sbamp's held current from make signoff to the rest's at every corner, against "
                             "supply_current", True),
     "rest-current": (step_rest_current, "tabulate the ladder's, drivers' and comparator's current at every corner",
@@ -190,6 +206,8 @@ def main(argv=None):
         if name == "variant":
             command.add_argument("names", nargs="*", metavar="NAME", help="variants to run")
             command.add_argument("--jobs", type=int, help="cores that signoff may use")
+        if name == "cell":
+            command.add_argument("names", nargs="*", metavar="NAME", help="cells whose bench runs, all by default")
         if name == "hand":
             command.add_argument("--extracted", action="store_true",
                                  help="run the settle bench on the extracted sbamp as well (make views first)")

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from arctrim import cli, handcheck
+from arctrim import cellbench, cli, handcheck
 
 # every module of the package that names a run, so that a new step can't run for real here
 MODULES = [module for name, module in sorted(sys.modules.items())
@@ -29,8 +29,17 @@ def words(step):
     return [step, "chosen"] if step == "variant" else [step]
 
 
+# a cell bench that asks for its run name as the cell benches do
+class Cell:
+    @staticmethod
+    def bench(run=None):
+        return [run or stop("cell")]
+
+
 @pytest.mark.parametrize("step", NAMED)
-def test_default_run_is_named_after_its_own_step(named, step):
+def test_default_run_is_named_after_its_own_step(named, step, monkeypatch):
+    monkeypatch.setattr(cellbench, "names", lambda: ["cell"])
+    monkeypatch.setattr(cellbench, "module", lambda name: Cell)
     with pytest.raises(Named) as caught:
         cli.main(words(step))
     expected = "variant-chosen" if step == "variant" else step
