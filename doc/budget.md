@@ -287,5 +287,5 @@ window) gives their reasons.
 | kT/C after decimation | 128.8 uV rms, 0.183 LSB at 85 C, against 0.212 LSB, half the input_noise row's power; 13.8 fF of C11 would do |
 | `.noise` against sqrt(kT/C), tt 27 C | 440.1 against 463.9 uV rms, ratio 0.949, bound 10% |
 | total capacitance | 434.5 fF in 47 units of 9.245 fF (C11 2, reference 1, C12 20, C21 8, C22 16), against the paper's 0.21 pF |
-| MiM area | 188 um2 of plates, about 999 um2 at the kit generator's array pitch of 5.06 x 4.20 um, before the ring of dummies |
+| MiM area | 188 um2 of plates, about 999 um2 at the kit generator's array pitch of 5.06 x 4.20 um, and about 1721 um2 as the 9 x 9 array with its ring of dummies of `capbank` (`doc/cells/capbank.md`) |
 | settling, one integrator held in one phase | at most 0.50 LSB (the rising step against the falling one at sf -40 C), the VB loop's tail 0.015 LSB, against 0.31 LSB with the regular-Vt inverters (run hand-2026-12-23-0246) |
