@@ -1,0 +1,300 @@
+"""Bench of the clocked comparator: decision time, offset over mismatch samples, noise and the hold."""
+
+import math
+import re
+import statistics
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from arctrim import ROOT, kit, netlist, ngspice, run_name, spec
+from arctrim.cellbench import CellBenchError
+from arctrim.handcheck import Comparison
+from arctrim.sweep import workers
+
+CELL = "cmp"
+SLOW_CORNER = "ss_m40"
+HAND_CORNER = "tt_27"
+SEEDS = tuple(range(1, 41))
+
+# The phases leave the comparator half a period less the non-overlap gap, which is at least 1 ns.
+GAP_NS = 1.0
+# The yield study of the loop covers offsets of up to 5 LSB (doc/study.md, Required gain).
+OFFSET_LIMIT_LSB = 5.0
+
+TIMING = {"delay_ns": 5, "edge_ps": 50, "step_ps": 10}
+OFFSET_RANGE_MV = 20
+OFFSET_STEPS = 16
+SPLIT_V = (0.05, 0.5)
+NOISE_POINTS = 20
+NOISE_TO_HZ = 1e11
+
+# The split of 50 to 500 mV grows while both outputs are still above VDD - |Vtp|, so only the
+# cross-coupled nfet regenerates there. The hand tau takes its gm at the metastable point, where its
+# source sits on the inner node, and the common mode still falls in the transient.
+TAU_BOUND = (0.8, 1.6)
+# 40 samples give sigma within about 11% (one standard error), and the latch adds its own share.
+SIGMA_BOUND = (0.75, 1.35)
+
+PAIR = ("m3",)
+QUANTITIES = ("gm", "gds", "cgg", "capbd", "cgdo", "cdd")
+DRAIN_DEVICES = ("m4", "m6", "m8")
+GATE_DEVICES = ("m3", "m5", "spp", "spn")
+FIGURES = ["cmp_fall_first", "cmp_rise", "cmp_fall", "cmp_rst_v", "cmp_release_v", "cmp_tau", "cmp_int",
+           "cmp_idd_ua", "cmp_noise_uv", "cmp_offset_mv"]
+
+
+class CmpError(CellBenchError):
+    pass
+
+
+def devices(sizing):
+    """Kit device of each instance of the cell that the hand check reads."""
+    table = sizing[CELL]
+    return {"m3": table["latch_n_device"], "m4": table["latch_n_device"], "m5": table["latch_p_device"],
+            "m6": table["latch_p_device"], "m8": "pfet_01v8", "spp": "pfet_01v8", "spn": "nfet_01v8"}
+
+
+def probes(sizing):
+    names = devices(sizing)
+    return [(f"cmp_{instance}_{quantity}", f"@m.xc.x{instance}.msky130_fd_pr__{names[instance]}[{quantity}]")
+            for instance in names for quantity in QUANTITIES]
+
+
+def timing(inputs):
+    period = 1e9 / inputs.clock.fs_hz
+    delay = TIMING["delay_ns"]
+    edges = [delay + index * period for index in range(5)]
+    strobe = period / 2 - GAP_NS
+    return period, edges, strobe
+
+
+def context(sizing, inputs):
+    table = sizing[CELL]
+    bias = sizing["bias"]
+    vdd = inputs.supply.vdd
+    lsb = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) * vdd / 2 ** inputs.converter.bits
+    period, edges, strobe = timing(inputs)
+    # the input changes halfway through each reset
+    change = [edge - (period - strobe) / 2 for edge in edges[1:]]
+    values = [-lsb, lsb, -lsb, -lsb, -lsb]
+    points = [f"0 {values[0]:g}"]
+    for time, before, after in zip(change, values, values[1:]):
+        points += [f"{time:g}n {before:g}", f"{time + 0.1:g}n {after:g}"]
+    # RST at the start, then over the fourth decision
+    rst_on, rst_off = change[2], change[3]
+    rst = [f"0 {vdd:g}", f"2n {vdd:g}", "2.1n 0", f"{rst_on:g}n 0", f"{rst_on + 0.1:g}n {vdd:g}",
+           f"{rst_off:g}n {vdd:g}", f"{rst_off + 0.1:g}n 0"]
+    return {
+        "vcm_ratio": f"{bias['vcm_ratio']:g}",
+        "lsb_v": f"{lsb:.6g}",
+        "vdd_text": f"{vdd:g}",
+        "half": f"{vdd / 2:g}",
+        "period_ns": f"{period:g}",
+        "strobe_ns": f"{strobe:g}",
+        "rst_pwl": " ".join(rst),
+        "input_pwl": " ".join(points),
+        "stop_ns": f"{edges[4] + period - 1:g}",
+        "rst_check_ns": f"{edges[3] + strobe - 1:g}",
+        "release_check_ns": f"{edges[4] + strobe - 1:g}",
+        "second_edge_ns": f"{edges[1]:g}",
+        "current_from_ns": f"{edges[1]:g}",
+        "current_to_ns": f"{edges[3]:g}",
+        "split_low": f"{SPLIT_V[0]:g}",
+        "split_high": f"{SPLIT_V[1]:g}",
+        "offset_range_mv": f"{OFFSET_RANGE_MV:g}",
+        "offset_steps": OFFSET_STEPS,
+        "offset_stop_ns": f"{edges[0] + strobe:g}",
+        "offset_check_ns": f"{edges[0] + strobe - 1:g}",
+        "noise_points": NOISE_POINTS,
+        "noise_from_hz": f"{inputs.clock.fs_hz / inputs.clock.osr:g}",
+        "noise_to_hz": f"{NOISE_TO_HZ:g}",
+        "probes": probes(sizing),
+        "pair": {"device": table["input_n_device"], "w": f"{table['input_n_w']:g}", "l": f"{table['input_n_l']:g}"},
+        "tail": {"device": table["tail_n_device"], "w": f"{table['tail_n_w']:g}", "l": f"{table['tail_n_l']:g}"},
+        **{key: f"{value:g}" for key, value in TIMING.items()},
+    }
+
+
+def figure(figures, name):
+    return spec.figure(figures, name, CmpError)
+
+
+def decision_ns(figures):
+    """The slower of the rising and the falling decision on one LSB."""
+    return max(figure(figures, "cmp_rise"), figure(figures, "cmp_fall")) * 1e9
+
+
+def hand_tau(figures):
+    """C/gm of the cross-coupled pair at the metastable point, C being every capacitance on one output."""
+    gm = sum(figure(figures, f"cmp_{instance}_gm") for instance in PAIR)
+    gds = sum(figure(figures, f"cmp_{instance}_gds") for instance in PAIR)
+    drains = sum(figure(figures, f"cmp_{instance}_{quantity}") for instance in DRAIN_DEVICES
+                 for quantity in ("capbd", "cgdo"))
+    gates = sum(figure(figures, f"cmp_{instance}_cgg") for instance in GATE_DEVICES)
+    if gm <= gds or drains <= 0 or gates <= 0:
+        raise CmpError(f"metastable point out of range: gm {gm}, gds {gds}, drains {drains} F, gates {gates} F")
+    return (drains + gates) / (gm - gds), drains + gates, gm - gds
+
+
+def pelgrom_coefficient(device):
+    """The kit's matching constant of one device's threshold, in V um."""
+    path = kit.library().parent / "continuous/models_global.spice"
+    name = f"sw_mm_vth0_sky130_fd_pr__{device}"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CmpError(f"the kit has no $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice") from None
+    match = re.search(rf"^\+\s*{name}\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise CmpError(f"the kit's models_global.spice gives no {name}")
+    return float(match[1])
+
+
+# The kit scales the regular nfet's and pfet's mismatch term by its geometry, the lvt devices' not at all.
+GEOMETRY = {
+    "nfet_01v8": lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999),
+    "nfet_01v8_lvt": lambda w, l: 1.0,
+}
+
+
+def hand_sigma_mv(sizing, coefficient):
+    table = sizing[CELL]
+    device, w, l = table["input_n_device"], table["input_n_w"], table["input_n_l"]
+    if device not in GEOMETRY:
+        raise CmpError(f"no mismatch geometry for an input pair of {device}")
+    return coefficient * GEOMETRY[device](w, l) * math.sqrt(2 / (w * l)) * 1e3
+
+
+def offsets(results):
+    values = []
+    for result in results:
+        value = figure(result.figures, "cmp_offset_mv")
+        if abs(value) >= 0.99 * OFFSET_RANGE_MV:
+            raise CmpError(f"sample {result.corner}: offset {value:.3f} mV is at the edge of the "
+                           f"{OFFSET_RANGE_MV:g} mV bisection")
+        values.append(value)
+    if len(values) < 2:
+        raise CmpError("the offset needs at least two mismatch samples")
+    return values
+
+
+def check_corner(result, vdd, limit_ns):
+    """Misses of one corner: a late or absent decision and a hold that RST can't force."""
+    misses = []
+    figures = result.figures
+    worst = decision_ns(figures)
+    if worst > limit_ns:
+        misses.append(f"decision {worst:.2f} ns at {result.corner} on 1 LSB, over the {limit_ns:g} ns left")
+    if figure(figures, "cmp_rst_v") < 0.9 * vdd:
+        misses.append(f"RST does not force DOUT high at {result.corner} ({figure(figures, 'cmp_rst_v'):.3f} V)")
+    if figure(figures, "cmp_release_v") > 0.1 * vdd:
+        misses.append(f"DOUT stays high after RST at {result.corner} ({figure(figures, 'cmp_release_v'):.3f} V)")
+    return misses
+
+
+def judge(corner_results, sample_results, sizing, coefficient, limit_ns, lsb_mv, vdd):
+    """Every miss of the corners, the offset and the hand comparisons, with the lines to print."""
+    misses = []
+    for result in corner_results:
+        misses += check_corner(result, vdd, limit_ns)
+
+    values = offsets(sample_results)
+    worst = max(values, key=abs)
+    sigma = statistics.stdev(values)
+    limit_mv = OFFSET_LIMIT_LSB * lsb_mv
+    if abs(worst) > limit_mv:
+        misses.append(f"offset {worst:.3f} mV ({abs(worst) / lsb_mv:.2f} LSB) over {len(values)} samples, "
+                      f"over the {OFFSET_LIMIT_LSB:g} LSB of {limit_mv:.3f} mV")
+
+    hand = [result for result in corner_results if result.corner == HAND_CORNER]
+    if not hand:
+        raise CmpError(f"no run at {HAND_CORNER} for the hand comparison")
+    tau, capacitance, gm = hand_tau(hand[0].figures)
+    bench_tau = figure(hand[0].figures, "cmp_tau")
+    expected = hand_sigma_mv(sizing, coefficient)
+    comparisons = [
+        Comparison("regeneration tau", f"bench {bench_tau * 1e12:.0f} ps, C/gm {capacitance * 1e15:.2f} fF / "
+                                       f"{gm * 1e6:.1f} uS = {tau * 1e12:.0f} ps, bench/hand {bench_tau / tau:.3f}",
+                   bench_tau / tau, TAU_BOUND),
+        Comparison("offset sigma", f"{len(values)} samples {sigma:.3f} mV, Pelgrom {coefficient * 1e3:.3f} mV um "
+                                   f"on the pair {expected:.3f} mV, samples/hand {sigma / expected:.3f}",
+                   sigma / expected, SIGMA_BOUND),
+    ]
+    misses += [f"{comparison.name} ratio {comparison.ratio:.3f} is outside {comparison.bound_text()}"
+               for comparison in comparisons if not comparison.passed]
+    return misses, comparisons, {"worst_mv": worst, "sigma_mv": sigma, "mean_mv": statistics.mean(values)}
+
+
+def run_job(job):
+    name, text, corner, folder, cell, seed = job
+    header = [*kit.model_lines(corner, seed=seed), cell]
+    # a sample's offset can pass one LSB, so only its offset is asked of it
+    may_fail = [] if seed is None else [name for name in FIGURES if name != "cmp_offset_mv"]
+    return ngspice.run(name, text, corner, FIGURES, may_fail=may_fail, header=header, folder=folder)
+
+
+def run_all(text, cell, corners, sample_corner, seeds, run, root=ROOT):
+    """One ngspice a corner and a sample, the samples named sNN after their seed."""
+    base = Path(root, "build/runs", run)
+    jobs = [(CELL, text, corner, Path(base, f"{CELL}-{corner.name}"), cell, None) for corner in corners]
+    jobs += [(CELL, text, sample_corner, Path(base, f"{CELL}-{sample_corner.name}-s{seed:02d}"), cell, seed)
+             for seed in seeds]
+    results = {}
+    pool = ProcessPoolExecutor(min(workers(), len(jobs)))
+    try:
+        futures = {pool.submit(run_job, job): index for index, job in enumerate(jobs)}
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+            print(f"{run}: {CELL} {len(results)} of {len(jobs)} done", flush=True)
+    finally:
+        pool.shutdown(cancel_futures=True)
+    ordered = [results[index] for index in range(len(jobs))]
+    for result, seed in zip(ordered[len(corners):], seeds):
+        result.corner = f"s{seed:02d}"
+    return ordered[:len(corners)], ordered[len(corners):]
+
+
+def table(corner_results):
+    lines = ["| corner | rise ns | fall ns | tau ps | window ns | noise uV | I(VDD) uA | RST V | released V |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for result in corner_results:
+        f = result.figures
+        lines.append(f"| {result.corner} | {figure(f, 'cmp_rise') * 1e9:.2f} | {figure(f, 'cmp_fall') * 1e9:.2f} | "
+                     f"{figure(f, 'cmp_tau') * 1e12:.0f} | {figure(f, 'cmp_int') * 1e9:.2f} | "
+                     f"{figure(f, 'cmp_noise_uv'):.1f} | {figure(f, 'cmp_idd_ua'):.3f} | "
+                     f"{figure(f, 'cmp_rst_v'):.3f} | {figure(f, 'cmp_release_v'):.3f} |")
+    return lines
+
+
+def bench(run=None, root=ROOT, corner_names=None, seeds=SEEDS):
+    run = run or run_name("cell-cmp")
+    limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
+    inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
+    sizing = netlist.load_design(root)
+    if CELL not in sizing:
+        raise CmpError("design/sizing.toml: no table [cmp]")
+    corners = [limits.corner(name) for name in corner_names] if corner_names else list(limits.corners)
+    if not any(corner.name == HAND_CORNER for corner in corners):
+        raise CmpError(f"the corners must hold {HAND_CORNER} for the hand comparison")
+    coefficient = pelgrom_coefficient(sizing[CELL]["input_n_device"])
+    text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs))
+    cell = netlist.render_cell(CELL, sizing, "numbers", root)
+    bias = sizing["bias"]
+    lsb_mv = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) * inputs.supply.vdd / 2 ** inputs.converter.bits * 1e3
+    limit_ns = 1e9 / inputs.clock.fs_hz / 2 - GAP_NS
+
+    corner_results, sample_results = run_all(text, cell, corners, limits.corner(HAND_CORNER), seeds, run, root)
+    misses, comparisons, offset = judge(corner_results, sample_results, sizing, coefficient, limit_ns, lsb_mv,
+                                        inputs.supply.vdd)
+
+    print(f"cmp bench, run {run}, 1 LSB = {lsb_mv:.3f} mV, {limit_ns:g} ns left for a decision")
+    print("\n".join(table(corner_results)))
+    slow = [result for result in corner_results if result.corner == SLOW_CORNER]
+    if slow:
+        print(f"decision at {SLOW_CORNER}: {decision_ns(slow[0].figures):.2f} ns against {limit_ns:g} ns")
+    print(f"offset at {HAND_CORNER} over {len(sample_results)} samples: mean {offset['mean_mv']:.3f} mV, "
+          f"sigma {offset['sigma_mv']:.3f} mV, worst {offset['worst_mv']:.3f} mV "
+          f"({abs(offset['worst_mv']) / lsb_mv:.2f} LSB) against {OFFSET_LIMIT_LSB:g} LSB")
+    for comparison in comparisons:
+        print(comparison.line())
+    return misses
