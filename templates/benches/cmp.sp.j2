@@ -64,9 +64,7 @@ let window = (sin(pi * frequency * $window) / (pi * frequency * $window))^2
 let density = inoise_spectrum^2 * window
 let total = integ(density)
 let cmp_noise_uv = sqrt(total[length(total) - 1]) * 1e6
-let cmp_noise_white = inoise_spectrum[length(inoise_spectrum) - 1]
 echo "cmp_noise_uv = $&cmp_noise_uv"
-echo "cmp_noise_white = $&cmp_noise_white"
 
 * offset, by bisection on the first decision after RST, where INP - INN is voff less one LSB
 set low = -{{ offset_range_mv }}e-3
