@@ -118,6 +118,13 @@ The total runs from 14.86 uA (ss -40 C) to 17.37 uA (sf 85 C), at least 2.63 uA 
 The amplifier is measured, and the rest is estimated until `idsm` exists (the power bench of part 3
 measures the row itself, `idsm:spec:supply_current` in `signoff/pending`).
 
+The comparator cell that part 2 drew since (`doc/cells/cmp.md`, run cell-cmp-full) draws 1.57 to
+3.61 uA, against the 0.64 to 0.71 uA that the estimate counts, mostly for the charge of its large
+input pair. With its figures the total would run from 15.8 to 20.0 uA, with the top at ff 85 C
+over the 19.5 uA that leaves 0.5 uA of room. The window therefore stands open again in
+`signoff/pending` (`arctrim:window:comparator`) until `arctrim window` reads the cell's own current
+and about 2 uA is given back, for example with the ladder near 3 uA or a comparator of less charge.
+
 | item | figure | where it comes from |
 |---|---|---|
 | sbamp trim target | 8 uA at 27 C and 1.8 V | `specs/idsm.toml`, chosen for the window (`doc/study.md`, The supply-current window) |

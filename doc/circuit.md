@@ -20,7 +20,7 @@ falling edge of phi2.
 | VREFP, VREFN | the reference taps, 0.58 and 0.18 VDD |
 | R1, R2 | the plates of the reference capacitor |
 | B22, T22 | C22's plate on the summing side and its plate on the output side; T22 is the comparator's input |
-| D | the bit held by the SR latch, DOUT |
+| D | the bit fed back, the comparator's DOUT inverted, which idsm puts out as its DOUT |
 
 ## Phases
 
@@ -109,7 +109,8 @@ exactly 64 periods and feeds back exactly 64 bits, the first of them the one tha
   is turned over in phi1 (plate A to VCS, plate B to IN2), so the second integrator does not
   invert from Vo1, and Vo1 and Vo2 both run opposite to the states of `arctrim.hand`'s loop.
   T22 = Vo1 + Vo2 is then the sum of the states turned over, and D = 1 where T22 lies below VCS.
-  RST forces the first bit to 0. With that bit and this sense, the second integrator's larger
+  The comparator (`doc/cells/cmp.md`) takes T22 on INP and VCS on INN, so its DOUT is high where
+  T22 lies above VCS, and D is DOUT inverted. RST forces DOUT high, which forces the first bit to 0. With that bit and this sense, the second integrator's larger
   excursion (inputs near the top of the range) lies below its rest level, as `[loop]
   larger_swing = -1` of `design/sizing.toml` commits and `arctrim hand` judges (`doc/study.md`,
   Swing).
