@@ -42,8 +42,8 @@ PATH = [
 ]
 GATES = [f"gate_{node['name']}_ns" for node in PATH[2:]]
 
-# Each gate's delay comes from its own run with the cell's input slope and load, so the sum
-# misses only the slope that a slowed copy hands on, a few percent at the slow stages.
+# Each gate's delay comes from its own copy in the deck, with the cell's input slope and load, so
+# the sum misses only the slope that a slowed copy hands on, a few percent at the slow stages.
 GAP_BOUND = (0.95, 1.05)
 # The gates and junctions are taken at the RST operating point, where half of each inverter is
 # off, and the crowbar current of the slow delay edges comes on top.
@@ -124,8 +124,23 @@ def context(sizing, inputs):
     if not isinstance(sizing.get("bias"), dict) or "vcm_ratio" not in sizing["bias"]:
         raise ClkgenError("design/sizing.toml: missing key 'bias.vcm_ratio'")
     cell = netlist.render_cell(CELL, sizing, "numbers")
+    edge_ns = EDGE_PS / 1000
+    times = {
+        "period_ns": period_ns,
+        "half_ns": period_ns / 2,
+        "width_ns": period_ns / 2 - edge_ns,
+        "release_ns": 1.75 * period_ns,
+        "released_ns": 1.75 * period_ns + edge_ns,
+        "mean_from_ns": 3 * period_ns,
+        "start_ns": 3 * period_ns,
+        "middle2_ns": 3.25 * period_ns,
+        "middle1_ns": 3.75 * period_ns,
+        "stop_ns": 5 * period_ns,
+        "step_ns": 2,
+        "stepped_ns": 2 + edge_ns,
+    }
     return {
-        "period_ns": round(period_ns, 6),
+        **{name: netlist.number(round(value, 9)) for name, value in times.items()},
         "fs_hz": f"{inputs.clock.fs_hz:g}",
         "edge_ps": EDGE_PS,
         "step_ps": STEP_PS,
@@ -133,11 +148,6 @@ def context(sizing, inputs):
         "vcm_ratio": f"{sizing['bias']['vcm_ratio']:g}",
         **switch_sizes,
         "sizes": cell_sizes,
-        "release_ns": round(1.75 * period_ns, 6),
-        "mean_from_ns": round(3 * period_ns, 6),
-        "start_ns": round(3 * period_ns, 6),
-        "stop_ns": round(5 * period_ns, 6),
-        "step_ns": 2,
         "switch_low": SWITCH_LOW,
         "switch_high": SWITCH_HIGH,
         "path": PATH,
@@ -154,7 +164,7 @@ def figure(figures, name, corner):
 
 
 def row(result, vdd):
-    """The table's figures of one corner, checked for range and sense."""
+    """The table's figures of one corner, each a finite number, and the larger skew of each phase."""
     corner = result.corner
     values = {name: figure(result.figures, name, corner) for name in FIGURES}
     skews = {phase: max(abs(values[f"skew{phase}_fall_ps"]), abs(values[f"skew{phase}_rise_ps"])) for phase in (1, 2)}

@@ -6,8 +6,8 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vhand vhand 0 {vdd}
 Ecm vcm 0 vload 0 {{ vcm_ratio }}
-Vclk clk 0 pulse(0 {vdd} {{ period_ns / 2 }}n {{ edge_ps }}p {{ edge_ps }}p {{ period_ns / 2 - edge_ps / 1000 }}n {{ period_ns }}n)
-Vrst rst 0 pwl(0 {vdd} {{ release_ns }}n {vdd} {{ release_ns + edge_ps / 1000 }}n 0)
+Vclk clk 0 pulse(0 {vdd} {{ half_ns }}n {{ edge_ps }}p {{ edge_ps }}p {{ width_ns }}n {{ period_ns }}n)
+Vrst rst 0 pwl(0 {vdd} {{ release_ns }}n {vdd} {{ released_ns }}n 0)
 xclk vdd 0 clk rst phi1 phi1b phi2 phi2b clkgen
 
 * switch loads, the nfet on the phase and the pfet on its complement
@@ -40,8 +40,8 @@ XNB y a 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }
 
 * Each gate of the loop is driven by a copy of the gate before it from an ideal edge, so it sees
 * the input slope of the cell, and is loaded as its node is in the cell.
-Vhrise hrise 0 pwl(0 0 {{ step_ns }}n 0 {{ step_ns + edge_ps / 1000 }}n {vdd})
-Vhfall hfall 0 pwl(0 {vdd} {{ step_ns }}n {vdd} {{ step_ns + edge_ps / 1000 }}n 0)
+Vhrise hrise 0 pwl(0 0 {{ step_ns }}n 0 {{ stepped_ns }}n {vdd})
+Vhfall hfall 0 pwl(0 {vdd} {{ step_ns }}n {vdd} {{ stepped_ns }}n 0)
 {%- macro loads(node, net, tag) %}
 {%- for index in range(node.switch_n) %}
 XG{{ tag }}N{{ index }} vcm {{ net }} vcm 0 sky130_fd_pr__nfet_01v8 W={{ switch_n_w }} L={{ switch_l }}
@@ -91,8 +91,8 @@ echo "rst_phi2_v = $&rst_phi2_v"
 
 * levels in the middle of each phase, which the complements' sense shows
 {%- for net in ("phi1", "phi1b", "phi2", "phi2b") %}
-meas tran mid1_{{ net }} find v({{ net }}) at={{ start_ns + 0.75 * period_ns }}n
-meas tran mid2_{{ net }} find v({{ net }}) at={{ start_ns + 0.25 * period_ns }}n
+meas tran mid1_{{ net }} find v({{ net }}) at={{ middle1_ns }}n
+meas tran mid2_{{ net }} find v({{ net }}) at={{ middle2_ns }}n
 echo "in_phi1_{{ net }} = $&mid1_{{ net }}"
 echo "in_phi2_{{ net }} = $&mid2_{{ net }}"
 {%- endfor %}

@@ -76,7 +76,7 @@ The switch gap is the one that matters. An nfet switch passing VSS turns off bel
 pfet switch passing VDD above VDD - |Vtp|, and 0.1 and 0.9 VDD lie beyond both at every corner,
 so a phase counts as on from the first of its two devices to reach these levels.
 
-Run cell-clkgen-2026-12-23-0611 gave the table below, on the schematic.
+Run cell-clkgen-2026-12-23-0622 gave the table below, on the schematic.
 
 | corner | gap12 ns | gap21 ns | switch gap12 ns | switch gap21 ns | duty1 | duty2 | skew1 ps | skew2 ps | idd uA | C V f uA |
 |---|---|---|---|---|---|---|---|---|---|---|
