@@ -121,9 +121,13 @@ measures the row itself, `idsm:spec:supply_current` in `signoff/pending`).
 The comparator cell that part 2 drew since (`doc/cells/cmp.md`, run cell-cmp-full) draws 1.57 to
 3.61 uA, against the 0.64 to 0.71 uA that the estimate counts, mostly for the charge of its large
 input pair. With its figures the total would run from 15.8 to 20.0 uA, with the top at ff 85 C
-over the 19.5 uA that leaves 0.5 uA of room. The window therefore stands open again in
-`signoff/pending` (`arctrim:window:comparator`) until `arctrim window` reads the cell's own current
-and about 2 uA is given back, for example with the ladder near 3 uA or a comparator of less charge.
+over the 19.5 uA that leaves 0.5 uA of room. The clock generator's cell (`doc/cells/clkgen.md`,
+run cell-clkgen-2026-12-23-0622) draws 2.86 to 3.54 uA alone, where the estimate gives its nodes
+34 fF of the drivers' 75 fF, because its delay inverters need long devices for the 1 ns gap and
+pass crowbar current. The window therefore stands open again in `signoff/pending`
+(`arctrim:window:cells`) until `arctrim window` reads the cells' own currents and at least 2 uA is
+given back, for example with the ladder near 3 uA, a comparator of less charge or a clock
+generator with less crowbar current.
 
 | item | figure | where it comes from |
 |---|---|---|

@@ -67,7 +67,10 @@ in that phase, and the RST column the phases in which it closes while RST is hel
 | R1I, R1O | IN1 to VCM, OUT1 to VB (in sbamp) | | on | off | on | phi1 |
 | R2I, R2O | IN2 to VCM, OUT2 to VB (in sbamp) | | off | on | off | phi2 |
 
-While RST is held the phases keep running. The reference capacitor is still precharged in every
+While RST is held the phases keep running. The `clkgen` cell of part 2 (`doc/cells/clkgen.md`)
+holds phi1 high and phi2 low under RST instead, so `idsm` must take free-running phases for the
+reference switches and sbamp's roles beside the held ones, which the next step of part 2 decides
+(`arctrim:cell:clkgen` in `signoff/pending`). The reference capacitor is still precharged in every
 phi1 and shorted to VCS in phi2, so VREFP and VREFN give the same charge a period as during a
 conversion, and sbamp's roles keep swapping so that its bias stays where it runs. C12 and C22 stay
 cleared, C11 and C21 deliver nothing, and the comparator's output is held at 0.
