@@ -105,6 +105,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s, 21 s on 2 cores |
 | `rest-current` | prints the current of the ladder, the clock and switch drivers and the comparator at every corner and at the resistor's low and high corners, with the ladder's V/R by hand at tt 27 C and a driver pair's transient against C V f, and exits non-zero where either leaves its bound (see `doc/budget.md`) | 2.6 min on 2 cores, 34 s on 8 |
 | `window` | runs `rest-current` and adds sbamp's held I(VDDA) from the amp runs of `make signoff` (`build/signoff/idsm`) at every corner, and exits non-zero where the total leaves under 0.5 uA to either end of supply_current or where that sign-off is older than the sizing (see `doc/budget.md`) | 35 s on 8 cores |
+| `cell [NAME ...]` | runs the bench of each cell around sbamp (`tgate`, `ladder`, `capbank`, `clkgen`, `cmp`, or those named) at every corner with its hand comparisons, and exits non-zero with one line naming each miss (see `doc/cells/`) | 36 s (capbank) to about 23 min (cmp, with 40 mismatch samples) on 2 cores |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
 
@@ -138,7 +139,7 @@ because `signoff/idsm.toml` lists sbamp's ports. The trim study reads the same f
 | `templates/rest/` | the decks of `arctrim rest-current` and the loads that it counts (`parts.toml`) |
 | `layout/` | Magic Tcl layout scripts, one per cell, and the helpers they share in `lib.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits, the crossings and the pending list |
-| `doc/` | the study, the variants, the crossings, the budget and the design review table |
+| `doc/` | the study, the switch-level circuit (`circuit.md`), the cells (`cells/`), the variants, the crossings, the budget and the design review table |
 | `tests/` | pytest, with `tests/faults/` for planted faults and `tests/cases/` for inputs the project writes |
 
 ## Packages
