@@ -27,3 +27,14 @@ def figures_with():
             found[key] = value
         return found
     return copy
+
+
+@pytest.fixture(scope="module")
+def linked_tree(tmp_path_factory):
+    """A folder whose inputs link to the checkout's, so that runs land in its own build/."""
+    from arctrim import ROOT
+
+    folder = tmp_path_factory.mktemp("tree")
+    for part in ("design", "signoff", "specs", "templates"):
+        (folder / part).symlink_to(ROOT / part)
+    return folder

@@ -183,11 +183,8 @@ def test_bench_context_renders_the_committed_deck():
 # ngspice at tt 27 C
 
 @pytest.fixture(scope="module")
-def tree(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tree")
-    for part in ("design", "signoff", "specs", "templates"):
-        (folder / part).symlink_to(ROOT / part)
-    return folder
+def tree(linked_tree):
+    return linked_tree
 
 
 def test_bench_at_tt_27(tree, capsys):

@@ -121,11 +121,9 @@ def test_hand_step_fails_where_the_swing_leaves_too_little_room(faked, low_v, fa
 
 
 @pytest.fixture(scope="module")
-def hot_ranges(tmp_path_factory):
+def hot_ranges(linked_tree):
     """The swing deck's ranges at the two corners of least room, sf 85 C and ff 85 C."""
-    folder = tmp_path_factory.mktemp("tree")
-    for part in ("design", "signoff", "specs", "templates"):
-        (folder / part).symlink_to(ROOT / part)
+    folder = linked_tree
     return settle.swing(("sf_85", "ff_85"), run="pytest-swing", root=folder)
 
 

@@ -415,11 +415,8 @@ def test_extracted_cell_needs_the_gds(tmp_path, monkeypatch):
 # ngspice at tt 27 C
 
 @pytest.fixture(scope="module")
-def tree(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tree")
-    for part in ("design", "signoff", "specs", "templates"):
-        (folder / part).symlink_to(ROOT / part)
-    return folder
+def tree(linked_tree):
+    return linked_tree
 
 
 @pytest.fixture(scope="module")

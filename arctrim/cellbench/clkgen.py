@@ -2,11 +2,11 @@
 and the RST state, at every corner."""
 
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 from arctrim import ROOT, netlist, run_name, spec
 from arctrim.cellbench import CellBenchError
+from arctrim.handcheck import Comparison
 from arctrim.sweep import run_corners
 from arctrim.trim import TOLERANCES
 
@@ -58,22 +58,6 @@ FIGURES = ["cswitched_ff", "rst_phi1_v", "rst_phi2_v", "gap12_ns", "gap21_ns", "
 
 class ClkgenError(CellBenchError):
     pass
-
-
-@dataclass(frozen=True)
-class Comparison:
-    name: str
-    detail: str
-    ratio: float
-    bound: tuple[float, float]
-
-    @property
-    def passed(self):
-        return self.bound[0] <= self.ratio <= self.bound[1]
-
-    def line(self):
-        return (f"{self.name}: {self.detail}, ratio {self.ratio:.3f}, bound {self.bound[0]:.2f} to "
-                f"{self.bound[1]:.2f}, {'pass' if self.passed else 'FAIL'}")
 
 
 def sizes(sizing, table, keys):
@@ -205,9 +189,11 @@ def hand(entry):
     parts = " + ".join(f"{value:.3f}" for value in gates)
     return [
         Comparison("gap", f"phi1 falling to phi2 rising {entry['gap12_ns']:.3f} ns, one-gate delays "
-                          f"{parts} = {total:.3f} ns", entry["gap12_ns"] / total, GAP_BOUND),
+                          f"{parts} = {total:.3f} ns, ratio {entry['gap12_ns'] / total:.3f}", entry["gap12_ns"] / total,
+                   GAP_BOUND),
         Comparison("supply current", f"{entry['idd_ua']:.3f} uA, C V f {entry['cvf_ua']:.3f} uA from "
-                                     f"{entry['cswitched_ff']:.1f} fF", entry["idd_ua"] / entry["cvf_ua"],
+                                     f"{entry['cswitched_ff']:.1f} fF, ratio {entry['idd_ua'] / entry['cvf_ua']:.3f}",
+                   entry["idd_ua"] / entry["cvf_ua"],
                    CURRENT_BOUND),
     ]
 
