@@ -27,8 +27,8 @@ the amp bench (21 s), the swing room at sf 85 C and ff 85 C (18 s), the hand che
 load (9 s and 8 s), the rest of the modulator at tt 27 C (9 s), the start tests' sweep of sbamp's
 bins (8 s), the settle deck at half the time step and the held copy against its single pole (6 s
 each), the settle fit against its hand model (5 s), and the trim-range sweep, `start` at tt 27 C
-and the two-hump swing cases (4 to 5 s each). The cells' tests added 66 s by commit 12b8a33, most
-of it their one real ngspice run each (15 s for cmp and clkgen, 30 s for the ladder under load).
+and the two-hump swing cases (4 to 5 s each). The tests added by commit 12b8a33, nearly all of
+them the cells' of part 2 with one real ngspice run each, take the other 66 s.
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
