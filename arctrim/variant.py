@@ -36,9 +36,7 @@ def load(name, root=ROOT, base=None):
     about = text.pop("about", None)
     if not isinstance(about, str) or not about:
         raise VariantError(f"{file}: key 'about' must say what the variant changes")
-    target = text.pop("trim_target_ua", None)
-    if target is not None and (not spec.is_finite(target) or target <= 0):
-        raise VariantError(f"{file}: key 'trim_target_ua' must be a current in uA above zero, not {target!r}")
+    trim_target(text.pop("trim_target_ua", None), file)
     sizing = copy.deepcopy(base)
     for table, sizes in text.items():
         if not isinstance(sizes, dict):
@@ -54,13 +52,19 @@ def load(name, root=ROOT, base=None):
     return about, sizing
 
 
+def trim_target(target, file):
+    """A variant's own trim target in uA, or None where it names none."""
+    if target is not None and (not spec.is_finite(target) or target <= 0):
+        raise VariantError(f"{file}: key 'trim_target_ua' must be a current in uA above zero, not {target!r}")
+    return target
+
+
 def inputs_for(name, inputs, root=ROOT):
     """The inputs with the variant's own trim target, where it names one, over specs/idsm.toml's."""
     path = Path(root, VARIANTS, f"{name}.toml")
-    target = spec.read_toml(path).get("trim_target_ua")
+    target = trim_target(spec.read_toml(path).get("trim_target_ua"), spec.label(path))
     if target is None:
         return inputs
-    load(name, root)
     return dataclasses.replace(inputs, amplifier=dataclasses.replace(inputs.amplifier, trim_target_ua=float(target)))
 
 

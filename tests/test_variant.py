@@ -185,3 +185,9 @@ def test_a_sim_that_misses_a_row_still_gives_its_figures(tmp_path, monkeypatch, 
     else:
         with pytest.raises(variant.VariantError, match=f"ended with exit {code}"):
             variant.signoff(["sim"], "build/trial", "schematic", tmp_path, judged=False)
+
+
+def test_inputs_for_refuses_a_garbled_target(tmp_path):
+    root = project(tmp_path, 'about = "x"\ntrim_target_ua = -1.0\n')
+    with pytest.raises(variant.VariantError, match="key 'trim_target_ua' must be a current"):
+        variant.inputs_for("trial", spec.load_inputs(), root)
