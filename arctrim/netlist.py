@@ -71,7 +71,7 @@ DESIGN_SIZES = {
     "sbamp": ("trim_bits",),
     "bias": ("vcm_ratio", "vrefp_ratio", "vrefn_ratio"),
     "loop": ("larger_swing",),
-    "ladder": ("current_ua",),
+    "ladder": ("current_ua", "vcs_current_ua"),
     "capbank": ("unit_w", "unit_l", "c11_units", "c12_units", "c21_units", "c22_units", "cref_units"),
 }
 
@@ -100,8 +100,9 @@ def check_design(sizing, file):
     if sizing["loop"]["larger_swing"] not in (-1, 1) or isinstance(sizing["loop"]["larger_swing"], float):
         raise NetlistError(f"{file}: key 'loop.larger_swing' must be -1 (below the rest level) or 1 (above), "
                            f"not {sizing['loop']['larger_swing']!r}")
-    if not sizing["ladder"]["current_ua"] > 0:
-        raise NetlistError(f"{file}: key 'ladder.current_ua' must be above zero, not {sizing['ladder']['current_ua']!r}")
+    for key in ("current_ua", "vcs_current_ua"):
+        if not sizing["ladder"][key] > 0:
+            raise NetlistError(f"{file}: key 'ladder.{key}' must be above zero, not {sizing['ladder'][key]!r}")
     for key in ("unit_w", "unit_l"):
         size = sizing["capbank"][key]
         if size < kit.MIM_LEAST_UM - 1e-9:

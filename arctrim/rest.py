@@ -38,6 +38,10 @@ PART_NAMES = ("drivers", "comparator")
 DRIVER_PAIR = {"logic_n_drain": 2, "logic_p_drain": 2, "logic_n_gate": 1, "logic_p_gate": 1, "switch_n_gate": 1,
                "switch_p_gate": 1}
 
+# the ladder's two strings from VDD to VSS and the [ladder] key of each one's current
+STRINGS = ("main", "vcs")
+CURRENT_KEYS = {"main": "current_ua", "vcs": "vcs_current_ua"}
+
 RESISTOR_CORNERS = (("res_low_27", "low"), ("res_high_27", "high"))
 SHEET_CORNER = "tt_27"
 
@@ -91,11 +95,15 @@ class Point:
     process: str
     temp: float
     vdd: float
-    ladder_ua: float
+    strings_ua: dict
     capacitance_f: dict
     parts_ua: dict
     pair_cvf_ua: float
     pair_ua: float
+
+    @property
+    def ladder_ua(self):
+        return sum(self.strings_ua.values())
 
     @property
     def total_ua(self):
@@ -191,6 +199,12 @@ def load_parts(path):
 
 # the ladder
 
+def string_ratios(sizing):
+    """The tap ratios on each string. VCS has a string of its own at the VCM ratio."""
+    bias = sizing["bias"]
+    return {"main": [bias["vrefp_ratio"], bias["vcm_ratio"], bias["vrefn_ratio"]], "vcs": [bias["vcm_ratio"]]}
+
+
 def ladder_units(ratios):
     """The least count of equal units that puts every tap ratio on a joint."""
     for units in range(2, MOST_UNITS + 1):
@@ -262,11 +276,12 @@ def point(name, process, temp, vdd, figures, parts, fs_hz):
     pair = spec.figure(figures, "driver_ua", RestError)
     if pair <= 0:
         raise RestError(f"{name}: the driver pair draws {pair:g} uA, so its transient did not switch")
-    ladder = spec.figure(figures, "ladder_ua", RestError)
-    if ladder <= 0:
-        raise RestError(f"{name}: the ladder draws {ladder:g} uA")
-    return Point(name, process, temp, vdd, ladder, capacitance_f, part_currents(parts.loads, capacitance_f, vdd, fs_hz),
-                 cvf, pair)
+    strings = {string: spec.figure(figures, f"{string}_ua", RestError) for string in STRINGS}
+    for string, current in strings.items():
+        if current <= 0:
+            raise RestError(f"{name}: the ladder's {string} string draws {current:g} uA")
+    return Point(name, process, temp, vdd, strings, capacitance_f,
+                 part_currents(parts.loads, capacitance_f, vdd, fs_hz), cvf, pair)
 
 
 # spread and checks
@@ -293,13 +308,14 @@ def temperature_coefficient(points, process="tt"):
     return (resistance[hot.name] - resistance[cold.name]) / (resistance[middle.name] * (hot.temp - cold.temp))
 
 
-def ladder_check(ladder, entry):
+def ladder_check(ladder, entry, string="main"):
     hand = ladder.hand_ua(entry.vdd)
-    ratio = entry.ladder_ua / hand
+    simulated = entry.strings_ua[string]
+    ratio = simulated / hand
     detail = (f"V/R = {entry.vdd:g} V / {ladder.total_ohm / 1e3:.1f} kOhm = {hand:.4f} uA by hand "
               f"({ladder.units} units of {ladder.length_um:g} um at {ladder.ohm_per_um:.1f} Ohm/um "
-              f"and {ladder.end_ohm:.1f} Ohm a unit for its ends), {entry.ladder_ua:.4f} uA simulated, ratio {ratio:.4f}")
-    return Check(f"ladder at {entry.name}", detail, ratio, LADDER_BOUND)
+              f"and {ladder.end_ohm:.1f} Ohm a unit for its ends), {simulated:.4f} uA simulated, ratio {ratio:.4f}")
+    return Check(f"{string} string at {entry.name}", detail, ratio, LADDER_BOUND)
 
 
 def driver_check(entry):
@@ -348,10 +364,11 @@ def device_sizes(sizing):
                                                  "logic_l")}
 
 
-def corner_deck(ladder, parts, sizing, vdd, root):
+def corner_deck(ladders, parts, sizing, vdd, root):
     points = [f"{vdd * index / (parts.points - 1):.6g}" for index in range(parts.points)]
-    return render(CORNER, root, vcm_ratio=f"{sizing['bias']['vcm_ratio']:g}", units=ladder.units,
-                  width=f"{ladder.width_um:g}", length=f"{ladder.length_um:g}", points=points,
+    strings = [(string, ladder.units, f"{ladder.width_um:g}", f"{ladder.length_um:g}")
+               for string, ladder in ladders.items()]
+    return render(CORNER, root, vcm_ratio=f"{sizing['bias']['vcm_ratio']:g}", strings=strings, points=points,
                   sources=[(name, *pair) for name, pair in SOURCES.items()], frequency=f"{parts.frequency_hz:g}",
                   **device_sizes(sizing))
 
@@ -364,7 +381,8 @@ def driver_deck(parts, sizing, fs_hz, root):
 
 
 def figure_names(parts):
-    return ["ladder_ua"] + [f"c_{terminal}_{index}" for terminal in TERMINALS for index in range(parts.points)]
+    return ([f"{string}_ua" for string in STRINGS]
+            + [f"c_{terminal}_{index}" for terminal in TERMINALS for index in range(parts.points)])
 
 
 def rest_current(run=None, root=ROOT, corner_names=None, resistor_corners=RESISTOR_CORNERS):
@@ -378,8 +396,8 @@ def rest_current(run=None, root=ROOT, corner_names=None, resistor_corners=RESIST
     for key in ("switch_n_w", "switch_p_w", "switch_l", "logic_n_w", "logic_p_w", "logic_l"):
         if not spec.is_finite(sizing["sbamp"].get(key)):
             raise RestError(f"design/sizing.toml: missing key 'sbamp.{key}'")
-    bias = sizing["bias"]
-    units = ladder_units([bias["vrefp_ratio"], bias["vcm_ratio"], bias["vrefn_ratio"]])
+    units = {string: ladder_units(ratios) for string, ratios in string_ratios(sizing).items()}
+    currents_ua = {string: sizing["ladder"][CURRENT_KEYS[string]] for string in STRINGS}
     corners = list(limits.corners) if corner_names is None else [limits.corner(name) for name in corner_names]
     try:
         sheet_corner = limits.corner(SHEET_CORNER)
@@ -389,24 +407,26 @@ def rest_current(run=None, root=ROOT, corner_names=None, resistor_corners=RESIST
         corners.insert(0, sheet_corner)
     fs_hz = inputs.clock.fs_hz
     vdd = inputs.supply.vdd
-    current_ua = sizing["ladder"]["current_ua"]
 
-    # sheet run, then the ladder's length
+    # sheet run, then each string's length
     text = render(SHEET, root, width=f"{parts.width_um:g}", lengths=[f"{value:g}" for value in parts.sheet_lengths_um],
                   volts=f"{parts.sheet_volts:g}")
     result = ngspice.run("sheet", text, sheet_corner, ["sheet_ohm_0", "sheet_ohm_1"],
                          header=kit.model_lines(sheet_corner), folder=Path(root, "build/runs", run, "sheet"))
     per_um, end_ohm = sheet(result.figures, parts.sheet_lengths_um)
-    ladder = size_ladder(current_ua, vdd, units, parts.width_um, per_um, end_ohm)
+    ladders = {string: size_ladder(currents_ua[string], vdd, units[string], parts.width_um, per_um, end_ohm)
+               for string in STRINGS}
+    sizes = " and ".join(f"{ladder.units} units of {ladder.length_um:g} um for {currents_ua[string]:g} uA in the "
+                         f"{string} string" for string, ladder in ladders.items())
     print(f"{run}: res_xhigh_po at {parts.width_um:g} um wide, {per_um:.1f} Ohm/um ({per_um * parts.width_um:.0f} "
-          f"Ohm a drawn square) and {end_ohm:.1f} Ohm a unit for its ends at {SHEET_CORNER}, so {ladder.units} units of "
-          f"{ladder.length_um:g} um for {current_ua:g} uA at {vdd:g} V", flush=True)
+          f"Ohm a drawn square) and {end_ohm:.1f} Ohm a unit for its ends at {SHEET_CORNER}, so {sizes} at "
+          f"{vdd:g} V", flush=True)
 
     # every corner, then the resistor corners
     places = [(corner.name, kit.model_lines(corner), (corner.process, corner.temp, corner.vdd)) for corner in corners]
     places += [(name, kit.passive_lines(level, 27, vdd), (kit.PASSIVES[level], 27.0, vdd))
                for name, level in resistor_corners]
-    decks = {"rest": (corner_deck(ladder, parts, sizing, vdd, root), figure_names(parts)),
+    decks = {"rest": (corner_deck(ladders, parts, sizing, vdd, root), figure_names(parts)),
              "driver": (driver_deck(parts, sizing, fs_hz, root), ["driver_ua"])}
     jobs = [(deck, name, text, header, figures, Path(root, "build/runs", run, f"{deck}-{name}"))
             for name, header, _ in places for deck, (text, figures) in decks.items()]
@@ -416,17 +436,20 @@ def rest_current(run=None, root=ROOT, corner_names=None, resistor_corners=RESIST
     main = entries[:len(corners)]
     passive = entries[len(corners):]
 
-    checks = [ladder_check(ladder, next(entry for entry in main if entry.name == SHEET_CORNER))]
+    typical = next(entry for entry in main if entry.name == SHEET_CORNER)
+    checks = [ladder_check(ladders[string], typical, string) for string in STRINGS]
     checks += [driver_check(entry) for entry in entries]
-    report(run, ladder, parts, main, passive, checks, fs_hz)
+    report(run, parts, main, passive, checks, fs_hz)
     return main, passive, [check for check in checks if not check.passed]
 
 
 def table_lines(entries):
-    lines = ["| corner | ladder uA | drivers uA | comparator uA | rest uA | driver pair, transient / C V f |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| corner | main string uA | VCS string uA | drivers uA | comparator uA | rest uA "
+             "| driver pair, transient / C V f |",
+             "|---|---|---|---|---|---|---|"]
     for entry in entries:
-        lines.append(f"| {entry.name} | {entry.ladder_ua:.3f} | {entry.parts_ua['drivers']:.3f} | "
+        strings = " | ".join(f"{entry.strings_ua[string]:.3f}" for string in STRINGS)
+        lines.append(f"| {entry.name} | {strings} | {entry.parts_ua['drivers']:.3f} | "
                      f"{entry.parts_ua['comparator']:.3f} | {entry.total_ua:.3f} | {entry.pair_ratio:.3f} |")
     return lines
 
@@ -447,7 +470,7 @@ def spread_lines(entries):
     return lines
 
 
-def report(run, ladder, parts, main, passive, checks, fs_hz):
+def report(run, parts, main, passive, checks, fs_hz):
     print(f"\nrest of the modulator, run {run}, C V f at {fs_hz / 1e6:g} MHz")
     for line in table_lines(main + passive):
         print(line)

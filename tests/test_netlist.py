@@ -206,6 +206,8 @@ def test_design_reads_as_committed():
     ("[loop]\nlarger_swing = -1", "[loop]\nlarger_swing = -1.0", "key 'loop.larger_swing' must be -1"),
     ("current_ua = 5.0", "current_ua = 0.0", "key 'ladder.current_ua' must be above zero"),
     ("current_ua = 5.0", "current_ua = nan", "key 'ladder.current_ua' must be a number, not nan"),
+    ("vcs_current_ua = 2.0", "vcs_current_ua = 0.0", "key 'ladder.vcs_current_ua' must be above zero"),
+    ("vcs_current_ua = 2.0\n", "", "missing key 'ladder.vcs_current_ua'"),
     ("vcm_ratio = 0.38", "vcm_ratio = 0.58", "must rise in that order, not 0.18, 0.58 and 0.58"),
     ("vrefn_ratio = 0.18", "vrefn_ratio = 0.38", "must rise in that order, not 0.38, 0.38 and 0.58"),
     ("trim_bits = 4\n", "", "missing key 'sbamp.trim_bits'"),
@@ -219,6 +221,7 @@ def test_design_out_of_range_fails_naming_file_and_key(spoil, old, new, words):
     ("unit_w = 2.0", "unit_w = 2.0\n"),
     ("[loop]\nlarger_swing = -1", "[loop]\nlarger_swing = 1"),
     ("current_ua = 5.0", "current_ua = 0.001"),
+    ("vcs_current_ua = 2.0", "vcs_current_ua = 0.001"),
     ("vcm_ratio = 0.38", "vcm_ratio = 0.5799"),
 ])
 def test_design_just_inside_reads(spoil, old, new):

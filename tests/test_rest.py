@@ -13,14 +13,15 @@ CAPACITANCE = {"switch_n_gate": 0.4e-15, "switch_p_gate": 0.5e-15, "logic_n_gate
                "logic_n_drain": 0.4e-15, "logic_p_drain": 0.6e-15}
 
 
-def entry(name="tt_27", ladder=2.5, drivers=2.7, comparator=0.7, pair=0.14, cvf=0.16, process="tt", temp=27.0):
-    return rest.Point(name, process, temp, VDD, ladder, CAPACITANCE, {"drivers": drivers, "comparator": comparator},
-                      cvf, pair)
+def entry(name="tt_27", ladder=2.5, vcs=1.0, drivers=2.7, comparator=0.7, pair=0.14, cvf=0.16, process="tt",
+          temp=27.0):
+    return rest.Point(name, process, temp, VDD, {"main": ladder, "vcs": vcs}, CAPACITANCE,
+                      {"drivers": drivers, "comparator": comparator}, cvf, pair)
 
 
-def figures(points=3, value=1e-15, ladder=2.5, driver=0.14):
+def figures(points=3, value=1e-15, ladder=2.5, vcs=1.0, driver=0.14):
     found = {f"c_{terminal}_{index}": value for terminal in rest.TERMINALS for index in range(points)}
-    return dict(found, ladder_ua=ladder, driver_ua=driver)
+    return dict(found, main_ua=ladder, vcs_ua=vcs, driver_ua=driver)
 
 
 # the ladder
@@ -28,6 +29,12 @@ def figures(points=3, value=1e-15, ladder=2.5, driver=0.14):
 def test_units_put_every_tap_on_a_joint():
     assert rest.ladder_units([0.58, 0.38, 0.18]) == 50
     assert rest.ladder_units([0.75, 0.5, 0.25]) == 4
+
+
+def test_vcs_has_a_string_of_its_own_at_the_vcm_ratio():
+    ratios = rest.string_ratios(netlist.load_design())
+    assert ratios == {"main": [0.58, 0.38, 0.18], "vcs": [0.38]}
+    assert rest.ladder_units(ratios["vcs"]) == 50
 
 
 def test_taps_that_need_too_many_units_fail():
@@ -107,12 +114,27 @@ def test_a_pair_that_draws_nothing_fails():
         rest.point("tt_27", "tt", 27.0, VDD, figures(parts.points, driver=0.0), parts, FS)
 
 
-@pytest.mark.parametrize("name", ["ladder_ua", "driver_ua"])
+@pytest.mark.parametrize("name", ["main_ua", "vcs_ua", "driver_ua"])
 @pytest.mark.parametrize("value", [None, float("nan"), "high"])
 def test_missing_or_garbled_current_fails(name, value, figures_with):
     parts = rest.load_parts(PARTS)
     with pytest.raises(rest.RestError, match=f"figure {name} is (missing|garbled)"):
         rest.point("tt_27", "tt", 27.0, VDD, figures_with(figures(parts.points), name, value), parts, FS)
+
+
+@pytest.mark.parametrize("string", rest.STRINGS)
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_string_that_draws_nothing_fails(string, value, figures_with):
+    parts = rest.load_parts(PARTS)
+    with pytest.raises(rest.RestError, match=f"the ladder's {string} string draws"):
+        rest.point("tt_27", "tt", 27.0, VDD, figures_with(figures(parts.points), f"{string}_ua", value), parts, FS)
+
+
+def test_ladder_counts_both_strings():
+    point = rest.point("tt_27", "tt", 27.0, VDD, figures(rest.load_parts(PARTS).points, ladder=5.0, vcs=2.0),
+                       rest.load_parts(PARTS), FS)
+    assert point.ladder_ua == pytest.approx(7.0)
+    assert point.total_ua == pytest.approx(7.0 + sum(point.parts_ua.values()))
 
 
 # bounds, each 0.1% inside and outside
@@ -123,6 +145,23 @@ def test_ladder_just_past_each_bound(end, step, inside):
     ladder = rest.size_ladder(2.5, VDD, 50, 0.35, 7000.0, -200.0)
     simulated = ladder.hand_ua(VDD) * rest.LADDER_BOUND[end] * (1 + step)
     assert rest.ladder_check(ladder, entry(ladder=simulated)).passed is inside
+
+
+@pytest.mark.parametrize("end, step, inside", [(0, -1e-3, False), (0, 1e-3, True), (1, -1e-3, True),
+                                               (1, 1e-3, False)])
+def test_vcs_string_just_past_each_bound(end, step, inside):
+    ladder = rest.size_ladder(1.0, VDD, 50, 0.35, 7000.0, -200.0)
+    simulated = ladder.hand_ua(VDD) * rest.LADDER_BOUND[end] * (1 + step)
+    check = rest.ladder_check(ladder, entry(vcs=simulated), "vcs")
+    assert check.name == "vcs string at tt_27" and check.passed is inside
+
+
+def test_each_string_is_checked_against_its_own_current():
+    main = rest.size_ladder(2.5, VDD, 50, 0.35, 7000.0, -200.0)
+    vcs = rest.size_ladder(1.0, VDD, 50, 0.35, 7000.0, -200.0)
+    swapped = entry(ladder=1.0, vcs=2.5)
+    assert not rest.ladder_check(main, swapped).passed
+    assert not rest.ladder_check(vcs, swapped, "vcs").passed
 
 
 @pytest.mark.parametrize("end, step, inside", [(0, -1e-3, False), (0, 1e-3, True), (1, -1e-3, True),
@@ -149,7 +188,7 @@ def test_verdict_is_one_line():
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_picks_least_and_greatest_in_both_orders(order):
     entries = [entry("ss_m40", ladder=2.4), entry("tt_27", ladder=2.5), entry("ff_85", ladder=2.6)][::order]
-    least, greatest = rest.spread(entries, lambda point: point.ladder_ua)
+    least, greatest = rest.spread(entries, lambda point: point.strings_ua["main"])
     assert least == (2.4, "ss_m40")
     assert greatest == (2.6, "ff_85")
 
@@ -161,8 +200,9 @@ def test_spread_of_nothing_fails():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_temperature_coefficient_from_the_coldest_and_hottest(order):
-    # R = 1.8 V / I: 0.9, 0.72 and 0.6 MOhm at -40, 27 and 85 C
-    entries = [entry("tt_m40", ladder=2.0, temp=-40.0), entry("tt_27", ladder=2.5), entry("tt_85", ladder=3.0, temp=85.0),
+    # R = 1.8 V / I of both strings: 0.9, 0.72 and 0.6 MOhm at -40, 27 and 85 C
+    entries = [entry("tt_m40", ladder=1.4, vcs=0.6, temp=-40.0), entry("tt_27", ladder=1.75, vcs=0.75),
+               entry("tt_85", ladder=2.1, vcs=0.9, temp=85.0),
                entry("ss_85", ladder=9.0, process="ss", temp=85.0)][::order]
     assert rest.temperature_coefficient(entries) == pytest.approx((0.6 - 0.9) / (0.72 * 125))
 
@@ -239,10 +279,14 @@ def test_real_run_at_tt_27(tmp_path, capsys):
     main, passive, misses = rest.rest_current(run="test", root=tmp_path, corner_names=["tt_27"], resistor_corners=())
     assert (misses, passive, [point.name for point in main]) == ([], [], ["tt_27"])
     point = main[0]
-    current_ua = netlist.load_design()["ladder"]["current_ua"]
-    assert point.ladder_ua == pytest.approx(current_ua, rel=0.01)
+    table = netlist.load_design()["ladder"]
+    current_ua, vcs_ua = table["current_ua"], table["vcs_current_ua"]
+    assert point.strings_ua["main"] == pytest.approx(current_ua, rel=0.01)
+    assert point.strings_ua["vcs"] == pytest.approx(vcs_ua, rel=0.01)
+    assert point.ladder_ua == pytest.approx(current_ua + vcs_ua, rel=0.01)
     assert 0.3 < point.capacitance_f["switch_n_gate"] * 1e15 < 0.5
     assert 1.0 < point.parts_ua["drivers"] < 5.0
     assert math.isclose(point.total_ua, point.ladder_ua + sum(point.parts_ua.values()))
-    assert (f"ladder at tt_27: V/R = 1.8 V / {1.8 / current_ua * 1e3:.1f} kOhm = {current_ua:.4f} uA by hand"
-            in capsys.readouterr().out)
+    out = capsys.readouterr().out
+    assert f"main string at tt_27: V/R = 1.8 V / {1.8 / current_ua * 1e3:.1f} kOhm = {current_ua:.4f} uA by hand" in out
+    assert f"vcs string at tt_27: V/R = 1.8 V / {1.8 / vcs_ua * 1e3:.1f} kOhm = {vcs_ua:.4f} uA by hand" in out

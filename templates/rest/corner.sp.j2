@@ -5,12 +5,15 @@
 Vcm cm 0 {vcm}
 Vsupply supply 0 {vdd}
 
-* ladder of {{ units }} equal units from VDD to VSS
-Vladder ladder0 0 {vdd}
+{% for string, units, width, length in strings -%}
+* {{ string }} string of {{ units }} equal units from VDD to VSS
+V{{ string }} {{ string }}0 0 {vdd}
 {% for unit in range(units) -%}
-XL{{ unit }} ladder{{ unit }} ladder{{ unit + 1 }} 0 sky130_fd_pr__res_xhigh_po w={{ width }} l={{ length }}
+X{{ string }}{{ unit }} {{ string }}{{ unit }} {{ string }}{{ unit + 1 }} 0 sky130_fd_pr__res_xhigh_po w={{ width }} l={{ length }}
 {% endfor -%}
-Vreturn ladder{{ units }} 0 0
+V{{ string }}return {{ string }}{{ units }} 0 0
+
+{% endfor -%}
 
 * terminals at points from 0 to VDD, a logic gate's drain swinging against its gate
 {% for point in points -%}
@@ -27,9 +30,10 @@ XLP{{ loop.index0 }} lpd{{ loop.index0 }} lpg{{ loop.index0 }} supply supply sky
 {% endfor %}
 .control
 op
-let ladder_ua = -i(vladder) * 1e6
-echo "ladder_ua = $&ladder_ua"
-
+{% for string, _, _, _ in strings -%}
+let {{ string }}_ua = -i(v{{ string }}) * 1e6
+echo "{{ string }}_ua = $&{{ string }}_ua"
+{% endfor %}
 ac lin 1 {{ frequency }} {{ frequency }}
 let omega = 2 * pi * {{ frequency }}
 {% for point in points -%}

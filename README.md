@@ -103,7 +103,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `variant NAME ...` | `doc/variants/NAME.md`, a variant drawn, extracted and judged at every corner | 15 s a variant |
 | `hand` | prints the hand equations of the integrators (the gain that the yield needs, the swing in both polarities, settling, kT/C, total capacitance and the reference ladder) with the `settle`, `settle_held`, `swing` and kT/C runs that check them, and exits non-zero where the swing room, a settle fit or its held copy misses its aim; `--extracted` adds the `settle` runs on the extracted sbamp, which needs `make views` first, and `--candidate NAME` judges the amplifier of `design/variants/NAME.toml` against the committed capacitors as well (see `doc/study.md`) | 2.1 min on 3 cores, of which each of the 15 swing decks takes 11 to 33 s, and 4.4 min on 3 cores with `--extracted --candidate p-lvt-p30-n20-2-1` |
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s, 21 s on 2 cores |
-| `rest-current` | prints the current of the ladder, the clock and switch drivers and the comparator at every corner and at the resistor's low and high corners, with the ladder's V/R by hand at tt 27 C and a driver pair's transient against C V f, and exits non-zero where either leaves its bound (see `doc/budget.md`) | 2.6 min on 2 cores, 34 s on 8 |
+| `rest-current` | prints the current of the ladder's two strings, the clock and switch drivers and the comparator at every corner and at the resistor's low and high corners, with each string's V/R by hand at tt 27 C and a driver pair's transient against C V f, and exits non-zero where either leaves its bound (see `doc/budget.md`) | 2.6 min on 2 cores, 34 s on 8 |
 | `window` | runs `rest-current` and adds sbamp's held I(VDDA) from the amp runs of `make signoff` (`build/signoff/idsm`) at every corner, and exits non-zero where the total leaves under 0.5 uA to either end of supply_current or where that sign-off is older than the sizing (see `doc/budget.md`) | 35 s on 8 cores |
 | `cell [NAME ...]` | runs the bench of each cell around sbamp (`tgate`, `ladder`, `capbank`, `clkgen`, `cmp`, or those named) at every corner with its hand comparisons, and exits non-zero with one line naming each miss (see `doc/cells/`) | 36 s (capbank) to about 23 min (cmp, with 40 mismatch samples) on 2 cores |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
