@@ -95,129 +95,139 @@ The supply_current row asks 12 to 20 uA for the whole modulator at every corner,
 at 27 C and 1.8 V and held. `python3 -m arctrim window` adds sbamp's held I(VDDA) from the
 sign-off's own amp runs on the extracted cell (`make signoff`) to the rest of the modulator part by
 part (below), and exits non-zero where the total leaves under 0.5 uA to either end. Run
-window-2026-12-23-0508:
+window-2026-12-23-0718, on the sign-off of `make views signoff` at the committed sizing:
 
 | corner | sbamp uA | rest uA | total uA | room to the min uA | to the max uA |
 |---|---|---|---|---|---|
-| tt_m40 | 7.03 | 8.30 | 15.33 | 3.33 | 4.67 |
-| tt_27 | 7.92 | 8.39 | 16.31 | 4.31 | 3.69 |
-| tt_85 | 8.53 | 8.50 | 17.03 | 5.03 | 2.97 |
-| ss_m40 | 6.67 | 8.20 | 14.86 | 2.86 | 5.14 |
-| ss_27 | 7.97 | 8.30 | 16.27 | 4.27 | 3.73 |
-| ss_85 | 8.85 | 8.40 | 17.25 | 5.25 | 2.75 |
-| ff_m40 | 7.42 | 8.39 | 15.81 | 3.81 | 4.19 |
-| ff_27 | 8.00 | 8.50 | 16.50 | 4.50 | 3.50 |
-| ff_85 | 8.52 | 8.60 | 17.12 | 5.12 | 2.88 |
-| sf_m40 | 6.73 | 8.27 | 15.00 | 3.00 | 5.00 |
-| sf_27 | 8.00 | 8.36 | 16.36 | 4.36 | 3.64 |
-| sf_85 | 8.91 | 8.45 | 17.37 | 5.37 | 2.63 |
-| fs_m40 | 6.89 | 8.33 | 15.22 | 3.22 | 4.78 |
-| fs_27 | 7.93 | 8.43 | 16.36 | 4.36 | 3.64 |
-| fs_85 | 8.63 | 8.54 | 17.17 | 5.17 | 2.83 |
+| tt_m40 | 7.03 | 10.30 | 17.33 | 5.33 | 2.67 |
+| tt_27 | 7.92 | 10.40 | 18.32 | 6.32 | 1.68 |
+| tt_85 | 8.53 | 10.50 | 19.03 | 7.03 | 0.97 |
+| ss_m40 | 6.67 | 10.21 | 16.87 | 4.87 | 3.13 |
+| ss_27 | 7.97 | 10.30 | 18.27 | 6.27 | 1.73 |
+| ss_85 | 8.85 | 10.39 | 19.24 | 7.24 | 0.76 |
+| ff_m40 | 7.42 | 10.40 | 17.81 | 5.81 | 2.19 |
+| ff_27 | 8.00 | 10.50 | 18.50 | 6.50 | 1.50 |
+| ff_85 | 8.52 | 10.60 | 19.12 | 7.12 | 0.88 |
+| sf_m40 | 6.73 | 10.27 | 16.99 | 4.99 | 3.01 |
+| sf_27 | 8.00 | 10.36 | 18.36 | 6.36 | 1.64 |
+| sf_85 | 8.91 | 10.46 | 19.38 | 7.38 | 0.62 |
+| fs_m40 | 6.89 | 10.32 | 17.21 | 5.21 | 2.79 |
+| fs_27 | 7.93 | 10.44 | 18.37 | 6.37 | 1.63 |
+| fs_85 | 8.63 | 10.54 | 19.17 | 7.17 | 0.83 |
 
-The total runs from 14.86 uA (ss -40 C) to 17.37 uA (sf 85 C), at least 2.63 uA from either end.
-The amplifier is measured, and the rest is estimated until `idsm` exists (the power bench of part 3
+The total runs from 16.87 uA (ss -40 C) to 19.38 uA (sf 85 C), at least 0.62 uA from either end.
+That is 2.0 uA above run window-2026-12-23-0508 at every corner, which is the ladder's VCS string
+(`doc/cells/ladder.md`). The least room, 0.62 uA to the max at sf 85 C, still meets the 0.5 uA
+aim. The amplifier is measured, and the rest is estimated until `idsm` exists (the power bench of part 3
 measures the row itself, `idsm:spec:supply_current` in `signoff/pending`).
 
 The comparator cell that part 2 drew since (`doc/cells/cmp.md`, run cell-cmp-full) draws 1.57 to
 3.61 uA, against the 0.64 to 0.71 uA that the estimate counts, mostly for the charge of its large
-input pair. With its figures the total would run from 15.8 to 20.0 uA, with the top at ff 85 C
-over the 19.5 uA that leaves 0.5 uA of room. The clock generator's cell (`doc/cells/clkgen.md`,
-run cell-clkgen-2026-12-23-0622) draws 2.86 to 3.54 uA alone, where the estimate gives its nodes
+input pair. With its figures in place of the estimate's in run window-2026-12-23-0718 the total
+would run from 17.8 to 22.0 uA, with the top at ff 85 C, 2.5 uA over the 19.5 uA that leaves
+0.5 uA of room. The clock generator's cell (`doc/cells/clkgen.md`, run
+cell-clkgen-2026-12-23-0622) draws 2.86 to 3.54 uA alone, where the estimate gives its nodes
 34 fF of the drivers' 75 fF, because its delay inverters need long devices for the 1 ns gap and
-pass crowbar current. The window therefore stands open again in `signoff/pending`
-(`arctrim:window:cells`) until `arctrim window` reads the cells' own currents and at least 2 uA is
-given back, for example with the ladder near 3 uA, a comparator of less charge or a clock
-generator with less crowbar current.
+pass crowbar current. With its current in place of that share as well, the top would be about
+24.3 uA at ff 85 C. The
+VCS string's 2 uA makes the open row `arctrim:window:cells` of `signoff/pending` worse by that
+much, because it adds to every corner and the comparator's excess comes on top. The window
+stays open until `arctrim window` reads the cells' own currents and the top comes back under
+19.5 uA, which now takes 2.5 uA for the comparator alone and about 4.8 uA with the clock
+generator. For example the main string could run near 3 uA, or the comparator could take less
+charge and the clock generator less crowbar current.
 
 | item | figure | where it comes from |
 |---|---|---|
 | sbamp trim target | 8 uA at 27 C and 1.8 V | `specs/idsm.toml`, chosen for the window (`doc/study.md`, The supply-current window) |
 | sbamp with the code held, 1.8 V | 6.67 uA (ss -40 C) to 8.91 uA (sf 85 C) over the 15 corners | run variant-chosen-2026-12-23-0504 |
-| rest of the modulator | 8.20 uA (ss -40 C) to 8.60 uA (ff 85 C), estimated by part | run window-2026-12-23-0508 |
+| rest of the modulator | 10.21 uA (ss -40 C) to 10.60 uA (ff 85 C), estimated by part | run window-2026-12-23-0718 |
 | sbamp area | 1131.1 um2 | run variant-chosen-2026-12-23-0504, against 4000 um2 for the whole `idsm` |
-| ladder current | 5 uA | `design/sizing.toml` [ladder] |
-| ladder tap resistance | 88 kOhm at VREFP, 85 kOhm at VCM, 53 kOhm at VREFN (360 kOhm in all) | run hand-2026-12-23-0508 |
+| ladder current | 5 uA in the main string and 2 uA in the VCS string, 7 uA in all | `design/sizing.toml` [ladder] |
+| main string's tap resistance | 88 kOhm at VREFP, 85 kOhm at VCM, 53 kOhm at VREFN (360 kOhm in all) | run hand-2026-12-23-0508 |
+| VCS string's tap resistance | 212 kOhm at VCS (900 kOhm in all) | run cell-ladder-2026-12-23-0716 |
 
 ## Current of the rest of the modulator
 
 `python3 -m arctrim rest-current` estimates what the modulator draws from VDD besides sbamp, part by
 part, at the 15 corners and at the resistor's low and high corners (sections ll and hh of the
 combined library, typical transistors, 27 C), and `arctrim window` runs the same. The figures below
-are from run window-2026-12-23-0508, at fs = 20 MHz and the committed sizing. The loads that it
-counts are listed in `templates/rest/parts.toml`, so a changed ladder current, switch count or
-comparator is a rerun away.
+are from run rest-current-2026-12-23-0716, at fs = 20 MHz and the committed sizing, and run
+window-2026-12-23-0718 gave the same. The ladder's part is both of its strings, the main one of
+the references and VCM and the VCS string. The loads that it counts are listed in
+`templates/rest/parts.toml`, so a changed ladder current, switch count or comparator is a rerun
+away.
 
-| corner | ladder uA | drivers uA | comparator uA | rest uA | driver pair, transient / C V f |
-|---|---|---|---|---|---|
-| tt_m40 | 5.006 | 2.636 | 0.653 | 8.296 | 0.860 |
-| tt_27 | 5.002 | 2.714 | 0.678 | 8.394 | 0.853 |
-| tt_85 | 5.013 | 2.788 | 0.698 | 8.499 | 0.878 |
-| ss_m40 | 5.006 | 2.556 | 0.636 | 8.198 | 0.875 |
-| ss_27 | 5.002 | 2.634 | 0.662 | 8.298 | 0.858 |
-| ss_85 | 5.013 | 2.703 | 0.683 | 8.399 | 0.857 |
-| ff_m40 | 5.006 | 2.719 | 0.669 | 8.394 | 0.849 |
-| ff_27 | 5.002 | 2.801 | 0.693 | 8.497 | 0.862 |
-| ff_85 | 5.013 | 2.875 | 0.712 | 8.600 | 1.015 |
-| sf_m40 | 5.006 | 2.624 | 0.641 | 8.271 | 0.856 |
-| sf_27 | 5.002 | 2.694 | 0.665 | 8.361 | 0.846 |
-| sf_85 | 5.013 | 2.756 | 0.684 | 8.454 | 0.856 |
-| fs_m40 | 5.006 | 2.657 | 0.666 | 8.329 | 0.856 |
-| fs_27 | 5.002 | 2.738 | 0.689 | 8.429 | 0.857 |
-| fs_85 | 5.013 | 2.818 | 0.709 | 8.540 | 0.958 |
-| res_low_27 | 5.879 | 2.714 | 0.678 | 9.271 | 0.853 |
-| res_high_27 | 4.353 | 2.714 | 0.678 | 7.744 | 0.853 |
-| corner | sbamp uA | rest uA | total uA | room to the min uA | to the max uA |
-|---|---|---|---|---|---|
-| tt_m40 | 7.03 | 8.30 | 15.33 | 3.33 | 4.67 |
-| tt_27 | 7.92 | 8.39 | 16.31 | 4.31 | 3.69 |
-| tt_85 | 8.53 | 8.50 | 17.03 | 5.03 | 2.97 |
-| ss_m40 | 6.67 | 8.20 | 14.86 | 2.86 | 5.14 |
-| ss_27 | 7.97 | 8.30 | 16.27 | 4.27 | 3.73 |
-| ss_85 | 8.85 | 8.40 | 17.25 | 5.25 | 2.75 |
-| ff_m40 | 7.42 | 8.39 | 15.81 | 3.81 | 4.19 |
-| ff_27 | 8.00 | 8.50 | 16.50 | 4.50 | 3.50 |
-| ff_85 | 8.52 | 8.60 | 17.12 | 5.12 | 2.88 |
-| sf_m40 | 6.73 | 8.27 | 15.00 | 3.00 | 5.00 |
-| sf_27 | 8.00 | 8.36 | 16.36 | 4.36 | 3.64 |
-| sf_85 | 8.91 | 8.45 | 17.37 | 5.37 | 2.63 |
-| fs_m40 | 6.89 | 8.33 | 15.22 | 3.22 | 4.78 |
-| fs_27 | 7.93 | 8.43 | 16.36 | 4.36 | 3.64 |
-| fs_85 | 8.63 | 8.54 | 17.17 | 5.17 | 2.83 |
+| corner | main string uA | VCS string uA | drivers uA | comparator uA | rest uA | driver pair, transient / C V f |
+|---|---|---|---|---|---|---|
+| tt_m40 | 5.006 | 2.002 | 2.638 | 0.654 | 10.299 | 0.859 |
+| tt_27 | 5.002 | 2.001 | 2.715 | 0.678 | 10.396 | 0.852 |
+| tt_85 | 5.013 | 2.003 | 2.788 | 0.698 | 10.502 | 0.878 |
+| ss_m40 | 5.006 | 2.002 | 2.562 | 0.638 | 10.208 | 0.872 |
+| ss_27 | 5.002 | 2.001 | 2.634 | 0.662 | 10.299 | 0.858 |
+| ss_85 | 5.013 | 2.003 | 2.695 | 0.680 | 10.391 | 0.861 |
+| ff_m40 | 5.006 | 2.002 | 2.719 | 0.669 | 10.395 | 0.849 |
+| ff_27 | 5.002 | 2.001 | 2.801 | 0.693 | 10.498 | 0.862 |
+| ff_85 | 5.013 | 2.003 | 2.873 | 0.711 | 10.601 | 1.015 |
+| sf_m40 | 5.006 | 2.002 | 2.619 | 0.639 | 10.266 | 0.858 |
+| sf_27 | 5.002 | 2.001 | 2.695 | 0.665 | 10.364 | 0.845 |
+| sf_85 | 5.013 | 2.003 | 2.763 | 0.686 | 10.465 | 0.853 |
+| fs_m40 | 5.006 | 2.002 | 2.652 | 0.664 | 10.324 | 0.858 |
+| fs_27 | 5.002 | 2.001 | 2.743 | 0.690 | 10.436 | 0.854 |
+| fs_85 | 5.013 | 2.003 | 2.817 | 0.708 | 10.541 | 0.958 |
+| res_low_27 | 5.879 | 2.353 | 2.715 | 0.678 | 11.626 | 0.852 |
+| res_high_27 | 4.353 | 1.740 | 2.715 | 0.678 | 9.486 | 0.852 |
 
 | part | least over the 15 corners | greatest over the 15 corners | resistor corners |
 |---|---|---|---|
-| ladder | 5.002 uA (tt_27) | 5.013 uA (tt_85) | 4.353 uA (high) to 5.879 uA (low) |
-| drivers | 2.556 uA (ss_m40) | 2.875 uA (ff_85) | as tt_27 |
-| comparator | 0.636 uA (ss_m40) | 0.712 uA (ff_85) | as tt_27 |
-| rest | 8.198 uA (ss_m40) | 8.600 uA (ff_85) | 7.744 to 9.271 uA |
+| ladder, both strings | 7.003 uA (tt_27) | 7.016 uA (tt_85) | 6.093 uA (high) to 8.233 uA (low) |
+| drivers | 2.562 uA (ss_m40) | 2.873 uA (ff_85) | as tt_27 |
+| comparator | 0.638 uA (ss_m40) | 0.711 uA (ff_85) | as tt_27 |
+| rest | 10.208 uA (ss_m40) | 10.601 uA (ff_85) | 9.486 to 11.626 uA |
 
-So the rest draws 8.2 to 8.6 uA at the corners, and the ladder's resistor corners move it by
--0.65 and +0.88 uA, which the 2.6 uA of room takes at the crossings. The ladder is more than half
-of it, because 5 uA centres the total in the window with the lvt sbamp and halves the taps'
-resistance (design review D9).
+So the rest draws 10.2 to 10.6 uA at the corners, and the ladder's resistor corners move it by
+-0.91 and +1.23 uA. At the crossings the low section would take the total over the 0.62 uA of
+room at sf 85 C. The ladder is two thirds of the rest. Its main string runs at 5 uA, because that
+centred the total in the window with the lvt sbamp and halves the taps' resistance (design
+review D9), and the VCS string adds 2 uA.
+
+The drivers' and the comparator's figures differ from run window-2026-12-23-0508 by up to
+0.008 uA (drivers at ss 85 C), although no load or device changed. The only change to their deck
+is the VCS string beside the terminals, so we take those figures to carry about 0.3% of
+numerical spread.
 
 ### Ladder
 
-The ladder is drawn in `res_xhigh_po` at 0.35 um, the narrowest width of the kit's generator, as 50
-equal units, the least count that puts VREFP, VCM and VREFN of [bias] on joints (0.58, 0.38 and
-0.18 of the string). The unit's length follows from a sheet run at tt 27 C, two resistors of 10 and
-50 um at 0.1 V, which gives 7375.9 Ohm per um of length (2582 Ohm a drawn square, against the
-kit's nominal 2000, because the body is narrower than drawn) and -213.2 Ohm a unit for its ends
-(the heads less the length that the body loses). For [ladder] current_ua = 5 the units are
-1.00506 um long, above the generator's least length of 0.5 um.
+The ladder is two strings of `res_xhigh_po` from VDD to VSS, drawn at 0.35 um, the narrowest
+width of the kit's generator. The main string has 50 equal units, the least count that puts VREFP,
+VCM and VREFN of [bias] on joints (0.58, 0.38 and 0.18 of the string). The VCS string has 50 as
+well, the least count that puts VCS at 0.38 on a joint. VCS has a string of its own because its
+charge follows the bit density (`doc/cells/ladder.md`). The units' length follows from a sheet
+run at tt 27 C, two resistors of 10 and 50 um at 0.1 V, which gives 7375.9 Ohm per um of length
+(2582 Ohm a drawn square, against the kit's nominal 2000, because the body is narrower than drawn)
+and -213.2 Ohm a unit for its ends (the heads less the length that the body loses). For [ladder]
+current_ua = 5 the main string's units are 1.00506 um long, and for vcs_current_ua = 2 the VCS
+string's are 2.46928 um, both above the generator's least length of 0.5 um.
 
-The hand calculation at tt 27 C is V/R = 1.8 V / 360.0 kOhm = 5.0000 uA, and the string draws
-5.0021 uA, a ratio of 1.0004 against a bound of 1% (the step fails outside it). The resistor's
-corners move it by +17.6% and -13.0%. The ss and ff sections do not move it.
+| string | current | in all | tap resistance | run |
+|---|---|---|---|---|
+| main | 5 uA | 360.0 kOhm | 87.7 kOhm at VREFP, 84.8 kOhm at VCM, 53.1 kOhm at VREFN | cell-ladder-2026-12-23-0716, and hand-2026-12-23-0508 to two figures |
+| VCS | 2 uA | 900.0 kOhm | 212.0 kOhm at VCS | cell-ladder-2026-12-23-0716 |
 
-The temperature coefficient read from the tt runs is -5.7 ppm/K, which is the heads' alone. Note
-that the kit's model text gives the body tc1 = -2.47e-3 /K, but its value is an expression in the
+The hand calculation at tt 27 C is V/R = 1.8 V / 360.0 kOhm = 5.0000 uA for the main string and
+1.8 V / 900.0 kOhm = 2.0000 uA for the VCS string. Run rest-current-2026-12-23-0716 gives 5.0021
+and 2.0009 uA, ratios of 1.0004 and 1.0005 against a bound of 1% each (the step fails outside
+it). The resistor's corners move both by +17.6% and -13.0%, and the ss and ff sections do not move
+them.
+
+The temperature coefficient of both strings together, read from the tt runs of run
+rest-current-2026-12-23-0716, is -9.4 ppm/K, which is the heads' alone. Note that the kit's model text gives the body tc1 = -2.47e-3 /K, but its value is an expression in the
 body's own voltage, and ngspice then ignores the model's coefficients (a plain resistor with the
 same model card moves by 17% from 27 to 85 C, the kit's body by nothing). The simulated ladder is
 therefore flat over temperature. Were the model's coefficients real, the ladder would draw about
-15% less at -40 C and 16% more at 85 C than at 25 C, so the hot corners would gain about 0.8 uA
-and the cold ones lose about 0.75 uA, inside the window's room.
+15% less at -40 C and 16% more at 85 C than at 25 C. With both strings at 7 uA the hot corners
+would then gain about 1.1 uA and the cold ones lose about 1.05 uA. That is more than the 0.62 uA
+of room at sf 85 C in run window-2026-12-23-0718, so sf 85 C would pass the max of the row.
 
 ### Clock and switch drivers
 
@@ -287,7 +297,9 @@ come out as 172 fJ.
 
 These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-23-0508, on the lvt
 sbamp and the 5 uA ladder, and `doc/study.md` (The integrators around sbamp, The supply-current
-window) gives their reasons.
+window) gives their reasons. The hand equations model the main string only. The VCS string adds
+2 uA, so the ladder takes 7 uA or 35% of the row's 20 uA, and it has 212 kOhm at VCS (run
+cell-ladder-2026-12-23-0716, `doc/cells/ladder.md`).
 
 | item | figure |
 |---|---|
