@@ -1,0 +1,481 @@
+"""Bench of idsm at schematic level: conversions against the behavioural loop, the frame, the reset, the
+phases inside the modulator, the integrators' swing and the cost of a conversion."""
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from arctrim import ROOT, benches, hand, kit, netlist, ngspice, run_name, settle, spec
+from arctrim.cellbench import CellBenchError
+from arctrim.sweep import workers
+from arctrim.trim import TOLERANCES
+
+CELL = "idsm"
+# the cells idsm instantiates, each rendered ahead of it into the deck's header
+CELLS = ("tgate", "ladder", "clkgen", "sbamp", "capbank", "cmp", "idsm")
+
+EDGE_PS = 100
+STEP_NS = 0.5
+FINE_STEP_NS = 0.05
+# Periods of RST before the first conversion. The last of them is the conversion's period 0, and
+# the ones before let the taps and VCS settle from the operating point, where nothing switches.
+RESET_PERIODS = 8
+# the period whose phases are measured, the first after period 0
+PHASE_PERIOD = RESET_PERIODS
+
+SWITCH_LOW = 0.1
+SWITCH_HIGH = 0.9
+LEAST_GAP_NS = 1.0
+# PHI1E must have opened S11b before S11a starts to open, C21 and S2 must have taken Vo1 (PHI2D)
+# before C12 starts to open (PHI2DD), and the strobe must come before S2 starts to open. Half a nanosecond covers a switch's
+# own turn-off at the slow corners.
+LEAST_ORDER_NS = 0.5
+
+# A decision may go against its input only where the input is within this much of the threshold,
+# which covers the comparator's own offset and what the strobe's kick leaves of it in the loop.
+DECISION_MARGIN_V = 0.010
+# the conversion at the fine step must end within this share of each integrator's swing
+FINAL_STATE_SHARE = 0.01
+
+CORNER = "tt_27"
+PHASE_CORNERS = ("ss_m40", "ff_85")
+
+PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
+# the nets written each step, in the columns of samples.txt
+SAMPLED = ("dout", "out1", "out2", "t22", "vcs", "vcm", "vrefp", "vrefn", "clr")
+FIGURES = ["code", "trim_ok", "vrefp_v", "vrefn_v", "vcm_v", "vcs_v", "gap12_ns", "gap21_ns", "lead1e_ns",
+           "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "idd_ua", "idda_ua", "samples"]
+
+
+class IdsmError(CellBenchError):
+    pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What one deck converts, at which step."""
+    levels: tuple
+    step_ns: float
+    period_ns: float
+
+    @property
+    def periods(self):
+        return RESET_PERIODS + 64 * len(self.levels)
+
+    def start(self, conversion):
+        """Index of the conversion's period 0, the last period of its reset."""
+        return RESET_PERIODS - 1 + 64 * conversion
+
+    def time_ns(self, period):
+        return period * self.period_ns
+
+
+def sequence(inputs):
+    """The nine inputs in rising order, then the middle one after the highest, the lowest, and the
+    middle one again, so that the same input follows a high and a low one."""
+    levels = list(inputs.converter.inputs)
+    if len(levels) < 3 or levels != sorted(levels) or len(set(levels)) != len(levels):
+        raise IdsmError(f"specs/idsm.toml: the converter's inputs must be three or more fractions in rising order, "
+                        f"not {levels}")
+    middle = levels[len(levels) // 2]
+    return tuple(levels + [middle, levels[0], middle])
+
+
+def pwl(points):
+    return " ".join(f"{netlist.number(round(time, 6))}n {netlist.number(round(value, 9))}" for time, value in points)
+
+
+def reset_points(plan):
+    """RST high from the start to the middle of the first conversion's period 0, and for one period
+    around the start of every later period 0, so that each is sampled where PHI2D falls."""
+    edge = EDGE_PS / 1000
+    half = plan.period_ns / 2
+    first = plan.time_ns(plan.start(0)) + half
+    points = [(0, 1), (first, 1), (first + edge, 0)]
+    for conversion in range(1, len(plan.levels)):
+        start = plan.time_ns(plan.start(conversion))
+        points += [(start - half, 0), (start - half + edge, 1), (start + half, 1), (start + half + edge, 0)]
+    return points
+
+
+def level_points(plan):
+    """Each input from the middle of phi2 in the period before its conversion, after the last sample
+    of the conversion before it."""
+    edge = EDGE_PS / 1000
+    points = [(0, plan.levels[0])]
+    for conversion in range(1, len(plan.levels)):
+        change = plan.time_ns(plan.start(conversion)) - plan.period_ns / 4
+        points += [(change, plan.levels[conversion - 1]), (change + edge, plan.levels[conversion])]
+    return points
+
+
+def context(sizing, inputs, levels=None, step_ns=STEP_NS):
+    period_ns = 1e9 / inputs.clock.fs_hz
+    if inputs.clock.osr != 64:
+        raise IdsmError(f"specs/idsm.toml: the bench frames conversions of 64 periods, not an OSR of {inputs.clock.osr}")
+    plan = Plan(tuple(levels if levels is not None else sequence(inputs)), step_ns, period_ns)
+    bits = sizing["sbamp"]["trim_bits"]
+    loop = benches.trim_loop(sizing, inputs, state="vdda", supplies=["vdd", "vdda"])
+    stop = plan.time_ns(plan.periods) + 2
+    return {
+        "period_ns": netlist.number(period_ns),
+        "half_ns": netlist.number(period_ns / 2),
+        "low_ns": netlist.number(round(period_ns / 2 - EDGE_PS / 1000, 6)),
+        "edge_ps": EDGE_PS,
+        "bits": bits,
+        "trim_ports": benches.trim_ports(bits),
+        "trim_loop": loop.text(),
+        "tolerances": TOLERANCES,
+        "levels": plan.levels,
+        "reset_pwl": pwl(reset_points(plan)),
+        "level_pwl": pwl(level_points(plan)),
+        "sampled": [f"v({net})" if net == "dout" else f"v(xdut.{net})" for net in SAMPLED],
+        "saved": ["v(vdd)"] + [f"v({net})" if net == "dout" else f"v(xdut.{net})" for net in SAMPLED]
+                 + [f"v(xdut.{net}{tail})" for net in PHASES for tail in ("", "b")],
+        "phases": PHASES,
+        "phase_period": PHASE_PERIOD,
+        "phase_from_ns": netlist.number(plan.time_ns(PHASE_PERIOD) + period_ns / 4),
+        "convert_from_ns": netlist.number(plan.time_ns(plan.start(0))),
+        "switch_low": SWITCH_LOW,
+        "switch_high": SWITCH_HIGH,
+        "step_ns": netlist.number(step_ns),
+        "stop_ns": netlist.number(stop),
+    }
+
+
+def header(sizing, corner, root=ROOT):
+    cells = [netlist.render_cell(name, sizing, "numbers", root) for name in CELLS]
+    return [*kit.model_lines(corner), *cells]
+
+
+# samples
+
+def read_samples(folder):
+    """The sampled nets on the step's grid, as {net: (times, values)}."""
+    path = Path(folder, "samples.txt")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise IdsmError(f"{path}: can't read the samples ({error})") from None
+    if table.shape[1] != 2 * len(SAMPLED) or table.shape[0] < 2:
+        raise IdsmError(f"{path}: {table.shape[1]} columns in {table.shape[0]} rows, where {2 * len(SAMPLED)} columns "
+                        f"of {len(SAMPLED)} nets were written")
+    if not np.all(np.isfinite(table)):
+        raise IdsmError(f"{path}: a sample is not a finite number")
+    return {net: (table[:, 2 * index] * 1e9, table[:, 2 * index + 1]) for index, net in enumerate(SAMPLED)}
+
+
+def value_at(samples, net, time_ns):
+    times, values = samples[net]
+    if not times[0] <= time_ns <= times[-1]:
+        raise IdsmError(f"no sample of {net} at {time_ns:g} ns, the run covers {times[0]:g} to {times[-1]:g} ns")
+    return float(np.interp(time_ns, times, values))
+
+
+@dataclass(frozen=True)
+class Conversion:
+    level: float
+    bits: tuple
+    first_v: tuple
+    second_v: tuple
+    comparator_v: tuple
+    decided: tuple
+    clear: tuple
+
+    @property
+    def code(self):
+        return hand.decimate(np.array(self.bits, dtype=float))
+
+
+def conversion(samples, plan, index, vdd):
+    """The bits fed back in each period (DOUT in the middle of phi1), Vo1 at the end of phi2, Vo2 at
+    the end of phi1, the comparator's input just before the strobe, the decision at the strobe, and
+    CLR in the middle of phi1."""
+    start = plan.start(index)
+    period = plan.period_ns
+    bits, first, second, comparator, decided, clear = [], [], [], [], [], []
+    for n in range(64):
+        begin = plan.time_ns(start + n)
+        bits.append(int(value_at(samples, "dout", begin + period / 4) > vdd / 2))
+        clear.append(int(value_at(samples, "clr", begin + period / 4) > vdd / 2))
+        second.append(value_at(samples, "out2", begin + period / 2 - 1.5))
+        end = begin + period - STEP_NS
+        first.append(value_at(samples, "out1", end))
+        comparator.append(value_at(samples, "t22", end) - value_at(samples, "vcs", end))
+        decided.append(int(value_at(samples, "dout", begin + period + period / 4) > vdd / 2))
+    return Conversion(plan.levels[index], tuple(bits), tuple(first), tuple(second), tuple(comparator),
+                      tuple(decided), tuple(clear))
+
+
+# checks
+
+def frame_misses(conversions, label):
+    """Each conversion is 64 periods with CLR only in period 0 and the first bit forced to 1 (D8, D6)."""
+    found = []
+    for index, entry in enumerate(conversions):
+        if len(entry.bits) != 64:
+            found.append(f"{label} conversion {index} has {len(entry.bits)} bits, not 64")
+            continue
+        if entry.clear[0] != 1 or any(entry.clear[1:]):
+            periods = [n for n, flag in enumerate(entry.clear) if flag]
+            found.append(f"{label} conversion {index}: CLR is high in periods {periods}, where only period 0 clears")
+        if entry.bits[0] != 1:
+            found.append(f"{label} conversion {index}: the first bit is {entry.bits[0]}, where RST forces 1")
+    return found
+
+
+def decision_misses(conversions, label, margin_v=DECISION_MARGIN_V):
+    """Decisions against the comparator's input by more than the margin."""
+    found = []
+    for index, entry in enumerate(conversions):
+        # the 65th decision is never fed back, and the next conversion's RST forces the hold over it
+        for n, (volts, bit) in enumerate(zip(entry.comparator_v[:-1], entry.decided[:-1])):
+            if abs(volts) >= margin_v and bit != int(volts > 0):
+                found.append(f"{label} conversion {index} period {n}: decided {bit} on {volts * 1e3:+.1f} mV")
+    return found
+
+
+@dataclass(frozen=True)
+class Parting:
+    level: float
+    agree: int
+    sim_v: float | None
+    hand_v: float | None
+
+    @property
+    def explained(self):
+        """Where the loops part, the circuit's comparator input has moved from the behavioural one's
+        by more than the behavioural one's distance from the threshold."""
+        if self.sim_v is None:
+            return True
+        return abs(self.hand_v) <= abs(self.sim_v - self.hand_v)
+
+
+def parting(entry, scale_v):
+    """The first period where the circuit's bit differs from the behavioural loop's fed the same
+    input with the first bit at 1, and both loops' comparator inputs at the decision before it."""
+    bits, first, second = hand.conversion(entry.level, 64, first=1)
+    for n in range(64):
+        if entry.bits[n] != int(bits[n]):
+            before = n - 1
+            return Parting(entry.level, n, entry.comparator_v[before], scale_v * (first[before] + second[before]))
+    return Parting(entry.level, 64, None, None)
+
+
+def same_input_misses(conversions, levels):
+    """The same input gives the same bits whatever came before it (D6)."""
+    found = []
+    groups = {}
+    for index, level in enumerate(levels):
+        groups.setdefault(level, []).append(index)
+    for level, indices in groups.items():
+        for other in indices[1:]:
+            first, second = conversions[indices[0]], conversions[other]
+            if first.bits != second.bits:
+                differ = [n for n in range(64) if first.bits[n] != second.bits[n]]
+                found.append(f"input {level:g} after {levels[indices[0] - 1] if indices[0] else 'RST'} and after "
+                             f"{levels[other - 1]} differs in {len(differ)} bits from period {differ[0]}, codes "
+                             f"{first.code:.0f} and {second.code:.0f}")
+    return found
+
+
+def monotonic_misses(conversions):
+    """The nine inputs' codes rise with the input."""
+    found = []
+    ordered = sorted(conversions, key=lambda entry: entry.level)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if lower.level < upper.level and not lower.code < upper.code:
+            found.append(f"code {upper.code:.0f} at input {upper.level:g} does not rise above {lower.code:.0f} at "
+                         f"{lower.level:g}")
+    return found
+
+
+def line_fit(conversions):
+    """Gain and offset of the codes against the ideal codes of the inputs, and the residue in counts."""
+    full = 64 * 65 / 2
+    ideal = np.array([entry.level * full for entry in conversions])
+    codes = np.array([entry.code for entry in conversions])
+    if len(set(ideal)) < 2:
+        raise IdsmError("a line through the codes needs two different inputs")
+    gain, offset = np.polyfit(ideal, codes, 1)
+    return float(gain), float(offset), [float(value) for value in codes - (gain * ideal + offset)]
+
+
+def swing_misses(conversions, edges, room_v):
+    """Vo1 and Vo2 over the conversions inside the range where INV2's gain holds, less the room."""
+    found = []
+    low, high = edges
+    for name, values in (("Vo1", [v for entry in conversions for v in entry.first_v]),
+                         ("Vo2", [v for entry in conversions for v in entry.second_v])):
+        least, most = min(values), max(values)
+        if least < low + room_v:
+            found.append(f"{name} reaches {least:.4f} V, {(least - low) * 1e3:.1f} mV above the gain edge at "
+                         f"{low:.4f} V, under the room of {room_v * 1e3:.0f} mV")
+        if most > high - room_v:
+            found.append(f"{name} reaches {most:.4f} V, {(high - most) * 1e3:.1f} mV below the gain edge at "
+                         f"{high:.4f} V, under the room of {room_v * 1e3:.0f} mV")
+    return found
+
+
+def phase_misses(figures, corner):
+    found = []
+    for name, least, what in (("gap12_ns", LEAST_GAP_NS, "phi1 and phi1e off to phi2 on"),
+                              ("gap21_ns", LEAST_GAP_NS, "phi2, phi2d and phi2dd off to phi1 and phi1e on"),
+                              ("lead1e_ns", LEAST_ORDER_NS, "phi1e off to phi1 starting to open"),
+                              ("lag2d_ns", LEAST_ORDER_NS, "phi2 off to phi2d starting to open"),
+                              ("lag2dd_ns", LEAST_ORDER_NS, "phi2d off to phi2dd starting to open"),
+                              ("strobe_s2_ns", LEAST_ORDER_NS, "strobe to S2 starting to open")):
+        value = figure(figures, name, corner)
+        if not value >= least:
+            found.append(f"{what} {value:.3f} ns at {corner} inside idsm, under {least:g} ns")
+    return found
+
+
+def fine_misses(coarse, fine):
+    """The same conversion at the fine step: the same bits, and final states within a share of the swing."""
+    found = []
+    if coarse.bits != fine.bits:
+        differ = [n for n in range(64) if coarse.bits[n] != fine.bits[n]]
+        found.append(f"at {FINE_STEP_NS:g} ns the conversion of {coarse.level:g} differs in {len(differ)} bits from "
+                     f"period {differ[0]}, codes {coarse.code:.0f} and {fine.code:.0f}")
+    for name, ours, theirs in (("Vo1", coarse.first_v, fine.first_v), ("Vo2", coarse.second_v, fine.second_v)):
+        swing = max(ours) - min(ours)
+        if not swing > 0:
+            raise IdsmError(f"{name} does not move over the conversion of {coarse.level:g}, so it has no swing")
+        if abs(ours[-1] - theirs[-1]) > FINAL_STATE_SHARE * swing:
+            found.append(f"final {name} {ours[-1]:.4f} V at {STEP_NS:g} ns and {theirs[-1]:.4f} V at "
+                         f"{FINE_STEP_NS:g} ns, more than {FINAL_STATE_SHARE:.0%} of its swing of {swing * 1e3:.1f} mV")
+    return found
+
+
+def figure(figures, name, corner):
+    try:
+        return spec.figure(figures, name, IdsmError)
+    except IdsmError as error:
+        raise IdsmError(f"idsm bench at {corner}: {error}") from None
+
+
+# runs
+
+@dataclass(frozen=True)
+class Job:
+    label: str
+    corner: object
+    levels: tuple
+    step_ns: float
+
+
+def run_job(job, sizing, inputs, run, root):
+    text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs, job.levels, job.step_ns))
+    folder = Path(root, "build/runs", run, f"{CELL}-{job.label}")
+    result = ngspice.run(CELL, text, job.corner, FIGURES, header=header(sizing, job.corner, root), folder=folder)
+    plan = Plan(job.levels, job.step_ns, 1e9 / inputs.clock.fs_hz)
+    samples = read_samples(folder)
+    vdd = job.corner.vdd
+    conversions = [conversion(samples, plan, index, vdd) for index in range(len(job.levels))]
+    return result, conversions
+
+
+def _run(arguments):
+    return run_job(*arguments)
+
+
+def jobs(limits, inputs):
+    tt = limits.corner(CORNER)
+    levels = sequence(inputs)
+    middle = (levels[len(inputs.converter.inputs) // 2],)
+    return [Job("conversions", tt, levels, STEP_NS), Job("fine", tt, levels[:1], FINE_STEP_NS),
+            *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS)]
+
+
+def bench(run=None, root=ROOT):
+    limits = spec.load_limits(Path(root, "signoff/idsm.limits.toml"))
+    inputs = spec.load_inputs(Path(root, "specs/idsm.toml"))
+    sizing = netlist.load_design(root)
+    for name in (CORNER, *PHASE_CORNERS):
+        try:
+            limits.corner(name)
+        except KeyError as error:
+            raise IdsmError(f"signoff/idsm.limits.toml: {error.args[0]}") from None
+    planned = jobs(limits, inputs)
+    for job in planned:
+        context(sizing, inputs, job.levels, job.step_ns)
+    run = run or run_name("cell-idsm")
+    caps = hand.capacitors(sizing)
+
+    with ProcessPoolExecutor(min(workers(), len(planned))) as pool:
+        futures = [pool.submit(_run, (job, sizing, inputs, run, root)) for job in planned]
+        swings = settle.swing([CORNER], run=f"{run}-swing", root=root, sizing=sizing, inputs=inputs)
+        outcomes = [future.result() for future in futures]
+    results = dict(zip((job.label for job in planned), outcomes))
+    return report(run, planned, results, swings[0], caps, limits)
+
+
+def report(run, planned, results, swing, caps, limits):
+    found = []
+    main, conversions = results["conversions"]
+    levels = [entry.level for entry in conversions]
+    corner = main.corner
+    nine = len(levels) - 3
+    span_v = figure(main.figures, "vrefp_v", corner) - figure(main.figures, "vrefn_v", corner)
+    scale_v = caps.a1 * span_v
+    full = 64 * 65 / 2
+
+    print(f"idsm bench, run {run}, at {corner} with code {figure(main.figures, 'code', corner):.0f} held")
+    print("| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV |")
+    print("|---|---|---|---|---|---|---|")
+    partings = []
+    for entry in conversions[:nine]:
+        behavioural = hand.decimate(hand.conversion(entry.level, 64, first=1)[0])
+        part = parting(entry, scale_v)
+        partings.append(part)
+        sim = "" if part.sim_v is None else f"{part.sim_v * 1e3:+.1f}"
+        ours = "" if part.hand_v is None else f"{part.hand_v * 1e3:+.1f}"
+        print(f"| {entry.level:g} | {entry.code:.0f} | {behavioural:.0f} | {entry.level * full:.0f} | {part.agree} | "
+              f"{sim} | {ours} |")
+        if not part.explained:
+            found.append(f"input {entry.level:g} parts from the behavioural loop in period {part.agree} although the "
+                         f"comparator inputs differ by {abs(part.sim_v - part.hand_v) * 1e3:.1f} mV, less than the "
+                         f"behavioural loop's {abs(part.hand_v) * 1e3:.1f} mV from the threshold")
+    gain, offset, residue = line_fit(conversions[:nine])
+    lsb = gain * full / 1024
+    print(f"codes against the ideal: gain {gain:.4f}, offset {offset:+.1f} counts, residue "
+          f"{min(residue) / lsb:+.2f} to {max(residue) / lsb:+.2f} LSB of the fitted span")
+
+    found += frame_misses(conversions, "tt_27")
+    found += decision_misses(conversions, "tt_27")
+    found += monotonic_misses(conversions[:nine])
+    found += same_input_misses(conversions, levels)
+    ends = [entry for entry in conversions[:nine] if entry.level in (min(levels), max(levels))]
+    found += swing_misses(ends, (swing.low_v, swing.high_v), hand.SWING_ROOM_V)
+    for name, values in (("Vo1", [v for entry in ends for v in entry.first_v]),
+                         ("Vo2", [v for entry in ends for v in entry.second_v])):
+        print(f"{name} at the range's ends: {min(values):.4f} to {max(values):.4f} V, gain of "
+              f"{limits.spec('amp_gain').min:g} dB from {swing.low_v:.4f} to {swing.high_v:.4f} V (run {swing.run})")
+
+    fine_result, fine = results["fine"]
+    found += frame_misses(fine, "fine")
+    found += fine_misses(conversions[0], fine[0])
+    core = main.core_seconds / len(conversions)
+    print(f"cost: {main.core_seconds:.1f} core-s for {len(conversions)} conversions at {STEP_NS:g} ns, "
+          f"{core:.1f} core-s a conversion with its share of the trim search and the reset; "
+          f"{fine_result.core_seconds:.1f} core-s for one at {FINE_STEP_NS:g} ns")
+    print(f"supply: I(VDD) {figure(main.figures, 'idd_ua', corner):.3f} uA, I(VDDA) "
+          f"{figure(main.figures, 'idda_ua', corner):.3f} uA over the conversions")
+
+    print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code |")
+    print("|---|---|---|---|---|---|---|---|")
+    for label in ("conversions", *PHASE_CORNERS):
+        result, converted = results[label]
+        values = [figure(result.figures, name, result.corner)
+                  for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns")]
+        print(f"| {result.corner} | " + " | ".join(f"{value:.3f}" for value in values)
+              + f" | {converted[0].code:.0f} |")
+        found += phase_misses(result.figures, result.corner)
+        if label != "conversions":
+            found += frame_misses(converted, result.corner)
+            found += decision_misses(converted, result.corner)
+    return found
