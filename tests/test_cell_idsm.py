@@ -22,9 +22,9 @@ def entry(level=0.3, bits=None, first=None, second=None, comparator=None, decide
 # plan and stimulus
 
 def test_the_sequence_puts_the_middle_input_after_the_highest_and_the_lowest():
-    levels = idsm.sequence(INPUTS)
-    assert levels[:9] == tuple(INPUTS.converter.inputs)
-    assert levels[9:] == (0.5, 0.1, 0.5)
+    runs, reset = idsm.sequence(INPUTS)
+    assert sum(runs, ()) == tuple(INPUTS.converter.inputs) and {len(levels) for levels in runs} == {3}
+    assert reset == (0.9, 0.5, 0.1, 0.5)
 
 
 @pytest.mark.parametrize("inputs", [[0.1, 0.2], [0.3, 0.2, 0.4], [0.1, 0.1, 0.4]])
@@ -157,23 +157,48 @@ def test_a_first_bit_that_rst_did_not_force_misses():
     assert "the first bit is 0" in idsm.frame_misses([entry(bits=bits)], "tt_27")[0]
 
 
-def test_a_decision_just_past_the_margin_against_its_input_misses():
-    margin = idsm.DECISION_MARGIN_V
-    comparator = [margin * 1.001] + [0.0] * 63
-    assert len(idsm.decision_misses([entry(comparator=comparator, decided=[0] * 64)], "tt_27")) == 1
-    comparator = [margin * 0.999] + [0.0] * 63
-    assert idsm.decision_misses([entry(comparator=comparator, decided=[0] * 64)], "tt_27") == []
+LSB_V = 0.72 / 1024
+LIMIT_V = idsm.cmp.OFFSET_LIMIT_LSB * LSB_V
+
+
+def decisions(pairs):
+    """A conversion whose decisions are the given (comparator volts, bit) pairs, then padding of both senses."""
+    pairs = list(pairs) + [(-0.05, 0), (0.05, 1)]
+    pairs += [(-0.05, 0)] * (64 - len(pairs))
+    return entry(comparator=[volts for volts, _ in pairs], decided=[bit for _, bit in pairs])
+
+
+def test_decisions_at_their_sign_have_no_miss():
+    assert idsm.decision_misses([decisions([(0.001, 1), (-0.001, 0)])], "tt_27", LSB_V) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_decisions_that_no_threshold_separates_miss_in_either_order(order):
+    pairs = [(0.010, 0), (0.008, 1)]
+    if order:
+        pairs.reverse()
+    missed = idsm.decision_misses([decisions(pairs)], "tt_27", LSB_V)
+    assert len(missed) == 1 and "+10.0 mV was decided 0 and one of +8.0 mV 1" in missed[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_threshold_just_past_the_offset_limit_misses_on_either_side(sign):
+    inside = [(sign * (LIMIT_V * 0.999 - 1e-6), int(sign < 0)), (sign * (LIMIT_V * 0.999 + 1e-6), int(sign > 0))]
+    assert idsm.decision_misses([decisions(inside)], "tt_27", LSB_V) == []
+    outside = [(sign * (LIMIT_V * 1.001 - 1e-6), int(sign < 0)), (sign * (LIMIT_V * 1.001 + 1e-6), int(sign > 0))]
+    missed = idsm.decision_misses([decisions(outside)], "tt_27", LSB_V)
+    assert len(missed) == 1 and "past its offset limit" in missed[0]
 
 
 def test_the_last_decision_is_not_judged():
-    comparator = [0.0] * 63 + [0.1]
-    assert idsm.decision_misses([entry(comparator=comparator, decided=[0] * 64)], "tt_27") == []
+    pairs = [(-0.001, 0), (0.001, 1)] + [(-0.05, 0)] * 61 + [(0.01, 0)]
+    conversion = entry(comparator=[volts for volts, _ in pairs], decided=[bit for _, bit in pairs])
+    assert idsm.decision_misses([conversion], "tt_27", LSB_V) == []
 
 
-def test_a_decision_with_its_input_passes_in_either_sense():
-    comparator = [0.05, -0.05] + [0.0] * 62
-    assert idsm.decision_misses([entry(comparator=comparator, decided=[1, 0] + [0] * 62)], "tt_27") == []
-    assert len(idsm.decision_misses([entry(comparator=comparator, decided=[0, 1] + [0] * 62)], "tt_27")) == 2
+def test_decisions_of_one_sense_only_fail():
+    with pytest.raises(idsm.IdsmError, match="only one way"):
+        idsm.decision_misses([entry(comparator=[0.01] * 64, decided=[1] * 64)], "tt_27", LSB_V)
 
 
 # the behavioural loop
@@ -197,13 +222,17 @@ def test_a_parting_that_the_states_explain_passes_and_one_they_do_not_misses():
 
 
 def test_the_same_input_after_different_ones_must_give_the_same_bits():
-    levels = (0.5, 0.9, 0.5)
-    same = [entry(0.5), entry(0.9), entry(0.5)]
-    assert idsm.same_input_misses(same, levels) == []
+    runs = [[entry(0.5)], [entry(0.9), entry(0.5)]]
+    assert idsm.same_input_misses(idsm.histories(runs)) == []
     bits = list(entry(0.5).bits)
     bits[40] = 1 - bits[40]
-    missed = idsm.same_input_misses([entry(0.5), entry(0.9), entry(0.5, bits=bits)], levels)
-    assert len(missed) == 1 and "after 0.9 differs in 1 bits from period 40" in missed[0]
+    missed = idsm.same_input_misses(idsm.histories([[entry(0.5)], [entry(0.9), entry(0.5, bits=bits)]]))
+    assert len(missed) == 1 and "after RST and after 0.9 differs in 1 bits from period 40" in missed[0]
+
+
+def test_each_conversion_knows_what_came_before_it():
+    found = idsm.histories([[entry(0.1), entry(0.2)], [entry(0.9)]])
+    assert [before for before, _ in found] == ["RST", "0.1", "RST"]
 
 
 def test_codes_that_do_not_rise_with_the_input_miss_in_either_order():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from arctrim import ROOT, benches, hand, kit, netlist, ngspice, run_name, settle, spec
-from arctrim.cellbench import CellBenchError
+from arctrim.cellbench import CellBenchError, cmp
 from arctrim.sweep import workers
 from arctrim.trim import TOLERANCES
 
@@ -34,13 +34,11 @@ LEAST_GAP_NS = 1.0
 # own turn-off at the slow corners.
 LEAST_ORDER_NS = 0.5
 
-# A decision may go against its input only where the input is within this much of the threshold,
-# which covers the comparator's own offset and what the strobe's kick leaves of it in the loop.
-DECISION_MARGIN_V = 0.010
 # the conversion at the fine step must end within this share of each integrator's swing
 FINAL_STATE_SHARE = 0.01
 
 CORNER = "tt_27"
+RUN_CONVERSIONS = 3
 PHASE_CORNERS = ("ss_m40", "ff_85")
 
 PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
@@ -74,14 +72,16 @@ class Plan:
 
 
 def sequence(inputs):
-    """The nine inputs in rising order, then the middle one after the highest, the lowest, and the
-    middle one again, so that the same input follows a high and a low one."""
+    """The nine inputs in rising order, split into runs of three, and a run that converts the middle
+    input after the highest and again after the lowest, so that the same input follows a high and
+    a low one. Each run starts from its own reset, which keeps a run's cost to a few conversions."""
     levels = list(inputs.converter.inputs)
     if len(levels) < 3 or levels != sorted(levels) or len(set(levels)) != len(levels):
         raise IdsmError(f"specs/idsm.toml: the converter's inputs must be three or more fractions in rising order, "
                         f"not {levels}")
     middle = levels[len(levels) // 2]
-    return tuple(levels + [middle, levels[0], middle])
+    runs = [tuple(levels[start:start + RUN_CONVERSIONS]) for start in range(0, len(levels), RUN_CONVERSIONS)]
+    return runs, (levels[-1], middle, levels[0], middle)
 
 
 def pwl(points):
@@ -116,7 +116,7 @@ def context(sizing, inputs, levels=None, step_ns=STEP_NS):
     period_ns = 1e9 / inputs.clock.fs_hz
     if inputs.clock.osr != 64:
         raise IdsmError(f"specs/idsm.toml: the bench frames conversions of 64 periods, not an OSR of {inputs.clock.osr}")
-    plan = Plan(tuple(levels if levels is not None else sequence(inputs)), step_ns, period_ns)
+    plan = Plan(tuple(levels if levels is not None else sequence(inputs)[1]), step_ns, period_ns)
     bits = sizing["sbamp"]["trim_bits"]
     loop = benches.trim_loop(sizing, inputs, state="vdda", supplies=["vdd", "vdda"])
     stop = plan.time_ns(plan.periods) + 2
@@ -227,15 +227,28 @@ def frame_misses(conversions, label):
     return found
 
 
-def decision_misses(conversions, label, margin_v=DECISION_MARGIN_V):
-    """Decisions against the comparator's input by more than the margin."""
-    found = []
-    for index, entry in enumerate(conversions):
-        # the 65th decision is never fed back, and the next conversion's RST forces the hold over it
-        for n, (volts, bit) in enumerate(zip(entry.comparator_v[:-1], entry.decided[:-1])):
-            if abs(volts) >= margin_v and bit != int(volts > 0):
-                found.append(f"{label} conversion {index} period {n}: decided {bit} on {volts * 1e3:+.1f} mV")
-    return found
+def decision_misses(conversions, label, lsb_v):
+    """Decisions that no one threshold separates, or a threshold further from zero than the
+    comparator's own offset limit."""
+    low, high = thresholds(conversions)
+    if low > high:
+        return [f"{label}: an input of {low * 1e3:+.1f} mV was decided 0 and one of {high * 1e3:+.1f} mV 1, so the "
+                f"decisions follow more than the comparator's input"]
+    threshold = (low + high) / 2
+    limit = cmp.OFFSET_LIMIT_LSB * lsb_v
+    if abs(threshold) > limit:
+        return [f"{label}: the comparator decides at {threshold * 1e3:+.1f} mV of T22 - VCS, past its offset limit of "
+                f"{cmp.OFFSET_LIMIT_LSB:g} LSB ({limit * 1e3:.2f} mV)"]
+    return []
+
+
+def thresholds(conversions):
+    """The greatest input decided 0 and the least decided 1, the last decision of each left out."""
+    zeros = [volts for entry in conversions for volts, bit in zip(entry.comparator_v[:-1], entry.decided[:-1]) if not bit]
+    ones = [volts for entry in conversions for volts, bit in zip(entry.comparator_v[:-1], entry.decided[:-1]) if bit]
+    if not zeros or not ones:
+        raise IdsmError("the comparator decided only one way over the conversions, so it has no threshold")
+    return max(zeros), min(ones)
 
 
 @dataclass(frozen=True)
@@ -265,20 +278,31 @@ def parting(entry, scale_v):
     return Parting(entry.level, 64, None, None)
 
 
-def same_input_misses(conversions, levels):
-    """The same input gives the same bits whatever came before it (D6)."""
+def same_input_misses(histories):
+    """The same input gives the same bits whatever came before it (D6). Each history is (what came
+    before, conversion)."""
     found = []
     groups = {}
-    for index, level in enumerate(levels):
-        groups.setdefault(level, []).append(index)
-    for level, indices in groups.items():
-        for other in indices[1:]:
-            first, second = conversions[indices[0]], conversions[other]
-            if first.bits != second.bits:
-                differ = [n for n in range(64) if first.bits[n] != second.bits[n]]
-                found.append(f"input {level:g} after {levels[indices[0] - 1] if indices[0] else 'RST'} and after "
-                             f"{levels[other - 1]} differs in {len(differ)} bits from period {differ[0]}, codes "
-                             f"{first.code:.0f} and {second.code:.0f}")
+    for before, entry in histories:
+        groups.setdefault(entry.level, []).append((before, entry))
+    for level, group in groups.items():
+        first_before, first = group[0]
+        for before, other in group[1:]:
+            if first.bits != other.bits:
+                differ = [n for n in range(64) if first.bits[n] != other.bits[n]]
+                found.append(f"input {level:g} after {first_before} and after {before} differs in {len(differ)} bits "
+                             f"from period {differ[0]}, codes {first.code:.0f} and {other.code:.0f}")
+    return found
+
+
+def histories(runs):
+    """(what came before, conversion) for every conversion of the runs, RST for a run's first."""
+    found = []
+    for conversions in runs:
+        before = "RST"
+        for entry in conversions:
+            found.append((before, entry))
+            before = f"{entry.level:g}"
     return found
 
 
@@ -385,9 +409,10 @@ def _run(arguments):
 
 def jobs(limits, inputs):
     tt = limits.corner(CORNER)
-    levels = sequence(inputs)
-    middle = (levels[len(inputs.converter.inputs) // 2],)
-    return [Job("conversions", tt, levels, STEP_NS), Job("fine", tt, levels[:1], FINE_STEP_NS),
+    runs, reset = sequence(inputs)
+    middle = (reset[1],)
+    return [*(Job(f"nine-{index + 1}", tt, levels, STEP_NS) for index, levels in enumerate(runs)),
+            Job("reset", tt, reset, STEP_NS), Job("fine", tt, runs[0][:1], FINE_STEP_NS),
             *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS)]
 
 
@@ -411,27 +436,30 @@ def bench(run=None, root=ROOT):
         swings = settle.swing([CORNER], run=f"{run}-swing", root=root, sizing=sizing, inputs=inputs)
         outcomes = [future.result() for future in futures]
     results = dict(zip((job.label for job in planned), outcomes))
-    return report(run, planned, results, swings[0], caps, limits)
+    return report(run, planned, results, swings[0], caps, limits, inputs.converter.bits)
 
 
-def report(run, planned, results, swing, caps, limits):
+def report(run, planned, results, swing, caps, limits, bits):
     found = []
-    main, conversions = results["conversions"]
-    levels = [entry.level for entry in conversions]
-    corner = main.corner
-    nine = len(levels) - 3
-    span_v = figure(main.figures, "vrefp_v", corner) - figure(main.figures, "vrefn_v", corner)
+    labels = [job.label for job in planned]
+    nine_labels = [label for label in labels if label.startswith("nine-")]
+    first_result = results[nine_labels[0]][0]
+    corner = first_result.corner
+    nine = [entry for label in nine_labels for entry in results[label][1]]
+    tt_runs = [results[label][1] for label in (*nine_labels, "reset")]
+    span_v = figure(first_result.figures, "vrefp_v", corner) - figure(first_result.figures, "vrefn_v", corner)
     scale_v = caps.a1 * span_v
     full = 64 * 65 / 2
+    codes = {figure(results[label][0].figures, "code", results[label][0].corner) for label in labels}
+    if len(codes) != 1:
+        found.append(f"the trim search picked different codes in the runs: {sorted(codes)}")
 
-    print(f"idsm bench, run {run}, at {corner} with code {figure(main.figures, 'code', corner):.0f} held")
+    print(f"idsm bench, run {run}, at {corner} with code {figure(first_result.figures, 'code', corner):.0f} held")
     print("| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV |")
     print("|---|---|---|---|---|---|---|")
-    partings = []
-    for entry in conversions[:nine]:
+    for entry in nine:
         behavioural = hand.decimate(hand.conversion(entry.level, 64, first=1)[0])
         part = parting(entry, scale_v)
-        partings.append(part)
         sim = "" if part.sim_v is None else f"{part.sim_v * 1e3:+.1f}"
         ours = "" if part.hand_v is None else f"{part.hand_v * 1e3:+.1f}"
         print(f"| {entry.level:g} | {entry.code:.0f} | {behavioural:.0f} | {entry.level * full:.0f} | {part.agree} | "
@@ -440,16 +468,21 @@ def report(run, planned, results, swing, caps, limits):
             found.append(f"input {entry.level:g} parts from the behavioural loop in period {part.agree} although the "
                          f"comparator inputs differ by {abs(part.sim_v - part.hand_v) * 1e3:.1f} mV, less than the "
                          f"behavioural loop's {abs(part.hand_v) * 1e3:.1f} mV from the threshold")
-    gain, offset, residue = line_fit(conversions[:nine])
-    lsb = gain * full / 1024
+    gain, offset, residue = line_fit(nine)
+    lsb = gain * full / (1 << bits)
     print(f"codes against the ideal: gain {gain:.4f}, offset {offset:+.1f} counts, residue "
           f"{min(residue) / lsb:+.2f} to {max(residue) / lsb:+.2f} LSB of the fitted span")
+    threshold = thresholds([entry for conversions in tt_runs for entry in conversions])
+    print(f"decisions: every input above {threshold[1] * 1e3:+.1f} mV gave 1 and every input below "
+          f"{threshold[0] * 1e3:+.1f} mV gave 0")
 
-    found += frame_misses(conversions, "tt_27")
-    found += decision_misses(conversions, "tt_27")
-    found += monotonic_misses(conversions[:nine])
-    found += same_input_misses(conversions, levels)
-    ends = [entry for entry in conversions[:nine] if entry.level in (min(levels), max(levels))]
+    for label, conversions in zip((*nine_labels, "reset"), tt_runs):
+        found += frame_misses(conversions, label)
+        found += decision_misses(conversions, label, span_v / (1 << bits))
+    found += monotonic_misses(nine)
+    found += same_input_misses(histories(tt_runs))
+    levels = [entry.level for entry in nine]
+    ends = [entry for entry in nine if entry.level in (min(levels), max(levels))]
     found += swing_misses(ends, (swing.low_v, swing.high_v), hand.SWING_ROOM_V)
     for name, values in (("Vo1", [v for entry in ends for v in entry.first_v]),
                          ("Vo2", [v for entry in ends for v in entry.second_v])):
@@ -458,24 +491,27 @@ def report(run, planned, results, swing, caps, limits):
 
     fine_result, fine = results["fine"]
     found += frame_misses(fine, "fine")
-    found += fine_misses(conversions[0], fine[0])
-    core = main.core_seconds / len(conversions)
-    print(f"cost: {main.core_seconds:.1f} core-s for {len(conversions)} conversions at {STEP_NS:g} ns, "
-          f"{core:.1f} core-s a conversion with its share of the trim search and the reset; "
-          f"{fine_result.core_seconds:.1f} core-s for one at {FINE_STEP_NS:g} ns")
-    print(f"supply: I(VDD) {figure(main.figures, 'idd_ua', corner):.3f} uA, I(VDDA) "
-          f"{figure(main.figures, 'idda_ua', corner):.3f} uA over the conversions")
+    found += fine_misses(nine[0], fine[0])
+    runs = [results[label][0] for label in (*nine_labels, "reset")]
+    converted = sum(len(results[label][1]) for label in (*nine_labels, "reset"))
+    core = sum(result.core_seconds for result in runs)
+    print(f"cost: {core:.1f} core-s for {converted} conversions at {STEP_NS:g} ns in {len(runs)} runs, "
+          f"{core / converted:.1f} core-s a conversion with its share of the trim search and the reset; "
+          f"{fine_result.core_seconds:.1f} core-s for one at {FINE_STEP_NS:g} ns with its own")
+    print(f"supply: I(VDD) {figure(first_result.figures, 'idd_ua', corner):.3f} uA, I(VDDA) "
+          f"{figure(first_result.figures, 'idda_ua', corner):.3f} uA over the conversions of {nine_labels[0]}")
 
     print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code |")
     print("|---|---|---|---|---|---|---|---|")
-    for label in ("conversions", *PHASE_CORNERS):
-        result, converted = results[label]
+    for label in (nine_labels[0], *PHASE_CORNERS):
+        result, conversions = results[label]
         values = [figure(result.figures, name, result.corner)
                   for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns")]
         print(f"| {result.corner} | " + " | ".join(f"{value:.3f}" for value in values)
-              + f" | {converted[0].code:.0f} |")
+              + f" | {conversions[0].code:.0f} |")
         found += phase_misses(result.figures, result.corner)
-        if label != "conversions":
-            found += frame_misses(converted, result.corner)
-            found += decision_misses(converted, result.corner)
+        if label != nine_labels[0]:
+            found += frame_misses(conversions, result.corner)
+            span = figure(result.figures, "vrefp_v", result.corner) - figure(result.figures, "vrefn_v", result.corner)
+            found += decision_misses(conversions, result.corner, span / (1 << bits))
     return found

@@ -68,7 +68,7 @@ let gap21_ns = (min(min(phi1_on, phi1_bon), min(phi1e_on, phi1e_bon)) - max(max(
 let lead1e_ns = (min(phi1_start, phi1_bstart) - max(phi1e_off, phi1e_boff)) * 1e9
 let lag2d_ns = (min(phi2d_start, phi2d_bstart) - max(phi2_off, phi2_boff)) * 1e9
 let lag2dd_ns = (min(phi2dd_start, phi2dd_bstart) - max(phi2d_off, phi2d_boff)) * 1e9
-let strobe_s2_ns = (min(phi2d_start, phi2d_bstart) - strobe) * 1e9
+let strobe_s2_ns = (min(phi2dd_start, phi2dd_bstart) - strobe) * 1e9
 {%- for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns") %}
 echo "{{ name }} = $&{{ name }}"
 {%- endfor %}

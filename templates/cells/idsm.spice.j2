@@ -46,10 +46,10 @@ XCAP C11S C11I C12I C12O C21S C21O T22 B22 R1 R2 VSS capbank
 {{- switch("21C", "C21O", "VCS", "PHI1") }}
 {{- switch("21D", "C21S", "IN2", "PHI1C") }}
 
-* C22, INV2's feedback in phi1 and the level shift of Vo1 onto T22 in phi2
+* C22, INV2's feedback in phi1 and the level shift of Vo1 onto T22 in phi2, held until C12 opens
 {{- switch("22", "B22", "IN2", "PHI1") }}
 {{- switch("1", "T22", "OUT2", "PHI1") }}
-{{- switch("2", "B22", "OUT1", "PHI2D") }}
+{{- switch("2", "B22", "OUT1", "PHI2DD") }}
 {{- switch("22R", "B22", "T22", "CLR") }}
 
 * comparator on T22 against VCS, deciding where phi2 falls
