@@ -39,8 +39,11 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
    * - D3
      - Inner nets could not be probed on a copy whose LVS fails.
      - high
-     - Every probed net of ``idsm`` is labelled on metal in its top cell. Not built yet.
-     - ``arctrim:part:layout``
+     - Designed: every net that a bench reads (VREFP, VREFN, VCM, VCS, OUT1, OUT2, IN1, IN2, T22)
+       is a named net of ``idsm`` (``doc/cells/idsm.md``), and the layout of part 7 labels them on
+       metal in its top cell.
+     - ``arctrim cell idsm`` reads them on the schematic (run RUN). The run on a copy whose LVS
+       fails comes with the layout: ``arctrim:part:layout``
    * - D4
      - Halving C12 may not move the conversion error, because a 1-bit loop is blind to a common
        scale of both integrators.
@@ -68,8 +71,14 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - The first fed-back bit after reset was undefined, so back-to-back conversions depended on
        their order.
      - high
-     - RST forces the comparator's hold and the feedback select. Not built yet.
-     - ``arctrim:part:templates``
+     - RST is sampled at the start of every period, and the last reset period is period 0. RST
+       forces the comparator's hold, which is the feedback select's bit, so D = 1 feeds period 0,
+       and holds C21 out of the second integrator in period 0 (``doc/circuit.md``).
+     - ``arctrim cell idsm`` converts 0.1 and 0.5 after RST and after other inputs and compares
+       the bits (run RUN, ``doc/cells/idsm.md``); ``tests/test_cell_idsm.py`` holds the check
+       (``test_the_same_input_after_different_ones_must_give_the_same_bits``) and the forced
+       first bit in ngspice (``test_one_conversion_in_ngspice_has_the_frame_and_the_forced_first_bit``).
+       The nine inputs in both orders come with the conv bench (``arctrim:part:benches``)
    * - D7
      - Acceptance never judged mismatch yield or area.
      - medium
@@ -79,8 +88,12 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
    * - D8
      - A frame of 65 periods gives 153.8 kHz of bandwidth instead of 156.25 kHz.
      - medium
-     - C12 and C22 are cleared during phi1 of the first period. Not built yet.
-     - ``arctrim:part:templates``
+     - C12 and C22 are cleared during phi1 of period 0 by S12r and S22r (CLR), and the next
+       conversion's period 0 can follow period 63 at once.
+     - ``arctrim cell idsm`` checks that CLR is high in period 0 only and that a conversion feeds
+       back 64 bits (run RUN); ``tests/test_cell_idsm.py`` holds the check
+       (``test_clr_outside_period_0_misses``, ``test_a_conversion_of_63_bits_misses``) and runs one
+       conversion in ngspice in CI
    * - D9
      - A tap charge that follows VIN and the bitstream gives an S-shaped error of about 12 LSB
        that calibration cannot remove.
@@ -89,11 +102,13 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
        period and connected with the bit's polarity, so each tap gives the same charge whatever
        the bit and VIN, and C11 samples against a node of its own rather than VCM. With the ladder
        at 5 uA (taps of 53 to 88 kOhm) a tap whose charge followed the bit would give up to
-       3.6 LSB, 1.4 LSB after calibration. The fixed charge leaves 0.019 LSB with a1 = 1/10. The
-       ladder cell is not built yet.
+       3.6 LSB, 1.4 LSB after calibration. The fixed charge leaves 0.019 LSB with a1 = 1/10.
+       Designed in ``idsm``: the reference capacitor is precharged in every phi1 and turned over by
+       the bit between IN1 and VCS, and VCS, whose charge follows VIN and the bit density, is on a
+       string of its own, so that charge stays off VREFP, VREFN and VCM (``doc/circuit.md``).
      - Hand bound: ``arctrim hand``, run hand-2026-12-23-0508 (``doc/budget.md``, Reference and
        capacitance), and ``tests/test_hand.py`` (the closed form against the loop). The nine-input
-       conversions: ``arctrim:cell:ladder`` and ``arctrim:part:benches``
+       conversions at every corner: ``arctrim:part:benches``
    * - D10
      - The CI tally counted only conversions.
      - high

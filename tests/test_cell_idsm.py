@@ -312,3 +312,14 @@ def test_an_integrator_that_never_moves_fails():
     flat = entry(0.3)
     with pytest.raises(idsm.IdsmError, match="does not move"):
         idsm.fine_misses(flat, flat)
+
+
+def test_one_conversion_in_ngspice_has_the_frame_and_the_forced_first_bit():
+    """The CI-sized run: one conversion of the middle input at tt 27 C on the schematic."""
+    limits = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml"))
+    sizing = netlist.load_design()
+    job = idsm.Job("test", limits.corner("tt_27"), (0.5,), idsm.STEP_NS)
+    result, conversions = idsm.run_job(job, sizing, INPUTS, "test-cell-idsm", ROOT)
+    assert result.figures["trim_ok"] == 1
+    assert idsm.frame_misses(conversions, "tt_27") == []
+    assert 0 < conversions[0].code < 64 * 65 / 2

@@ -39,6 +39,9 @@ FINAL_STATE_SHARE = 0.01
 
 CORNER = "tt_27"
 RUN_CONVERSIONS = 3
+# A schematic conversion costs minutes of one core, and the fine step ten times more, so a run has
+# an hour before it counts as hung.
+RUN_TIMEOUT_S = 3600
 PHASE_CORNERS = ("ss_m40", "ff_85")
 
 PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
@@ -395,7 +398,8 @@ class Job:
 def run_job(job, sizing, inputs, run, root):
     text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs, job.levels, job.step_ns))
     folder = Path(root, "build/runs", run, f"{CELL}-{job.label}")
-    result = ngspice.run(CELL, text, job.corner, FIGURES, header=header(sizing, job.corner, root), folder=folder)
+    result = ngspice.run(CELL, text, job.corner, FIGURES, header=header(sizing, job.corner, root), folder=folder,
+                         timeout=RUN_TIMEOUT_S)
     plan = Plan(job.levels, job.step_ns, 1e9 / inputs.clock.fs_hz)
     samples = read_samples(folder)
     vdd = job.corner.vdd
