@@ -57,7 +57,9 @@ def test_rst_covers_the_start_of_every_period_0_and_no_other():
         start = PLAN.time_ns(PLAN.start(conversion))
         assert level(start + 1.5) == 1
         assert level(start + 50 + 1.5) == 0
-    assert level(PLAN.time_ns(PLAN.start(1) - 1) + 1.5) == 0
+    # low through the whole period before a later period 0, strobe included
+    before = PLAN.time_ns(PLAN.start(1) - 1)
+    assert max(level(before + step / 10) for step in range(500)) == 0
 
 
 def test_each_input_changes_in_phi2_of_the_period_before_its_conversion():

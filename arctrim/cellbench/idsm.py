@@ -92,15 +92,16 @@ def pwl(points):
 
 
 def reset_points(plan):
-    """RST high from the start to the middle of the first conversion's period 0, and for one period
-    around the start of every later period 0, so that each is sampled where PHI2D falls."""
+    """RST high from the start to the middle of the first conversion's period 0, and over the first
+    half of every later period 0. It rises with CLK, after the strobe that ends the period before,
+    because RST sets the reset at once and would otherwise cut that period short."""
     edge = EDGE_PS / 1000
     half = plan.period_ns / 2
     first = plan.time_ns(plan.start(0)) + half
     points = [(0, 1), (first, 1), (first + edge, 0)]
     for conversion in range(1, len(plan.levels)):
         start = plan.time_ns(plan.start(conversion))
-        points += [(start - half, 0), (start - half + edge, 1), (start + half, 1), (start + half + edge, 0)]
+        points += [(start, 0), (start + edge, 1), (start + half, 1), (start + half + edge, 0)]
     return points
 
 

@@ -33,22 +33,26 @@ Sizes are in `[cmp]` of `design/sizing.toml`.
 
 | device | W/L um | why |
 |---|---|---|
-| input pair, nfet_01v8 | 4 / 3 | offset sigma of 1.43 mV by the kit's Pelgrom coefficient, see below |
+| input pair, nfet_01v8_lvt | 1 / 0.35 | a small gate, because T22 floats in phi2 and the charge that the pair takes at the strobe moves it (see Forming Vo1 + Vo2) |
 | tail, nfet_01v8 | 2 / 0.15 | a switch, so the pair sets the current |
 | latch nfets, nfet_01v8_lvt | 1 / 0.5 | with regular-Vt nfets the latch stalls at ss -40 C, where Vtn + \|Vtp\| is about VDD |
 | latch pfets, pfet_01v8 | 2 / 0.5 | |
 | precharge pfets | 0.84 / 0.15 | |
 | inverters, hold and buffer | 0.42 / 0.15 and 0.84 / 0.15 | minimum logic devices |
 
-Note that at ss -40 C the pair runs close to threshold with its gates at 0.68 V, so the regular-Vt
-pair is slow there but still decides well within the window.
+The first pair, a regular-Vt 4 / 3, was sized for an offset sigma of 1.43 mV. In `idsm` its gate
+took enough charge from the floating T22 at every strobe to move the loop's decision threshold far
+from zero. Smaller regular-Vt pairs took less, but with their gates at 0.68 V they run below
+threshold at -40 C and did not decide 1 LSB within the window there. Those were exploratory runs
+on working copies, which this page does not record. The lvt pair of 1 / 0.35 decides at every
+corner in under 5.2 ns and draws less current, at an offset sigma ten times the first one's
+(Results).
 
 ### Forming Vo1 + Vo2
 
-The loop decides on Vo1 + Vo2. This cell takes a plain differential input, and how the sum reaches
-INP and INN is an open point for the phase table. The architecture forms the sum by level-shifting
-C22 through S1 and S2, so the bottom plate of C22 carries Vo1 during phi2 and INP sees Vo2 + Vo1
-less VCM, with INN on VCM. The alternative is a second input pair on Vo1, which costs a second
+The loop decides on Vo1 + Vo2. The phase table (`doc/circuit.md`) forms the sum by level-shifting
+C22 through S1 and S2, so B22 carries Vo1 during phi2 and INP (T22) sees Vo2 + Vo1 less the
+summing node's level, with INN on VCS. The alternative is a second input pair on Vo1, which costs a second
 offset and the input capacitance twice. Either way the comparator's gate loads the summing node.
 The pair's gate of 12 um2 a side is comparable to the amplifier's 45 fF load while the latch
 decides, and much less while it is reset with the tail off, and the phase table must count it. The strobe must not share an edge with the opening of S2.
@@ -73,52 +77,54 @@ high for 24 ns of each 50 ns period. It runs these, in one ngspice a corner:
    from the strobe edge to the same moment, and integrated from fs/64 (one conversion) to 100 GHz.
    Slower noise is common to a conversion and acts as offset. Only the pair and the tail are in
    the copy, so the latch's own noise, which the pair's gain divides, is left out.
-5. The offset, by 16 bisection steps over +-20 mV on the first decision after RST.
+5. The offset, by 18 bisection steps over +-60 mV on the first decision after RST.
 
 `python3 -m arctrim cell cmp` runs the 15 corners and 40 mismatch samples at tt 27 C (seeds 1 to
 40, `kit.model_lines(corner, seed=N)`, each sample with the `tt_mm` section).
 
 ## Results
 
-`python3 -m arctrim cell cmp`, run cell-cmp-full, on the schematic at 1.8 V. The decision times
-are on 1 LSB, the window is T of the noise weighting, and RST and released are DOUT at the end of
-the forced decision and of the one after it.
+`python3 -m arctrim cell cmp`, run cell-cmp-2026-12-23-0828, on the schematic at 1.8 V. The decision
+times are on 1 LSB, the window is T of the noise weighting, and RST and released are DOUT at the end
+of the forced decision and of the one after it.
 
 | corner | rise ns | fall ns | tau ps | window ns | noise uV | I(VDD) uA | RST V | released V |
 |---|---|---|---|---|---|---|---|---|
-| tt_m40 | 5.47 | 7.45 | 456 | 6.35 | 314.9 | 1.867 | 1.800 | 0.000 |
-| tt_27 | 3.38 | 4.55 | 300 | 3.86 | 426.6 | 2.361 | 1.800 | 0.000 |
-| tt_85 | 2.69 | 3.52 | 260 | 2.99 | 521.4 | 2.869 | 1.800 | 0.000 |
-| ss_m40 | 7.63 | 10.14 | 637 | 8.53 | 302.7 | 1.573 | 1.800 | 0.000 |
-| ss_27 | 4.30 | 5.72 | 368 | 4.81 | 413.3 | 1.988 | 1.800 | 0.000 |
-| ss_85 | 3.26 | 4.27 | 301 | 3.58 | 507.9 | 2.390 | 1.800 | 0.000 |
-| ff_m40 | 4.04 | 5.61 | 342 | 4.81 | 327.9 | 2.320 | 1.800 | 0.000 |
-| ff_27 | 2.70 | 3.66 | 251 | 3.13 | 440.5 | 2.903 | 1.800 | 0.000 |
-| ff_85 | 2.25 | 2.92 | 226 | 2.51 | 535.1 | 3.605 | 1.800 | 0.000 |
-| sf_m40 | 3.87 | 5.17 | 396 | 4.25 | 339.3 | 1.881 | 1.800 | 0.000 |
-| sf_27 | 2.76 | 3.51 | 267 | 2.96 | 446.7 | 2.385 | 1.800 | 0.000 |
-| sf_85 | 2.38 | 2.81 | 230 | 2.45 | 534.4 | 2.858 | 1.800 | 0.000 |
-| fs_m40 | 8.61 | 11.83 | 626 | 10.36 | 300.3 | 1.819 | 1.800 | 0.000 |
-| fs_27 | 4.46 | 6.18 | 384 | 5.30 | 418.0 | 2.413 | 1.800 | 0.000 |
-| fs_85 | 3.25 | 4.48 | 324 | 3.79 | 517.3 | 2.971 | 1.800 | 0.000 |
+| tt_m40 | 1.59 | 2.86 | 283 | 2.11 | 909.3 | 1.073 | 1.800 | 0.000 |
+| tt_27 | 1.09 | 2.03 | 213 | 1.47 | 897.9 | 1.291 | 1.800 | 0.000 |
+| tt_85 | 0.92 | 1.75 | 194 | 1.25 | 913.6 | 1.573 | 1.800 | 0.000 |
+| ss_m40 | 2.91 | 4.71 | 412 | 3.62 | 690.3 | 1.003 | 1.800 | 0.000 |
+| ss_27 | 1.69 | 2.90 | 279 | 2.15 | 735.5 | 1.163 | 1.800 | 0.000 |
+| ss_85 | 1.32 | 2.34 | 243 | 1.70 | 784.7 | 1.380 | 1.800 | 0.000 |
+| ff_m40 | 0.96 | 1.92 | 209 | 1.37 | 1129.5 | 1.186 | 1.800 | 0.000 |
+| ff_27 | 0.74 | 1.52 | 170 | 1.08 | 1059.4 | 1.481 | 1.800 | 0.000 |
+| ff_85 | 0.66 | 1.37 | 160 | 0.97 | 1042.3 | 1.901 | 1.800 | 0.000 |
+| sf_m40 | 1.04 | 2.05 | 254 | 1.39 | 1820.3 | 1.066 | 1.800 | 0.000 |
+| sf_27 | 0.82 | 1.60 | 192 | 1.10 | 1480.8 | 1.297 | 1.800 | 0.000 |
+| sf_85 | 0.74 | 1.43 | 174 | 1.00 | 1354.0 | 1.569 | 1.800 | 0.000 |
+| fs_m40 | 3.03 | 5.19 | 420 | 4.15 | 411.0 | 1.174 | 1.800 | 0.000 |
+| fs_27 | 1.68 | 3.06 | 290 | 2.32 | 530.4 | 1.398 | 1.800 | 0.000 |
+| fs_85 | 1.27 | 2.42 | 255 | 1.78 | 621.6 | 1.738 | 1.800 | 0.000 |
 
-The slowest decision is the fall at fs -40 C, 11.83 ns, and at ss -40 C it is 10.14 ns, against
-the 24 ns that the phases leave. The fall is the slower sense because QB rises through the NOR3's
-three pfets in series. RST forces DOUT high at every corner, and DOUT follows the input again in
-the next decision.
+The slowest decision is the fall at fs -40 C, 5.19 ns, against the 24 ns that the phases leave.
+The fall is the slower sense because QB rises through the NOR3's three pfets in series. RST forces
+DOUT high at every corner, and DOUT follows the input again in the next decision.
 
-The offset over the 40 samples at tt 27 C has a mean of -0.015 mV, a sigma of 1.749 mV and a
-greatest value of -3.423 mV, which is 4.87 LSB against the limit of 5 LSB below. The margin is
-thin, so a smaller input pair needs the loop's suppression of the offset to be counted first.
+The offset over the 40 samples at tt 27 C has a mean of -2.122 mV, a sigma of 14.797 mV and a
+greatest value of -30.743 mV, which is 43.72 LSB against the limit of 5 LSB below. This is a miss,
+listed as `arctrim:cell:cmp` in `signoff/pending`. The 5 LSB were taken at the comparator's input
+without credit for the loop's suppression of the offset, and the loop's own tolerance of a fixed
+threshold is measured in `idsm` (`doc/cells/idsm.md`, Decisions) and by the noise and conv benches
+of part 3.
 
-The input-referred noise of the pair over the integration window is 300 to 535 uV rms (0.43 to
-0.76 LSB), largest at the hot corners, where the window is shortest.
+The input-referred noise of the pair over the integration window is 411 to 1820 uV rms (0.58 to
+2.59 LSB), largest at sf -40 C. It enters the loop where the quantization error does, so it is
+shaped as well.
 
-The comparator draws 1.57 to 3.61 uA from VDD at one decision a period, which changes the hold
-every period. That is two to five times the 0.64 to 0.71 uA that doc/budget.md estimated for a
-latch of minimum devices, mostly the charge of the large input pair and its inner nodes. At
-ff 85 C the difference of 2.9 uA puts the whole modulator at about 20.0 uA by that document's
-figures, at the max of row supply_current, so the current window must be rerun with this cell.
+The comparator draws 1.00 to 1.90 uA from VDD at one decision a period, against 1.57 to 3.61 uA
+with the first pair, most of it still the charge of the inner nodes and the latch. That is still
+more than the 0.64 to 0.71 uA that `templates/rest/parts.toml` estimates for a latch of minimum
+devices (`doc/budget.md`).
 
 ## Hand comparisons
 
@@ -126,8 +132,8 @@ At tt 27 C, from the same run:
 
 | comparison | bench | hand | ratio | bound |
 |---|---|---|---|---|
-| regeneration tau | 300 ps | C/gm = 9.48 fF / 40.9 uS = 232 ps | 1.295 | 0.80 to 1.60 |
-| offset sigma | 1.749 mV over 40 samples | 3.356 mV um x sqrt(2 / (4 um x 3 um)) x 1.044 = 1.430 mV | 1.223 | 0.75 to 1.35 |
+| regeneration tau | 213 ps | C/gm = 9.69 fF / 52.2 uS = 186 ps | 1.146 | 0.80 to 1.60 |
+| offset sigma | 14.797 mV over 40 samples | 5.456 mV um x sqrt(2 / (1 um x 0.35 um)) = 13.042 mV | 1.135 | 0.75 to 1.35 |
 
 C is every capacitance on one output at the metastable point: the drain junctions and gate-drain
 overlaps of the latch nfet, the latch pfet and the precharge pfet, and the gates of the other
@@ -137,9 +143,9 @@ still above VDD - |Vtp| and the latch pfets are off. The bench's tau comes out h
 nfet's source sits on an inner node that the input pair holds up, and the common mode is still
 falling. A missing factor of 2 in C or gm, or the pfet's gm added, leaves the bound.
 
-The Pelgrom coefficient is the kit's `sw_mm_vth0_sky130_fd_pr__nfet_01v8` (3.356 mV um for one
-device's threshold), with the geometry factor that the kit's nfet_01v8 applies to it (1.044 at
-4/3) and sqrt(2) for the pair. Forty samples give sigma to about 11%, and the latch's mismatch,
+The Pelgrom coefficient is the kit's `sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` (5.456 mV um for one
+device's threshold), which the kit applies to the lvt device with no geometry factor, and sqrt(2)
+for the pair. Forty samples give sigma to about 11%, and the latch's mismatch,
 divided by the pair's gain, adds its share on top, so the ratio sits above 1. Leaving out the
 sqrt(2) or the square root of the area would put it outside the bound.
 
