@@ -1,21 +1,19 @@
 * {{ header }}
-* clkgen at {{ period_ns }} ns with {{ switches }} transmission gates on each phase, RST held for the first periods
+* clkgen at {{ period_ns }} ns with idsm's gates on its outputs, RST held over {{ held }} periods and pulsed for period {{ pulse }}
 
-* supplies and inputs
+* supplies and inputs, CLK high first so that the operating point is phi1 with RST held
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vhand vhand 0 {vdd}
 Ecm vcm 0 vload 0 {{ vcm_ratio }}
-Vclk clk 0 pulse(0 {vdd} {{ half_ns }}n {{ edge_ps }}p {{ edge_ps }}p {{ width_ns }}n {{ period_ns }}n)
-Vrst rst 0 pwl(0 {vdd} {{ release_ns }}n {vdd} {{ released_ns }}n 0)
-xclk vdd 0 clk rst phi1 phi1b phi2 phi2b clkgen
+Vclk clk 0 pulse({vdd} 0 {{ half_ns }}n {{ edge_ps }}p {{ edge_ps }}p {{ low_ns }}n {{ period_ns }}n)
+Vrst rst 0 pwl({{ rst_pwl }})
+Vbit bit 0 pwl({{ bit_pwl }})
+xclk {{ ports | join(" ") }} clkgen
 
-* switch loads, the nfet on the phase and the pfet on its complement
-{% for k in (1, 2) -%}
-{% for index in range(switches) -%}
-XTN{{ k }}_{{ index }} vcm phi{{ k }} vcm 0 sky130_fd_pr__nfet_01v8 W={{ switch_n_w }} L={{ switch_l }}
-XTP{{ k }}_{{ index }} vcm phi{{ k }}b vcm vload sky130_fd_pr__pfet_01v8 W={{ switch_p_w }} L={{ switch_l }}
-{% endfor -%}
+* idsm's gates, switch channels at VCM and the comparator's on their rails
+{% for load in loads -%}
+XL{{ loop.index0 }} {{ load.channel }} {{ load.net }} {{ load.channel }} {{ load.bulk }} {{ load.model }} W={{ load.w }} L={{ load.l }}
 {% endfor %}
 * gates of the loop from phi1 falling to phi2 rising, for the one-gate delays
 .subckt hinv a y vdd
@@ -37,28 +35,32 @@ XPB y a m vdd sky130_fd_pr__pfet_01v8 W={{ sizes.logic_p_w }} L={{ sizes.logic_l
 XNA y 0 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
 XNB y a 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
 .ends
+* NAND2 input of the reset gating and the feedback select, its other input held
+.subckt hnand a b y vdd
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W={{ sizes.logic_p_w }} L={{ sizes.logic_l }}
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W={{ sizes.logic_p_w }} L={{ sizes.logic_l }}
+XNA y a m 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
+XNB m b 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
+.ends
 
 * Each gate of the loop is driven by a copy of the gate before it from an ideal edge, so it sees
-* the input slope of the cell, and is loaded as its node is in the cell.
+* the input slope of the cell, and is loaded as its node is in the cell and in idsm.
 Vhrise hrise 0 pwl(0 0 {{ step_ns }}n 0 {{ stepped_ns }}n {vdd})
 Vhfall hfall 0 pwl(0 {vdd} {{ step_ns }}n {vdd} {{ stepped_ns }}n 0)
-{%- macro loads(node, net, tag) %}
-{%- for index in range(node.switch_n) %}
-XG{{ tag }}N{{ index }} vcm {{ net }} vcm 0 sky130_fd_pr__nfet_01v8 W={{ switch_n_w }} L={{ switch_l }}
+{%- macro gate_loads(node, net, tag) %}
+{%- for load in net_loads.get(node.name, []) %}
+XG{{ tag }}L{{ loop.index0 }} {{ load.channel }} {{ net }} {{ load.channel }} {{ load.bulk }} {{ load.model }} W={{ load.w }} L={{ load.l }}
 {%- endfor %}
-{%- for index in range(node.switch_p) %}
-XG{{ tag }}P{{ index }} vcm {{ net }} vcm vload sky130_fd_pr__pfet_01v8 W={{ switch_p_w }} L={{ switch_l }}
-{%- endfor %}
-{%- for index in range(node.nor) %}
-XG{{ tag }}F{{ index }} {{ net }} {{ tag }}f{{ index }} vhand hnor
+{%- for gate in node.cell %}
+XG{{ tag }}C{{ loop.index0 }} {{ net }}{% if gate.other %} {{ gate.other }}{% endif %} {{ tag }}c{{ loop.index0 }} vhand {{ gate.gate }}
 {%- endfor %}
 {%- endmacro %}
 {% for j in range(2, path | length) %}
 * {{ path[j].name }} {{ path[j].edge }}s
 Xh{{ j }}p h{{ path[j - 2].edge }} h{{ j }}in vhand {{ path[j - 1].gate }}
-{{- loads(path[j - 1], "h" ~ j ~ "in", "h" ~ j ~ "i") }}
+{{- gate_loads(path[j - 1], "h" ~ j ~ "in", "h" ~ j ~ "i") }}
 Xh{{ j }} h{{ j }}in h{{ j }}out vhand {{ path[j].gate }}
-{{- loads(path[j], "h" ~ j ~ "out", "h" ~ j ~ "o") }}
+{{- gate_loads(path[j], "h" ~ j ~ "out", "h" ~ j ~ "o") }}
 {%- if j + 1 < path | length %}
 Xh{{ j }}n h{{ j }}out h{{ j }}end vhand {{ path[j + 1].gate }}
 {%- endif %}
@@ -66,8 +68,10 @@ Xh{{ j }}n h{{ j }}out h{{ j }}end vhand {{ path[j + 1].gate }}
 .control
 option {{ tolerances }}
 
-* switched capacitance in the RST state, gates and the junctions of the nets that swing
+* RA and the switched capacitance with CLK and RST high, gates and the junctions of the nets that swing
 op
+let ra_op_v = v(xclk.ra)
+echo "ra_op_v = $&ra_op_v"
 {%- for line in capacitance %}
 {{ line }}
 {%- endfor %}
@@ -81,51 +85,18 @@ let half = {vdd} / 2
 let low = {vdd} * {{ switch_low }}
 let high = {vdd} * {{ switch_high }}
 
-* RST held: phi1 stays high and phi2 low while CLK runs
-meas tran rst_phi1 min v(phi1) from={{ period_ns }}n to={{ release_ns }}n
-meas tran rst_phi2 max v(phi2) from={{ period_ns }}n to={{ release_ns }}n
-let rst_phi1_v = rst_phi1
-let rst_phi2_v = rst_phi2
-echo "rst_phi1_v = $&rst_phi1_v"
-echo "rst_phi2_v = $&rst_phi2_v"
-
-* levels in the middle of each phase, which the complements' sense shows
-{%- for net in ("phi1", "phi1b", "phi2", "phi2b") %}
-meas tran mid1_{{ net }} find v({{ net }}) at={{ middle1_ns }}n
-meas tran mid2_{{ net }} find v({{ net }}) at={{ middle2_ns }}n
-echo "in_phi1_{{ net }} = $&mid1_{{ net }}"
-echo "in_phi2_{{ net }} = $&mid2_{{ net }}"
+* each output over each half period, the least where it must be high and the greatest where low
+{%- for window in levels %}
+meas tran {{ window.name }} {{ window.kind }} v({{ window.net }}) from={{ window.start }}n to={{ window.end }}n
 {%- endfor %}
 
-* edges of one period from {{ start_ns }} ns, where CLK falls and phi1 ends
-{%- for k in (1, 2) %}
-meas tran fall{{ k }} when v(phi{{ k }})=half fall=1 td={{ start_ns }}n
-meas tran rise{{ k }} when v(phi{{ k }})=half rise=1 td={{ start_ns }}n
-meas tran bfall{{ k }} when v(phi{{ k }}b)=half fall=1 td={{ start_ns }}n
-meas tran brise{{ k }} when v(phi{{ k }}b)=half rise=1 td={{ start_ns }}n
-meas tran off{{ k }} when v(phi{{ k }})=low fall=1 td={{ start_ns }}n
-meas tran boff{{ k }} when v(phi{{ k }}b)=high rise=1 td={{ start_ns }}n
-meas tran on{{ k }} when v(phi{{ k }})=low rise=1 td={{ start_ns }}n
-meas tran bon{{ k }} when v(phi{{ k }}b)=high fall=1 td={{ start_ns }}n
-{%- endfor %}
-meas tran next1 when v(phi1)=half fall=2 td={{ start_ns }}n
-let gap12_ns = (rise2 - fall1) * 1e9
-let gap21_ns = (rise1 - fall2) * 1e9
-let switch_gap12_ns = (min(on2, bon2) - max(off1, boff1)) * 1e9
-let switch_gap21_ns = (min(on1, bon1) - max(off2, boff2)) * 1e9
-let duty1 = (next1 - rise1) / {{ period_ns }}e-9
-let duty2 = (fall2 - rise2) / {{ period_ns }}e-9
-let skew1_fall_ps = (fall1 - brise1) * 1e12
-let skew1_rise_ps = (rise1 - bfall1) * 1e12
-let skew2_fall_ps = (fall2 - brise2) * 1e12
-let skew2_rise_ps = (rise2 - bfall2) * 1e12
-{%- for name in ("gap12_ns", "gap21_ns", "switch_gap12_ns", "switch_gap21_ns", "duty1", "duty2",
-                 "skew1_fall_ps", "skew1_rise_ps", "skew2_fall_ps", "skew2_rise_ps") %}
-echo "{{ name }} = $&{{ name }}"
+* edges of the timed periods, of the phases in period {{ shown }} and of CMPRST where RA moves
+{%- for edge in crossings %}
+meas tran {{ edge.name }} when v({{ edge.net }})={{ edge.level }} {{ edge.edge }}=1 td={{ edge.td }}n
 {%- endfor %}
 
-* mean supply current over whole periods after RST, against C V f
-meas tran idd avg i(vdd) from={{ mean_from_ns }}n to={{ stop_ns }}n
+* mean supply current over whole periods, against C V f
+meas tran idd avg i(vdd) from={{ mean_from_ns }}n to={{ mean_to_ns }}n
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 
