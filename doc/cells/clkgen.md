@@ -45,8 +45,8 @@ lines close in the order PHI2, PHI2D, PHI2DD. The strobe is the rise of PHI2B, o
 E2, so it comes before S2 and C21 (PHI2D) open, and C12 (PHI2DD) opens after both of them have
 taken Vo1. At the end of phi1 the order is PHI1E, PHI1, then phi2 opens.
 
-For example, at tt 27 C (run cell-clkgen-2026-12-23-0823) PHI1 is off 4.47 ns before the first
-phi2 line can conduct and the phi2 lines are off 4.43 ns before phi1 starts. PHI1E is off 0.87 ns
+For example, at tt 27 C (run cell-clkgen-2026-12-23-0823) the phi1 lines are off 4.47 ns before
+the first phi2 line conducts, and the phi2 lines are off 4.43 ns before phi1 starts. PHI1E is off 0.87 ns
 before PHI1 starts to open, and PHI2D starts to open 0.91 ns after the strobe.
 
 ## Sizes
