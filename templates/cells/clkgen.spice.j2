@@ -45,12 +45,13 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ value("clkg
 {{- slow_rise("E" ~ k, "D" ~ k, "E" ~ k) }}
 {%- set early = "PHI1E" if k == 1 else "PHI2" %}
 
-* drivers of {{ early }}, and {{ lates | join(" and ") }} each behind one more slow stage that delays its fall only
+* drivers of {{ early }}, and {{ lates | join(" and ") }} each behind one more slow stage that delays its fall only.
+* The slow stage hangs on the driven line, so that its gate does not load the loop's slow edge.
 {{- inverter("B" ~ k, "E" ~ k, early ~ "B") }}
 {{- inverter("F" ~ k, early ~ "B", early) }}
 {%- for late in lates %}
 {%- set tag = k ~ "_" ~ loop.index0 %}
-{%- set source = ("E" ~ k) if loop.first else ("K" ~ k ~ "_" ~ (loop.index0 - 1)) %}
+{%- set source = early if loop.first else ("K" ~ k ~ "_" ~ (loop.index0 - 1)) %}
 {{- slow_rise("H" ~ tag, source, "H" ~ tag) }}
 {{- inverter("K" ~ tag, "H" ~ tag, "K" ~ tag) }}
 {{- inverter("BL" ~ tag, "K" ~ tag, late ~ "B") }}
