@@ -188,10 +188,14 @@ def test_ra_at_the_operating_point(value, missed):
 
 
 @pytest.mark.parametrize("lag, missed", [(-0.001, True), (0.0, False)])
-def test_cmprst_must_change_after_phi2d_falls(lag, missed):
-    found = clkgen.misses([entry(**at("cmprst_6", "phi2d_6", lag))])
+def test_cmprst_must_fall_after_phi2d_falls(lag, missed):
+    found = clkgen.misses([entry(**at("cmprst_7", "phi2d_7", lag))])
     assert bool(found) is missed
-    assert not missed or found == ["CMPRST rises 0.001 ns before PHI2D falls at the start of period 6 at tt_27"]
+    assert not missed or found == ["CMPRST falls 0.001 ns before PHI2D falls at the start of period 7 at tt_27"]
+
+
+def test_cmprst_may_rise_before_phi2d_falls_because_rst_sets_it_at_once():
+    assert clkgen.misses([entry(**at("cmprst_6", "phi2d_6", -1.0))]) == []
 
 
 @pytest.mark.parametrize("order", [(2, 7), (7, 2)])
@@ -256,8 +260,12 @@ def test_rst_covers_the_start_of_the_pulse_period_alone():
     def level(time):
         return next(value for moment, value in reversed(points) if moment <= time)
 
-    starts = [level(period * PERIOD_NS) for period in range(clkgen.PERIODS)]
+    # sampled where PHI2D falls, about a nanosecond into the period
+    starts = [level(period * PERIOD_NS + 1.5) for period in range(clkgen.PERIODS)]
     assert [period for period, value in enumerate(starts) if value] == clkgen.resets()
+    # low over the whole period before the pulse, whose end RST would otherwise cut short
+    before = (clkgen.PULSE - 1) * PERIOD_NS
+    assert not any(level(before + step / 10) for step in range(int(PERIOD_NS * 10)))
 
 
 def test_bit_changes_after_phi2_falls_and_takes_both_values():
@@ -457,7 +465,6 @@ def test_bench_at_tt_27_prints_its_table_and_hand_comparisons(run_at_tt_27):
     assert "gap: phi1 falling to phi2 rising" in out and out.count(", pass") == 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss arctrim:cell:clkgen in signoff/pending")
 def test_bench_at_tt_27_has_no_miss(run_at_tt_27):
     found, _ = run_at_tt_27
     assert found == []

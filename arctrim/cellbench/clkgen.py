@@ -23,8 +23,9 @@ LEAST_GAP_NS = 1.0
 LEAST_ORDER_NS = 0.5
 
 # Periods begin where CLK rises, so phi1 is their first half. RST is held over the first HELD
-# periods and pulsed for one period around the start of PULSE, both edges where CLK falls as in
-# idsm's bench, and BIT takes the value of each period BIT_DELAY_NS after CLK rises.
+# periods and released where CLK falls, then raised with CLK at the start of PULSE for half a
+# period as idsm's bench drives it, and BIT takes the value of each period BIT_DELAY_NS after CLK
+# rises. RST sets RA at once, so it is raised only where the period before has ended.
 PERIODS = 8
 HELD = 2
 PULSE = 6
@@ -228,9 +229,9 @@ def pwl(points):
 def rst_points(period_ns):
     edge = EDGE_PS / 1000
     held = (HELD - 0.5) * period_ns
-    rise = (PULSE - 0.5) * period_ns
-    return [(0, 1), (held, 1), (held + edge, 0), (rise, 0), (rise + edge, 1), (rise + period_ns, 1),
-            (rise + period_ns + edge, 0)]
+    rise = PULSE * period_ns
+    return [(0, 1), (held, 1), (held + edge, 0), (rise, 0), (rise + edge, 1), (rise + period_ns / 2, 1),
+            (rise + period_ns / 2 + edge, 0)]
 
 
 def bit_points(period_ns):
@@ -495,11 +496,12 @@ def misses(rows):
         if not entry["ra_op_v"] >= SWITCH_HIGH * vdd:
             found.append(f"RA is {entry['ra_op_v']:.3f} V at the operating point with CLK and RST high at {corner}, "
                          f"so it is not set")
+        # RST sets RA at once, so only the sampled fall waits for PHI2D
         for period, level in changes():
             lag = entry["cmprst_lags"][period]
-            if not lag >= 0:
-                found.append(f"CMPRST {'rises' if level else 'falls'} {-lag:.3f} ns before PHI2D falls at the start "
-                             f"of period {period} at {corner}")
+            if not level and not lag >= 0:
+                found.append(f"CMPRST falls {-lag:.3f} ns before PHI2D falls at the start of period {period} at "
+                             f"{corner}")
 
         for period in range(PERIODS):
             for half in (1, 2):
