@@ -59,10 +59,10 @@ PATH = [
      "cell": [{"gate": "hnand", "other": "0"}, {"gate": "hnand", "other": "vhand"}]},
     {"name": "n2", "gate": "hnor", "edge": "rise", "cell": []},
     {"name": "d2", "gate": "hfall", "edge": "fall", "cell": []},
-    {"name": "e2", "gate": "hrise", "edge": "rise", "cell": [{"gate": "hrise", "other": None}]},
+    {"name": "e2", "gate": "hrise", "edge": "rise", "cell": []},
     {"name": "phi2b", "gate": "hinv", "edge": "fall", "cell": []},
     {"name": "phi2", "gate": "hinv", "edge": "rise",
-     "cell": [{"gate": "hnand", "other": "0"}, {"gate": "hnand", "other": "vhand"}]},
+     "cell": [{"gate": "hnand", "other": "0"}, {"gate": "hnand", "other": "vhand"}, {"gate": "hrise", "other": None}]},
 ]
 GATES = [f"gate_{node['name']}_ns" for node in PATH[2:]]
 
