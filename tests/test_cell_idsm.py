@@ -325,3 +325,17 @@ def test_one_conversion_in_ngspice_has_the_frame_and_the_forced_first_bit():
     assert result.figures["trim_ok"] == 1
     assert idsm.frame_misses(conversions, "tt_27") == []
     assert 0 < conversions[0].code < 64 * 65 / 2
+
+
+@pytest.mark.parametrize("threshold_sign, why", [(1, "threshold"), (-1, "")])
+def test_a_parting_on_the_far_side_of_the_circuits_threshold_is_explained_by_it(threshold_sign, why):
+    bits = list(entry(0.3).bits)
+    bits[5] = 1 - bits[5]
+    behavioural = hand.conversion(0.3, 64, first=1)
+    hand_v = 0.072 * (behavioural[1][4] + behavioural[2][4])
+    moved = [0.0] * 64
+    moved[4] = hand_v * 0.5
+    # the circuit's threshold beyond its input on the behavioural loop's side, or behind it
+    threshold = hand_v * (0.75 if threshold_sign > 0 else 0.25)
+    part = idsm.parting(entry(0.3, bits=bits, comparator=moved), 0.072, threshold)
+    assert part.why == why and part.explained is bool(why)

@@ -261,25 +261,37 @@ class Parting:
     agree: int
     sim_v: float | None
     hand_v: float | None
+    threshold_v: float = 0.0
+
+    @property
+    def why(self):
+        """Where the loops part, "states" if the circuit's comparator input lies on the other side
+        of zero from the behavioural loop's, "threshold" if it lies on the same side but on the
+        other side of the circuit's own threshold, and "" if neither explains the circuit's bit."""
+        if self.sim_v is None:
+            return "agree"
+        bit = int(self.hand_v <= 0)
+        if (self.sim_v > 0) != (self.hand_v > 0) and (self.sim_v > self.threshold_v) == bool(bit):
+            return "states"
+        if (self.sim_v > self.threshold_v) == bool(bit):
+            return "threshold"
+        return ""
 
     @property
     def explained(self):
-        """Where the loops part, the circuit's comparator input has moved from the behavioural one's
-        by more than the behavioural one's distance from the threshold."""
-        if self.sim_v is None:
-            return True
-        return abs(self.hand_v) <= abs(self.sim_v - self.hand_v)
+        return bool(self.why)
 
 
-def parting(entry, scale_v):
+def parting(entry, scale_v, threshold_v=0.0):
     """The first period where the circuit's bit differs from the behavioural loop's fed the same
     input with the first bit at 1, and both loops' comparator inputs at the decision before it."""
     bits, first, second = hand.conversion(entry.level, 64, first=1)
     for n in range(64):
         if entry.bits[n] != int(bits[n]):
             before = n - 1
-            return Parting(entry.level, n, entry.comparator_v[before], scale_v * (first[before] + second[before]))
-    return Parting(entry.level, 64, None, None)
+            return Parting(entry.level, n, entry.comparator_v[before], scale_v * (first[before] + second[before]),
+                           threshold_v)
+    return Parting(entry.level, 64, None, None, threshold_v)
 
 
 def same_input_misses(histories):
@@ -455,31 +467,35 @@ def report(run, planned, results, swing, caps, limits, bits):
     span_v = figure(first_result.figures, "vrefp_v", corner) - figure(first_result.figures, "vrefn_v", corner)
     scale_v = caps.a1 * span_v
     full = 64 * 65 / 2
-    codes = {figure(results[label][0].figures, "code", results[label][0].corner) for label in labels}
+    # each process trims at 27 C on its own, so only the runs at one corner must agree
+    codes = {figure(results[label][0].figures, "code", corner) for label in labels
+             if results[label][0].corner == corner}
     if len(codes) != 1:
-        found.append(f"the trim search picked different codes in the runs: {sorted(codes)}")
+        found.append(f"the trim search picked different codes in the runs at {corner}: {sorted(codes)}")
 
+    low, high = thresholds([entry for conversions in tt_runs for entry in conversions])
+    threshold_v = (low + high) / 2
     print(f"idsm bench, run {run}, at {corner} with code {figure(first_result.figures, 'code', corner):.0f} held")
-    print("| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV |")
-    print("|---|---|---|---|---|---|---|")
+    print("| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV | why |")
+    print("|---|---|---|---|---|---|---|---|")
     for entry in nine:
         behavioural = hand.decimate(hand.conversion(entry.level, 64, first=1)[0])
-        part = parting(entry, scale_v)
+        part = parting(entry, scale_v, threshold_v)
         sim = "" if part.sim_v is None else f"{part.sim_v * 1e3:+.1f}"
         ours = "" if part.hand_v is None else f"{part.hand_v * 1e3:+.1f}"
         print(f"| {entry.level:g} | {entry.code:.0f} | {behavioural:.0f} | {entry.level * full:.0f} | {part.agree} | "
-              f"{sim} | {ours} |")
+              f"{sim} | {ours} | {part.why} |")
         if not part.explained:
-            found.append(f"input {entry.level:g} parts from the behavioural loop in period {part.agree} although the "
-                         f"comparator inputs differ by {abs(part.sim_v - part.hand_v) * 1e3:.1f} mV, less than the "
-                         f"behavioural loop's {abs(part.hand_v) * 1e3:.1f} mV from the threshold")
+            found.append(f"input {entry.level:g} parts from the behavioural loop in period {part.agree} with the "
+                         f"circuit's comparator input at {part.sim_v * 1e3:+.1f} mV on the side of its threshold "
+                         f"({threshold_v * 1e3:+.1f} mV) that the behavioural loop's {part.hand_v * 1e3:+.1f} mV "
+                         f"decides")
     gain, offset, residue = line_fit(nine)
     lsb = gain * full / (1 << bits)
     print(f"codes against the ideal: gain {gain:.4f}, offset {offset:+.1f} counts, residue "
           f"{min(residue) / lsb:+.2f} to {max(residue) / lsb:+.2f} LSB of the fitted span")
-    threshold = thresholds([entry for conversions in tt_runs for entry in conversions])
-    print(f"decisions: every input above {threshold[1] * 1e3:+.1f} mV gave 1 and every input below "
-          f"{threshold[0] * 1e3:+.1f} mV gave 0")
+    print(f"decisions: the greatest input decided 0 was {low * 1e3:+.1f} mV and the least decided 1 "
+          f"{high * 1e3:+.1f} mV")
 
     for label, conversions in zip((*nine_labels, "reset"), tt_runs):
         found += frame_misses(conversions, label)
