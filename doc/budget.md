@@ -145,7 +145,7 @@ charge and the clock generator less crowbar current.
 | sbamp area | 1131.1 um2 | run variant-chosen-2026-12-23-0504, against 4000 um2 for the whole `idsm` |
 | ladder current | 5 uA in the main string and 2 uA in the VCS string, 7 uA in all | `design/sizing.toml` [ladder] |
 | main string's tap resistance | 88 kOhm at VREFP, 85 kOhm at VCM, 53 kOhm at VREFN (360 kOhm in all) | run hand-2026-12-23-0508 |
-| VCS string's tap resistance | 212 kOhm at VCS (900 kOhm in all) | run cell-ladder-2026-12-23-0716 |
+| VCS string's tap resistance | 212 kOhm at VCS (900 kOhm in all), with a plate of 981 fF | run cell-ladder-2026-12-23-0901 |
 
 ## Current of the rest of the modulator
 
@@ -211,8 +211,8 @@ string's are 2.46928 um, both above the generator's least length of 0.5 um.
 
 | string | current | in all | tap resistance | run |
 |---|---|---|---|---|
-| main | 5 uA | 360.0 kOhm | 87.7 kOhm at VREFP, 84.8 kOhm at VCM, 53.1 kOhm at VREFN | cell-ladder-2026-12-23-0716, and hand-2026-12-23-0508 to two figures |
-| VCS | 2 uA | 900.0 kOhm | 212.0 kOhm at VCS | cell-ladder-2026-12-23-0716 |
+| main | 5 uA | 360.0 kOhm | 87.7 kOhm at VREFP, 84.8 kOhm at VCM, 53.1 kOhm at VREFN | cell-ladder-2026-12-23-0901, and hand-2026-12-23-0508 to two figures |
+| VCS | 2 uA | 900.0 kOhm | 212.0 kOhm at VCS | cell-ladder-2026-12-23-0901 |
 
 The hand calculation at tt 27 C is V/R = 1.8 V / 360.0 kOhm = 5.0000 uA for the main string and
 1.8 V / 900.0 kOhm = 2.0000 uA for the VCS string. Run rest-current-2026-12-23-0716 gives 5.0021
@@ -299,7 +299,7 @@ These lines come from `python3 -m arctrim hand --extracted`, run hand-2026-12-23
 sbamp and the 5 uA ladder, and `doc/study.md` (The integrators around sbamp, The supply-current
 window) gives their reasons. The hand equations model the main string only. The VCS string adds
 2 uA, so the ladder takes 7 uA or 35% of the row's 20 uA, and it has 212 kOhm at VCS (run
-cell-ladder-2026-12-23-0716, `doc/cells/ladder.md`).
+cell-ladder-2026-12-23-0901, `doc/cells/ladder.md`).
 
 | item | figure |
 |---|---|

@@ -72,4 +72,98 @@ The step exits non-zero with one line naming every miss.
 
 ## Results
 
-To be filled from the run.
+`python3 -m arctrim cell idsm`, run RUNNAME, on the schematic. It took WALL min on 8 cores. Each
+tt 27 C run held code 136, ss -40 C held 101 and ff 85 C 220, each picked at 27 C in its own
+process. VREFP and VREFN were 1.0442 and 0.3241 V at tt 27 C.
+
+### Conversions at tt 27 C
+
+| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV | why |
+|---|---|---|---|---|---|---|---|
+PARTINGS
+
+The code is the cascade-of-integrators sum of the 64 bits, from 0 to 2080, and the ideal is the
+input times 2080. The codes rise with the input. Against a line they have a gain of 0.6806 and an
+offset of +314.8 counts, and they leave it by -10.10 to +10.05 LSB of the fitted span. The gain is
+compressed mostly by VCS, whose charge follows the bit density and which moves with it, as
+`doc/circuit.md` expects. The residue is ten times the conversion_error row's 1 LSB and is for the
+conv bench of part 3 to resolve with calibration; it is listed with the other misses below.
+
+The first bits agree with `arctrim.hand`'s loop run with the first bit at 1, from two to six bits.
+The columns give both loops' comparator inputs at the decision before the first bit that differs:
+the circuit's T22 - VCS half a nanosecond before the strobe, and a1 (VREFP - VREFN) times the sum
+of the behavioural loop's states. WHYTEXT
+
+### Decisions
+
+The greatest input decided 0 was +23.4 mV and the least decided 1 +16.6 mV, over the tt 27 C runs,
+so the comparator in the loop decides about +20 mV above T22 = VCS, and not on its input alone
+within a band of 7 mV. The comparator on its own bench has its threshold within a few mV of zero
+(`doc/cells/cmp.md`). The difference is the charge that the floating T22 and the input pair's gate
+exchange at the strobe and while the latch regenerates. Both the threshold, past the comparator's
+5 LSB, and the band are misses. The loop tolerates a fixed threshold, which only moves its states,
+and the swing check below shows that it keeps the states inside the range.
+
+### Frame and reset
+
+Every conversion at every corner fed back 64 bits, the first of them forced to 1, with CLR high in
+period 0 only (D8). The same input after different inputs did not give the same bits (D6):
+
+| input | after | and after | bits that differ | from period | codes |
+|---|---|---|---|---|---|
+| 0.1 | RST (eight reset periods) | 0.5 | 22 | 2 | 460 and 419 |
+| 0.5 | 0.4 | 0.9 | 45 | 3 | 1026 and 1000 |
+| 0.5 | 0.4 | 0.1 | 44 | 2 | 1026 and 1048 |
+| 0.9 | 0.8 | RST | 4 | 16 | 1575 and 1575 |
+
+The bit and the integrators start from the same point in every conversion, but VCS does not. Its
+charge follows the bit density, its string and plate give it a time constant of about 208 ns, four
+periods, and one reset period lets it settle by only a quarter. A conversion therefore starts from
+a VCS that the one before left, and a loop of 64 decisions carries a millivolt into a different
+bitstream. After eight reset periods, as before the first conversion of each run, VCS is within
+e^-2 of its reset level. This is the pause of design review R2, and with back-to-back conversions
+of one reset period it costs up to 41 counts. It is listed below.
+
+### Swing at the range's ends
+
+Over the conversions of 0.1 and 0.9, Vo1 stays within 0.5916 to 0.7905 V and Vo2 within 0.6561
+to 0.7173 V, against the 0.3302 to 1.0916 V where INV2's gain holds 38 dB (swing run SWINGRUN),
+so both keep at least 260 mV of room against the 30 mV that part 1 set. Vo2 swings far less than
+the hand equations predict (up to 172 mV from its rest), because the loop's gain is compressed and
+the comparator's threshold moves the states.
+
+### Phases inside idsm
+
+| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code of 0.5 |
+|---|---|---|---|---|---|---|---|
+PHASES
+
+The gaps are at least 1.807 ns and the orders at least 0.747 ns at the three corners, with the
+switches that idsm hangs on the lines. At ss -40 C and ff 85 C the conversion of 0.5 kept its frame
+and forced first bit. Its decisions missed as at tt 27 C: at ss -40 C two inputs 0.7 mV apart were
+decided both ways around +15 mV, and at ff 85 C the threshold lay at +24.5 mV.
+
+### Fine step and cost
+
+The conversion of 0.1 at 0.05 ns parted from the same conversion at 0.5 ns in period 12 and
+differed in 14 bits (codes 468 and 460), and its final Vo1 and Vo2 differed by 16.1 and 1.0 mV,
+more than 1% of their swings of 91.2 and 35.1 mV. A loop whose decisions lie within millivolts of
+the threshold turns a small difference of the integration into another bitstream, so the 0.5 ns
+step is not yet shown to be fine enough. The miss is listed.
+
+The four 0.5 ns runs at tt 27 C took 2477.0 core-s for 13 conversions, 190.5 core-s a conversion
+with its share of the trim search and of the eight reset periods. The fine run took 507.1 core-s
+for one conversion with its own trim search and reset. `doc/budget.md` sets this against the CI
+budget.
+
+Over the conversions of nine-1 the modulator drew 13.957 uA from VDD and 7.866 uA from VDDA,
+21.823 uA in all, over the 20 uA of row supply_current (`arctrim:window:cells`).
+
+### Misses
+
+The step exited non-zero with these misses, which `signoff/pending` lists as `arctrim:cell:idsm`:
+
+- the decisions' threshold and band (above), at tt 27 C, ss -40 C and ff 85 C;
+- the same input after different inputs (D6 with one reset period);
+- the fine step's bits and final states;
+- the partings that neither the states nor the threshold explains (the why column left empty).

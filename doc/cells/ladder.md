@@ -54,7 +54,7 @@ again from its own sheet run and fails where res_l or vcs_res_l differs from it 
 | vcs_current_ua | 2.0 | VCS string's current at 1.8 V |
 | vcs_res_units | 50 | equal units, VCS after 31 of them from VDD |
 | vcs_res_l | 2.46928 um | one unit of the VCS string |
-| vcs_decap_w, vcs_decap_l | 11, 11 um | the plate on VCS, 248.6 fF |
+| vcs_decap_w, vcs_decap_l | 22, 22 um | the plate on VCS, 981.2 fF |
 
 Each tap has the resistance of its two sides in parallel: 87.7 kOhm at VREFP, 84.8 kOhm at VCM,
 53.1 kOhm at VREFN and 212.0 kOhm at VCS.
@@ -65,11 +65,12 @@ Every plate is sized by one rule: R C of at least one period of 50 ns at its tap
 passives, so the string sees a steady current and each period's charge comes from the plate. The
 plate is the least square of whole um that meets it by the kit's area rule. On the main string
 VREFN, the tap of least resistance, sets the plate. Its 53.1 kOhm asks for 941 fF, and 22 by 22 um
-gives 981 fF. VCS at 212.0 kOhm asks for 235.8 fF. A plate of 10 by 10 um gives 206.0 fF
-(43.7 ns), and 11 by 11 um gives 248.6 fF, 52.7 ns by hand. With the string's own capacitance and
-the simulated current the bench's run gives 53.2 ns at tt 27 C. The four plates cover 1573 um2, which the MiM layer can place over the
-switches and the logic. The 22 um plate on VCS as well would have cost another 363 um2 of the
-4000 um2 area row.
+gives 981 fF. VCS at 212.0 kOhm asks for only 235.8 fF by the rule, but its charge follows each
+bit, so VCS carries the same 22 by 22 um plate as the main taps, which makes the step of each
+period a quarter of what the least plate would give (below). With the least plate, 11 by 11 um, the
+loop in `idsm` fell into long runs of equal bits in conversions on a working copy that this page
+does not record. The four plates cover 1936 um2, which the MiM layer can place over the switches
+and the logic.
 
 A plate C takes a period's charge Q as a step of Q / C, and the string refills it through the
 tap's resistance. The bench prints these steps for the charges of one period.
@@ -77,8 +78,8 @@ tap's resistance. The bench prints these steps for the charges of one period.
 | tap and charge of a period | charge | plate | step | in LSB of 0.703 mV |
 |---|---|---|---|---|
 | VREFP and VREFN, the reference capacitor across the span | 6.66 fC | 981 fF | 6.78 mV | 9.6 |
-| VCS, the reference capacitor across the span, its sign set by the bit | 6.66 fC | 249 fF | 26.77 mV | 38.1 |
-| VCS, C11 and the reference capacitor across the span | 19.97 fC | 249 fF | 80.31 mV | 114.2 |
+| VCS, the reference capacitor across the span, its sign set by the bit | 6.66 fC | 981 fF | 6.78 mV | 9.6 |
+| VCS, C11 and the reference capacitor across the span | 19.97 fC | 981 fF | 20.35 mV | 28.9 |
 
 VREFP and VREFN give the reference capacitor the same charge in every period, whatever the bit,
 so their step repeats. Together with the taps' mean drop it is a gain error that the calibration
@@ -88,11 +89,12 @@ the plate. VCM carries only the idle inverter's gate, whose charge does not foll
 
 VCS is different, because its step follows each bit and VIN, not only their mean. Its mean is the
 gain error above. What the step leaves from period to period, filtered by the tap's R C of about
-one period, is not judged by this bench, and the bench on `idsm` (part 3) has to measure it. Note
-that the main string's 22 um plate would cut the step to a quarter.
+four periods, is not judged by this bench. The conversions of `doc/cells/idsm.md` show its effect:
+the gain is compressed, and a conversion that follows another with one reset period between them
+starts from the VCS that the one before left.
 
 At the low resistor section both the resistor and the MiM fall, and the least time constant falls
-to 39.5 ns at VCS (0.79 of a period) and 39.9 ns at VREFN.
+to 39.9 ns at VREFN (0.80 of a period).
 
 ## Bench
 
@@ -120,36 +122,36 @@ sit 0.12 to 0.20 mV above their ratios, from the body's voltage coefficient. The
 capacitance adds 1.3% to VREFP and VREFN, 2.5% to VCM and 1.0% to VCS. The MiM moves only with the
 passive sections, so the plate is not checked there.
 
-The figures below are from `python3 -m arctrim cell ladder`, run cell-ladder-2026-12-23-0716, which
-took 33 s on 3 cores.
+The figures below are from `python3 -m arctrim cell ladder`, run cell-ladder-2026-12-23-0901, on 2
+cores.
 
 | point | main uA | V/R uA | VCS string uA | V/R uA | VREFP mV | VCM mV | VREFN mV | VCS mV | decoupling fF, VREFP VCM VREFN VCS |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| tt_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| tt_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 251.0 |
-| ss_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| ss_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| ss_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 251.0 |
-| ff_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| ff_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| ff_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 251.0 |
-| sf_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| sf_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| sf_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 251.0 |
-| fs_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| fs_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 251.0 |
-| fs_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 251.0 |
-| res_low_27 | 5.8795 | 5.8770 | 2.3531 | 2.3521 | 1044.20 | 684.20 | 324.12 | 684.20 | 884.3 / 902.7 / 883.9 / 219.5 |
-| res_high_27 | 4.3526 | 4.3508 | 1.7404 | 1.7396 | 1044.20 | 684.20 | 324.12 | 684.20 | 1112.8 / 1120.6 / 1112.3 / 284.8 |
+| tt_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| tt_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| tt_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 983.6 |
+| ss_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| ss_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| ss_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 983.6 |
+| ff_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| ff_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| ff_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 983.6 |
+| sf_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| sf_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| sf_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 983.6 |
+| fs_m40 | 5.0062 | 5.0000 | 2.0015 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| fs_27 | 5.0021 | 5.0000 | 2.0009 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.8 / 993.6 / 983.6 |
+| fs_85 | 5.0133 | 5.0000 | 2.0027 | 2.0000 | 1044.20 | 684.20 | 324.12 | 684.20 | 994.0 / 1005.9 / 993.6 / 983.6 |
+| res_low_27 | 5.8795 | 5.8770 | 2.3531 | 2.3521 | 1044.20 | 684.20 | 324.12 | 684.20 | 884.3 / 902.7 / 883.9 / 867.7 |
+| res_high_27 | 4.3526 | 4.3508 | 1.7404 | 1.7396 | 1044.20 | 684.20 | 324.12 | 684.20 | 1112.8 / 1120.6 / 1112.3 / 1106.3 |
 
 Every check passes. At tt 27 C the main string draws 5.0021 uA against 1.8 V / 360.00 kOhm =
 5.0000 uA, a ratio of 1.0004, and the VCS string 2.0009 uA against 1.8 V / 900.00 kOhm =
 2.0000 uA, a ratio of 1.0005. The sections' own sheets give ratios of 1.0004 for both strings.
 The taps read 1044.20, 684.20, 324.12 and 684.20 mV against 1044.00, 684.00, 324.00 and
 684.00 mV by hand. The main plates read 994.0, 1005.8 and 993.6 fF against 981.2 fF, and the VCS
-plate 251.0 fF against 248.6 fF. The least time constant is 52.7 ns at VREFN (tt_85, 1.053
-periods), and VCS has 53.1 to 53.2 ns over the corners.
+plate 983.6 fF against 981.2 fF. The least time constant is 52.7 ns at VREFN (tt_85, 1.053
+periods), and VCS has about 208 ns (212.0 kOhm times 983.6 fF).
 
 Note that the kit's `res_xhigh_po` body carries no working temperature coefficient in ngspice
 (`doc/budget.md`, Ladder), so the string currents are flat from -40 to 85 C in the table, and the
