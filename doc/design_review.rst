@@ -24,7 +24,9 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
        (phi1 high, INV2 amplifying with its DC loop closed). The amplifier rows are judged at the
        code picked. The target is 8 uA, chosen with the lvt sbamp and the 5 uA ladder so that the
        whole modulator stays within supply_current at every corner with the code held
-       (``arctrim window``, run window-2026-12-23-0508), until ``idsm`` measures its share.
+       (``arctrim window``, run window-2026-12-23-0508). ``idsm`` trims on I(VDDA) in the same
+       static state (CLK and RST high) and holds the code, and its conversions at tt 27 C draw
+       21.823 uA (run cell-idsm-2026-12-23-0900), over the row, which ``arctrim:window:cells`` holds open.
      - The amp bench prints ``code``. The check that amp, power and conv agree on the code comes
        with the power and conv benches (``arctrim:part:benches``).
    * - D2
@@ -42,7 +44,7 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - Designed: every net that a bench reads (VREFP, VREFN, VCM, VCS, OUT1, OUT2, IN1, IN2, T22)
        is a named net of ``idsm`` (``doc/cells/idsm.md``), and the layout of part 7 labels them on
        metal in its top cell.
-     - ``arctrim cell idsm`` reads them on the schematic (run RUN). The run on a copy whose LVS
+     - ``arctrim cell idsm`` reads them on the schematic (run cell-idsm-2026-12-23-0900). The run on a copy whose LVS
        fails comes with the layout: ``arctrim:part:layout``
    * - D4
      - Halving C12 may not move the conversion error, because a 1-bit loop is blind to a common
@@ -75,7 +77,9 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
        forces the comparator's hold, which is the feedback select's bit, so D = 1 feeds period 0,
        and holds C21 out of the second integrator in period 0 (``doc/circuit.md``).
      - ``arctrim cell idsm`` converts 0.1 and 0.5 after RST and after other inputs and compares
-       the bits (run RUN, ``doc/cells/idsm.md``); ``tests/test_cell_idsm.py`` holds the check
+       the bits (run cell-idsm-2026-12-23-0900, ``doc/cells/idsm.md``). With one reset period between conversions they
+       differ, because VCS keeps what the conversion before left, and the miss is listed under
+       ``arctrim:cell:idsm`` until the pause of R2 is built into conv; ``tests/test_cell_idsm.py`` holds the check
        (``test_the_same_input_after_different_ones_must_give_the_same_bits``) and the forced
        first bit in ngspice (``test_one_conversion_in_ngspice_has_the_frame_and_the_forced_first_bit``).
        The nine inputs in both orders come with the conv bench (``arctrim:part:benches``)
@@ -91,7 +95,7 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - C12 and C22 are cleared during phi1 of period 0 by S12r and S22r (CLR), and the next
        conversion's period 0 can follow period 63 at once.
      - ``arctrim cell idsm`` checks that CLR is high in period 0 only and that a conversion feeds
-       back 64 bits (run RUN); ``tests/test_cell_idsm.py`` holds the check
+       back 64 bits (run cell-idsm-2026-12-23-0900); ``tests/test_cell_idsm.py`` holds the check
        (``test_clr_outside_period_0_misses``, ``test_a_conversion_of_63_bits_misses``) and runs one
        conversion in ngspice in CI
    * - D9

@@ -10,6 +10,8 @@ import numpy as np
 
 from arctrim import ROOT, benches, hand, kit, netlist, ngspice, run_name, settle, spec
 from arctrim.cellbench import CellBenchError, cmp
+# the switch levels and the least gap and order of the phases, as clkgen's own bench judges them
+from arctrim.cellbench.clkgen import LEAST_GAP_NS, LEAST_ORDER_NS, SWITCH_HIGH, SWITCH_LOW
 from arctrim.sweep import workers
 from arctrim.trim import TOLERANCES
 
@@ -25,14 +27,6 @@ FINE_STEP_NS = 0.05
 RESET_PERIODS = 8
 # the period whose phases are measured, the first after period 0
 PHASE_PERIOD = RESET_PERIODS
-
-SWITCH_LOW = 0.1
-SWITCH_HIGH = 0.9
-LEAST_GAP_NS = 1.0
-# PHI1E must have opened S11b before S11a starts to open, C21 and S2 must have taken Vo1 (PHI2D)
-# before C12 starts to open (PHI2DD), and the strobe must come before S2 starts to open. Half a nanosecond covers a switch's
-# own turn-off at the slow corners.
-LEAST_ORDER_NS = 0.5
 
 # the conversion at the fine step must end within this share of each integrator's swing
 FINAL_STATE_SHARE = 0.01

@@ -823,3 +823,42 @@ of VCM. Note that C11's top plate sits on IN1 while C11 samples, and IN1 is tied
 role switch in that phase, so VCM would give C11 (VIN - V) each period. Over the claimed range
 that would move VCM by 36 mV. C11 must therefore sample against a node of its own, and the phase
 table of part 2 has to provide one.
+
+## The modulator at schematic level
+
+Part 2 assembles `idsm` from its cells (`doc/circuit.md`, `doc/cells/idsm.md`), and
+`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-0900, converts with it on the schematic at the code that the
+trim search picks at 27 C and holds. Each check below is printed by that run, and
+`doc/cells/idsm.md` gives its tables.
+
+- **Nine inputs against the input fraction and the behavioural loop.** The codes of the nine
+  inputs rise from 460 (0.1) to 1575 (0.9), a gain of 0.6806 against the ideal and an offset of
+  +314.8 counts, and they leave that line by up to 10.10 LSB of the fitted span. The first two to
+  six bits agree with `arctrim.hand`'s loop fed the same input with the first bit at 1. Where the
+  loops part, the circuit's comparator input and the behavioural one lie on opposite sides of zero
+  (the states have moved), at 0.1 to 0.3, or on the same side with the circuit's input past the
+  comparator's own threshold of about +20 mV, at 0.5 to 0.9. At 0.4 the circuit decided inside the
+  threshold's band of 7 mV, which neither explains. Neither the compression, the residue nor the
+  threshold is in the hand equations of part 1, which took VCS as stiff and the comparator as
+  ideal.
+- **The frame (D8).** Every conversion fed back exactly 64 bits, with CLR high in period 0 only and
+  the first bit forced to 1, at tt 27 C, ss -40 C and ff 85 C.
+- **The same input after a high and a low one (D6).** Missed with one reset period between
+  conversions: 0.5 after 0.9 and after 0.1 gave 1000 and 1048 against 1026 after 0.4, and 0.1 after
+  RST and after 0.5 gave 460 and 419. The bit and both integrators start from the same point, but
+  VCS, whose charge follows the bit density, settles with about 208 ns and keeps what the previous
+  conversion left. Design review R2 asks for a pause before conv converts; with eight reset periods
+  VCS is within e^-2 of its reset level.
+- **The phases inside idsm.** At ss -40 C and ff 85 C, with the modulator's own switches on the
+  lines, the gaps are at least 1.807 ns, phi1e leads phi1 by at least 0.747 ns, phi2d and phi2dd
+  lag by at least 0.757 ns, and S2 opens at least 1.874 ns after the strobe.
+- **Integrators against the swing room.** Over the conversions of 0.1 and 0.9, Vo1 stays within
+  0.5916 to 0.7905 V and Vo2 within 0.6561 to 0.7173 V, and INV2's gain holds 38 dB from 0.3302 to
+  1.0916 V (swing run cell-idsm-2026-12-23-0900-swing), so both keep over 250 mV against the 30 mV of room that part 1 set.
+- **Cost and the fine step.** A conversion at 0.5 ns costs 181.1 core-s with its share of the trim
+  search and the reset, and the conversion of 0.1 at 0.05 ns cost 457.9 core-s. The fine step parted
+  from the 0.5 ns one in period 12 (14 bits, codes 468 and 460), so the same-bits check misses:
+  decisions that lie within millivolts of the threshold turn the small difference of the
+  integration into another bitstream.
+
+The misses are listed under `arctrim:cell:idsm` in `signoff/pending`.

@@ -72,27 +72,40 @@ The step exits non-zero with one line naming every miss.
 
 ## Results
 
-`python3 -m arctrim cell idsm`, run RUNNAME, on the schematic. It took WALL min on 8 cores. Each
-tt 27 C run held code 136, ss -40 C held 101 and ff 85 C 220, each picked at 27 C in its own
+`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-0900, on the schematic. It took about 14 min on 8 cores. Each
+tt 27 C run held code 136, ss -40 C held 220 and ff 85 C 101, each picked at 27 C in its own
 process. VREFP and VREFN were 1.0442 and 0.3241 V at tt 27 C.
 
 ### Conversions at tt 27 C
 
 | input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV | why |
 |---|---|---|---|---|---|---|---|
-PARTINGS
+| 0.1 | 460 | 210 | 208 | 2 | +20.1 | -90.0 | states |
+| 0.2 | 584 | 417 | 416 | 4 | +26.2 | -79.2 | states |
+| 0.3 | 731 | 624 | 624 | 4 | +31.3 | -28.8 | states |
+| 0.4 | 895 | 832 | 832 | 2 | +16.6 | -36.0 |  |
+| 0.5 | 1026 | 1040 | 1040 | 6 | +12.7 | +18.0 | threshold |
+| 0.6 | 1172 | 1248 | 1248 | 5 | +5.6 | +36.0 | threshold |
+| 0.7 | 1312 | 1456 | 1456 | 2 | +14.5 | +18.0 | threshold |
+| 0.8 | 1449 | 1663 | 1664 | 2 | +10.3 | +36.0 | threshold |
+| 0.9 | 1575 | 1870 | 1872 | 2 | +2.8 | +54.0 | threshold |
 
 The code is the cascade-of-integrators sum of the 64 bits, from 0 to 2080, and the ideal is the
 input times 2080. The codes rise with the input. Against a line they have a gain of 0.6806 and an
-offset of +314.8 counts, and they leave it by -10.10 to +10.05 LSB of the fitted span. The gain is
-compressed mostly by VCS, whose charge follows the bit density and which moves with it, as
-`doc/circuit.md` expects. The residue is ten times the conversion_error row's 1 LSB and is for the
-conv bench of part 3 to resolve with calibration; it is listed with the other misses below.
+offset of +314.8 counts, and they leave it by -10.10 to +10.05 LSB of the fitted span. VCS, whose charge follows the bit density and which moves with it,
+compresses the gain as `doc/circuit.md` expects, and the comparator's threshold moves the codes as
+well; this run does not separate the two. The residue is ten times the conversion_error row's
+1 LSB, and a two-point calibration removes only the line, so it is listed with the other misses
+below for the conv bench of part 3 to judge.
 
 The first bits agree with `arctrim.hand`'s loop run with the first bit at 1, from two to six bits.
 The columns give both loops' comparator inputs at the decision before the first bit that differs:
 the circuit's T22 - VCS half a nanosecond before the strobe, and a1 (VREFP - VREFN) times the sum
-of the behavioural loop's states. WHYTEXT
+of the behavioural loop's states. At 0.1 to 0.3 the circuit's input lies on the other side of zero from the
+behavioural one (states), because the compressed gain has moved the circuit's states. From 0.5 to
+0.9 both lie on the same side, and the circuit's input lies below its own threshold of +20.0 mV,
+the midpoint of the band below (threshold). At 0.4 the circuit decided 1 on +16.6 mV, inside that
+band, which neither explains, and the step lists it.
 
 ### Decisions
 
@@ -127,17 +140,20 @@ of one reset period it costs up to 41 counts. It is listed below.
 ### Swing at the range's ends
 
 Over the conversions of 0.1 and 0.9, Vo1 stays within 0.5916 to 0.7905 V and Vo2 within 0.6561
-to 0.7173 V, against the 0.3302 to 1.0916 V where INV2's gain holds 38 dB (swing run SWINGRUN),
+to 0.7173 V, against the 0.3302 to 1.0916 V where INV2's gain holds 38 dB (swing run cell-idsm-2026-12-23-0900-swing),
 so both keep at least 260 mV of room against the 30 mV that part 1 set. Vo2 swings far less than
 the hand equations predict (up to 172 mV from its rest), because the loop's gain is compressed and
 the comparator's threshold moves the states.
 
 ### Phases inside idsm
 
-| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code of 0.5 |
+| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code of the first conversion |
 |---|---|---|---|---|---|---|---|
-PHASES
+| tt_27 | 2.027 | 2.017 | 0.836 | 0.948 | 0.827 | 2.107 | 460 |
+| ss_m40 | 2.160 | 1.906 | 0.888 | 1.028 | 0.815 | 2.214 | 1016 |
+| ff_85 | 1.863 | 1.807 | 0.747 | 0.810 | 0.757 | 1.874 | 1070 |
 
+The tt 27 C row is run nine-1, whose first conversion is 0.1, and the other two rows convert 0.5.
 The gaps are at least 1.807 ns and the orders at least 0.747 ns at the three corners, with the
 switches that idsm hangs on the lines. At ss -40 C and ff 85 C the conversion of 0.5 kept its frame
 and forced first bit. Its decisions missed as at tt 27 C: at ss -40 C two inputs 0.7 mV apart were
@@ -151,8 +167,8 @@ more than 1% of their swings of 91.2 and 35.1 mV. A loop whose decisions lie wit
 the threshold turns a small difference of the integration into another bitstream, so the 0.5 ns
 step is not yet shown to be fine enough. The miss is listed.
 
-The four 0.5 ns runs at tt 27 C took 2477.0 core-s for 13 conversions, 190.5 core-s a conversion
-with its share of the trim search and of the eight reset periods. The fine run took 507.1 core-s
+The four 0.5 ns runs at tt 27 C took 2354.8 core-s for 13 conversions, 181.1 core-s a conversion
+with its share of the trim search and of the eight reset periods. The fine run took 457.9 core-s
 for one conversion with its own trim search and reset. `doc/budget.md` sets this against the CI
 budget.
 
