@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from arctrim import ROOT, netlist, run_name, spec
-from arctrim.cellbench import CellBenchError, idsm
+from arctrim.cellbench import CellBenchError
 from arctrim.handcheck import Comparison
 from arctrim.sweep import run_corners
 from arctrim.trim import TOLERANCES
@@ -298,7 +298,10 @@ def transistors(text):
 def loads(sizing, root=ROOT):
     """idsm's kit gates on the outputs of clkgen, one entry a device, with its channel at VCM or, where
     its source is a rail, on that rail."""
-    cells = [name for name in idsm.CELLS if name not in (CELL, "idsm")]
+    # idsm's bench takes its switch levels and limits from this module, so it is read here
+    from arctrim.cellbench.idsm import CELLS
+
+    cells = [name for name in CELLS if name not in (CELL, "idsm")]
     texts = {name: netlist.render_cell(name, sizing, "numbers", root) for name in (*cells, "idsm")}
     found = []
     for line in joined(texts["idsm"]):
