@@ -50,13 +50,13 @@ def test_committed_sizes_agree_with_the_estimate(sizing, parts):
     assert table["res_w"] == parts.width_um
 
 
-def test_committed_vcs_plate_is_the_least_square_that_holds_a_period(sizing):
+def test_committed_vcs_plate_holds_a_period_and_matches_the_main_taps(sizing):
+    """VCS's charge follows each bit, so it carries the main taps' plate rather than the least one."""
     table = sizing["ladder"]
     tap_ohm = VDD / (table["vcs_current_ua"] * 1e-6) * 0.38 * 0.62
     side = table["vcs_decap_w"]
-    assert table["vcs_decap_l"] == side
+    assert table["vcs_decap_l"] == side == table["decap_w"] == table["decap_l"]
     assert tap_ohm * hand.unit_capacitance(side, side) * 20e6 >= 1
-    assert tap_ohm * hand.unit_capacitance(side - 1, side - 1) * 20e6 < 1
 
 
 @pytest.mark.parametrize("key, value, words", [
@@ -94,7 +94,7 @@ def test_cell_puts_each_tap_on_its_joint(sizing):
         assert f"XR{above - 1} J{above - 1} {tap.upper()} VSS " in text
         assert f"XR{above} {tap.upper()} J{above + 1} VSS " in text
     assert "XR0 VDD J1 VSS " in text and f"XR{units - 1} J{units - 1} VSS VSS " in text
-    assert text.count("sky130_fd_pr__cap_mim_m3_1 W=22 L=22\n") == 3
+    assert text.count("XC") == 4 and text.count("sky130_fd_pr__cap_mim_m3_1 W=22 L=22\n") == 4
 
 
 def test_cell_gives_vcs_its_own_string_and_plate(sizing):
@@ -105,7 +105,7 @@ def test_cell_gives_vcs_its_own_string_and_plate(sizing):
     assert "XS30 JS30 VCS VSS " in text and "XS31 VCS JS32 VSS " in text
     on_vcs = [line.split()[0] for line in text.splitlines() if line.startswith("X") and "VCS" in line.split()[1:3]]
     assert on_vcs == ["XS30", "XS31", "XCS"]
-    assert text.count("XCS VCS VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11\n") == 1
+    assert text.count("XCS VCS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22\n") == 1
     # the bench reads each string's current at its first unit
     bench = netlist.render_bench("ladder", sizing, spec.load_inputs(ROOT / "specs/idsm.toml"),
                                  **ladder.context(sizing, spec.load_inputs(ROOT / "specs/idsm.toml")))
