@@ -6,29 +6,24 @@ minutes. This page holds what was measured so far. The full tally of the modulat
 
 ## CI as it stands
 
-`.ci/run` was run on two clean clones of commit 12b8a33 of main with an empty HOME on this machine
-(8 cores) on 2026-12-23, once on all cores in a folder with no `../shared` beside it, where the
-lock check is not applicable, and once held to 2 cores with `taskset -c 0,1` beside `../shared`,
-where the lock check passed. Both ran the same 1447 tests and the one listed miss
-(`arctrim:start:ugf-switches`).
+`.ci/run` was run on a clean clone of commit 5122964 of main with an empty HOME on this machine on
+2026-12-23, held to 2 cores with `taskset -c 0,1` beside `../shared`, where the lock check passed.
+It ran 1620 tests and the two listed misses (`arctrim:start:ugf-switches` and `arctrim:cell:cmp`).
 
-| step | 8 cores | 2 cores |
-|---|---|---|
-| whole `.ci/run` | 235 s | 259 s |
-| pytest (1447 tests and one listed miss) | 211 s | 218 s |
-| drc (Magic and KLayout) | 4 s | 4 s |
-| lvs and pex | 2 s | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 8 s | 27 s |
-| faults (trim_segment_open rebuilt and LVS) | 8 s | 6 s |
+| step | 2 cores |
+|---|---|
+| whole `.ci/run` | 497 s |
+| pytest (1620 tests and two listed misses) | 456 s |
+| drc (Magic and KLayout) | 4 s |
+| lvs and pex | 2 s |
+| spec (45 amp runs on the extracted sbamp) | 25 s |
+| faults (trim_segment_open rebuilt and LVS) | 7 s |
 
-pytest runs in one process, so it takes about the same time on 2 cores as on 8. Its slowest tests,
-from `pytest --durations` held to 2 cores on commit 69e19fa, before the cells of part 2, are the swing deck at tt 27 C against
-the amp bench (21 s), the swing room at sf 85 C and ff 85 C (18 s), the hand check and its second
-load (9 s and 8 s), the rest of the modulator at tt 27 C (9 s), the start tests' sweep of sbamp's
-bins (8 s), the settle deck at half the time step and the held copy against its single pole (6 s
-each), the settle fit against its hand model (5 s), and the trim-range sweep, `start` at tt 27 C
-and the two-hump swing cases (4 to 5 s each). The tests added by commit 12b8a33, nearly all of
-them the cells' of part 2 with one real ngspice run each, take the other 66 s.
+pytest runs in one process. Against commit 12b8a33 (218 s on 2 cores) it has grown by the real
+ngspice runs of part 2's second half: one schematic conversion of `idsm` at tt 27 C (about 180
+core-s, `doc/cells/idsm.md`), the clkgen bench at tt 27 C at its 10 ps step, and the comparator
+at two mismatch samples. The whole run leaves 51.7 minutes of the 60-minute limit and 36.7 of the
+45-minute target.
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
