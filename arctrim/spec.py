@@ -12,6 +12,7 @@ BOLTZMANN = 1.380649e-23
 
 LIMITS = ROOT / "signoff/idsm.limits.toml"
 INPUTS = ROOT / "specs/idsm.toml"
+CROSSINGS = ROOT / "signoff/crossings.toml"
 
 
 class SpecError(ValueError):
@@ -229,6 +230,19 @@ def load_limits(path=LIMITS):
         name = table.get("name", index) if isinstance(table, dict) else index
         specs.append(build(Spec, table, f"{file}: spec {name}", strict=False))
     return Limits(text["kind"], text["kit"], tuple(corners), tuple(specs))
+
+
+def load_crossings(path=CROSSINGS):
+    """The crossings of the specification's ranges, as corners, which benches run outside CI."""
+    text = read_toml(path)
+    file = label(path)
+    if not isinstance(text.get("corner"), list) or not text["corner"]:
+        raise SpecError(f"{file}: no crossings, where an array of tables [[corner]] was expected")
+    corners = []
+    for index, table in enumerate(text["corner"]):
+        name = table.get("name", index) if isinstance(table, dict) else index
+        corners.append(build(Corner, table, f"{file}: corner {name}", strict=False))
+    return tuple(corners)
 
 
 def load_inputs(path=INPUTS):

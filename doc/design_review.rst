@@ -3,7 +3,7 @@ Design review table
 
 Each row is a failing case found by reading the plan, with its severity, the fix (or why there
 is none yet), and the test or run that covers it. Rows D1 to D14 come from the first review of
-the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of part 1. A part that is not built yet is named by its row in
+the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of part 1, and row R6 from an issue against part 2. A part that is not built yet is named by its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -208,3 +208,9 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
        the fast mode of the small-signal network of IN2, OUT2, VSP, VSN and VB. The fit meets it
        within 0.970 to 1.015, and the step fails outside 0.94 to 1.05.
      - ``tests/test_settle.py`` and ``arctrim hand``, run hand-2026-12-23-0246 (``doc/study.md``, Settling)
+   * - R6
+     - At fs -40 C and ss -40 C, 1.62 V the comparator decided after phi1 had moved T22.
+     - high
+     - A pfet input pair, judged against idsm's input hold and common modes.
+     - ``tests/test_cell_cmp.py``, ``tests/test_cell_idsm.py``, runs cell-cmp-2026-12-23-2336 and
+       cell-idsm-2026-12-23-2213

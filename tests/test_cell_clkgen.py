@@ -308,12 +308,12 @@ def test_loads_are_idsms_gates():
     loads = clkgen.loads(netlist.load_design())
     counts = Counter(load["net"] for load in loads)
     # tgates from the phase table, sbamp's two role switches on each phase, the comparator's strobe and reset
-    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 4, "phi2b": 4 + 5, "phi2d": 2,
+    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 4, "phi2b": 4 + 2, "phi2d": 2,
                       "phi2db": 2, "phi2dd": 3, "phi2ddb": 3, "phi1c": 1, "phi1cb": 1, "clr": 2, "clrb": 2,
                       "phi2h": 2, "phi2hb": 2, "phi2l": 2, "phi2lb": 2, "cmprst": 2}
     strobe = sorted((load["model"][-9:], load["w"], load["l"], load["channel"]) for load in loads
                     if load["origin"].startswith("xcmp") and load["net"] == "phi2b")
-    assert strobe == [("nfet_01v8", "2", "0.15", "0")] + [("pfet_01v8", "0.84", "0.15", "vload")] * 4
+    assert strobe == [("nfet_01v8", "0.42", "0.15", "0"), ("pfet_01v8", "0.84", "0.15", "vload")]
     assert all(load["channel"] == "vcm" for load in loads if not load["origin"].startswith("xcmp"))
 
 

@@ -8,25 +8,32 @@ from arctrim.ngspice import Result
 
 VDD = 1.8
 LSB_MV = 0.703125
-LIMIT_NS = 24.0
-COEFFICIENT = 3.356e-3
+LIMIT_NS = cmp.HOLD_NS
+COEFFICIENTS = (5.856e-3, 10.89e-3)
+# the latch pfet's gm over the pair's in corner_figures
+GM_RATIO = 0.5
 HAND_TAU = 200e-12
 
 
 @pytest.fixture(scope="module")
 def sizing():
-    """The design's sizes with an input pair whose offset meets the limit, so that each test plants one miss."""
+    """The design's sizes with an input pair and latch pfets whose offset meets the limit, so that each test
+    plants one miss."""
     sizes = netlist.load_design()
-    sizes["cmp"] = {**sizes["cmp"], "input_n_device": "nfet_01v8", "input_n_w": 4.0, "input_n_l": 3.0}
+    sizes["cmp"] = {**sizes["cmp"], "input_p_device": "pfet_01v8", "input_p_w": 8.0, "input_p_l": 3.0,
+                    "latch_p_device": "pfet_01v8", "latch_p_w": 8.0, "latch_p_l": 3.0}
     return sizes
 
 
-def corner_figures(rise=3e-9, fall=4e-9, tau_ratio=1.2, rst=1.8, released=0.0):
-    figures = {"cmp_rise": rise, "cmp_fall": fall, "cmp_fall_first": fall, "cmp_rst_v": rst,
+def corner_figures(rise=1e-9, fall=2e-9, tau_ratio=1.2, rst=1.8, released=0.0, **decisions):
+    figures = {"cmp_vdd": VDD, "cmp_rise": rise, "cmp_fall": fall, "cmp_rise_low": 1e-9, "cmp_fall_low": 1e-9,
+               "cmp_rise_high": 1e-9, "cmp_fall_high": 1e-9, "cmp_fall_first": fall, "cmp_rst_v": rst,
                "cmp_release_v": released, "cmp_tau": tau_ratio * HAND_TAU, "cmp_int": 4e-9, "cmp_idd_ua": 2.0,
                "cmp_noise_uv": 400.0, "cmp_offset_mv": 0.0}
-    # 10 fF on an output over 50 uS of the cross-coupled nfet
-    for instance in cmp.devices({"cmp": {"latch_n_device": "nfet_01v8_lvt", "latch_p_device": "pfet_01v8"}}):
+    # 10 fF on an output over 50 uS of the cross-coupled pfet
+    figures.update(decisions)
+    for instance in cmp.devices({"cmp": {"input_p_device": "pfet_01v8", "latch_n_device": "nfet_01v8",
+                                         "latch_p_device": "pfet_01v8_lvt"}}):
         for quantity in cmp.QUANTITIES:
             figures[f"cmp_{instance}_{quantity}"] = 0.0
     for instance in cmp.DRAIN_DEVICES:
@@ -34,6 +41,7 @@ def corner_figures(rise=3e-9, fall=4e-9, tau_ratio=1.2, rst=1.8, released=0.0):
     for instance in cmp.GATE_DEVICES:
         figures[f"cmp_{instance}_cgg"] = 1e-15
     figures["cmp_m3_gm"] = 50e-6
+    figures["cmp_m1_gm"] = 50e-6 / GM_RATIO
     return figures
 
 
@@ -48,8 +56,8 @@ def samples(sigma_mv, worst_mv=None):
 
 def judge(sizing, corners=None, offsets=None):
     corners = corners or [Result("cmp", "tt_27", corner_figures())]
-    offsets = offsets or samples(cmp.hand_sigma_mv(sizing, COEFFICIENT))
-    return cmp.judge(corners, offsets, sizing, COEFFICIENT, LIMIT_NS, LSB_MV, VDD)
+    offsets = offsets or samples(cmp.hand_sigma_mv(sizing, COEFFICIENTS, GM_RATIO))
+    return cmp.judge(corners, offsets, sizing, COEFFICIENTS, LIMIT_NS, LSB_MV)
 
 
 def test_a_clean_cell_passes(sizing):
@@ -58,13 +66,28 @@ def test_a_clean_cell_passes(sizing):
     assert [round(comparison.ratio, 6) for comparison in comparisons] == [1.2, 1.0]
 
 
-@pytest.mark.parametrize("rise, fall, missed", [(23.9e-9, 24.1e-9, True), (24.1e-9, 23.9e-9, True),
-                                                (23.9e-9, 3e-9, False), (3e-9, 23.9e-9, False)])
-def test_the_slower_decision_is_judged_in_either_order(sizing, rise, fall, missed):
-    corners = [Result("cmp", "tt_27", corner_figures()), Result("cmp", "ss_m40", corner_figures(rise, fall))]
+@pytest.mark.parametrize("name", cmp.DECISIONS)
+@pytest.mark.parametrize("late, missed", [(cmp.HOLD_NS + 0.01, True), (cmp.HOLD_NS - 0.01, False)])
+def test_each_decision_just_past_the_hold_misses(sizing, name, late, missed):
+    corners = [Result("cmp", "tt_27", corner_figures()), Result("cmp", "ss_m40", corner_figures(**{name: late * 1e-9}))]
     misses = judge(sizing, corners)[0]
     assert [miss for miss in misses if miss.startswith("decision")] == (
-        [f"decision 24.10 ns at ss_m40 on 1 LSB, over the 24 ns left"] if missed else [])
+        [f"decision {late:.2f} ns at ss_m40 on 1 LSB, over the {cmp.HOLD_NS:g} ns that idsm holds the input"]
+        if missed else [])
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-9, 2.5e-9), (2.5e-9, 1.5e-9)])
+def test_the_slowest_corner_is_picked_in_either_order(first, second):
+    corners = [Result("cmp", "ss_m40", corner_figures(rise=first)), Result("cmp", "fs_m40", corner_figures(rise=second))]
+    assert cmp.slowest(corners).corner == ("ss_m40" if first > second else "fs_m40")
+
+
+def test_the_hold_is_judged_at_the_corners_own_supply(sizing):
+    figures = corner_figures(rst=1.5)
+    figures["cmp_vdd"] = 1.62
+    assert judge(sizing, [Result("cmp", "tt_27", figures)])[0] == []
+    figures["cmp_rst_v"] = 1.45
+    assert judge(sizing, [Result("cmp", "tt_27", figures)])[0][0].startswith("RST does not force")
 
 
 @pytest.mark.parametrize("rst, released, expected", [(1.61, 0.0, "RST does not force"), (1.8, 0.19, "DOUT stays")])
@@ -77,7 +100,7 @@ def test_a_hold_that_rst_cannot_force_misses(sizing, rst, released, expected):
 @pytest.mark.parametrize("worst, missed", [(5.01 * LSB_MV, True), (-5.01 * LSB_MV, True), (4.99 * LSB_MV, False),
                                            (-4.99 * LSB_MV, False)])
 def test_an_offset_just_past_five_lsb_misses(sizing, worst, missed):
-    sigma = cmp.hand_sigma_mv(sizing, COEFFICIENT)
+    sigma = cmp.hand_sigma_mv(sizing, COEFFICIENTS, GM_RATIO)
     misses, _, offset = judge(sizing, offsets=samples(sigma, worst))
     assert offset["worst_mv"] == worst
     assert any(miss.startswith("offset") for miss in misses) == missed
@@ -100,12 +123,12 @@ def test_tau_just_past_its_bound_misses(sizing, ratio, passed):
 
 @pytest.mark.parametrize("ratio, passed", [(0.74, False), (0.76, True), (1.34, True), (1.36, False)])
 def test_sigma_just_past_its_bound_misses(sizing, ratio, passed):
-    offsets = samples(ratio * cmp.hand_sigma_mv(sizing, COEFFICIENT))
+    offsets = samples(ratio * cmp.hand_sigma_mv(sizing, COEFFICIENTS, GM_RATIO))
     misses = judge(sizing, offsets=offsets)[0]
     assert (misses == []) == passed
 
 
-@pytest.mark.parametrize("name", ["cmp_rise", "cmp_tau", "cmp_m3_gm", "cmp_rst_v"])
+@pytest.mark.parametrize("name", ["cmp_rise", "cmp_fall_high", "cmp_vdd", "cmp_tau", "cmp_m3_gm", "cmp_rst_v"])
 @pytest.mark.parametrize("value", [None, math.nan, "x"])
 def test_a_missing_or_garbled_figure_fails(sizing, name, value):
     figures = corner_figures()
@@ -150,15 +173,15 @@ def test_a_metastable_point_out_of_range_fails(sizing):
 
 
 def test_the_kit_gives_the_pair_its_coefficient():
-    assert cmp.pelgrom_coefficient("nfet_01v8") == pytest.approx(3.356e-3)
+    assert cmp.pelgrom_coefficient("pfet_01v8") == pytest.approx(5.856e-3)
     with pytest.raises(cmp.CmpError, match="gives no sw_mm_vth0_sky130_fd_pr__nokit"):
         cmp.pelgrom_coefficient("nokit")
 
 
 def test_a_pair_without_a_geometry_fails(sizing):
-    table = dict(sizing["cmp"], input_n_device="pfet_01v8")
+    table = dict(sizing["cmp"], input_p_device="pfet_01v8_hvt")
     with pytest.raises(cmp.CmpError, match="no mismatch geometry"):
-        cmp.hand_sigma_mv({**sizing, "cmp": table}, COEFFICIENT)
+        cmp.hand_sigma_mv({**sizing, "cmp": table}, COEFFICIENTS, GM_RATIO)
 
 
 def test_the_bench_is_rendered_from_the_sizing():
@@ -167,7 +190,8 @@ def test_the_bench_is_rendered_from_the_sizing():
     sizing = netlist.load_design()
     text = netlist.render_bench("cmp", sizing, inputs, **cmp.context(sizing, inputs))
     assert (ROOT / "benches/cmp.sp").read_text() == text
-    assert "lsb=0.000703125" in text and "24n 50n" in text
+    assert "lsb={0.000390625*vdd}" in text and "24n 50n" in text
+    assert "alter vcmo dc=-0.1" in text and "alter vcmo dc=0.05" in text
 
 
 @pytest.fixture(scope="module")
@@ -184,3 +208,21 @@ def test_one_corner_and_two_samples_in_ngspice(ci_run):
 @pytest.mark.xfail(strict=True, reason="listed miss arctrim:cell:cmp: the small input pair's offset is over 5 LSB")
 def test_the_offset_of_two_samples_meets_5_lsb(ci_run):
     assert not [miss for miss in ci_run if miss.startswith("offset ") and "LSB" in miss], ci_run
+
+
+def test_the_hand_sigma_counts_the_pair_and_the_latch_pfets_through_their_gm():
+    sizing = netlist.load_design()
+    pair = 5.856 / math.sqrt(2.0 * 0.15)
+    latch = 10.89 / math.sqrt(1.0 * 0.35)
+    expected = math.sqrt(2 * (pair ** 2 + (latch * 1.124) ** 2))
+    assert cmp.hand_sigma_mv(sizing, COEFFICIENTS, 1.124) == pytest.approx(expected)
+    # the pair alone, or without the two sides, is far off
+    assert cmp.hand_sigma_mv(sizing, COEFFICIENTS, 1.124) / (pair * math.sqrt(2)) > 2
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-6])
+def test_a_pair_without_gm_fails(sizing, value):
+    figures = corner_figures()
+    figures["cmp_m1_gm"] = value
+    with pytest.raises(cmp.CmpError, match="pair's gm"):
+        judge(sizing, [Result("cmp", "tt_27", figures)])

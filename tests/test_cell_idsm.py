@@ -11,12 +11,12 @@ INPUTS = spec.load_inputs(Path(ROOT, "specs/idsm.toml"))
 PLAN = idsm.Plan((0.3, 0.7), 0.5, 50.0)
 
 
-def entry(level=0.3, bits=None, first=None, second=None, comparator=None, decided=None, clear=None):
+def entry(level=0.3, bits=None, first=None, second=None, comparator=None, decided=None, clear=None, common=None):
     if bits is None:
         bits = tuple(int(bit) for bit in hand.conversion(level, 64, first=1)[0])
     return idsm.Conversion(level, tuple(bits), tuple(first or [0.7] * 64), tuple(second or [0.7] * 64),
                            tuple(comparator or [0.0] * 64), tuple(decided or [0] * 64),
-                           tuple(clear or [1] + [0] * 63))
+                           tuple(clear or [1] + [0] * 63), tuple(common or [0.684] * 64))
 
 
 # plan and stimulus
@@ -267,7 +267,8 @@ def test_a_swing_just_past_the_room_misses_on_its_side(name, value):
 
 
 def phase_figures(**changes):
-    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_s2_ns": 0.8}
+    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_s2_ns": 0.8,
+               "hold_ns": 5.0}
     figures.update(changes)
     return figures
 
@@ -275,7 +276,7 @@ def phase_figures(**changes):
 @pytest.mark.parametrize("name, limit", [("gap12_ns", idsm.LEAST_GAP_NS), ("gap21_ns", idsm.LEAST_GAP_NS),
                                          ("lead1e_ns", idsm.LEAST_ORDER_NS), ("lag2d_ns", idsm.LEAST_ORDER_NS),
                                          ("lag2dd_ns", idsm.LEAST_ORDER_NS),
-                                         ("strobe_s2_ns", idsm.LEAST_ORDER_NS)])
+                                         ("strobe_s2_ns", idsm.LEAST_ORDER_NS), ("hold_ns", idsm.cmp.HOLD_NS)])
 def test_a_phase_figure_just_under_its_limit_misses(name, limit):
     assert idsm.phase_misses(phase_figures(), "ss_m40") == []
     assert idsm.phase_misses(phase_figures(**{name: limit}), "ss_m40") == []
@@ -339,3 +340,62 @@ def test_a_parting_on_the_far_side_of_the_circuits_threshold_is_explained_by_it(
     threshold = hand_v * (0.75 if threshold_sign > 0 else 0.25)
     part = idsm.parting(entry(0.3, bits=bits, comparator=moved), 0.072, threshold)
     assert part.why == why and part.explained is bool(why)
+
+
+# the comparator's race with phi1
+
+def test_a_transient_that_starts_elsewhere_than_the_operating_point_fails():
+    times = np.arange(0, 10, 0.5)
+    samples = {"vcm": (times, np.full_like(times, 0.684))}
+    idsm.check_start(samples, 0.684 + 0.99 * idsm.START_TOLERANCE_V)
+    with pytest.raises(idsm.IdsmError, match="did not converge"):
+        idsm.check_start(samples, 0.684 + 1.01 * idsm.START_TOLERANCE_V)
+    with pytest.raises(idsm.IdsmError, match="did not converge"):
+        idsm.check_start({"vcm": (times, np.full_like(times, -1.147))}, 0.684)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_a_conversion_stuck_after_its_first_bit_misses(bit):
+    stuck = entry(0.1, bits=[1] + [bit] * 63)
+    missed = idsm.stuck_misses([entry(0.3), stuck], "x_ss_m40_1v62")
+    assert missed == [f"x_ss_m40_1v62: the conversion of 0.1 gives only {bit}s after the forced first bit, "
+                      f"code {stuck.code:.0f}"]
+    # one bit of the other sense is a conversion
+    assert idsm.stuck_misses([entry(0.1, bits=[1] + [bit] * 62 + [1 - bit])], "x_ss_m40_1v62") == []
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_vcs_just_outside_the_comparators_common_modes_misses_on_either_side(side):
+    vcm = 0.684
+    edge = vcm + idsm.cmp.CM_SPAN_V[side]
+    inside = edge + (0.001 if side == 0 else -0.001)
+    outside = edge + (-0.001 if side == 0 else 0.001)
+    assert idsm.common_mode_misses([entry(common=[inside] * 64)], vcm, "fs_m40") == []
+    for common in ([vcm] * 63 + [outside], [outside] + [vcm] * 63):
+        missed = idsm.common_mode_misses([entry(common=common)], vcm, "fs_m40")
+        assert len(missed) == 1 and "outside" in missed[0]
+
+
+def test_no_vcs_at_the_decisions_fails():
+    with pytest.raises(idsm.IdsmError, match="no VCS"):
+        idsm.common_mode_misses([], 0.684, "fs_m40")
+
+
+def test_the_races_run_each_input_alone_at_their_corners():
+    limits = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml"))
+    planned = idsm.jobs(limits, INPUTS, spec.load_crossings())
+    races = [(job.label, job.corner.name, job.corner.vdd, job.levels) for job in planned if job.label.startswith("race-")]
+    assert races == [("race-fs_m40-1", "fs_m40", 1.8, (0.1,)), ("race-fs_m40-2", "fs_m40", 1.8, (0.5,)),
+                     ("race-fs_m40-3", "fs_m40", 1.8, (0.9,)), ("race-x_ss_m40_1v62-1", "x_ss_m40_1v62", 1.62, (0.1,)),
+                     ("race-x_ss_m40_1v62-2", "x_ss_m40_1v62", 1.62, (0.5,))]
+
+
+def test_a_race_at_an_unknown_corner_fails():
+    limits = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml"))
+    with pytest.raises(idsm.IdsmError, match="no corner or crossing nokit_m40"):
+        idsm.race_corner(limits, spec.load_crossings(), "nokit_m40")
+
+
+def test_the_taps_start_at_their_ratios():
+    text = netlist.render_bench("idsm", netlist.load_design(), INPUTS, **idsm.context(netlist.load_design(), INPUTS))
+    assert ".nodeset v(xdut.vrefp)={0.58*vdd} v(xdut.vcm)={0.38*vdd} v(xdut.vrefn)={0.18*vdd} v(xdut.vcs)={0.38*vdd}" in text

@@ -331,3 +331,23 @@ def test_figure_reads_a_number():
 def test_figure_missing_or_garbled_raises_the_callers_error(figures, text):
     with pytest.raises(FigureError, match=text):
         spec.figure(figures, "gain_db", FigureError)
+
+
+def test_the_crossings_are_corners_at_their_own_supply():
+    crossings = {corner.name: corner for corner in spec.load_crossings()}
+    assert crossings["x_ss_m40_1v62"] == spec.Corner("x_ss_m40_1v62", "ss", 1.62, -40.0)
+
+
+@pytest.mark.parametrize("text, match", [("", "no crossings"), ("corner = 3\n", "no crossings"),
+                                         ("[[corner]]\nname = \"x\"\nprocess = \"ss\"\n", "vdd"),
+                                         ("[[corner\n", "not valid TOML")])
+def test_missing_or_garbled_crossings_fail(tmp_path, text, match):
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    with pytest.raises(spec.SpecError, match=match):
+        spec.load_crossings(path)
+
+
+def test_no_crossings_file_fails(tmp_path):
+    with pytest.raises(spec.SpecError):
+        spec.load_crossings(tmp_path / "crossings.toml")

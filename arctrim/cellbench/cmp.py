@@ -12,18 +12,25 @@ from arctrim.handcheck import Comparison
 from arctrim.sweep import workers
 
 CELL = "cmp"
-SLOW_CORNER = "ss_m40"
 HAND_CORNER = "tt_27"
 SEEDS = tuple(range(1, 41))
 
-# The phases leave the comparator half a period less the non-overlap gap, which is at least 1 ns.
+# The bench's strobe is high for half a period less the non-overlap gap, at least 1 ns, as phi2 is
+# low in idsm.
 GAP_NS = 1.0
+# idsm holds the comparator's input from the strobe until phi1 starts to close S22 and S1 on C22, and
+# its bench checks that hold against this window at each corner it runs. The least hold it measured
+# was 4.11 ns, at fs -40 C (doc/cells/idsm.md).
+HOLD_NS = 4.0
+# While idsm converts, VCS, and the input where a decision is close, lie within CM_SPAN_V of VCM (its
+# bench checks this at every decision), and a pfet pair decides slowest at the top of that span.
+CM_SPAN_V = (-0.1, 0.05)
 # The yield study of the loop covers offsets of up to 5 LSB (doc/study.md, Required gain).
 OFFSET_LIMIT_LSB = 5.0
 
 TIMING = {"delay_ns": 5, "edge_ps": 50, "step_ps": 10}
-OFFSET_RANGE_MV = 60
-OFFSET_STEPS = 18
+OFFSET_RANGE_MV = 120
+OFFSET_STEPS = 19
 SPLIT_V = (0.05, 0.5)
 NOISE_POINTS = 20
 NOISE_TO_HZ = 1e11
@@ -32,15 +39,17 @@ NOISE_TO_HZ = 1e11
 # cross-coupled nfet regenerates there. The hand tau takes its gm at the metastable point, where its
 # source sits on the inner node, and the common mode still falls in the transient.
 TAU_BOUND = (0.8, 1.6)
-# 40 samples give sigma within about 11% (one standard error), and the latch adds its own share.
+# 40 samples give sigma within about 11% (one standard error), and the latch nfets, left out of the
+# hand figure, add their own share.
 SIGMA_BOUND = (0.75, 1.35)
 
-PAIR = ("m3",)
+PAIR = ("m3", "m5")
 QUANTITIES = ("gm", "gds", "cgg", "capbd", "cgdo", "cdd")
 DRAIN_DEVICES = ("m4", "m6", "m8")
 GATE_DEVICES = ("m3", "m5", "spp", "spn")
-FIGURES = ["cmp_fall_first", "cmp_rise", "cmp_fall", "cmp_rst_v", "cmp_release_v", "cmp_tau", "cmp_int",
-           "cmp_idd_ua", "cmp_noise_uv", "cmp_offset_mv"]
+DECISIONS = ("cmp_rise", "cmp_fall", "cmp_rise_low", "cmp_fall_low", "cmp_rise_high", "cmp_fall_high")
+FIGURES = ["cmp_vdd", "cmp_fall_first", *DECISIONS, "cmp_rst_v", "cmp_release_v", "cmp_tau", "cmp_int", "cmp_idd_ua",
+           "cmp_noise_uv", "cmp_offset_mv"]
 
 
 class CmpError(CellBenchError):
@@ -50,8 +59,9 @@ class CmpError(CellBenchError):
 def devices(sizing):
     """Kit device of each instance of the cell that the hand check reads."""
     table = sizing[CELL]
-    return {"m3": table["latch_n_device"], "m4": table["latch_n_device"], "m5": table["latch_p_device"],
-            "m6": table["latch_p_device"], "m8": "pfet_01v8", "spp": "pfet_01v8", "spn": "nfet_01v8"}
+    return {"m1": table["input_p_device"], "m3": table["latch_p_device"], "m4": table["latch_p_device"],
+            "m5": table["latch_n_device"], "m6": table["latch_n_device"], "m8": "nfet_01v8", "spp": "pfet_01v8",
+            "spn": "nfet_01v8"}
 
 
 def probes(sizing):
@@ -72,28 +82,28 @@ def context(sizing, inputs):
     table = sizing[CELL]
     bias = sizing["bias"]
     vdd = inputs.supply.vdd
-    lsb = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) * vdd / 2 ** inputs.converter.bits
+    lsb_ratio = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) / 2 ** inputs.converter.bits
     period, edges, strobe = timing(inputs)
-    # the input changes halfway through each reset
+    # the input changes halfway through each reset, in LSB
     change = [edge - (period - strobe) / 2 for edge in edges[1:]]
-    values = [-lsb, lsb, -lsb, -lsb, -lsb]
+    values = [-1, 1, -1, -1, -1]
     points = [f"0 {values[0]:g}"]
     for time, before, after in zip(change, values, values[1:]):
         points += [f"{time:g}n {before:g}", f"{time + 0.1:g}n {after:g}"]
-    # RST at the start, then over the fourth decision
+    # RST at the start, then over the fourth decision, in parts of VDD
     rst_on, rst_off = change[2], change[3]
-    rst = [f"0 {vdd:g}", f"2n {vdd:g}", "2.1n 0", f"{rst_on:g}n 0", f"{rst_on + 0.1:g}n {vdd:g}",
-           f"{rst_off:g}n {vdd:g}", f"{rst_off + 0.1:g}n 0"]
+    rst = ["0 1", "2n 1", "2.1n 0", f"{rst_on:g}n 0", f"{rst_on + 0.1:g}n 1", f"{rst_off:g}n 1", f"{rst_off + 0.1:g}n 0"]
     return {
         "vcm_ratio": f"{bias['vcm_ratio']:g}",
-        "lsb_v": f"{lsb:.6g}",
-        "vdd_text": f"{vdd:g}",
-        "half": f"{vdd / 2:g}",
+        "lsb_ratio": f"{lsb_ratio:.6g}",
+        "lsb_v": f"{lsb_ratio * vdd:.6g}",
         "period_ns": f"{period:g}",
         "strobe_ns": f"{strobe:g}",
         "rst_pwl": " ".join(rst),
         "input_pwl": " ".join(points),
         "stop_ns": f"{edges[4] + period - 1:g}",
+        "low_stop_ns": f"{edges[2] + period - 1:g}",
+        "common_modes": [(name, f"{volts:g}") for name, volts in zip(("low", "high"), CM_SPAN_V)],
         "rst_check_ns": f"{edges[3] + strobe - 1:g}",
         "release_check_ns": f"{edges[4] + strobe - 1:g}",
         "second_edge_ns": f"{edges[1]:g}",
@@ -109,8 +119,8 @@ def context(sizing, inputs):
         "noise_from_hz": f"{inputs.clock.fs_hz / inputs.clock.osr:g}",
         "noise_to_hz": f"{NOISE_TO_HZ:g}",
         "probes": probes(sizing),
-        "pair": {"device": table["input_n_device"], "w": f"{table['input_n_w']:g}", "l": f"{table['input_n_l']:g}"},
-        "tail": {"device": table["tail_n_device"], "w": f"{table['tail_n_w']:g}", "l": f"{table['tail_n_l']:g}"},
+        "pair": {"device": table["input_p_device"], "w": f"{table['input_p_w']:g}", "l": f"{table['input_p_l']:g}"},
+        "tail": {"device": table["tail_p_device"], "w": f"{table['tail_p_w']:g}", "l": f"{table['tail_p_l']:g}"},
         **{key: f"{value:g}" for key, value in TIMING.items()},
     }
 
@@ -120,8 +130,8 @@ def figure(figures, name):
 
 
 def decision_ns(figures):
-    """The slower of the rising and the falling decision on one LSB."""
-    return max(figure(figures, "cmp_rise"), figure(figures, "cmp_fall")) * 1e9
+    """The slowest of the rising and the falling decision on one LSB, at VCM and at both ends of CM_SPAN_V."""
+    return max(figure(figures, name) for name in DECISIONS) * 1e9
 
 
 def hand_tau(figures):
@@ -150,19 +160,44 @@ def pelgrom_coefficient(device):
     return float(match[1])
 
 
-# The kit scales the regular nfet's and pfet's mismatch term by its geometry, the lvt devices' not at all.
+# The kit scales the regular nfet's mismatch term by its geometry, and the pfets' and the lvt nfet's not
+# at all (continuous/models_fet.spice of the kit).
 GEOMETRY = {
     "nfet_01v8": lambda w, l: (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999),
     "nfet_01v8_lvt": lambda w, l: 1.0,
+    "pfet_01v8": lambda w, l: 1.0,
+    "pfet_01v8_lvt": lambda w, l: 1.0,
 }
 
 
-def hand_sigma_mv(sizing, coefficient):
-    table = sizing[CELL]
-    device, w, l = table["input_n_device"], table["input_n_w"], table["input_n_l"]
+def device_sigma_mv(device, w, l, coefficient, role):
     if device not in GEOMETRY:
-        raise CmpError(f"no mismatch geometry for an input pair of {device}")
-    return coefficient * GEOMETRY[device](w, l) * math.sqrt(2 / (w * l)) * 1e3
+        raise CmpError(f"no mismatch geometry for {role} of {device}")
+    return coefficient * GEOMETRY[device](w, l) / math.sqrt(w * l) * 1e3
+
+
+def hand_sigma_mv(sizing, coefficients, gm_ratio):
+    """The pair's threshold mismatch and the latch pfets', referred to the input by the ratio of their
+    gm to the pair's, for the two sides. The latch pfets take the inner nodes' split to the outputs
+    while the outputs are still below the nfets' threshold, so the latch nfets, which join later, are
+    left out."""
+    table = sizing[CELL]
+    pair_coefficient, latch_coefficient = coefficients
+    pair = device_sigma_mv(table["input_p_device"], table["input_p_w"], table["input_p_l"], pair_coefficient,
+                           "an input pair")
+    latch = device_sigma_mv(table["latch_p_device"], table["latch_p_w"], table["latch_p_l"], latch_coefficient,
+                            "a latch pfet")
+    if not gm_ratio > 0:
+        raise CmpError(f"the latch pfet's gm over the pair's is {gm_ratio}, not a positive ratio")
+    return math.sqrt(2 * (pair ** 2 + (latch * gm_ratio) ** 2))
+
+
+def gm_ratio(figures):
+    """gm of a latch pfet over gm of an input pfet at the metastable point."""
+    pair = figure(figures, "cmp_m1_gm")
+    if not pair > 0:
+        raise CmpError(f"the input pair's gm at the metastable point is {pair}, not positive")
+    return figure(figures, "cmp_m3_gm") / pair
 
 
 def offsets(results):
@@ -178,13 +213,20 @@ def offsets(results):
     return values
 
 
-def check_corner(result, vdd, limit_ns):
+def slowest(corner_results):
+    """The corner whose slowest decision is the slowest of all."""
+    return max(corner_results, key=lambda result: decision_ns(result.figures))
+
+
+def check_corner(result, limit_ns):
     """Misses of one corner: a late or absent decision and a hold that RST can't force."""
     misses = []
     figures = result.figures
+    vdd = figure(figures, "cmp_vdd")
     worst = decision_ns(figures)
     if worst > limit_ns:
-        misses.append(f"decision {worst:.2f} ns at {result.corner} on 1 LSB, over the {limit_ns:g} ns left")
+        misses.append(f"decision {worst:.2f} ns at {result.corner} on 1 LSB, over the {limit_ns:g} ns that idsm "
+                      f"holds the input")
     if figure(figures, "cmp_rst_v") < 0.9 * vdd:
         misses.append(f"RST does not force DOUT high at {result.corner} ({figure(figures, 'cmp_rst_v'):.3f} V)")
     if figure(figures, "cmp_release_v") > 0.1 * vdd:
@@ -192,11 +234,11 @@ def check_corner(result, vdd, limit_ns):
     return misses
 
 
-def judge(corner_results, sample_results, sizing, coefficient, limit_ns, lsb_mv, vdd):
+def judge(corner_results, sample_results, sizing, coefficients, limit_ns, lsb_mv):
     """Every miss of the corners, the offset and the hand comparisons, with the lines to print."""
     misses = []
     for result in corner_results:
-        misses += check_corner(result, vdd, limit_ns)
+        misses += check_corner(result, limit_ns)
 
     values = offsets(sample_results)
     worst = max(values, key=abs)
@@ -211,13 +253,15 @@ def judge(corner_results, sample_results, sizing, coefficient, limit_ns, lsb_mv,
         raise CmpError(f"no run at {HAND_CORNER} for the hand comparison")
     tau, capacitance, gm = hand_tau(hand[0].figures)
     bench_tau = figure(hand[0].figures, "cmp_tau")
-    expected = hand_sigma_mv(sizing, coefficient)
+    ratio = gm_ratio(hand[0].figures)
+    expected = hand_sigma_mv(sizing, coefficients, ratio)
     comparisons = [
         Comparison("regeneration tau", f"bench {bench_tau * 1e12:.0f} ps, C/gm {capacitance * 1e15:.2f} fF / "
                                        f"{gm * 1e6:.1f} uS = {tau * 1e12:.0f} ps, bench/hand {bench_tau / tau:.3f}",
                    bench_tau / tau, TAU_BOUND),
-        Comparison("offset sigma", f"{len(values)} samples {sigma:.3f} mV, Pelgrom {coefficient * 1e3:.3f} mV um "
-                                   f"on the pair {expected:.3f} mV, samples/hand {sigma / expected:.3f}",
+        Comparison("offset sigma", f"{len(values)} samples {sigma:.3f} mV, Pelgrom {coefficients[0] * 1e3:.3f} mV um "
+                                   f"on the pair and {coefficients[1] * 1e3:.3f} mV um on the latch pfets through "
+                                   f"their gm ratio {ratio:.3f} {expected:.3f} mV, samples/hand {sigma / expected:.3f}",
                    sigma / expected, SIGMA_BOUND),
     ]
     misses += [f"{comparison.name} ratio {comparison.ratio:.3f} is outside {comparison.bound_text()}"
@@ -255,11 +299,15 @@ def run_all(text, cell, corners, sample_corner, seeds, run, root=ROOT):
 
 
 def table(corner_results):
-    lines = ["| corner | rise ns | fall ns | tau ps | window ns | noise uV | I(VDD) uA | RST V | released V |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | VDD V | rise ns | fall ns | rise low ns | fall low ns | rise high ns | fall high ns | tau ps | "
+             "window ns | noise uV | I(VDD) uA | RST V | released V |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in corner_results:
         f = result.figures
-        lines.append(f"| {result.corner} | {figure(f, 'cmp_rise') * 1e9:.2f} | {figure(f, 'cmp_fall') * 1e9:.2f} | "
+        lines.append(f"| {result.corner} | {figure(f, 'cmp_vdd'):.2f} | {figure(f, 'cmp_rise') * 1e9:.2f} | "
+                     f"{figure(f, 'cmp_fall') * 1e9:.2f} | {figure(f, 'cmp_rise_low') * 1e9:.2f} | "
+                     f"{figure(f, 'cmp_fall_low') * 1e9:.2f} | {figure(f, 'cmp_rise_high') * 1e9:.2f} | "
+                     f"{figure(f, 'cmp_fall_high') * 1e9:.2f} | "
                      f"{figure(f, 'cmp_tau') * 1e12:.0f} | {figure(f, 'cmp_int') * 1e9:.2f} | "
                      f"{figure(f, 'cmp_noise_uv'):.1f} | {figure(f, 'cmp_idd_ua'):.3f} | "
                      f"{figure(f, 'cmp_rst_v'):.3f} | {figure(f, 'cmp_release_v'):.3f} |")
@@ -273,25 +321,32 @@ def bench(run=None, root=ROOT, corner_names=None, seeds=SEEDS):
     sizing = netlist.load_design(root)
     if CELL not in sizing:
         raise CmpError("design/sizing.toml: no table [cmp]")
-    corners = [limits.corner(name) for name in corner_names] if corner_names else list(limits.corners)
+    # the crossings at another supply, the comparator having no resistor or capacitor of the passives' corners
+    known = [*limits.corners, *(corner for corner in spec.load_crossings(Path(root, "signoff/crossings.toml"))
+                                if corner.vdd != inputs.supply.vdd)]
+    by_name = {corner.name: corner for corner in known}
+    unknown = [name for name in corner_names or () if name not in by_name]
+    if unknown:
+        raise CmpError(f"no corner or crossing {', '.join(unknown)}")
+    corners = [by_name[name] for name in corner_names] if corner_names else known
     if not any(corner.name == HAND_CORNER for corner in corners):
         raise CmpError(f"the corners must hold {HAND_CORNER} for the hand comparison")
-    coefficient = pelgrom_coefficient(sizing[CELL]["input_n_device"])
+    coefficients = (pelgrom_coefficient(sizing[CELL]["input_p_device"]),
+                    pelgrom_coefficient(sizing[CELL]["latch_p_device"]))
     text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs))
     cell = netlist.render_cell(CELL, sizing, "numbers", root)
     bias = sizing["bias"]
     lsb_mv = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) * inputs.supply.vdd / 2 ** inputs.converter.bits * 1e3
-    limit_ns = 1e9 / inputs.clock.fs_hz / 2 - GAP_NS
+    limit_ns = HOLD_NS
 
     corner_results, sample_results = run_all(text, cell, corners, limits.corner(HAND_CORNER), seeds, run, root)
-    misses, comparisons, offset = judge(corner_results, sample_results, sizing, coefficient, limit_ns, lsb_mv,
-                                        inputs.supply.vdd)
+    misses, comparisons, offset = judge(corner_results, sample_results, sizing, coefficients, limit_ns, lsb_mv)
 
-    print(f"cmp bench, run {run}, 1 LSB = {lsb_mv:.3f} mV, {limit_ns:g} ns left for a decision")
+    print(f"cmp bench, run {run}, 1 LSB = {lsb_mv:.3f} mV at {inputs.supply.vdd:g} V, decisions at VCM and "
+          f"{CM_SPAN_V[0] * 1e3:+.0f} and {CM_SPAN_V[1] * 1e3:+.0f} mV from it judged against the {limit_ns:g} ns that idsm holds the input")
     print("\n".join(table(corner_results)))
-    slow = [result for result in corner_results if result.corner == SLOW_CORNER]
-    if slow:
-        print(f"decision at {SLOW_CORNER}: {decision_ns(slow[0].figures):.2f} ns against {limit_ns:g} ns")
+    slow = slowest(corner_results)
+    print(f"slowest decision: {decision_ns(slow.figures):.2f} ns at {slow.corner}, against {limit_ns:g} ns")
     print(f"offset at {HAND_CORNER} over {len(sample_results)} samples: mean {offset['mean_mv']:.3f} mV, "
           f"sigma {offset['sigma_mv']:.3f} mV, worst {offset['worst_mv']:.3f} mV "
           f"({abs(offset['worst_mv']) / lsb_mv:.2f} LSB) against {OFFSET_LIMIT_LSB:g} LSB")

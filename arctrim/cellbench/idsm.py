@@ -37,12 +37,20 @@ RUN_CONVERSIONS = 3
 # an hour before it counts as hung.
 RUN_TIMEOUT_S = 3600
 PHASE_CORNERS = ("ss_m40", "ff_85")
+# Where the comparator's decision comes closest to phi1 moving T22: fs -40 C, and the crossing of
+# ss -40 C at 1.62 V (signoff/crossings.toml). Each input is a run of its own, so that the runs go side
+# by side.
+RACES = (("fs_m40", (0.1, 0.5, 0.9)), ("x_ss_m40_1v62", (0.1, 0.5)))
+# the transient must start from the operating point that the bench read the span at
+START_TOLERANCE_V = 1e-3
 
+# the ladder's taps and VCS, with the ratio of VDD that each sits at
+TAPS = (("vrefp", "vrefp_ratio"), ("vcm", "vcm_ratio"), ("vrefn", "vrefn_ratio"), ("vcs", "vcm_ratio"))
 PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
 # the nets written each step, in the columns of samples.txt
 SAMPLED = ("dout", "out1", "out2", "t22", "vcs", "vcm", "vrefp", "vrefn", "clr")
 FIGURES = ["code", "trim_ok", "vrefp_v", "vrefn_v", "vcm_v", "vcs_v", "gap12_ns", "gap21_ns", "lead1e_ns",
-           "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "idd_ua", "idda_ua", "samples"]
+           "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns", "idd_ua", "idda_ua", "samples"]
 
 
 class IdsmError(CellBenchError):
@@ -124,6 +132,7 @@ def context(sizing, inputs, levels=None, step_ns=STEP_NS):
         "low_ns": netlist.number(round(period_ns / 2 - EDGE_PS / 1000, 6)),
         "edge_ps": EDGE_PS,
         "bits": bits,
+        "taps": [(net, f"{sizing['bias'][key]:g}") for net, key in TAPS],
         "trim_ports": benches.trim_ports(bits),
         "trim_loop": loop.text(),
         "tolerances": TOLERANCES,
@@ -182,6 +191,7 @@ class Conversion:
     comparator_v: tuple
     decided: tuple
     clear: tuple
+    common_v: tuple = ()
 
     @property
     def code(self):
@@ -194,7 +204,7 @@ def conversion(samples, plan, index, vdd):
     CLR in the middle of phi1."""
     start = plan.start(index)
     period = plan.period_ns
-    bits, first, second, comparator, decided, clear = [], [], [], [], [], []
+    bits, first, second, comparator, decided, clear, common = [], [], [], [], [], [], []
     for n in range(64):
         begin = plan.time_ns(start + n)
         bits.append(int(value_at(samples, "dout", begin + period / 4) > vdd / 2))
@@ -203,9 +213,18 @@ def conversion(samples, plan, index, vdd):
         end = begin + period - STEP_NS
         first.append(value_at(samples, "out1", end))
         comparator.append(value_at(samples, "t22", end) - value_at(samples, "vcs", end))
+        common.append(value_at(samples, "vcs", end))
         decided.append(int(value_at(samples, "dout", begin + period + period / 4) > vdd / 2))
     return Conversion(plan.levels[index], tuple(bits), tuple(first), tuple(second), tuple(comparator),
-                      tuple(decided), tuple(clear))
+                      tuple(decided), tuple(clear), tuple(common))
+
+
+def check_start(samples, vcm_v):
+    """The transient starts from the operating point whose span the inputs were set from."""
+    times, values = samples["vcm"]
+    if abs(values[0] - vcm_v) > START_TOLERANCE_V:
+        raise IdsmError(f"the transient starts with VCM at {values[0]:.4f} V, where the operating point gave "
+                        f"{vcm_v:.4f} V, so its own operating point did not converge")
 
 
 # checks
@@ -316,6 +335,30 @@ def histories(runs):
     return found
 
 
+def stuck_misses(conversions, label):
+    """A conversion whose bits after the forced first one are all 1 or all 0 has left the loop."""
+    found = []
+    for entry in conversions:
+        rest = set(entry.bits[1:])
+        if len(rest) == 1:
+            found.append(f"{label}: the conversion of {entry.level:g} gives only {rest.pop()}s after the forced "
+                         f"first bit, code {entry.code:.0f}")
+    return found
+
+
+def common_mode_misses(conversions, vcm_v, label):
+    """VCS at every decision inside the span of common modes at which the comparator's bench decides."""
+    low, high = (vcm_v + offset for offset in cmp.CM_SPAN_V)
+    values = [volts for entry in conversions for volts in entry.common_v]
+    if not values:
+        raise IdsmError(f"{label}: no VCS at the decisions")
+    least, most = min(values), max(values)
+    if least < low or most > high:
+        return [f"{label}: VCS at the decisions runs from {least:.4f} to {most:.4f} V, outside the "
+                f"{low:.4f} to {high:.4f} V at which the comparator's bench decides"]
+    return []
+
+
 def monotonic_misses(conversions):
     """The nine inputs' codes rise with the input."""
     found = []
@@ -361,7 +404,9 @@ def phase_misses(figures, corner):
                               ("lead1e_ns", LEAST_ORDER_NS, "phi1e off to phi1 starting to open"),
                               ("lag2d_ns", LEAST_ORDER_NS, "phi2 off to phi2d starting to open"),
                               ("lag2dd_ns", LEAST_ORDER_NS, "phi2d off to phi2dd starting to open"),
-                              ("strobe_s2_ns", LEAST_ORDER_NS, "strobe to S2 starting to open")):
+                              ("strobe_s2_ns", LEAST_ORDER_NS, "strobe to S2 starting to open"),
+                              ("hold_ns", cmp.HOLD_NS, "strobe to phi1 starting to close S22 and S1, the window "
+                                                       "that the comparator's bench decides in,")):
         value = figure(figures, name, corner)
         if not value >= least:
             found.append(f"{what} {value:.3f} ns at {corner} inside idsm, under {least:g} ns")
@@ -409,6 +454,7 @@ def run_job(job, sizing, inputs, run, root):
                          timeout=RUN_TIMEOUT_S)
     plan = Plan(job.levels, job.step_ns, 1e9 / inputs.clock.fs_hz)
     samples = read_samples(folder)
+    check_start(samples, figure(result.figures, "vcm_v", job.corner.name))
     vdd = job.corner.vdd
     conversions = [conversion(samples, plan, index, vdd) for index in range(len(job.levels))]
     return result, conversions
@@ -418,13 +464,22 @@ def _run(arguments):
     return run_job(*arguments)
 
 
-def jobs(limits, inputs):
+def race_corner(limits, crossings, name):
+    for corner in (*limits.corners, *crossings):
+        if corner.name == name:
+            return corner
+    raise IdsmError(f"no corner or crossing {name} in signoff/idsm.limits.toml or signoff/crossings.toml")
+
+
+def jobs(limits, inputs, crossings):
     tt = limits.corner(CORNER)
     runs, reset = sequence(inputs)
     middle = (reset[1],)
+    races = [Job(f"race-{name}-{index + 1}", race_corner(limits, crossings, name), (level,), STEP_NS)
+             for name, levels in RACES for index, level in enumerate(levels)]
     return [*(Job(f"nine-{index + 1}", tt, levels, STEP_NS) for index, levels in enumerate(runs)),
             Job("reset", tt, reset, STEP_NS), Job("fine", tt, runs[0][:1], FINE_STEP_NS),
-            *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS)]
+            *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS), *races]
 
 
 def bench(run=None, root=ROOT):
@@ -436,7 +491,7 @@ def bench(run=None, root=ROOT):
             limits.corner(name)
         except KeyError as error:
             raise IdsmError(f"signoff/idsm.limits.toml: {error.args[0]}") from None
-    planned = jobs(limits, inputs)
+    planned = jobs(limits, inputs, spec.load_crossings(Path(root, "signoff/crossings.toml")))
     for job in planned:
         context(sizing, inputs, job.levels, job.step_ns)
     run = run or run_name("cell-idsm")
@@ -516,17 +571,37 @@ def report(run, planned, results, swing, caps, limits, bits):
     print(f"supply: I(VDD) {figure(first_result.figures, 'idd_ua', corner):.3f} uA, I(VDDA) "
           f"{figure(first_result.figures, 'idda_ua', corner):.3f} uA over the conversions of {nine_labels[0]}")
 
-    print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code |")
-    print("|---|---|---|---|---|---|---|---|")
-    for label in (nine_labels[0], *PHASE_CORNERS):
+    race_labels = [label for label in labels if label.startswith("race-")]
+    print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | hold ns | "
+          "code |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for label in (nine_labels[0], *PHASE_CORNERS, *race_labels):
         result, conversions = results[label]
         values = [figure(result.figures, name, result.corner)
-                  for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns")]
+                  for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns")]
         print(f"| {result.corner} | " + " | ".join(f"{value:.3f}" for value in values)
               + f" | {conversions[0].code:.0f} |")
         found += phase_misses(result.figures, result.corner)
-        if label != nine_labels[0]:
+        found += common_mode_misses(conversions, figure(result.figures, "vcm_v", result.corner), label)
+        if label in PHASE_CORNERS:
             found += frame_misses(conversions, result.corner)
             span = figure(result.figures, "vrefp_v", result.corner) - figure(result.figures, "vrefn_v", result.corner)
             found += decision_misses(conversions, result.corner, span / (1 << bits))
+    for label in (*nine_labels, "reset"):
+        result, conversions = results[label]
+        found += common_mode_misses(conversions, figure(result.figures, "vcm_v", result.corner), label)
+
+    print("| corner | input | code | ideal | ones of 64 |")
+    print("|---|---|---|---|---|")
+    by_corner = {}
+    for label in race_labels:
+        result, conversions = results[label]
+        by_corner.setdefault(result.corner, []).extend(conversions)
+        found += frame_misses(conversions, label)
+        found += stuck_misses(conversions, result.corner)
+        for entry in conversions:
+            print(f"| {result.corner} | {entry.level:g} | {entry.code:.0f} | {entry.level * full:.0f} | "
+                  f"{sum(entry.bits)} |")
+    for name, conversions in by_corner.items():
+        found += [f"{name}: {miss}" for miss in monotonic_misses(conversions)]
     return found

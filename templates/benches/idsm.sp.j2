@@ -29,6 +29,10 @@ Bvin vin 0 V=v(spann)+v(level)*(v(spanp)-v(spann))
 
 xdut vdd vdda 0 vin clk rst {{ trim_ports }} dout idsm
 
+* The reference taps at their ratios of VDD as the starting guess of every operating point, so that
+* the transient's own point converges to the one whose span the inputs are set from.
+.nodeset {% for net, ratio in taps %}v(xdut.{{ net }})={{ '{' }}{{ ratio }}*vdd{{ '}' }} {% endfor %}
+
 .control
 {{ trim_loop }}
 option {{ tolerances }}
@@ -50,7 +54,8 @@ alter vspann dc=$&vrefn_v
 save {{ saved | join(" ") }} i(vdd) i(vdda)
 tran {{ step_ns }}n {{ stop_ns }}n 0 {{ step_ns }}n
 
-* phases inside idsm in period {{ phase_period }}, from the earlier device of each switch to turn on or the later to turn off
+* phases inside idsm in period {{ phase_period }}, from the earlier device of each switch to turn on or the later to turn off,
+* and the hold of the comparator's input, from the strobe to phi1 starting to close S22 and S1 on C22
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * {{ switch_low }}
 let high = v(vdd)[0] * {{ switch_high }}
@@ -69,7 +74,8 @@ let lead1e_ns = (min(phi1_start, phi1_bstart) - max(phi1e_off, phi1e_boff)) * 1e
 let lag2d_ns = (min(phi2d_start, phi2d_bstart) - max(phi2_off, phi2_boff)) * 1e9
 let lag2dd_ns = (min(phi2dd_start, phi2dd_bstart) - max(phi2d_off, phi2d_boff)) * 1e9
 let strobe_s2_ns = (min(phi2dd_start, phi2dd_bstart) - strobe) * 1e9
-{%- for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns") %}
+let hold_ns = (min(phi1_on, phi1_bon) - strobe) * 1e9
+{%- for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns") %}
 echo "{{ name }} = $&{{ name }}"
 {%- endfor %}
 

@@ -31,26 +31,27 @@ most of it the model load, and 45 points run in CI (15 corners, and the 30 point
 
 ## A conversion of idsm
 
-`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-0900, measured the cost of the schematic's conversions with
-one ngspice thread a run (`doc/cells/idsm.md`).
+`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-2213, measured the cost of the schematic's conversions with
+one ngspice thread a run (`doc/cells/idsm.md`). The run shared the machine's 8 cores with the
+clkgen and cmp benches, so its core-seconds run high against an idle machine.
 
 | what | core-s |
 |---|---|
-| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 2354.8 |
-| one conversion at 0.5 ns, with its share of those | 181.1 |
-| one conversion at 0.05 ns, with its own trim search and reset | 457.9 |
+| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 8478.5 |
+| one conversion at 0.5 ns, with its share of those | 652.2 |
+| one conversion at 0.05 ns, with its own trim search and reset | 1822.3 |
 
 The architecture's budget takes at most 1.5 core-s for one extracted conversion, so that the 115
-conv points of 11 conversions fit in 32 core-min. The schematic alone costs about 130 times that,
+conv points of 11 conversions fit in 32 core-min. The schematic alone costs over 100 times that,
 so the conv bench of part 3 cannot run on this netlist within the CI limit as it stands, and
 `arctrim:budget:conversion` in `signoff/pending` holds the gap until `make bench-conv` measures the
 extracted cost and the cost per point comes down. CI runs one schematic conversion at 0.5 ns
 (`tests/test_cell_idsm.py`), about 180 core-s.
 
-The modulator drew 13.957 uA from VDD and 7.866 uA from VDDA over the conversions of the first run
-at tt 27 C, 21.823 uA in all, with the code held at 136. The clock generator draws 5.23 to 7.11 uA
-on its own bench (run cell-clkgen-2026-12-23-0849) and the comparator 1.00 to 1.90 uA (run
-cell-cmp-2026-12-23-0828), against the 2.56 to 2.88 uA and 0.64 to 0.71 uA that the estimate below
+The modulator drew 13.731 uA from VDD and 7.910 uA from VDDA over the conversions of the first run
+at tt 27 C, 21.641 uA in all, with the code held at 136. The clock generator draws 5.07 to 6.94 uA
+on its own bench (run cell-clkgen-2026-12-23-2213) and the comparator 1.04 to 1.88 uA over the 15 corners (run
+cell-cmp-2026-12-23-2336), against the 2.56 to 2.88 uA and 0.64 to 0.71 uA that the estimate below
 counts for them, which is where the modulator leaves supply_current's 20 uA
 (`arctrim:window:cells`).
 

@@ -37,12 +37,14 @@ at least 1 ns at every corner, and the derived lines keep edges apart where the 
 | phi1 | high in the first half period | sampling of C11, precharge of the reference capacitor, the second integrator's transfer |
 | phi1e | falls one slow stage before phi1 | the switch on C11's summing side opens first, so the charge it injects does not depend on VIN (bottom-plate sampling) |
 | phi2 | high in the second half period | the first integrator's inputs, the comparator's strobe where it falls |
-| phi2d | falls one slow stage after phi2 | C21's sample of Vo1 and the level shift S2, which end after the strobe |
-| phi2dd | falls one slow stage after phi2d, and phi1 waits for it | C12, INV1's feedback, which opens last |
+| phi2d | falls one slow stage after phi2 | C21's sample of Vo1, which ends after the strobe |
+| phi2dd | falls one slow stage after phi2d, and phi1 waits for it | C12, INV1's feedback, and the level shift S2, which open last |
 
 The order at the end of phi2 matters twice. The comparator strobes where phi2 falls and S2 opens on
-phi2d, so the strobe and the opening of S2 never share an edge, and T22 still holds Vo1 + Vo2 while
-the latch starts to regenerate. C12 opens on phi2dd, after C21 and S2 have taken Vo1, because INV1
+phi2dd, so the strobe and the opening of S2 never share an edge, and T22 still holds Vo1 + Vo2 while
+the latch starts to regenerate. T22 holds it until phi1 starts to close S22 and S1, which move it
+through C22, so the comparator must decide within that hold, at least 4.11 ns at the corners that
+idsm's bench runs (`doc/cells/cmp.md`). C12 opens on phi2dd, after C21 and S2 have taken Vo1, because INV1
 without its feedback would move OUT1 while C21 still samples it.
 
 ## Phase table
@@ -72,7 +74,7 @@ where it differs from a conversion's period.
 | S21d | C21 plate S | IN2 | on | off | off |
 | S22 | B22 | IN2 | on | off | |
 | S1 | T22 | OUT2 | on | off | |
-| S2 | B22 | OUT1 | off | on, opens on phi2d | |
+| S2 | B22 | OUT1 | off | on, opens on phi2dd | |
 | S22r | across C22 | | off | off | on in phi1 (CLR) |
 | R1I, R1O | IN1 to VCM, OUT1 to VB (in sbamp) | | on | off | |
 | R2I, R2O | IN2 to VCM, OUT2 to VB (in sbamp) | | off | on | |

@@ -47,9 +47,9 @@ lines close in the order PHI2, PHI2D, PHI2DD. The strobe is the rise of PHI2B, o
 E2, so it comes before S2 and C21 (PHI2D) open, and C12 (PHI2DD) opens after both of them have
 taken Vo1. At the end of phi1 the order is PHI1E, PHI1, then phi2 opens.
 
-For example, at tt 27 C (run cell-clkgen-2026-12-23-0849) the phi1 lines are off 2.036 ns before
-the first phi2 line conducts, and the phi2 lines are off 2.026 ns before phi1 starts. PHI1E is off
-0.885 ns before PHI1 starts to open, and PHI2D starts to open 1.129 ns after the strobe.
+For example, at tt 27 C (run cell-clkgen-2026-12-23-2213) the phi1 lines are off 2.009 ns before
+the first phi2 line conducts, and the phi2 lines are off 2.027 ns before phi1 starts. PHI1E is off
+0.885 ns before PHI1 starts to open, and PHI2D starts to open 1.107 ns after the strobe.
 
 ## Sizes
 
@@ -165,37 +165,37 @@ and PHI2H, PHI2L, BITB and the series nodes of SH and SL swing once in two perio
 
 ## Results
 
-Run cell-clkgen-2026-12-23-0849 gave the table below, on the schematic. CMPRST's rise lag is
+Run cell-clkgen-2026-12-23-2213 gave the table below, on the schematic. CMPRST's rise lag is
 negative because RST sets RA at once, with CLK, ahead of PHI2D.
 
 | corner | switch gap12 ns | switch gap21 ns | PHI1E lead ns | PHI2D lag ns | PHI2DD lag ns | strobe lead ns | CMPRST rise lag ns | CMPRST fall lag ns | duty1 | duty2 | skew ps | idd uA | C V f uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 1.828 | 1.820 | 0.809 | 0.899 | 0.768 | 1.051 | -1.397 | 0.169 | 0.434 | 0.439 | 151 | 5.349 | 3.805 |
-| tt_27 | 2.036 | 2.026 | 0.885 | 0.964 | 0.846 | 1.129 | -1.493 | 0.173 | 0.428 | 0.433 | 145 | 5.706 | 3.790 |
-| tt_85 | 2.183 | 2.174 | 0.905 | 0.978 | 0.884 | 1.157 | -1.533 | 0.175 | 0.423 | 0.429 | 139 | 6.187 | 3.816 |
-| ss_m40 | 2.146 | 2.139 | 0.931 | 1.046 | 0.874 | 1.232 | -1.648 | 0.210 | 0.422 | 0.429 | 187 | 5.230 | 3.813 |
-| ss_27 | 2.402 | 2.385 | 1.038 | 1.149 | 0.991 | 1.355 | -1.798 | 0.217 | 0.414 | 0.421 | 180 | 5.515 | 3.778 |
-| ss_85 | 2.580 | 2.564 | 1.070 | 1.172 | 1.037 | 1.397 | -1.859 | 0.220 | 0.409 | 0.416 | 172 | 5.809 | 3.787 |
-| ff_m40 | 1.571 | 1.570 | 0.709 | 0.775 | 0.679 | 0.902 | -1.204 | 0.142 | 0.443 | 0.447 | 130 | 5.542 | 3.810 |
-| ff_27 | 1.743 | 1.742 | 0.761 | 0.819 | 0.737 | 0.957 | -1.269 | 0.144 | 0.438 | 0.442 | 125 | 6.067 | 3.823 |
-| ff_85 | 1.868 | 1.864 | 0.773 | 0.829 | 0.770 | 0.978 | -1.301 | 0.146 | 0.434 | 0.439 | 121 | 7.106 | 3.866 |
-| sf_m40 | 1.843 | 1.844 | 0.842 | 0.934 | 0.780 | 1.070 | -1.427 | 0.167 | 0.433 | 0.437 | 174 | 5.336 | 3.827 |
-| sf_27 | 2.026 | 2.026 | 0.878 | 0.960 | 0.827 | 1.107 | -1.467 | 0.167 | 0.428 | 0.433 | 168 | 5.658 | 3.772 |
-| sf_85 | 2.158 | 2.156 | 0.888 | 0.966 | 0.852 | 1.122 | -1.484 | 0.166 | 0.424 | 0.429 | 161 | 6.057 | 3.777 |
-| fs_m40 | 1.824 | 1.810 | 0.782 | 0.874 | 0.756 | 1.047 | -1.402 | 0.176 | 0.434 | 0.440 | 141 | 5.352 | 3.810 |
-| fs_27 | 2.054 | 2.037 | 0.890 | 0.970 | 0.872 | 1.162 | -1.548 | 0.186 | 0.426 | 0.432 | 131 | 5.786 | 3.826 |
-| fs_85 | 2.215 | 2.198 | 0.928 | 1.001 | 0.926 | 1.210 | -1.618 | 0.189 | 0.421 | 0.428 | 123 | 6.561 | 3.867 |
+| tt_m40 | 1.802 | 1.821 | 0.809 | 0.899 | 0.768 | 1.028 | -1.339 | 0.168 | 0.435 | 0.440 | 130 | 5.183 | 3.696 |
+| tt_27 | 2.009 | 2.027 | 0.885 | 0.963 | 0.848 | 1.107 | -1.438 | 0.172 | 0.429 | 0.433 | 124 | 5.540 | 3.683 |
+| tt_85 | 2.156 | 2.172 | 0.905 | 0.977 | 0.881 | 1.135 | -1.480 | 0.176 | 0.424 | 0.430 | 120 | 6.024 | 3.708 |
+| ss_m40 | 2.116 | 2.137 | 0.931 | 1.044 | 0.874 | 1.204 | -1.579 | 0.210 | 0.424 | 0.429 | 158 | 5.069 | 3.706 |
+| ss_27 | 2.369 | 2.386 | 1.038 | 1.149 | 0.992 | 1.327 | -1.732 | 0.216 | 0.415 | 0.422 | 151 | 5.348 | 3.672 |
+| ss_85 | 2.547 | 2.567 | 1.070 | 1.172 | 1.040 | 1.369 | -1.796 | 0.220 | 0.410 | 0.417 | 146 | 5.643 | 3.681 |
+| ff_m40 | 1.549 | 1.571 | 0.709 | 0.776 | 0.679 | 0.884 | -1.154 | 0.140 | 0.444 | 0.447 | 113 | 5.380 | 3.701 |
+| ff_27 | 1.722 | 1.742 | 0.761 | 0.819 | 0.736 | 0.939 | -1.222 | 0.143 | 0.438 | 0.443 | 110 | 5.909 | 3.714 |
+| ff_85 | 1.846 | 1.864 | 0.773 | 0.828 | 0.769 | 0.960 | -1.253 | 0.147 | 0.435 | 0.439 | 107 | 6.938 | 3.756 |
+| sf_m40 | 1.816 | 1.844 | 0.842 | 0.933 | 0.780 | 1.049 | -1.364 | 0.167 | 0.434 | 0.438 | 156 | 5.174 | 3.716 |
+| sf_27 | 1.999 | 2.026 | 0.878 | 0.961 | 0.826 | 1.088 | -1.409 | 0.166 | 0.429 | 0.433 | 147 | 5.494 | 3.664 |
+| sf_85 | 2.131 | 2.157 | 0.888 | 0.966 | 0.853 | 1.102 | -1.430 | 0.167 | 0.426 | 0.430 | 142 | 5.893 | 3.669 |
+| fs_m40 | 1.798 | 1.810 | 0.782 | 0.873 | 0.756 | 1.023 | -1.348 | 0.177 | 0.435 | 0.440 | 119 | 5.185 | 3.703 |
+| fs_27 | 2.026 | 2.038 | 0.890 | 0.970 | 0.872 | 1.138 | -1.495 | 0.185 | 0.427 | 0.433 | 113 | 5.620 | 3.720 |
+| fs_85 | 2.186 | 2.197 | 0.928 | 1.001 | 0.925 | 1.186 | -1.566 | 0.191 | 0.422 | 0.428 | 109 | 6.396 | 3.758 |
 
 Every corner meets every limit, and ff -40 C, the fastest corner, has the least of each gap and
-order: switch gap12 1.571 ns, switch gap21 1.570 ns, PHI1E lead 0.709 ns, PHI2D lag 0.775 ns,
-PHI2DD lag 0.679 ns and strobe lead 0.902 ns. RA was high at the operating point, the complements
+order: switch gap12 1.549 ns, switch gap21 1.571 ns, PHI1E lead 0.709 ns, PHI2D lag 0.776 ns,
+PHI2DD lag 0.679 ns and strobe lead 0.884 ns. RA was high at the operating point, the complements
 had the right sense, the selects followed BIT without a glitch, PHI1C and CLR were low in phi2,
 and the pulse gave exactly one reset period (period 6) at every corner. CMPRST fell at least
-0.142 ns after PHI2D where RA cleared (ff -40 C).
+0.140 ns after PHI2D where RA cleared (ff -40 C).
 
-The supply current is 5.23 to 7.11 uA, against the 2.86 to 3.54 uA of the cell before (run
+The supply current is 5.07 to 6.94 uA, against the 2.86 to 3.54 uA of the cell before (run
 cell-clkgen-2026-12-23-0622). The outputs now carry 25 switches (21 tgates and sbamp's 4 role
-switches) and the comparator's strobe, the cell has three more slow stages and their crowbar
+switches) and the comparator's strobe inverter, the cell has three more slow stages and their crowbar
 current, and the flip-flop, gating and select add 40 devices. idd is 1.4 to 1.8 times C V f, the
 most at ff 85 C.
 
@@ -208,17 +208,17 @@ one-gate delays of its path (L2, D2, E2, B2 and F2). The deck holds a copy of ea
 a copy of the gate before it from an ideal edge, so that it sees the cell's input slope, and
 loaded as its node is in the cell and in idsm. PHI1 and PHI2 carry their tgate nfets and the two
 NAND2 inputs of the gating or the select (one with its other input high, one low), PHI2 also
-H2_0's gates, and PHI2B its tgate pfets and the comparator's strobe gates. The sum misses only the slope
+H2_0's gates, and PHI2B its tgate pfets and the gates of the comparator's strobe inverter. The sum misses only the slope
 that the slowed stages hand on, and the bound is 0.95 to 1.05, so a gap taken on a wrong edge or
-at the switch levels (2.04 ns against 2.42 ns) falls outside it.
+at the switch levels (2.01 ns against 2.34 ns) falls outside it.
 
 | gate | L2 | D2 | E2 | B2 | F2 | sum | gap | ratio |
 |---|---|---|---|---|---|---|---|---|
-| delay ns | 0.122 | 0.478 | 1.484 | 0.210 | 0.096 | 2.390 | 2.424 | 1.014 |
+| delay ns | 0.122 | 0.478 | 1.484 | 0.142 | 0.080 | 2.306 | 2.340 | 1.015 |
 
-The mean supply current over periods 3 and 4 is compared with C V f. C is 105.3 fF, so C V f is
-3.790 uA against an idd of 5.706 uA, a ratio of 1.506. The bound stays 1.0 to 1.6, because the
+The mean supply current over periods 3 and 4 is compared with C V f. C is 102.3 fF, so C V f is
+3.683 uA against an idd of 5.540 uA, a ratio of 1.504. The bound stays 1.0 to 1.6, because the
 gate capacitances are taken at one operating point, where half of each inverter is off, and the
 crowbar current of the slow stages comes on top. Half or twice the capacitance falls well outside
-it. The ratio grows with the crowbar current and the leakage at the fast and hot corners (1.84 at
+it. The ratio grows with the crowbar current and the leakage at the fast and hot corners (1.85 at
 ff 85 C), which is why the comparison is made at tt 27 C only.

@@ -1,7 +1,7 @@
 # idsm
 
 `idsm` is the whole modulator: the ladder, the clock generator, sbamp, the capacitor bank, the
-comparator and the 23 transmission gates of the phase table in `doc/circuit.md`, wired by
+comparator and the 21 transmission gates of the phase table in `doc/circuit.md`, wired by
 `templates/cells/idsm.spice.j2` into `cells/idsm.spice`. It has no devices of its own, so its
 [idsm] table in `design/sizing.toml` is empty and every size comes from its cells' tables.
 
@@ -44,7 +44,10 @@ state of a DC point with CLK and RST high (phi1, INV2 amplifying with C22 shorte
 27 C and 1.8 V, and holds the code. An operating point at the held code gives VREFP and VREFN, and
 VIN is a fraction of that span. RST is held for eight periods, and every input changes in the
 middle of phi2 of the period before its conversion. The run saves only DOUT, the probed nets and
-the phases, and writes the nets that the checks read on the step's grid.
+the phases, and writes the nets that the checks read on the step's grid. A `.nodeset` starts every
+operating point with the ladder's taps and VCS at their ratios of VDD, and the step fails where the
+transient starts with VCM more than 1 mV from the operating point that gave the span, which is
+what a transient whose own operating point converged to another solution shows.
 
 | run | corner | inputs | step |
 |---|---|---|---|
@@ -52,6 +55,8 @@ the phases, and writes the nets that the checks read on the step's grid.
 | reset | tt 27 C | 0.9, 0.5, 0.1, 0.5 | 0.5 ns |
 | fine | tt 27 C | 0.1 | 0.05 ns |
 | ss_m40, ff_85 | ss -40 C, ff 85 C | 0.5 | 0.5 ns |
+| race-fs_m40-1 to -3 | fs -40 C | 0.1, 0.5 and 0.9, one a run | 0.5 ns |
+| race-x_ss_m40_1v62-1, -2 | ss -40 C at 1.62 V, the crossing of `signoff/crossings.toml` | 0.1 and 0.5, one a run | 0.5 ns |
 
 Beside them the `swing` deck of part 1 runs at tt 27 C for the output range where INV2's gain holds
 the amp_gain row's 38 dB.
@@ -64,7 +69,10 @@ the amp_gain row's 38 dB.
 | decisions | T22 - VCS half a nanosecond before each strobe against the bit decided | one threshold separates the decisions, and it lies within the comparator's offset limit of 5 LSB |
 | codes | the decimated code of the nine inputs | rising with the input; gain, offset and residue against a line are printed |
 | swing | Vo1 at the end of phi2 and Vo2 at the end of phi1 over the conversions of the range's ends (0.1 and 0.9) | 30 mV inside the swing deck's range, the room of part 1 |
-| phases inside idsm | the switch levels of 0.1 and 0.9 VDD on the phase lines with their loads, in the first period after period 0 | gaps of at least 1 ns, phi1e's lead, the lags of phi2d and phi2dd, and the strobe before S2 of at least 0.5 ns |
+| phases inside idsm | the switch levels of 0.1 and 0.9 VDD on the phase lines with their loads, in the first period after period 0, at every corner run | gaps of at least 1 ns, phi1e's lead, the lags of phi2d and phi2dd, and the strobe before S2 of at least 0.5 ns |
+| hold | from the strobe (PHI2B rising at VDD/2) to phi1 starting to close S22 and S1, at every corner run | at least the 4 ns in which the comparator's bench judges its decisions (`doc/cells/cmp.md`) |
+| common mode | VCS half a nanosecond before each strobe, in every run | within -100 and +50 mV of VCM, where the comparator's bench decides |
+| races | the codes at fs -40 C and at ss -40 C and 1.62 V | rising with the input at each, and no conversion all 1s or all 0s after its forced first bit |
 | fine step | the conversion of 0.1 at 0.05 ns against the same one in nine-1 | the same 64 bits, and final Vo1 and Vo2 within 1% of their swing |
 | cost | core-seconds of the 0.5 ns runs over their conversions, and of the fine run | printed |
 
@@ -72,50 +80,65 @@ The step exits non-zero with one line naming every miss.
 
 ## Results
 
-`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-0900, on the schematic. It took about 14 min on 8 cores. Each
-tt 27 C run held code 136, ss -40 C held 220 and ff 85 C 101, each picked at 27 C in its own
-process. VREFP and VREFN were 1.0442 and 0.3241 V at tt 27 C.
+`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-2213, on the schematic. It took about 44 min
+on 7 cores, with the clkgen and cmp benches running beside it for part of that time. Each tt 27 C
+run held code 136, ss -40 C held 220, ff 85 C 101, fs -40 C 152 (MP 8, MN 9) and ss -40 C at
+1.62 V 220 (MP 12, MN 13), each picked at 27 C and 1.8 V in its own process. VREFP and VREFN were
+1.0442 and 0.3241 V at 1.8 V, and 0.9398 and 0.2917 V at 1.62 V.
 
 ### Conversions at tt 27 C
 
 | input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV | why |
 |---|---|---|---|---|---|---|---|
-| 0.1 | 460 | 210 | 208 | 2 | +20.1 | -90.0 | states |
-| 0.2 | 584 | 417 | 416 | 4 | +26.2 | -79.2 | states |
-| 0.3 | 731 | 624 | 624 | 4 | +31.3 | -28.8 | states |
-| 0.4 | 895 | 832 | 832 | 2 | +16.6 | -36.0 |  |
-| 0.5 | 1026 | 1040 | 1040 | 6 | +12.7 | +18.0 | threshold |
-| 0.6 | 1172 | 1248 | 1248 | 5 | +5.6 | +36.0 | threshold |
-| 0.7 | 1312 | 1456 | 1456 | 2 | +14.5 | +18.0 | threshold |
-| 0.8 | 1449 | 1663 | 1664 | 2 | +10.3 | +36.0 | threshold |
-| 0.9 | 1575 | 1870 | 1872 | 2 | +2.8 | +54.0 | threshold |
+| 0.1 | 634 | 210 | 208 | 1 | -13.2 | -64.8 | threshold |
+| 0.2 | 760 | 417 | 416 | 1 | -29.6 | -57.6 | threshold |
+| 0.3 | 902 | 624 | 624 | 1 | -32.4 | -50.4 | threshold |
+| 0.4 | 1060 | 832 | 832 | 1 | -19.3 | -43.2 | threshold |
+| 0.5 | 1195 | 1040 | 1040 | 1 | -26.7 | -36.0 | threshold |
+| 0.6 | 1340 | 1248 | 1248 | 1 | -29.4 | -28.8 | threshold |
+| 0.7 | 1484 | 1456 | 1456 | 1 | -25.2 | -21.6 | threshold |
+| 0.8 | 1621 | 1663 | 1664 | 1 | -31.6 | -14.4 | threshold |
+| 0.9 | 1766 | 1870 | 1872 | 1 | -27.8 | -7.2 | threshold |
 
 The code is the cascade-of-integrators sum of the 64 bits, from 0 to 2080, and the ideal is the
-input times 2080. The codes rise with the input. Against a line they have a gain of 0.6806 and an
-offset of +314.8 counts, and they leave it by -10.10 to +10.05 LSB of the fitted span. VCS, whose charge follows the bit density and which moves with it,
-compresses the gain as `doc/circuit.md` expects, and the comparator's threshold moves the codes as
-well; this run does not separate the two. The residue is ten times the conversion_error row's
-1 LSB, and a two-point calibration removes only the line, so it is listed with the other misses
-below for the conv bench of part 3 to judge.
+input times 2080. The codes rise with the input. Against a line they have a gain of 0.6855 and an
+offset of +482.9 counts, and they leave it by -6.18 to +6.14 LSB of the fitted span. This run does
+not separate what compresses the gain. The residue is six times the conversion_error row's 1 LSB,
+and a two-point calibration removes only the line, so it is listed with the other misses below
+for the conv bench of part 3 to judge.
 
-The first bits agree with `arctrim.hand`'s loop run with the first bit at 1, from two to six bits.
+The circuit parts from `arctrim.hand`'s loop, run with the first bit at 1, after the forced bit.
 The columns give both loops' comparator inputs at the decision before the first bit that differs:
 the circuit's T22 - VCS half a nanosecond before the strobe, and a1 (VREFP - VREFN) times the sum
-of the behavioural loop's states. At 0.1 to 0.3 the circuit's input lies on the other side of zero from the
-behavioural one (states), because the compressed gain has moved the circuit's states. From 0.5 to
-0.9 both lie on the same side, and the circuit's input lies below its own threshold of +20.0 mV,
-the midpoint of the band below (threshold). At 0.4 the circuit decided 1 on +16.6 mV, inside that
-band, which neither explains, and the step lists it.
+of the behavioural loop's states. At every input both lie on the same side of zero, and the
+circuit's input lies above its own threshold of about -90 mV (Decisions), so the circuit decided 1
+where the behavioural loop decided 0 (threshold).
 
 ### Decisions
 
-The greatest input decided 0 was +23.4 mV and the least decided 1 +16.6 mV, over the tt 27 C runs,
-so the comparator in the loop decides about +20 mV above T22 = VCS, and not on its input alone
-within a band of 7 mV. The comparator on its own bench has its threshold within a few mV of zero
-(`doc/cells/cmp.md`). The difference is the charge that the floating T22 and the input pair's gate
-exchange at the strobe and while the latch regenerates. Both the threshold, past the comparator's
+The greatest input decided 0 was -84.7 mV and the least decided 1 -94.9 mV, over the tt 27 C runs,
+so the comparator in the loop decides about 90 mV below T22 = VCS, and not on its input alone
+within a band of 10 mV. At ss -40 C two inputs 2 mV apart were decided both ways around -61 mV, and
+at ff 85 C the threshold lay at -107.5 mV. The pfet pair's gate takes its charge from the floating
+T22 when the tail turns on, and the latch decides within about a nanosecond at these corners
+(`doc/cells/cmp.md`), while that charge still moves T22. Both the threshold, past the comparator's
 5 LSB, and the band are misses. The loop tolerates a fixed threshold, which only moves its states,
 and the swing check below shows that it keeps the states inside the range.
+
+### Races at fs -40 C and at ss -40 C and 1.62 V
+
+| corner | input | code | ideal | ones of 64 |
+|---|---|---|---|---|
+| fs_m40 | 0.1 | 758 | 208 | 22 |
+| fs_m40 | 0.5 | 1333 | 1040 | 40 |
+| fs_m40 | 0.9 | 1896 | 1872 | 58 |
+| x_ss_m40_1v62 | 0.1 | 633 | 208 | 18 |
+| x_ss_m40_1v62 | 0.5 | 1292 | 1040 | 39 |
+
+The codes rise with the input at both, and no conversion is stuck after its forced first bit. The
+comparator's input holds at least 4.111 ns (fs -40 C, table below), against the 4 ns window of
+the comparator's bench, whose slowest decision is at ss -40 C and 1.62 V (`doc/cells/cmp.md`).
+VCS at the decisions stayed within -100 and +50 mV of VCM in every run.
 
 ### Frame and reset
 
@@ -124,10 +147,10 @@ period 0 only (D8). The same input after different inputs did not give the same 
 
 | input | after | and after | bits that differ | from period | codes |
 |---|---|---|---|---|---|
-| 0.1 | RST (eight reset periods) | 0.5 | 22 | 2 | 460 and 419 |
-| 0.5 | 0.4 | 0.9 | 45 | 3 | 1026 and 1000 |
-| 0.5 | 0.4 | 0.1 | 44 | 2 | 1026 and 1048 |
-| 0.9 | 0.8 | RST | 4 | 16 | 1575 and 1575 |
+| 0.1 | RST (eight reset periods) | 0.5 | 31 | 2 | 634 and 601 |
+| 0.5 | 0.4 | 0.9 | 46 | 2 | 1195 and 1172 |
+| 0.5 | 0.4 | 0.1 | 16 | 3 | 1195 and 1201 |
+| 0.9 | 0.8 | RST | 8 | 4 | 1766 and 1762 |
 
 The bit and the integrators start from the same point in every conversion, but VCS does not. Its
 charge follows the bit density, its string and plate give it a time constant of about 208 ns, four
@@ -135,45 +158,49 @@ periods, and one reset period lets it settle by only a quarter. A conversion the
 a VCS that the one before left, and a loop of 64 decisions carries a millivolt into a different
 bitstream. After eight reset periods, as before the first conversion of each run, VCS is within
 e^-2 of its reset level. This is the pause of design review R2, and with back-to-back conversions
-of one reset period it costs up to 41 counts. It is listed below.
+of one reset period it costs up to 33 counts. It is listed below.
 
 ### Swing at the range's ends
 
-Over the conversions of 0.1 and 0.9, Vo1 stays within 0.5916 to 0.7905 V and Vo2 within 0.6561
-to 0.7173 V, against the 0.3302 to 1.0916 V where INV2's gain holds 38 dB (swing run cell-idsm-2026-12-23-0900-swing),
-so both keep at least 260 mV of room against the 30 mV that part 1 set. Vo2 swings far less than
-the hand equations predict (up to 172 mV from its rest), because the loop's gain is compressed and
-the comparator's threshold moves the states.
+Over the conversions of 0.1 and 0.9, Vo1 stays within 0.5279 to 0.7535 V and Vo2 within 0.5927
+to 0.7060 V, against the 0.3302 to 1.0916 V where INV2's gain holds 38 dB (swing run
+cell-idsm-2026-12-23-2213-swing), so both keep at least 197 mV of room against the 30 mV that
+part 1 set.
 
 ### Phases inside idsm
 
-| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | code of the first conversion |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 2.027 | 2.017 | 0.836 | 0.948 | 0.827 | 2.107 | 460 |
-| ss_m40 | 2.160 | 1.906 | 0.888 | 1.028 | 0.815 | 2.214 | 1016 |
-| ff_85 | 1.863 | 1.807 | 0.747 | 0.810 | 0.757 | 1.874 | 1070 |
+| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | hold ns | code of the run's first conversion |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 2.011 | 1.969 | 0.868 | 0.944 | 0.825 | 2.083 | 4.529 | 634 |
+| ss_m40 | 2.131 | 1.905 | 0.888 | 1.034 | 0.828 | 2.198 | 4.816 | 1140 |
+| ff_85 | 1.708 | 1.852 | 0.748 | 0.812 | 0.758 | 1.857 | 4.121 | 1299 |
+| fs_m40 | 1.800 | 1.781 | 0.734 | 0.855 | 0.735 | 1.909 | 4.118 | 758 |
+| fs_m40 | 1.814 | 1.700 | 0.763 | 0.855 | 0.745 | 1.920 | 4.111 | 1333 |
+| fs_m40 | 1.785 | 1.723 | 0.736 | 0.862 | 0.735 | 1.912 | 4.111 | 1896 |
+| x_ss_m40_1v62 | 2.775 | 2.856 | 1.375 | 1.570 | 1.286 | 3.273 | 6.823 | 633 |
+| x_ss_m40_1v62 | 2.742 | 2.870 | 1.373 | 1.561 | 1.302 | 3.288 | 6.829 | 1292 |
 
-The tt 27 C row is run nine-1, whose first conversion is 0.1, and the other two rows convert 0.5.
-The gaps are at least 1.807 ns and the orders at least 0.747 ns at the three corners, with the
-switches that idsm hangs on the lines. At ss -40 C and ff 85 C the conversion of 0.5 kept its frame
-and forced first bit. Its decisions missed as at tt 27 C: at ss -40 C two inputs 0.7 mV apart were
-decided both ways around +15 mV, and at ff 85 C the threshold lay at +24.5 mV.
+The tt 27 C row is run nine-1, whose first conversion is 0.1, the ss_m40 and ff_85 rows convert
+0.5, and each race run has its row. The gaps are at least 1.700 ns and the orders at least
+0.734 ns at every corner run, with the switches that idsm hangs on the lines. At ss -40 C and
+ff 85 C the conversion of 0.5 kept its frame and forced first bit.
 
 ### Fine step and cost
 
-The conversion of 0.1 at 0.05 ns parted from the same conversion at 0.5 ns in period 12 and
-differed in 14 bits (codes 468 and 460), and its final Vo1 and Vo2 differed by 16.1 and 1.0 mV,
-more than 1% of their swings of 91.2 and 35.1 mV. A loop whose decisions lie within millivolts of
+The conversion of 0.1 at 0.05 ns parted from the same conversion at 0.5 ns in period 4 and
+differed in 24 bits (codes 649 and 634), and its final Vo1 and Vo2 differed by 34.9 and 1.3 mV,
+more than 1% of their swings of 127.0 and 90.3 mV. A loop whose decisions lie within millivolts of
 the threshold turns a small difference of the integration into another bitstream, so the 0.5 ns
 step is not yet shown to be fine enough. The miss is listed.
 
-The four 0.5 ns runs at tt 27 C took 2354.8 core-s for 13 conversions, 181.1 core-s a conversion
-with its share of the trim search and of the eight reset periods. The fine run took 457.9 core-s
-for one conversion with its own trim search and reset. `doc/budget.md` sets this against the CI
-budget.
+The four 0.5 ns runs at tt 27 C took 8478.5 core-s for 13 conversions, 652.2 core-s a conversion
+with its share of the trim search and of the eight reset periods, and the fine run 1822.3 core-s
+for one conversion with its own. These runs shared the machine with the clkgen and cmp benches,
+so their core-seconds are not comparable with those of an idle machine. `doc/budget.md`
+sets them against the CI budget.
 
-Over the conversions of nine-1 the modulator drew 13.957 uA from VDD and 7.866 uA from VDDA,
-21.823 uA in all, over the 20 uA of row supply_current (`arctrim:window:cells`).
+Over the conversions of nine-1 the modulator drew 13.731 uA from VDD and 7.910 uA from VDDA,
+21.641 uA in all, over the 20 uA of row supply_current (`arctrim:window:cells`).
 
 ### Misses
 
@@ -181,5 +208,4 @@ The step exited non-zero with these misses, which `signoff/pending` lists as `ar
 
 - the decisions' threshold and band (above), at tt 27 C, ss -40 C and ff 85 C;
 - the same input after different inputs (D6 with one reset period);
-- the fine step's bits and final states;
-- the partings that neither the states nor the threshold explains (the why column left empty).
+- the fine step's bits and final states.
