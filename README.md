@@ -13,8 +13,8 @@ On a fresh machine, from the project's root:
     make test    # installs what is missing, runs pytest, draws the layout and runs the sign-off
     make         # renders the netlists, draws the layout and runs the sign-off
 
-`.ci/run`, held to 2 cores of this project's 8-core machine, took 8.3 min (7.6 min of it pytest)
-on 2026-12-23 (`doc/budget.md`). `.ci/run` calls `make test` and prints
+`.ci/run`, held to 2 cores of this project's 8-core machine, took 19.0 min (17.8 min of it pytest)
+on 2026-12-24 (`doc/budget.md`). `.ci/run` calls `make test` and prints
 `signoff/pending`.
 
 The project needs Python 3.11 or later (for `tomllib`) and these tools on the PATH: `signoff`

@@ -6,24 +6,27 @@ minutes. This page holds what was measured so far. The full tally of the modulat
 
 ## CI as it stands
 
-`.ci/run` was run on a clean clone of commit 5122964 of main with an empty HOME on this machine on
-2026-12-23, held to 2 cores with `taskset -c 0,1` beside `../shared`, where the lock check passed.
-It ran 1620 tests and the two listed misses (`arctrim:start:ugf-switches` and `arctrim:cell:cmp`).
+`.ci/run` was run on a clean clone of commit 974d5b1 of main with an empty HOME on this machine on
+2026-12-24, held to 2 cores with `taskset -c 0,1` beside `../shared`, where the lock check passed.
+It ran 1656 tests and the two listed misses (`arctrim:start:ugf-switches` and `arctrim:cell:cmp`).
 
 | step | 2 cores |
 |---|---|
-| whole `.ci/run` | 497 s |
-| pytest (1620 tests and two listed misses) | 456 s |
-| drc (Magic and KLayout) | 4 s |
-| lvs and pex | 2 s |
-| spec (45 amp runs on the extracted sbamp) | 25 s |
-| faults (trim_segment_open rebuilt and LVS) | 7 s |
+| whole `.ci/run` | 1141 s |
+| pytest (1656 tests and two listed misses) | 1066 s |
+| drc (Magic and KLayout) | 6 s |
+| lvs and pex | 8 s |
+| spec (45 amp runs on the extracted sbamp) | 49 s |
+| faults (trim_segment_open rebuilt and LVS) | 9 s |
 
-pytest runs in one process. Against commit 12b8a33 (218 s on 2 cores) it has grown by the real
-ngspice runs of part 2's second half: one schematic conversion of `idsm` at tt 27 C (about 180
-core-s, `doc/cells/idsm.md`), the clkgen bench at tt 27 C at its 10 ps step, and the comparator
-at two mismatch samples. The whole run leaves 51.7 minutes of the 60-minute limit and 36.7 of the
-45-minute target.
+pytest runs in one process. Most of it is the real ngspice runs of part 2: one schematic conversion
+of `idsm` at tt 27 C, 541 s in a run of the three cell test files alone on 2 other cores of the
+same machine (`pytest --durations`), the clkgen bench at tt 27 C at its 10 ps step (62 s), and the
+comparator at tt 27 C with two mismatch samples (66 s). The conversion took about 180 s with the
+nfet comparator. A scratch copy of the deck without the `.nodeset` of the taps took as long as the
+deck with it, so the rise comes with the pfet comparator, whose regeneration is several times
+faster, and it was not brought down in this change. The whole run leaves 41.0 minutes of the 60-minute limit and
+26.0 of the 45-minute target.
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
 most of it the model load, and 45 points run in CI (15 corners, and the 30 points at 1.62 and
@@ -46,7 +49,7 @@ conv points of 11 conversions fit in 32 core-min. The schematic alone costs over
 so the conv bench of part 3 cannot run on this netlist within the CI limit as it stands, and
 `arctrim:budget:conversion` in `signoff/pending` holds the gap until `make bench-conv` measures the
 extracted cost and the cost per point comes down. CI runs one schematic conversion at 0.5 ns
-(`tests/test_cell_idsm.py`), about 180 core-s.
+(`tests/test_cell_idsm.py`), 541 s above.
 
 The modulator drew 13.731 uA from VDD and 7.910 uA from VDDA over the conversions of the first run
 at tt 27 C, 21.641 uA in all, with the code held at 136. The clock generator draws 5.07 to 6.94 uA
