@@ -206,6 +206,14 @@ def build(cls, table, where, strict=True):
     return cls(**values)
 
 
+def read_corners(tables, file):
+    corners = []
+    for index, table in enumerate(tables):
+        name = table.get("name", index) if isinstance(table, dict) else index
+        corners.append(build(Corner, table, f"{file}: corner {name}", strict=False))
+    return tuple(corners)
+
+
 def load_limits(path=LIMITS):
     """Reads the corners and rows as they stand. Their meaning is signoff's to check."""
     text = read_toml(path)
@@ -221,10 +229,7 @@ def load_limits(path=LIMITS):
         if not isinstance(text[key], list):
             raise SpecError(f"{file}: key '{key}' must be an array of tables ([[{key}]])")
 
-    corners = []
-    for index, table in enumerate(text["corner"]):
-        name = table.get("name", index) if isinstance(table, dict) else index
-        corners.append(build(Corner, table, f"{file}: corner {name}", strict=False))
+    corners = read_corners(text["corner"], file)
     specs = []
     for index, table in enumerate(text["spec"]):
         name = table.get("name", index) if isinstance(table, dict) else index
@@ -238,11 +243,7 @@ def load_crossings(path=CROSSINGS):
     file = label(path)
     if not isinstance(text.get("corner"), list) or not text["corner"]:
         raise SpecError(f"{file}: no crossings, where an array of tables [[corner]] was expected")
-    corners = []
-    for index, table in enumerate(text["corner"]):
-        name = table.get("name", index) if isinstance(table, dict) else index
-        corners.append(build(Corner, table, f"{file}: corner {name}", strict=False))
-    return tuple(corners)
+    return read_corners(text["corner"], file)
 
 
 def load_inputs(path=INPUTS):
