@@ -6,6 +6,8 @@ from arctrim.trim import TOLERANCES, Loop
 # sources of the amp bench that follow the corner's supply, the trimmed one last
 AMP_SUPPLIES = ["vsupply", "vdda_a", "vdda_b"]
 AMP_STATE = "vdda_b"
+# sources of the cmp bench's VB deck that follow the corner's supply, the trimmed one last
+CMP_VB_SUPPLIES = ["vsupply", "vdda"]
 
 
 def trim_ports(bits):
@@ -180,7 +182,20 @@ def swing(sizing, inputs, span=SWING_SPAN, step_mv=SWING_STEP_MV, gain_min_db=No
     }
 
 
-CONTEXTS = {"amp": amp, "sweep": sweep, "settle": settle, "settle_held": settle_held, "swing": swing}
+def cmp_vb(sizing, inputs):
+    """sbamp in the trim search's static state, for the VB at which the cmp bench decides."""
+    bits = sizing["sbamp"]["trim_bits"]
+    return {
+        "bits": bits,
+        "vcm_ratio": f"{sizing['bias']['vcm_ratio']:g}",
+        "trim_ports": trim_ports(bits),
+        "trim_loop": trim_loop(sizing, inputs, state=CMP_VB_SUPPLIES[-1], supplies=CMP_VB_SUPPLIES).text(),
+        "tolerances": TOLERANCES,
+    }
+
+
+CONTEXTS = {"amp": amp, "sweep": sweep, "settle": settle, "settle_held": settle_held, "swing": swing,
+            "cmp_vb": cmp_vb}
 
 
 def context(name, sizing, inputs):

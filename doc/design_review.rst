@@ -92,8 +92,8 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
    * - D8
      - A frame of 65 periods gives 153.8 kHz of bandwidth instead of 156.25 kHz.
      - medium
-     - C12 and C22 are cleared during phi1 of period 0 by S12r and S22r (CLR), and the next
-       conversion's period 0 can follow period 63 at once.
+     - During phi1 of period 0 (CLR), S12ri and S12ro set C12 across VCM and VB and S22r clears
+       C22, and the next conversion's period 0 can follow period 63 at once.
      - ``arctrim cell idsm`` checks that CLR is high in period 0 only and that a conversion feeds
        back 64 bits (run cell-idsm-2026-12-23-0900); ``tests/test_cell_idsm.py`` holds the check
        (``test_clr_outside_period_0_misses``, ``test_a_conversion_of_63_bits_misses``) and runs one
@@ -212,5 +212,10 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - At fs -40 C and ss -40 C, 1.62 V the comparator decided after phi1 had moved T22.
      - high
      - A pfet input pair, judged against idsm's input hold and common modes.
-     - ``tests/test_cell_cmp.py``, ``tests/test_cell_idsm.py``, runs cell-cmp-2026-12-23-2336 and
-       cell-idsm-2026-12-23-2213
+     - ``tests/test_cell_cmp.py``, ``tests/test_cell_idsm.py``, runs cell-cmp-2026-12-24-0347 and
+       cell-idsm-2026-12-24-0429
+   * - R7
+     - At fs 85 C the loop held Vo1 near VCS, 0.28 V under VB, so IN1 lost charge each period.
+     - high
+     - C21 and the comparator refer to VB, and C12 starts at VB.
+     - ``tests/test_cell_idsm.py``, run cell-idsm-2026-12-24-0429

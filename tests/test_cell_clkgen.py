@@ -307,9 +307,10 @@ def test_a_select_after_its_phase_is_watched_from_before_bit_changes():
 def test_loads_are_idsms_gates():
     loads = clkgen.loads(netlist.load_design())
     counts = Counter(load["net"] for load in loads)
-    # tgates from the phase table, sbamp's two role switches on each phase, the comparator's strobe and reset
-    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 4, "phi2b": 4 + 2, "phi2d": 2,
-                      "phi2db": 2, "phi2dd": 3, "phi2ddb": 3, "phi1c": 1, "phi1cb": 1, "clr": 2, "clrb": 2,
+    # tgates from the phase table, sbamp's two role switches on phi1 and on phi2dd, the comparator's strobe
+    # and reset
+    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 2, "phi2b": 2 + 2, "phi2d": 2,
+                      "phi2db": 2, "phi2dd": 5, "phi2ddb": 5, "phi1c": 1, "phi1cb": 1, "clr": 3, "clrb": 3,
                       "phi2h": 2, "phi2hb": 2, "phi2l": 2, "phi2lb": 2, "cmprst": 2}
     strobe = sorted((load["model"][-9:], load["w"], load["l"], load["channel"]) for load in loads
                     if load["origin"].startswith("xcmp") and load["net"] == "phi2b")

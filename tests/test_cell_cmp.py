@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from arctrim import netlist
+from arctrim import benches, netlist
 from arctrim.cellbench import cmp
 from arctrim.ngspice import Result
 
@@ -25,8 +25,8 @@ def sizing():
     return sizes
 
 
-def corner_figures(rise=1e-9, fall=2e-9, tau_ratio=1.2, rst=1.8, released=0.0, **decisions):
-    figures = {"cmp_vdd": VDD, "cmp_rise": rise, "cmp_fall": fall, "cmp_rise_low": 1e-9, "cmp_fall_low": 1e-9,
+def corner_figures(rise=0.5e-9, fall=1e-9, tau_ratio=1.2, rst=1.8, released=0.0, trim_ok=1, **decisions):
+    figures = {"trim_ok": trim_ok, "cmp_vb_v": 0.815, "cmp_vdd": VDD, "cmp_rise": rise, "cmp_fall": fall, "cmp_rise_low": 1e-9, "cmp_fall_low": 1e-9,
                "cmp_rise_high": 1e-9, "cmp_fall_high": 1e-9, "cmp_fall_first": fall, "cmp_rst_v": rst,
                "cmp_release_v": released, "cmp_tau": tau_ratio * HAND_TAU, "cmp_int": 4e-9, "cmp_idd_ua": 2.0,
                "cmp_noise_uv": 400.0, "cmp_offset_mv": 0.0}
@@ -51,7 +51,7 @@ def samples(sigma_mv, worst_mv=None):
     values = [value * math.sqrt(39 / 40) for value in values]
     if worst_mv is not None:
         values[-1] = worst_mv
-    return [Result("cmp", f"s{index + 1:02d}", {"cmp_offset_mv": value}) for index, value in enumerate(values)]
+    return [Result("cmp", f"s{index + 1:02d}", {"cmp_offset_mv": value, "trim_ok": 1}) for index, value in enumerate(values)]
 
 
 def judge(sizing, corners=None, offsets=None):
@@ -64,6 +64,22 @@ def test_a_clean_cell_passes(sizing):
     misses, comparisons, offset = judge(sizing)
     assert misses == []
     assert [round(comparison.ratio, 6) for comparison in comparisons] == [1.2, 1.0]
+
+
+def test_a_trim_search_that_did_not_bracket_its_target_misses(sizing):
+    misses, _, _ = judge(sizing, corners=[Result("cmp", "tt_27", corner_figures(trim_ok=0))])
+    assert misses == ["the trim search did not bracket its target at tt_27, so VB is not idsm's"]
+    offsets = samples(cmp.hand_sigma_mv(sizing, COEFFICIENTS, GM_RATIO))
+    offsets[3].figures["trim_ok"] = 0
+    misses, _, _ = judge(sizing, offsets=offsets)
+    assert misses == ["the trim search did not bracket its target in sample s04, so VB is not idsm's"]
+
+
+def test_a_sample_without_its_trim_figure_fails(sizing):
+    offsets = samples(cmp.hand_sigma_mv(sizing, COEFFICIENTS, GM_RATIO))
+    del offsets[0].figures["trim_ok"]
+    with pytest.raises(cmp.CmpError, match="trim_ok"):
+        judge(sizing, offsets=offsets)
 
 
 @pytest.mark.parametrize("name", cmp.DECISIONS)
@@ -191,7 +207,11 @@ def test_the_bench_is_rendered_from_the_sizing():
     text = netlist.render_bench("cmp", sizing, inputs, **cmp.context(sizing, inputs))
     assert (ROOT / "benches/cmp.sp").read_text() == text
     assert "lsb={0.000390625*vdd}" in text and "24n 50n" in text
-    assert "alter vcmo dc=-0.1" in text and "alter vcmo dc=0.05" in text
+    assert "alter vcmo dc=-0.1" in text and "alter vcmo dc=0.1" in text
+    assert "bp inp 0 v={vb} + v(cmo)" in text and "vninp ninp 0 dc {vb} ac 1" in text
+    vb_text = netlist.render_bench("cmp_vb", sizing, inputs, **benches.cmp_vb(sizing, inputs))
+    assert (ROOT / "benches/cmp_vb.sp").read_text() == vb_text
+    assert "xb vdda 0 vcm vdd 0 0 vdd " in vb_text and 'echo "cmp_vb_v = $&cmp_vb_v"' in vb_text
 
 
 @pytest.fixture(scope="module")
@@ -212,7 +232,7 @@ def test_the_offset_of_two_samples_meets_5_lsb(ci_run):
 
 def test_the_hand_sigma_counts_the_pair_and_the_latch_pfets_through_their_gm():
     sizing = netlist.load_design()
-    pair = 5.856 / math.sqrt(2.0 * 0.15)
+    pair = 5.856 / math.sqrt(1.5 * 0.35)
     latch = 10.89 / math.sqrt(1.0 * 0.35)
     expected = math.sqrt(2 * (pair ** 2 + (latch * 1.124) ** 2))
     assert cmp.hand_sigma_mv(sizing, COEFFICIENTS, 1.124) == pytest.approx(expected)

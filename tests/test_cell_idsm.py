@@ -267,7 +267,7 @@ def test_a_swing_just_past_the_room_misses_on_its_side(name, value):
 
 
 def phase_figures(**changes):
-    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_s2_ns": 0.8,
+    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_s2_ns": 2.0,
                "hold_ns": 5.0}
     figures.update(changes)
     return figures
@@ -276,7 +276,7 @@ def phase_figures(**changes):
 @pytest.mark.parametrize("name, limit", [("gap12_ns", idsm.LEAST_GAP_NS), ("gap21_ns", idsm.LEAST_GAP_NS),
                                          ("lead1e_ns", idsm.LEAST_ORDER_NS), ("lag2d_ns", idsm.LEAST_ORDER_NS),
                                          ("lag2dd_ns", idsm.LEAST_ORDER_NS),
-                                         ("strobe_s2_ns", idsm.LEAST_ORDER_NS), ("hold_ns", idsm.cmp.HOLD_NS)])
+                                         ("strobe_s2_ns", idsm.cmp.HOLD_NS), ("hold_ns", idsm.cmp.HOLD_NS)])
 def test_a_phase_figure_just_under_its_limit_misses(name, limit):
     assert idsm.phase_misses(phase_figures(), "ss_m40") == []
     assert idsm.phase_misses(phase_figures(**{name: limit}), "ss_m40") == []
@@ -365,37 +365,58 @@ def test_a_conversion_stuck_after_its_first_bit_misses(bit):
 
 
 @pytest.mark.parametrize("side", [0, 1])
-def test_vcs_just_outside_the_comparators_common_modes_misses_on_either_side(side):
-    vcm = 0.684
-    edge = vcm + idsm.cmp.CM_SPAN_V[side]
+def test_out2_just_outside_the_comparators_common_modes_misses_on_either_side(side):
+    vb = 0.815
+    edge = vb + idsm.cmp.CM_SPAN_V[side]
     inside = edge + (0.001 if side == 0 else -0.001)
     outside = edge + (-0.001 if side == 0 else 0.001)
-    assert idsm.common_mode_misses([entry(common=[inside] * 64)], vcm, "fs_m40") == []
-    for common in ([vcm] * 63 + [outside], [outside] + [vcm] * 63):
-        missed = idsm.common_mode_misses([entry(common=common)], vcm, "fs_m40")
+    assert idsm.common_mode_misses([entry(common=[inside] * 64)], vb, "fs_m40") == []
+    for common in ([vb] * 63 + [outside], [outside] + [vb] * 63):
+        missed = idsm.common_mode_misses([entry(common=common)], vb, "fs_m40")
         assert len(missed) == 1 and "outside" in missed[0]
 
 
-def test_no_vcs_at_the_decisions_fails():
-    with pytest.raises(idsm.IdsmError, match="no VCS"):
-        idsm.common_mode_misses([], 0.684, "fs_m40")
+def test_no_out2_at_the_decisions_fails():
+    with pytest.raises(idsm.IdsmError, match="no OUT2"):
+        idsm.common_mode_misses([], 0.815, "fs_m40")
 
 
-def test_the_races_run_each_input_alone_at_their_corners():
+def test_the_corner_runs_convert_each_input_alone():
     limits = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml"))
     planned = idsm.jobs(limits, INPUTS, spec.load_crossings())
-    races = [(job.label, job.corner.name, job.corner.vdd, job.levels) for job in planned if job.label.startswith("race-")]
-    assert races == [("race-fs_m40-1", "fs_m40", 1.8, (0.1,)), ("race-fs_m40-2", "fs_m40", 1.8, (0.5,)),
-                     ("race-fs_m40-3", "fs_m40", 1.8, (0.9,)), ("race-x_ss_m40_1v62-1", "x_ss_m40_1v62", 1.62, (0.1,)),
-                     ("race-x_ss_m40_1v62-2", "x_ss_m40_1v62", 1.62, (0.5,))]
+    runs = [(job.label, job.corner.name, job.corner.vdd, job.levels) for job in planned
+            if job.label.startswith("corner-")]
+    assert runs == [("corner-fs_m40-1", "fs_m40", 1.8, (0.1,)), ("corner-fs_m40-2", "fs_m40", 1.8, (0.5,)),
+                    ("corner-fs_m40-3", "fs_m40", 1.8, (0.9,)),
+                    ("corner-x_ss_m40_1v62-1", "x_ss_m40_1v62", 1.62, (0.1,)),
+                    ("corner-x_ss_m40_1v62-2", "x_ss_m40_1v62", 1.62, (0.5,)),
+                    ("corner-fs_85-1", "fs_85", 1.8, (0.1,)), ("corner-fs_85-2", "fs_85", 1.8, (0.8,)),
+                    ("corner-fs_85-3", "fs_85", 1.8, (0.85,)), ("corner-fs_85-4", "fs_85", 1.8, (0.9,)),
+                    ("corner-fs_27-1", "fs_27", 1.8, (0.1,))]
 
 
-def test_a_race_at_an_unknown_corner_fails():
+def test_a_corner_run_at_an_unknown_corner_fails():
     limits = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml"))
     with pytest.raises(idsm.IdsmError, match="no corner or crossing nokit_m40"):
-        idsm.race_corner(limits, spec.load_crossings(), "nokit_m40")
+        idsm.run_corner(limits, spec.load_crossings(), "nokit_m40")
+
+
+def test_the_top_of_the_frame_is_the_forced_one_one_zero_and_then_ones():
+    assert idsm.top_of_frame() == 2080 - 63
+
+
+def test_a_conversion_at_the_top_of_the_frame_misses():
+    top = [1, 0] + [1] * 62
+    assert idsm.top_misses([entry(0.85, bits=top)], "fs_85") == [
+        "fs_85: the conversion of 0.85 gives code 2017, at or above the frame's top of 2017"]
+    # one period more at 0 is a code just under the top
+    under = [1, 0, 0] + [1] * 61
+    assert idsm.top_misses([entry(0.85, bits=under)], "fs_85") == []
+    assert len(idsm.top_misses([entry(0.9, bits=[1] * 64), entry(0.1, bits=under)], "fs_85")) == 1
+    assert len(idsm.top_misses([entry(0.1, bits=under), entry(0.9, bits=[1] * 64)], "fs_85")) == 1
 
 
 def test_the_taps_start_at_their_ratios():
     text = netlist.render_bench("idsm", netlist.load_design(), INPUTS, **idsm.context(netlist.load_design(), INPUTS))
-    assert ".nodeset v(xdut.vrefp)={0.58*vdd} v(xdut.vcm)={0.38*vdd} v(xdut.vrefn)={0.18*vdd} v(xdut.vcs)={0.38*vdd}" in text
+    assert (".nodeset v(xdut.vrefp)={0.58*vdd} v(xdut.vcm)={0.38*vdd} v(xdut.vrefn)={0.18*vdd} v(xdut.vcs)={0.38*vdd} "
+            "v(xdut.xamp.vb)={0.45*vdd} v(xdut.xamp.vsp)={0.8*vdd} v(xdut.xamp.vsn)={0.05*vdd}") in text

@@ -6,7 +6,7 @@ import statistics
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from arctrim import ROOT, kit, netlist, ngspice, run_name, spec
+from arctrim import ROOT, benches, kit, netlist, ngspice, run_name, spec
 from arctrim.cellbench import CellBenchError
 from arctrim.handcheck import Comparison
 from arctrim.sweep import workers
@@ -18,13 +18,17 @@ SEEDS = tuple(range(1, 41))
 # The bench's strobe is high for half a period less the non-overlap gap, at least 1 ns, as phi2 is
 # low in idsm.
 GAP_NS = 1.0
-# idsm holds the comparator's input from the strobe until phi1 starts to close S22 and S1 on C22, and
-# its bench checks that hold against this window at each corner it runs. The least hold it measured
-# was 4.11 ns, at fs -40 C (doc/cells/idsm.md).
-HOLD_NS = 4.0
-# While idsm converts, VCS, and the input where a decision is close, lie within CM_SPAN_V of VCM (its
-# bench checks this at every decision), and a pfet pair decides slowest at the top of that span.
-CM_SPAN_V = (-0.1, 0.05)
+# idsm holds OUT2, the comparator's INN, on VB from the strobe until phi2dd starts to open sbamp's R2I
+# and R2O, and T22 until phi1 starts to close S22 and S1. Its bench checks both against this window at
+# each corner it runs, and the clkgen bench gives at least 0.871 ns to PHI2D and 0.684 ns more to PHI2DD,
+# at ff -40 C (doc/cells/clkgen.md).
+HOLD_NS = 1.5
+# idsm compares T22 with OUT2, which sbamp holds on VB while phi2 lasts. The bench takes VB from the
+# cmp_vb deck, an sbamp trimmed at 27 C with the code held, as in idsm, at the same corner or sample.
+# While idsm converts, OUT2 at every decision lies within CM_SPAN_V of that VB (its bench checks this),
+# and the input where a decision is close lies a few tens of mV from OUT2. A pfet pair decides slowest
+# at the top of the span.
+CM_SPAN_V = (-0.1, 0.1)
 # The yield study of the loop covers offsets of up to 5 LSB (doc/study.md, Required gain).
 OFFSET_LIMIT_LSB = 5.0
 
@@ -48,6 +52,7 @@ QUANTITIES = ("gm", "gds", "cgg", "capbd", "cgdo", "cdd")
 DRAIN_DEVICES = ("m4", "m6", "m8")
 GATE_DEVICES = ("m3", "m5", "spp", "spn")
 DECISIONS = ("cmp_rise", "cmp_fall", "cmp_rise_low", "cmp_fall_low", "cmp_rise_high", "cmp_fall_high")
+VB_FIGURES = ["code", "trim_ok", "cmp_vb_v"]
 FIGURES = ["cmp_vdd", "cmp_fall_first", *DECISIONS, "cmp_rst_v", "cmp_release_v", "cmp_tau", "cmp_int", "cmp_idd_ua",
            "cmp_noise_uv", "cmp_offset_mv"]
 
@@ -94,7 +99,6 @@ def context(sizing, inputs):
     rst_on, rst_off = change[2], change[3]
     rst = ["0 1", "2n 1", "2.1n 0", f"{rst_on:g}n 0", f"{rst_on + 0.1:g}n 1", f"{rst_off:g}n 1", f"{rst_off + 0.1:g}n 0"]
     return {
-        "vcm_ratio": f"{bias['vcm_ratio']:g}",
         "lsb_ratio": f"{lsb_ratio:.6g}",
         "lsb_v": f"{lsb_ratio * vdd:.6g}",
         "period_ns": f"{period:g}",
@@ -130,7 +134,7 @@ def figure(figures, name):
 
 
 def decision_ns(figures):
-    """The slowest of the rising and the falling decision on one LSB, at VCM and at both ends of CM_SPAN_V."""
+    """The slowest of the rising and the falling decision on one LSB, at VB and at both ends of CM_SPAN_V."""
     return max(figure(figures, name) for name in DECISIONS) * 1e9
 
 
@@ -219,9 +223,12 @@ def slowest(corner_results):
 
 
 def check_corner(result, limit_ns):
-    """Misses of one corner: a late or absent decision and a hold that RST can't force."""
+    """Misses of one corner: a trim search that did not bracket its target, a late or absent decision
+    and a hold that RST can't force."""
     misses = []
     figures = result.figures
+    if figure(figures, "trim_ok") != 1:
+        misses.append(f"the trim search did not bracket its target at {result.corner}, so VB is not idsm's")
     vdd = figure(figures, "cmp_vdd")
     worst = decision_ns(figures)
     if worst > limit_ns:
@@ -239,6 +246,9 @@ def judge(corner_results, sample_results, sizing, coefficients, limit_ns, lsb_mv
     misses = []
     for result in corner_results:
         misses += check_corner(result, limit_ns)
+    for result in sample_results:
+        if figure(result.figures, "trim_ok") != 1:
+            misses.append(f"the trim search did not bracket its target in sample {result.corner}, so VB is not idsm's")
 
     values = offsets(sample_results)
     worst = max(values, key=abs)
@@ -269,42 +279,60 @@ def judge(corner_results, sample_results, sizing, coefficients, limit_ns, lsb_mv
     return misses, comparisons, {"worst_mv": worst, "sigma_mv": sigma, "mean_mv": statistics.mean(values)}
 
 
+def vb_job(job):
+    name, text, corner, folder, cells, seed = job
+    return ngspice.run(name, text, corner, VB_FIGURES, header=[*kit.model_lines(corner, seed=seed), cells],
+                       folder=folder)
+
+
 def run_job(job):
-    name, text, corner, folder, cell, seed = job
-    header = [*kit.model_lines(corner, seed=seed), cell]
+    name, text, corner, folder, cell, seed, vb = job
+    header = [*kit.model_lines(corner, seed=seed), cell, f".param vb={vb.figures['cmp_vb_v']:.9g}"]
     # a sample's offset can pass one LSB, so only its offset is asked of it
     may_fail = [] if seed is None else [name for name in FIGURES if name != "cmp_offset_mv"]
-    return ngspice.run(name, text, corner, FIGURES, may_fail=may_fail, header=header, folder=folder)
+    result = ngspice.run(name, text, corner, FIGURES, may_fail=may_fail, header=header, folder=folder)
+    result.figures.update({name: vb.figures[name] for name in VB_FIGURES})
+    return result
 
 
-def run_all(text, cell, corners, sample_corner, seeds, run, root=ROOT):
-    """One ngspice a corner and a sample, the samples named sNN after their seed."""
-    base = Path(root, "build/runs", run)
-    jobs = [(CELL, text, corner, Path(base, f"{CELL}-{corner.name}"), cell, None) for corner in corners]
-    jobs += [(CELL, text, sample_corner, Path(base, f"{CELL}-{sample_corner.name}-s{seed:02d}"), cell, seed)
-             for seed in seeds]
+def run_pool(function, jobs, run, what):
     results = {}
     pool = ProcessPoolExecutor(min(workers(), len(jobs)))
     try:
-        futures = {pool.submit(run_job, job): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
-            print(f"{run}: {CELL} {len(results)} of {len(jobs)} done", flush=True)
+            print(f"{run}: {what} {len(results)} of {len(jobs)} done", flush=True)
     finally:
         pool.shutdown(cancel_futures=True)
-    ordered = [results[index] for index in range(len(jobs))]
+    return [results[index] for index in range(len(jobs))]
+
+
+def run_all(texts, cells, corners, sample_corner, seeds, run, root=ROOT):
+    """VB, then the comparator at that VB, one ngspice each a corner and a sample, the samples named sNN
+    after their seed."""
+    vb_text, text = texts
+    vb_cells, cell = cells
+    base = Path(root, "build/runs", run)
+    points = [(corner, f"{corner.name}", None) for corner in corners]
+    points += [(sample_corner, f"{sample_corner.name}-s{seed:02d}", seed) for seed in seeds]
+    vbs = run_pool(vb_job, [("cmp_vb", vb_text, corner, Path(base, f"cmp_vb-{label}"), vb_cells, seed)
+                            for corner, label, seed in points], run, "cmp_vb")
+    ordered = run_pool(run_job, [(CELL, text, corner, Path(base, f"{CELL}-{label}"), cell, seed, vb)
+                                 for (corner, label, seed), vb in zip(points, vbs)], run, CELL)
     for result, seed in zip(ordered[len(corners):], seeds):
         result.corner = f"s{seed:02d}"
     return ordered[:len(corners)], ordered[len(corners):]
 
 
 def table(corner_results):
-    lines = ["| corner | VDD V | rise ns | fall ns | rise low ns | fall low ns | rise high ns | fall high ns | tau ps | "
+    lines = ["| corner | VDD V | VB V | rise ns | fall ns | rise low ns | fall low ns | rise high ns | fall high ns | tau ps | "
              "window ns | noise uV | I(VDD) uA | RST V | released V |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in corner_results:
         f = result.figures
-        lines.append(f"| {result.corner} | {figure(f, 'cmp_vdd'):.2f} | {figure(f, 'cmp_rise') * 1e9:.2f} | "
+        lines.append(f"| {result.corner} | {figure(f, 'cmp_vdd'):.2f} | {figure(f, 'cmp_vb_v'):.3f} | "
+                     f"{figure(f, 'cmp_rise') * 1e9:.2f} | "
                      f"{figure(f, 'cmp_fall') * 1e9:.2f} | {figure(f, 'cmp_rise_low') * 1e9:.2f} | "
                      f"{figure(f, 'cmp_fall_low') * 1e9:.2f} | {figure(f, 'cmp_rise_high') * 1e9:.2f} | "
                      f"{figure(f, 'cmp_fall_high') * 1e9:.2f} | "
@@ -334,15 +362,18 @@ def bench(run=None, root=ROOT, corner_names=None, seeds=SEEDS):
     coefficients = (pelgrom_coefficient(sizing[CELL]["input_p_device"]),
                     pelgrom_coefficient(sizing[CELL]["latch_p_device"]))
     text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs))
+    vb_text = netlist.render_bench("cmp_vb", sizing, inputs, root, **benches.cmp_vb(sizing, inputs))
     cell = netlist.render_cell(CELL, sizing, "numbers", root)
+    vb_cells = netlist.render_cell("sbamp", sizing, "numbers", root)
     bias = sizing["bias"]
     lsb_mv = (bias["vrefp_ratio"] - bias["vrefn_ratio"]) * inputs.supply.vdd / 2 ** inputs.converter.bits * 1e3
     limit_ns = HOLD_NS
 
-    corner_results, sample_results = run_all(text, cell, corners, limits.corner(HAND_CORNER), seeds, run, root)
+    corner_results, sample_results = run_all((vb_text, text), (vb_cells, cell), corners, limits.corner(HAND_CORNER),
+                                             seeds, run, root)
     misses, comparisons, offset = judge(corner_results, sample_results, sizing, coefficients, limit_ns, lsb_mv)
 
-    print(f"cmp bench, run {run}, 1 LSB = {lsb_mv:.3f} mV at {inputs.supply.vdd:g} V, decisions at VCM and "
+    print(f"cmp bench, run {run}, 1 LSB = {lsb_mv:.3f} mV at {inputs.supply.vdd:g} V, decisions at VB and "
           f"{CM_SPAN_V[0] * 1e3:+.0f} and {CM_SPAN_V[1] * 1e3:+.0f} mV from it judged against the {limit_ns:g} ns that idsm holds the input")
     print("\n".join(table(corner_results)))
     slow = slowest(corner_results)

@@ -37,19 +37,25 @@ RUN_CONVERSIONS = 3
 # an hour before it counts as hung.
 RUN_TIMEOUT_S = 3600
 PHASE_CORNERS = ("ss_m40", "ff_85")
-# Where the comparator's decision comes closest to phi1 moving T22: fs -40 C, and the crossing of
-# ss -40 C at 1.62 V (signoff/crossings.toml). Each input is a run of its own, so that the runs go side
-# by side.
-RACES = (("fs_m40", (0.1, 0.5, 0.9)), ("x_ss_m40_1v62", (0.1, 0.5)))
+# Inputs converted at other corners, each a run of its own so that the runs go side by side. fs -40 C
+# and the crossing of ss -40 C at 1.62 V (signoff/crossings.toml) are where the comparator's decision
+# comes closest to phi1 moving T22. fs 85 C is where VB lies furthest above VCM, and the top of the
+# range is where the first integrator's output lies furthest below it.
+CORNER_RUNS = (("fs_m40", (0.1, 0.5, 0.9)), ("x_ss_m40_1v62", (0.1, 0.5)), ("fs_85", (0.1, 0.8, 0.85, 0.9)),
+               ("fs_27", (0.1,)))
 # the transient must start from the operating point that the bench read the span at
 START_TOLERANCE_V = 1e-3
 
 # the ladder's taps and VCS, with the ratio of VDD that each sits at
 TAPS = (("vrefp", "vrefp_ratio"), ("vcm", "vcm_ratio"), ("vrefn", "vrefn_ratio"), ("vcs", "vcm_ratio"))
+# sbamp's bias nodes near where the amp bench finds them at tt 27 C, as ratios of VDD. Without them
+# the trim search's operating point at code 204 at tt converged to a current of -0.57 uA, and the
+# search went on from it.
+BIAS_GUESSES = (("xamp.vb", 0.45), ("xamp.vsp", 0.8), ("xamp.vsn", 0.05))
 PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
 # the nets written each step, in the columns of samples.txt
 SAMPLED = ("dout", "out1", "out2", "t22", "vcs", "vcm", "vrefp", "vrefn", "clr")
-FIGURES = ["code", "trim_ok", "vrefp_v", "vrefn_v", "vcm_v", "vcs_v", "gap12_ns", "gap21_ns", "lead1e_ns",
+FIGURES = ["code", "trim_ok", "vrefp_v", "vrefn_v", "vcm_v", "vcs_v", "vb_v", "gap12_ns", "gap21_ns", "lead1e_ns",
            "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns", "idd_ua", "idda_ua", "samples"]
 
 
@@ -132,7 +138,7 @@ def context(sizing, inputs, levels=None, step_ns=STEP_NS):
         "low_ns": netlist.number(round(period_ns / 2 - EDGE_PS / 1000, 6)),
         "edge_ps": EDGE_PS,
         "bits": bits,
-        "taps": [(net, f"{sizing['bias'][key]:g}") for net, key in TAPS],
+        "taps": [(net, f"{sizing['bias'][key]:g}") for net, key in TAPS] + [(net, f"{ratio:g}") for net, ratio in BIAS_GUESSES],
         "trim_ports": benches.trim_ports(bits),
         "trim_loop": loop.text(),
         "tolerances": TOLERANCES,
@@ -212,8 +218,8 @@ def conversion(samples, plan, index, vdd):
         second.append(value_at(samples, "out2", begin + period / 2 - 1.5))
         end = begin + period - STEP_NS
         first.append(value_at(samples, "out1", end))
-        comparator.append(value_at(samples, "t22", end) - value_at(samples, "vcs", end))
-        common.append(value_at(samples, "vcs", end))
+        comparator.append(value_at(samples, "t22", end) - value_at(samples, "out2", end))
+        common.append(value_at(samples, "out2", end))
         decided.append(int(value_at(samples, "dout", begin + period + period / 4) > vdd / 2))
     return Conversion(plan.levels[index], tuple(bits), tuple(first), tuple(second), tuple(comparator),
                       tuple(decided), tuple(clear), tuple(common))
@@ -254,7 +260,7 @@ def decision_misses(conversions, label, lsb_v):
     threshold = (low + high) / 2
     limit = cmp.OFFSET_LIMIT_LSB * lsb_v
     if abs(threshold) > limit:
-        return [f"{label}: the comparator decides at {threshold * 1e3:+.1f} mV of T22 - VCS, past its offset limit of "
+        return [f"{label}: the comparator decides at {threshold * 1e3:+.1f} mV of T22 - OUT2, past its offset limit of "
                 f"{cmp.OFFSET_LIMIT_LSB:g} LSB ({limit * 1e3:.2f} mV)"]
     return []
 
@@ -346,15 +352,33 @@ def stuck_misses(conversions, label):
     return found
 
 
-def common_mode_misses(conversions, vcm_v, label):
-    """VCS at every decision inside the span of common modes at which the comparator's bench decides."""
-    low, high = (vcm_v + offset for offset in cmp.CM_SPAN_V)
+def top_of_frame(periods=64):
+    """The code of the forced first 1, one 0 and then only 1s, the highest that a loop that turns once
+    after the forced bit gives."""
+    return hand.decimate(np.array([1, 0] + [1] * (periods - 2), dtype=float))
+
+
+def top_misses(conversions, label):
+    """Every input of the claimed range converts below the top of the frame."""
+    found = []
+    for entry in conversions:
+        top = top_of_frame(len(entry.bits))
+        if entry.code >= top:
+            found.append(f"{label}: the conversion of {entry.level:g} gives code {entry.code:.0f}, at or above the "
+                         f"frame's top of {top:.0f}")
+    return found
+
+
+def common_mode_misses(conversions, vb_v, label):
+    """OUT2 at every decision inside the span of common modes at which the comparator's bench decides, around
+    VB at the operating point."""
+    low, high = (vb_v + offset for offset in cmp.CM_SPAN_V)
     values = [volts for entry in conversions for volts in entry.common_v]
     if not values:
-        raise IdsmError(f"{label}: no VCS at the decisions")
+        raise IdsmError(f"{label}: no OUT2 at the decisions")
     least, most = min(values), max(values)
     if least < low or most > high:
-        return [f"{label}: VCS at the decisions runs from {least:.4f} to {most:.4f} V, outside the "
+        return [f"{label}: OUT2 at the decisions runs from {least:.4f} to {most:.4f} V, outside the "
                 f"{low:.4f} to {high:.4f} V at which the comparator's bench decides"]
     return []
 
@@ -404,7 +428,9 @@ def phase_misses(figures, corner):
                               ("lead1e_ns", LEAST_ORDER_NS, "phi1e off to phi1 starting to open"),
                               ("lag2d_ns", LEAST_ORDER_NS, "phi2 off to phi2d starting to open"),
                               ("lag2dd_ns", LEAST_ORDER_NS, "phi2d off to phi2dd starting to open"),
-                              ("strobe_s2_ns", LEAST_ORDER_NS, "strobe to S2 starting to open"),
+                              ("strobe_s2_ns", max(LEAST_ORDER_NS, cmp.HOLD_NS),
+                               "strobe to phi2dd starting to open S2 and sbamp's R2I and R2O, which hold OUT2 on VB, "
+                               "the window that the comparator's bench decides in,"),
                               ("hold_ns", cmp.HOLD_NS, "strobe to phi1 starting to close S22 and S1, the window "
                                                        "that the comparator's bench decides in,")):
         value = figure(figures, name, corner)
@@ -464,7 +490,7 @@ def _run(arguments):
     return run_job(*arguments)
 
 
-def race_corner(limits, crossings, name):
+def run_corner(limits, crossings, name):
     for corner in (*limits.corners, *crossings):
         if corner.name == name:
             return corner
@@ -475,11 +501,11 @@ def jobs(limits, inputs, crossings):
     tt = limits.corner(CORNER)
     runs, reset = sequence(inputs)
     middle = (reset[1],)
-    races = [Job(f"race-{name}-{index + 1}", race_corner(limits, crossings, name), (level,), STEP_NS)
-             for name, levels in RACES for index, level in enumerate(levels)]
+    others = [Job(f"corner-{name}-{index + 1}", run_corner(limits, crossings, name), (level,), STEP_NS)
+              for name, levels in CORNER_RUNS for index, level in enumerate(levels)]
     return [*(Job(f"nine-{index + 1}", tt, levels, STEP_NS) for index, levels in enumerate(runs)),
             Job("reset", tt, reset, STEP_NS), Job("fine", tt, runs[0][:1], FINE_STEP_NS),
-            *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS), *races]
+            *(Job(name, limits.corner(name), middle, STEP_NS) for name in PHASE_CORNERS), *others]
 
 
 def bench(run=None, root=ROOT):
@@ -550,6 +576,7 @@ def report(run, planned, results, swing, caps, limits, bits):
         found += frame_misses(conversions, label)
         found += decision_misses(conversions, label, span_v / (1 << bits))
     found += monotonic_misses(nine)
+    found += top_misses(nine, corner)
     found += same_input_misses(histories(tt_runs))
     levels = [entry.level for entry in nine]
     ends = [entry for entry in nine if entry.level in (min(levels), max(levels))]
@@ -571,34 +598,35 @@ def report(run, planned, results, swing, caps, limits, bits):
     print(f"supply: I(VDD) {figure(first_result.figures, 'idd_ua', corner):.3f} uA, I(VDDA) "
           f"{figure(first_result.figures, 'idda_ua', corner):.3f} uA over the conversions of {nine_labels[0]}")
 
-    race_labels = [label for label in labels if label.startswith("race-")]
+    corner_labels = [label for label in labels if label.startswith("corner-")]
     print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | hold ns | "
           "code |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for label in (nine_labels[0], *PHASE_CORNERS, *race_labels):
+    for label in (nine_labels[0], *PHASE_CORNERS, *corner_labels):
         result, conversions = results[label]
         values = [figure(result.figures, name, result.corner)
                   for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns")]
         print(f"| {result.corner} | " + " | ".join(f"{value:.3f}" for value in values)
               + f" | {conversions[0].code:.0f} |")
         found += phase_misses(result.figures, result.corner)
-        found += common_mode_misses(conversions, figure(result.figures, "vcm_v", result.corner), label)
+        found += common_mode_misses(conversions, figure(result.figures, "vb_v", result.corner), label)
         if label in PHASE_CORNERS:
             found += frame_misses(conversions, result.corner)
             span = figure(result.figures, "vrefp_v", result.corner) - figure(result.figures, "vrefn_v", result.corner)
             found += decision_misses(conversions, result.corner, span / (1 << bits))
     for label in (*nine_labels, "reset"):
         result, conversions = results[label]
-        found += common_mode_misses(conversions, figure(result.figures, "vcm_v", result.corner), label)
+        found += common_mode_misses(conversions, figure(result.figures, "vb_v", result.corner), label)
 
     print("| corner | input | code | ideal | ones of 64 |")
     print("|---|---|---|---|---|")
     by_corner = {}
-    for label in race_labels:
+    for label in corner_labels:
         result, conversions = results[label]
         by_corner.setdefault(result.corner, []).extend(conversions)
         found += frame_misses(conversions, label)
         found += stuck_misses(conversions, result.corner)
+        found += top_misses(conversions, result.corner)
         for entry in conversions:
             print(f"| {result.corner} | {entry.level:g} | {entry.code:.0f} | {entry.level * full:.0f} | "
                   f"{sum(entry.bits)} |")

@@ -1,5 +1,7 @@
 * {{ header }}
-.param vcm={{ '{' }}{{ vcm_ratio }}*vdd{{ '}' }} lsb={{ '{' }}{{ lsb_ratio }}*vdd{{ '}' }}
+* vb, VB of sbamp at the corner with the 27 C code held, comes in the header from the cmp_vb deck, as
+* idsm compares T22 with OUT2, which sits on VB
+.param lsb={{ '{' }}{{ lsb_ratio }}*vdd{{ '}' }}
 vsupply vdd 0 {vdd}
 
 * strobe high for half a period less the gap, from the falling edge of phi2
@@ -10,20 +12,20 @@ vrst rst1 0 pwl({{ rst_pwl }})
 brst rst 0 v=v(vdd)*v(rst1)
 
 * INP - INN of one LSB of the corner's VDD: below, above, below, below with RST, below, around a
-* common mode that vcmo moves from VCM
+* common mode that vcmo moves from VB
 vd d 0 dc 0 pwl({{ input_pwl }})
 voff o 0 dc 0
 vcmo cmo 0 dc 0
-bp inp 0 v={vcm} + v(cmo) + (v(d) * lsb + v(o))/2
-bn inn 0 v={vcm} + v(cmo) - (v(d) * lsb + v(o))/2
+bp inp 0 v={vb} + v(cmo) + (v(d) * lsb + v(o))/2
+bn inn 0 v={vb} + v(cmo) - (v(d) * lsb + v(o))/2
 xc vdd 0 inp inn strobe rst dout cmp
 
 * preamplifying pair at the decision point, tail on and drains held, with its differential drain
 * current as a voltage, on a supply of its own
 vnsupply nvdd 0 {vdd}
 vnstrobe nstrobeb 0 0
-vninp ninp 0 dc {vcm} ac 1
-vninn ninn 0 dc {vcm}
+vninp ninp 0 dc {vb} ac 1
+vninn ninn 0 dc {vb}
 xnt ntail nstrobeb nvdd nvdd sky130_fd_pr__{{ tail.device }} W={{ tail.w }} L={{ tail.l }}
 xn1 nxn ninp ntail nvdd sky130_fd_pr__{{ pair.device }} W={{ pair.w }} L={{ pair.l }}
 xn2 nxp ninn ntail nvdd sky130_fd_pr__{{ pair.device }} W={{ pair.w }} L={{ pair.l }}
@@ -33,7 +35,7 @@ hnp np 0 vnxn 1
 hnn nn 0 vnxp 1
 
 .control
-* metastable point, strobe high and both inputs on VCM
+* metastable point, strobe high and both inputs on VB
 alter vstrobe dc=1
 op
 {% for name, probe in probes %}let {{ name }} = {{ probe }}
@@ -73,7 +75,8 @@ set inner = "$&cmp_inner_v"
 alter vnxn dc=$inner
 alter vnxp dc=$inner
 noise v(np, nn) vninp dec {{ noise_points }} {{ noise_from_hz }} {{ noise_to_hz }}
-setplot noise1
+* the spectrum, the plot before the integrated noise that the analysis leaves current
+setplot previous
 let window = (sin(pi * frequency * $window) / (pi * frequency * $window))^2
 let density = inoise_spectrum^2 * window
 let total = integ(density)
@@ -81,7 +84,7 @@ let cmp_noise_uv = sqrt(total[length(total) - 1]) * 1e6
 echo "cmp_noise_uv = $&cmp_noise_uv"
 
 * the rising and the falling decision again at the lowest and the highest common mode that idsm
-* gives the input
+* gives the input, from VB
 {%- for name, volts in common_modes %}
 alter vcmo dc={{ volts }}
 tran {{ step_ps }}p {{ low_stop_ns }}n 0 {{ step_ps }}p

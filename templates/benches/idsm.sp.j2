@@ -29,8 +29,9 @@ Bvin vin 0 V=v(spann)+v(level)*(v(spanp)-v(spann))
 
 xdut vdd vdda 0 vin clk rst {{ trim_ports }} dout idsm
 
-* The reference taps at their ratios of VDD as the starting guess of every operating point, so that
-* the transient's own point converges to the one whose span the inputs are set from.
+* The reference taps and sbamp's bias nodes at their ratios of VDD as the starting guess of every
+* operating point, so that the transient's own point converges to the one whose span the inputs are
+* set from, and every point of the trim search to the amplifier's running state.
 .nodeset {% for net, ratio in taps %}v(xdut.{{ net }})={{ '{' }}{{ ratio }}*vdd{{ '}' }} {% endfor %}
 
 .control
@@ -43,6 +44,8 @@ let vrefp_v = v(xdut.vrefp)
 let vrefn_v = v(xdut.vrefn)
 let vcm_v = v(xdut.vcm)
 let vcs_v = v(xdut.vcs)
+let vb_v = v(xdut.xamp.vb)
+echo "vb_v = $&vb_v"
 echo "vrefp_v = $&vrefp_v"
 echo "vrefn_v = $&vrefn_v"
 echo "vcm_v = $&vcm_v"

@@ -15,8 +15,9 @@ XLAD VDD VSS VREFP VCM VREFN VCS ladder
 XCLK VDD VSS CLK RST DOUT PHI1 PHI1B PHI2 PHI2B PHI1E PHI1EB PHI2D PHI2DB PHI2DD PHI2DDB PHI1C PHI1CB
 + CLR CLRB PHI2H PHI2HB PHI2L PHI2LB CMPRST clkgen
 
-* shared amplifier, INV1 on IN1 and OUT1 (Vo1), INV2 on IN2 and OUT2 (Vo2)
-XAMP VDDA VSS VCM PHI1 PHI1B PHI2 PHI2B {{ trim }} IN1 OUT1 IN2 OUT2 sbamp
+* shared amplifier, INV1 on IN1 and OUT1 (Vo1), INV2 on IN2 and OUT2 (Vo2). INV2 sets the bias until
+* phi2dd, so that OUT2 holds VB while the comparator decides and sbamp keeps its bias while C12 is on.
+XAMP VDDA VSS VCM PHI1 PHI1B PHI2DD PHI2DDB {{ trim }} IN1 OUT1 IN2 OUT2 sbamp
 
 * capacitors, top plate on the summing or the comparator side
 XCAP C11S C11I C12I C12O C21S C21O T22 B22 R1 R2 VSS capbank
@@ -35,15 +36,18 @@ XCAP C11S C11I C12I C12O C21S C21O T22 B22 R1 R2 VSS capbank
 {{- switch("R2I", "R2", "IN1", "PHI2L") }}
 {{- switch("R2V", "R2", "VCS", "PHI2H") }}
 
-* C12, INV1's feedback in phi2, floating in phi1. It opens last, after C21 and S2 have taken Vo1.
+* C12, INV1's feedback in phi2, floating in phi1. It opens last, after C21 and S2 have taken Vo1. In
+* the reset period it is set across IN1 and OUT1 in phi1, VCM and VB, so that Vo1 starts at VB.
 {{- switch("12A", "C12I", "IN1", "PHI2DD") }}
 {{- switch("12B", "C12O", "OUT1", "PHI2DD") }}
-{{- switch("12R", "C12I", "C12O", "CLR") }}
+{{- switch("12RI", "C12I", "IN1", "CLR") }}
+{{- switch("12RO", "C12O", "OUT1", "CLR") }}
 
-* C21, samples Vo1 against VCS in phi2 and is turned over into IN2 in phi1
+* C21, samples Vo1 against VCS in phi2 and gives IN2 the charge of Vo1 less VB in phi1, where OUT1 sits
+* on VB, so that the loop holds Vo1 around VB, where IN1 settles on VCM
 {{- switch("21A", "C21O", "OUT1", "PHI2D") }}
 {{- switch("21B", "C21S", "VCS", "PHI2D") }}
-{{- switch("21C", "C21O", "VCS", "PHI1") }}
+{{- switch("21C", "C21O", "OUT1", "PHI1") }}
 {{- switch("21D", "C21S", "IN2", "PHI1C") }}
 
 * C22, INV2's feedback in phi1 and the level shift of Vo1 onto T22 in phi2, held until C12 opens
@@ -52,6 +56,6 @@ XCAP C11S C11I C12I C12O C21S C21O T22 B22 R1 R2 VSS capbank
 {{- switch("2", "B22", "OUT1", "PHI2DD") }}
 {{- switch("22R", "B22", "T22", "CLR") }}
 
-* comparator on T22 against VCS, deciding where phi2 falls
-XCMP VDD VSS T22 VCS PHI2B CMPRST DOUT cmp
+* comparator on T22 against OUT2, which sits on VB until phi2dd, deciding where phi2 falls
+XCMP VDD VSS T22 OUT2 PHI2B CMPRST DOUT cmp
 .ends idsm

@@ -25,7 +25,7 @@ same machine (`pytest --durations`), the clkgen bench at tt 27 C at its 10 ps st
 comparator at tt 27 C with two mismatch samples (66 s). The conversion took about 180 s with the
 nfet comparator. A scratch copy of the deck without the `.nodeset` of the taps took as long as the
 deck with it, so the rise comes with the pfet comparator, whose regeneration is several times
-faster, and it was not brought down in this change. The whole run leaves 41.0 minutes of the 60-minute limit and
+faster, and commit 974d5b1 did not bring it down. The whole run leaves 41.0 minutes of the 60-minute limit and
 26.0 of the 45-minute target.
 
 The amp bench costs about 1.4 core-s a point on the extracted cell (32 s for 45 points on 2 cores),
@@ -34,15 +34,14 @@ most of it the model load, and 45 points run in CI (15 corners, and the 30 point
 
 ## A conversion of idsm
 
-`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-23-2213, measured the cost of the schematic's conversions with
-one ngspice thread a run (`doc/cells/idsm.md`). The run shared the machine's 8 cores with the
-clkgen and cmp benches, so its core-seconds run high against an idle machine.
+`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-24-0429, measured the cost of the schematic's conversions with
+one ngspice thread a run (`doc/cells/idsm.md`), with nothing else on the machine's 8 cores.
 
 | what | core-s |
 |---|---|
-| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 8478.5 |
-| one conversion at 0.5 ns, with its share of those | 652.2 |
-| one conversion at 0.05 ns, with its own trim search and reset | 1822.3 |
+| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 8629.7 |
+| one conversion at 0.5 ns, with its share of those | 663.8 |
+| one conversion at 0.05 ns, with its own trim search and reset | 1714.6 |
 
 The architecture's budget takes at most 1.5 core-s for one extracted conversion, so that the 115
 conv points of 11 conversions fit in 32 core-min. The schematic alone costs over 100 times that,
@@ -51,10 +50,10 @@ so the conv bench of part 3 cannot run on this netlist within the CI limit as it
 extracted cost and the cost per point comes down. CI runs one schematic conversion at 0.5 ns
 (`tests/test_cell_idsm.py`), 541 s above.
 
-The modulator drew 13.731 uA from VDD and 7.910 uA from VDDA over the conversions of the first run
-at tt 27 C, 21.641 uA in all, with the code held at 136. The clock generator draws 5.07 to 6.94 uA
-on its own bench (run cell-clkgen-2026-12-23-2213) and the comparator 1.04 to 1.88 uA over the 15 corners (run
-cell-cmp-2026-12-23-2336), against the 2.56 to 2.88 uA and 0.64 to 0.71 uA that the estimate below
+The modulator drew 13.791 uA from VDD and 7.965 uA from VDDA over the conversions of the first run
+at tt 27 C, 21.756 uA in all, with the code held at 136. The clock generator draws 5.07 to 6.94 uA
+on its own bench (run cell-clkgen-2026-12-24-0314) and the comparator 1.08 to 1.89 uA over the 15 corners (run
+cell-cmp-2026-12-24-0347), against the 2.56 to 2.88 uA and 0.64 to 0.71 uA that the estimate below
 counts for them, which is where the modulator leaves supply_current's 20 uA
 (`arctrim:window:cells`).
 

@@ -20,11 +20,11 @@ transmission gate while X goes to its nfet.
 | BIT | in | the comparator's DOUT | |
 | PHI1, PHI1B | out | phi1 | S11a, SRP, SRN, S21c, S22, S1 and sbamp's R1I and R1O |
 | PHI1E, PHI1EB | out | falls one slow stage before PHI1, rises with it | S11b |
-| PHI2, PHI2B | out | phi2, PHI2B is also the comparator's STROBE | S11c, S11d and sbamp's R2I and R2O |
-| PHI2D, PHI2DB | out | falls one slow stage after PHI2 | S21a, S21b, S2 |
-| PHI2DD, PHI2DDB | out | falls one slow stage after PHI2D, and phi1 waits for it | S12a, S12b |
+| PHI2, PHI2B | out | phi2, PHI2B is also the comparator's STROBE | S11c, S11d |
+| PHI2D, PHI2DB | out | falls one slow stage after PHI2 | S21a, S21b |
+| PHI2DD, PHI2DDB | out | falls one slow stage after PHI2D, and phi1 waits for it | S12a, S12b, S2 and sbamp's R2I and R2O |
 | PHI1C, PHI1CB | out | PHI1 and not RA | S21d |
-| CLR, CLRB | out | PHI1 and RA | S12r, S22r |
+| CLR, CLRB | out | PHI1 and RA | S12ri, S12ro, S22r |
 | PHI2H, PHI2HB | out | PHI2 and BIT | SR1I (R1 to IN1), SR2V (R2 to VCS) |
 | PHI2L, PHI2LB | out | PHI2 and not BIT | SR1V, SR2I |
 | CMPRST | out | RA, the comparator's reset, which forces DOUT high | |
@@ -44,12 +44,12 @@ the loop's slow edge.
 Phase 2 is built the same way from L2, the NOR2 of STOP2 and PHI1, and gives PHI2 from E2. Two
 slow-rise stages follow in a chain from PHI2, H2_0 for PHI2D and H2_1 for PHI2DD, so at the end of phi2 the
 lines close in the order PHI2, PHI2D, PHI2DD. The strobe is the rise of PHI2B, one driver after
-E2, so it comes before S2 and C21 (PHI2D) open, and C12 (PHI2DD) opens after both of them have
-taken Vo1. At the end of phi1 the order is PHI1E, PHI1, then phi2 opens.
+E2, so it comes before C21 (PHI2D) opens and before C12, S2 and INV2's role switches (PHI2DD)
+open, and C12 opens after C21 and S2 have taken Vo1. At the end of phi1 the order is PHI1E, PHI1, then phi2 opens.
 
-For example, at tt 27 C (run cell-clkgen-2026-12-23-2213) the phi1 lines are off 2.009 ns before
-the first phi2 line conducts, and the phi2 lines are off 2.027 ns before phi1 starts. PHI1E is off
-0.885 ns before PHI1 starts to open, and PHI2D starts to open 1.107 ns after the strobe.
+For example, at tt 27 C (run cell-clkgen-2026-12-24-0314) the phi1 lines are off 2.000 ns before
+the first phi2 line conducts, and the phi2 lines are off 2.026 ns before phi1 starts. PHI1E is off
+0.885 ns before PHI1 starts to open, and PHI2D starts to open 1.092 ns after the strobe.
 
 ## Sizes
 
@@ -86,7 +86,7 @@ Because RSTB is also an input of NS, RST high sets RA at once, whatever the cloc
 operating point with CLK and RST high is then defined, with RA high, phi1 high and phi2 low.
 The same path also means that RA rises as soon as RST does, not where PHI2D falls. RST must
 therefore rise with CLK at the start of the reset period, after the strobe that ends the period
-before. Raised earlier, while PHI1 is still high, it would pulse CLR and close S12r and S22r in the
+before. Raised earlier, while PHI1 is still high, it would pulse CLR and close S12ri, S12ro and S22r in the
 last period of the conversion before, and CMPRST would force DOUT before that period's strobe. The
 bench and idsm's bench both raise RST with CLK, and only CMPRST's sampled fall is judged against
 PHI2D.
@@ -165,36 +165,36 @@ and PHI2H, PHI2L, BITB and the series nodes of SH and SL swing once in two perio
 
 ## Results
 
-Run cell-clkgen-2026-12-23-2213 gave the table below, on the schematic. CMPRST's rise lag is
+Run cell-clkgen-2026-12-24-0314 gave the table below, on the schematic. CMPRST's rise lag is
 negative because RST sets RA at once, with CLK, ahead of PHI2D.
 
 | corner | switch gap12 ns | switch gap21 ns | PHI1E lead ns | PHI2D lag ns | PHI2DD lag ns | strobe lead ns | CMPRST rise lag ns | CMPRST fall lag ns | duty1 | duty2 | skew ps | idd uA | C V f uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 1.802 | 1.821 | 0.809 | 0.899 | 0.768 | 1.028 | -1.339 | 0.168 | 0.435 | 0.440 | 130 | 5.183 | 3.696 |
-| tt_27 | 2.009 | 2.027 | 0.885 | 0.963 | 0.848 | 1.107 | -1.438 | 0.172 | 0.429 | 0.433 | 124 | 5.540 | 3.683 |
-| tt_85 | 2.156 | 2.172 | 0.905 | 0.977 | 0.881 | 1.135 | -1.480 | 0.176 | 0.424 | 0.430 | 120 | 6.024 | 3.708 |
-| ss_m40 | 2.116 | 2.137 | 0.931 | 1.044 | 0.874 | 1.204 | -1.579 | 0.210 | 0.424 | 0.429 | 158 | 5.069 | 3.706 |
-| ss_27 | 2.369 | 2.386 | 1.038 | 1.149 | 0.992 | 1.327 | -1.732 | 0.216 | 0.415 | 0.422 | 151 | 5.348 | 3.672 |
-| ss_85 | 2.547 | 2.567 | 1.070 | 1.172 | 1.040 | 1.369 | -1.796 | 0.220 | 0.410 | 0.417 | 146 | 5.643 | 3.681 |
-| ff_m40 | 1.549 | 1.571 | 0.709 | 0.776 | 0.679 | 0.884 | -1.154 | 0.140 | 0.444 | 0.447 | 113 | 5.380 | 3.701 |
-| ff_27 | 1.722 | 1.742 | 0.761 | 0.819 | 0.736 | 0.939 | -1.222 | 0.143 | 0.438 | 0.443 | 110 | 5.909 | 3.714 |
-| ff_85 | 1.846 | 1.864 | 0.773 | 0.828 | 0.769 | 0.960 | -1.253 | 0.147 | 0.435 | 0.439 | 107 | 6.938 | 3.756 |
-| sf_m40 | 1.816 | 1.844 | 0.842 | 0.933 | 0.780 | 1.049 | -1.364 | 0.167 | 0.434 | 0.438 | 156 | 5.174 | 3.716 |
-| sf_27 | 1.999 | 2.026 | 0.878 | 0.961 | 0.826 | 1.088 | -1.409 | 0.166 | 0.429 | 0.433 | 147 | 5.494 | 3.664 |
-| sf_85 | 2.131 | 2.157 | 0.888 | 0.966 | 0.853 | 1.102 | -1.430 | 0.167 | 0.426 | 0.430 | 142 | 5.893 | 3.669 |
-| fs_m40 | 1.798 | 1.810 | 0.782 | 0.873 | 0.756 | 1.023 | -1.348 | 0.177 | 0.435 | 0.440 | 119 | 5.185 | 3.703 |
-| fs_27 | 2.026 | 2.038 | 0.890 | 0.970 | 0.872 | 1.138 | -1.495 | 0.185 | 0.427 | 0.433 | 113 | 5.620 | 3.720 |
-| fs_85 | 2.186 | 2.197 | 0.928 | 1.001 | 0.925 | 1.186 | -1.566 | 0.191 | 0.422 | 0.428 | 109 | 6.396 | 3.758 |
+| tt_m40 | 1.793 | 1.818 | 0.809 | 0.896 | 0.771 | 1.013 | -1.317 | 0.170 | 0.435 | 0.440 | 121 | 5.182 | 3.696 |
+| tt_27 | 2.000 | 2.026 | 0.885 | 0.962 | 0.852 | 1.092 | -1.417 | 0.172 | 0.429 | 0.434 | 116 | 5.544 | 3.683 |
+| tt_85 | 2.148 | 2.171 | 0.905 | 0.976 | 0.887 | 1.121 | -1.459 | 0.176 | 0.424 | 0.430 | 112 | 6.030 | 3.708 |
+| ss_m40 | 2.106 | 2.137 | 0.931 | 1.043 | 0.879 | 1.186 | -1.553 | 0.211 | 0.424 | 0.430 | 147 | 5.067 | 3.706 |
+| ss_27 | 2.358 | 2.384 | 1.038 | 1.147 | 0.996 | 1.310 | -1.707 | 0.216 | 0.416 | 0.422 | 140 | 5.350 | 3.672 |
+| ss_85 | 2.536 | 2.563 | 1.070 | 1.171 | 1.045 | 1.351 | -1.771 | 0.220 | 0.410 | 0.417 | 135 | 5.645 | 3.681 |
+| ff_m40 | 1.543 | 1.567 | 0.709 | 0.774 | 0.684 | 0.871 | -1.136 | 0.140 | 0.444 | 0.448 | 106 | 5.386 | 3.701 |
+| ff_27 | 1.715 | 1.739 | 0.761 | 0.818 | 0.743 | 0.926 | -1.203 | 0.143 | 0.439 | 0.443 | 102 | 5.912 | 3.714 |
+| ff_85 | 1.840 | 1.863 | 0.773 | 0.827 | 0.775 | 0.947 | -1.235 | 0.145 | 0.435 | 0.439 | 100 | 6.943 | 3.756 |
+| sf_m40 | 1.806 | 1.843 | 0.842 | 0.933 | 0.784 | 1.035 | -1.342 | 0.167 | 0.434 | 0.438 | 146 | 5.176 | 3.716 |
+| sf_27 | 1.990 | 2.025 | 0.878 | 0.961 | 0.830 | 1.074 | -1.385 | 0.166 | 0.429 | 0.433 | 137 | 5.502 | 3.664 |
+| sf_85 | 2.123 | 2.157 | 0.888 | 0.965 | 0.856 | 1.088 | -1.409 | 0.167 | 0.426 | 0.430 | 133 | 5.900 | 3.669 |
+| fs_m40 | 1.789 | 1.809 | 0.782 | 0.872 | 0.762 | 1.006 | -1.326 | 0.178 | 0.435 | 0.441 | 109 | 5.183 | 3.703 |
+| fs_27 | 2.017 | 2.035 | 0.890 | 0.969 | 0.878 | 1.122 | -1.473 | 0.185 | 0.427 | 0.433 | 104 | 5.626 | 3.720 |
+| fs_85 | 2.178 | 2.194 | 0.928 | 1.000 | 0.932 | 1.169 | -1.543 | 0.189 | 0.422 | 0.429 | 101 | 6.402 | 3.758 |
 
 Every corner meets every limit, and ff -40 C, the fastest corner, has the least of each gap and
-order: switch gap12 1.549 ns, switch gap21 1.571 ns, PHI1E lead 0.709 ns, PHI2D lag 0.776 ns,
-PHI2DD lag 0.679 ns and strobe lead 0.884 ns. RA was high at the operating point, the complements
+order: switch gap12 1.543 ns, switch gap21 1.567 ns, PHI1E lead 0.709 ns, PHI2D lag 0.774 ns,
+PHI2DD lag 0.684 ns and strobe lead 0.871 ns. RA was high at the operating point, the complements
 had the right sense, the selects followed BIT without a glitch, PHI1C and CLR were low in phi2,
 and the pulse gave exactly one reset period (period 6) at every corner. CMPRST fell at least
 0.140 ns after PHI2D where RA cleared (ff -40 C).
 
 The supply current is 5.07 to 6.94 uA, against the 2.86 to 3.54 uA of the cell before (run
-cell-clkgen-2026-12-23-0622). The outputs now carry 25 switches (21 tgates and sbamp's 4 role
+cell-clkgen-2026-12-23-0622). The outputs now carry 26 switches (22 tgates and sbamp's 4 role
 switches) and the comparator's strobe inverter, the cell has three more slow stages and their crowbar
 current, and the flip-flop, gating and select add 40 devices. idd is 1.4 to 1.8 times C V f, the
 most at ff 85 C.
@@ -214,10 +214,10 @@ at the switch levels (2.01 ns against 2.34 ns) falls outside it.
 
 | gate | L2 | D2 | E2 | B2 | F2 | sum | gap | ratio |
 |---|---|---|---|---|---|---|---|---|
-| delay ns | 0.122 | 0.478 | 1.484 | 0.142 | 0.080 | 2.306 | 2.340 | 1.015 |
+| delay ns | 0.121 | 0.478 | 1.485 | 0.124 | 0.071 | 2.279 | 2.314 | 1.016 |
 
 The mean supply current over periods 3 and 4 is compared with C V f. C is 102.3 fF, so C V f is
-3.683 uA against an idd of 5.540 uA, a ratio of 1.504. The bound stays 1.0 to 1.6, because the
+3.683 uA against an idd of 5.544 uA, a ratio of 1.506. The bound stays 1.0 to 1.6, because the
 gate capacitances are taken at one operating point, where half of each inverter is off, and the
 crowbar current of the slow stages comes on top. Half or twice the capacitance falls well outside
 it. The ratio grows with the crowbar current and the leakage at the fast and hot corners (1.85 at
