@@ -219,3 +219,9 @@ the plan, rows R1 and R2 from the second, and rows R3 to R5 from the review of p
      - high
      - C21 and the comparator refer to VB, and C12 starts at VB.
      - ``tests/test_cell_idsm.py``, run cell-idsm-2026-12-24-0429
+  * - R8
+     - On the extracted sbamp, the comparator's pair took charge from T22 each period; fs 85 C
+       stuck at 64 ones.
+     - high
+     - The latch resets on phi2d's fall, while S2 holds B22.
+     - ``tests/test_cell_clkgen.py``, runs i36-clkgen and i36-idsm

@@ -13,20 +13,20 @@ NS = 1e-9
 
 # times of each event after the CLK edge that starts it, in ns, with the complement a driver ahead
 # where a line turns off or starts to open, and a driver behind where it turns on
-OFF = {"phi1e": 0.5, "phi1": 1.7, "phi1c": 1.9, "clr": 1.9, "phi2": 0.5, "phi2d": 1.7, "phi2dd": 3.1,
+OFF = {"phi1e": 0.5, "phi1": 1.7, "phi1c": 1.9, "clr": 1.9, "phi2": 0.5, "phi2d": 2.7, "phi2dd": 4.1,
        "phi2h": 0.8, "phi2l": 0.8}
-START = {"phi1": 1.5, "phi2d": 1.5, "phi2dd": 2.9}
-ON = {"phi2": 4.0, "phi2d": 4.0, "phi2dd": 4.0, "phi2h": 4.2, "phi2l": 4.2, "phi1": 5.2, "phi1e": 5.2,
-      "phi1c": 5.4, "clr": 5.4}
+START = {"phi1": 1.5, "phi2d": 2.5, "phi2dd": 3.9}
+ON = {"phi2": 4.0, "phi2d": 4.0, "phi2dd": 4.0, "phi2h": 4.2, "phi2l": 4.2, "phi1": 6.2, "phi1e": 6.2,
+      "phi1c": 6.4, "clr": 6.4}
 # VDD/2 edges of the shown period, the complement 60 ps ahead
 HALF = {("rise", "phi1"): 5.3, ("fall", "phi1"): 1.6, ("rise", "phi1e"): 5.3, ("fall", "phi1e"): 0.4,
-        ("rise", "phi2"): 4.1, ("fall", "phi2"): 0.45, ("rise", "phi2d"): 4.1, ("fall", "phi2d"): 1.6,
-        ("rise", "phi2dd"): 4.1, ("fall", "phi2dd"): 3.0}
+        ("rise", "phi2"): 4.1, ("fall", "phi2"): 0.45, ("rise", "phi2d"): 4.1, ("fall", "phi2d"): 2.6,
+        ("rise", "phi2dd"): 4.1, ("fall", "phi2dd"): 4.0}
 LEAD = 0.05
 SKEW = 0.06
 STROBE = 0.4
-PHI2D_FALL = 1.6
-CMPRST = 2.5
+PHI2D_FALL = 2.6
+CMPRST = 3.0
 
 
 def edge_time(edge):
@@ -84,11 +84,11 @@ def test_good_corner_has_no_miss():
 def test_good_corner_figures():
     found = entry()
     assert found["switch_gap12_ns"] == pytest.approx(4.0 - 1.9)
-    assert found["switch_gap21_ns"] == pytest.approx(5.2 - 3.1)
+    assert found["switch_gap21_ns"] == pytest.approx(6.2 - 4.1)
     assert found["lead1e_ns"] == pytest.approx(1.5 - LEAD - 0.5)
-    assert found["lag2d_ns"] == pytest.approx(1.5 - LEAD - 0.5)
-    assert found["lag2dd_ns"] == pytest.approx(2.9 - LEAD - 1.7)
-    assert found["strobe_ns"] == pytest.approx(1.5 - LEAD - STROBE)
+    assert found["lag2d_ns"] == pytest.approx(2.5 - LEAD - 0.5)
+    assert found["lag2dd_ns"] == pytest.approx(3.9 - LEAD - 2.7)
+    assert found["strobe_ns"] == pytest.approx(2.5 - LEAD - STROBE)
     assert found["gap12_ns"] == pytest.approx(4.1 - 1.6)
     assert found["duty1"] == pytest.approx((PERIOD_NS / 2 + 1.6 - 5.3) / PERIOD_NS)
     assert found["skew_ps"] == pytest.approx(SKEW * 1000)
@@ -123,9 +123,9 @@ def test_switch_gap_of_1_ns_passes():
 @pytest.mark.parametrize("changes, name", [
     (at("start_phi1_3", "off_phi1e_3", 0.499), "lead1e"),
     (at("off_phi1eb_4", "start_phi1b_4", -0.499), "lead1e"),
-    (at("start_phi2db_5", "off_phi2_5", 0.499), "lag2d"),
+    # the strobe moves with PHI2D's start, so that only the lag comes under its limit
+    ({**at("start_phi2db_5", "off_phi2_5", 0.499), **at("strobe_5", "off_phi2_5", 0.499 - 1.5)}, "lag2d"),
     (at("start_phi2dd_3", "off_phi2d_3", 0.499), "lag2dd"),
-    (at("strobe_4", "start_phi2db_4", -0.499), "strobe"),
 ])
 def test_order_just_under_half_a_nanosecond_misses(changes, name):
     found = entry(**changes)
@@ -135,7 +135,24 @@ def test_order_just_under_half_a_nanosecond_misses(changes, name):
 
 
 def test_order_of_half_a_nanosecond_passes():
-    assert clkgen.misses([entry(**at("strobe_4", "start_phi2db_4", -0.5))]) == []
+    assert clkgen.misses([entry(**at("start_phi2dd_3", "off_phi2d_3", 0.5))]) == []
+
+
+def test_a_strobe_just_under_the_comparators_window_misses():
+    found = entry(**at("strobe_4", "start_phi2db_4", -(clkgen.HOLD_NS - 0.001)))
+    assert found["strobe_ns"] == pytest.approx(clkgen.HOLD_NS - 0.001)
+    missed = clkgen.misses([found])
+    assert len(missed) == 1 and missed[0].startswith(clkgen.ORDERS["strobe"]) and "under 1.5 ns" in missed[0]
+    assert clkgen.misses([entry(**at("strobe_4", "start_phi2db_4", -clkgen.HOLD_NS))]) == []
+
+
+def test_the_strobe_is_low_in_both_halves_and_watched_in_phi1_from_its_middle():
+    windows = {window["name"]: window for window in clkgen.level_windows(PERIOD_NS)}
+    for period in (3, 4):
+        first, second = windows[clkgen.level_name(period, 1, "strobe")], windows[clkgen.level_name(period, 2, "strobe")]
+        assert not first["high"] and not second["high"]
+        assert first["start"] == period * PERIOD_NS + PERIOD_NS / 4
+        assert second["start"] == period * PERIOD_NS + PERIOD_NS / 2
 
 
 @pytest.mark.parametrize("order", [(3, 5), (5, 3)])
@@ -309,11 +326,11 @@ def test_loads_are_idsms_gates():
     counts = Counter(load["net"] for load in loads)
     # tgates from the phase table, sbamp's two role switches on phi1 and on phi2dd, the comparator's strobe
     # and reset
-    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 2, "phi2b": 2 + 2, "phi2d": 2,
+    assert counts == {"phi1": 8, "phi1b": 8, "phi1e": 1, "phi1eb": 1, "phi2": 2, "phi2b": 2, "phi2d": 2,
                       "phi2db": 2, "phi2dd": 5, "phi2ddb": 5, "phi1c": 1, "phi1cb": 1, "clr": 3, "clrb": 3,
-                      "phi2h": 2, "phi2hb": 2, "phi2l": 2, "phi2lb": 2, "cmprst": 2}
+                      "phi2h": 2, "phi2hb": 2, "phi2l": 2, "phi2lb": 2, "cmprst": 2, "strobe": 2}
     strobe = sorted((load["model"][-9:], load["w"], load["l"], load["channel"]) for load in loads
-                    if load["origin"].startswith("xcmp") and load["net"] == "phi2b")
+                    if load["origin"].startswith("xcmp") and load["net"] == "strobe")
     assert strobe == [("nfet_01v8", "0.42", "0.15", "0"), ("pfet_01v8", "0.84", "0.15", "vload")]
     assert all(load["channel"] == "vcm" for load in loads if not load["origin"].startswith("xcmp"))
 

@@ -267,8 +267,7 @@ def test_a_swing_just_past_the_room_misses_on_its_side(name, value):
 
 
 def phase_figures(**changes):
-    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_s2_ns": 2.0,
-               "hold_ns": 5.0}
+    figures = {"gap12_ns": 2.0, "gap21_ns": 2.0, "lead1e_ns": 0.8, "lag2d_ns": 0.8, "lag2dd_ns": 0.8, "strobe_2d_ns": 2.0}
     figures.update(changes)
     return figures
 
@@ -276,7 +275,7 @@ def phase_figures(**changes):
 @pytest.mark.parametrize("name, limit", [("gap12_ns", idsm.LEAST_GAP_NS), ("gap21_ns", idsm.LEAST_GAP_NS),
                                          ("lead1e_ns", idsm.LEAST_ORDER_NS), ("lag2d_ns", idsm.LEAST_ORDER_NS),
                                          ("lag2dd_ns", idsm.LEAST_ORDER_NS),
-                                         ("strobe_s2_ns", idsm.cmp.HOLD_NS), ("hold_ns", idsm.cmp.HOLD_NS)])
+                                         ("strobe_2d_ns", idsm.cmp.HOLD_NS)])
 def test_a_phase_figure_just_under_its_limit_misses(name, limit):
     assert idsm.phase_misses(phase_figures(), "ss_m40") == []
     assert idsm.phase_misses(phase_figures(**{name: limit}), "ss_m40") == []
@@ -420,3 +419,27 @@ def test_the_taps_start_at_their_ratios():
     text = netlist.render_bench("idsm", netlist.load_design(), INPUTS, **idsm.context(netlist.load_design(), INPUTS))
     assert (".nodeset v(xdut.vrefp)={0.58*vdd} v(xdut.vcm)={0.38*vdd} v(xdut.vrefn)={0.18*vdd} v(xdut.vcs)={0.38*vdd} "
             "v(xdut.xamp.vb)={0.45*vdd} v(xdut.xamp.vsp)={0.8*vdd} v(xdut.xamp.vsn)={0.05*vdd}") in text
+
+
+def test_the_header_takes_the_extracted_sbamp_in_place_of_its_schematic():
+    sizing = netlist.load_design()
+    corner = spec.load_limits(Path(ROOT, "signoff/idsm.limits.toml")).corner("tt_27")
+    extracted = ".subckt sbamp VDDA VSS\n* extracted\n.ends sbamp"
+    lines = idsm.header(sizing, corner, ROOT, extracted)
+    assert extracted in lines
+    assert netlist.render_cell("sbamp", sizing, "numbers", ROOT) not in lines
+    assert netlist.render_cell("cmp", sizing, "numbers", ROOT) in lines
+    assert netlist.render_cell("sbamp", sizing, "numbers", ROOT) in idsm.header(sizing, corner, ROOT)
+
+
+def test_the_bench_fails_before_any_run_when_sbamp_cannot_be_extracted(monkeypatch):
+    def refuse(root):
+        raise idsm.settle.SettleError("there is no build/gds/sbamp.gds to extract, run make views first")
+
+    def no_run(*arguments, **keywords):
+        raise AssertionError("a simulation ran")
+
+    monkeypatch.setattr(idsm.settle, "extracted_cell", refuse)
+    monkeypatch.setattr(idsm.ngspice, "run", no_run)
+    with pytest.raises(idsm.IdsmError, match="extracted sbamp: there is no build/gds/sbamp.gds"):
+        idsm.bench(run="test-no-extract")

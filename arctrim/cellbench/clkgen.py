@@ -4,12 +4,14 @@ from pathlib import Path
 
 from arctrim import ROOT, netlist, run_name, spec
 from arctrim.cellbench import CellBenchError
+# the comparator's decision window, which the strobe must last
+from arctrim.cellbench.cmp import HOLD_NS
 from arctrim.handcheck import Comparison
 from arctrim.sweep import run_corners
 from arctrim.trim import TOLERANCES
 
 CELL = "clkgen"
-SIZES = ("logic_n_w", "logic_p_w", "logic_l", "delay_n_w", "delay_n_l", "delay_p_w", "delay_p_l")
+SIZES = ("logic_n_w", "logic_p_w", "logic_l", "delay_n_w", "delay_n_l", "delay_p_w", "delay_p_l", "window_p_l")
 EDGE_PS = 100
 STEP_PS = 20
 
@@ -40,7 +42,7 @@ SHOWN = 3
 PHASE1 = ("phi1", "phi1e")
 PHASE2 = ("phi2", "phi2d", "phi2dd")
 PAIRS = (*PHASE1, *PHASE2, "phi1c", "clr", "phi2h", "phi2l")
-OUTPUTS = (*(name for pair in PAIRS for name in (pair, pair + "b")), "cmprst")
+OUTPUTS = (*(name for pair in PAIRS for name in (pair, pair + "b")), "cmprst", "strobe")
 INPUTS = ("vdd", "vss", "clk", "rst", "bit")
 SELECTS = ("phi2h", "phi2hb", "phi2l", "phi2lb")
 
@@ -62,7 +64,8 @@ PATH = [
     {"name": "e2", "gate": "hrise", "edge": "rise", "cell": []},
     {"name": "phi2b", "gate": "hinv", "edge": "fall", "cell": []},
     {"name": "phi2", "gate": "hinv", "edge": "rise",
-     "cell": [{"gate": "hnand", "other": "0"}, {"gate": "hnand", "other": "vhand"}, {"gate": "hrise", "other": None}]},
+     "cell": [{"gate": "hnand", "other": "0"}, {"gate": "hnand", "other": "vhand"}, {"gate": "hwindow", "other": None},
+              {"gate": "hnor", "other": None}]},
 ]
 GATES = [f"gate_{node['name']}_ns" for node in PATH[2:]]
 
@@ -78,8 +81,10 @@ ORDERS = {
     "lead1e": "from PHI1E off to PHI1 starting to open",
     "lag2d": "from PHI2 off to PHI2D starting to open",
     "lag2dd": "from PHI2D off to PHI2DD starting to open",
-    "strobe": "from the strobe (PHI2B rising at VDD/2) to PHI2D starting to open",
+    "strobe": "from the strobe (STROBE rising at VDD/2) to PHI2D starting to open",
 }
+# the comparator decides within its window and resets where PHI2D falls
+ORDER_LEAST_NS = {**dict.fromkeys(ORDERS, LEAST_ORDER_NS), "strobe": HOLD_NS}
 GAPS = {
     "switch_gap12": "switch gap from the phi1 lines off to the phi2 lines on",
     "switch_gap21": "switch gap from the phi2 lines off to the phi1 lines on",
@@ -118,6 +123,8 @@ def high(net, period, half):
         "phi1c": half == 1 and not reset, "clr": half == 1 and reset,
         "phi2h": half == 2 and bool(BITS[period]), "phi2l": half == 2 and not BITS[period],
         "cmprst": reset,
+        # high only between phi2 and phi1, where the comparator decides
+        "strobe": False,
     }[net]
 
 
@@ -141,7 +148,7 @@ def level_windows(period_ns):
             start = period * period_ns + (half - 1) * period_ns / 2
             for net in OUTPUTS:
                 level = high(net, period, half)
-                if level == high(net, *previous(period, half)):
+                if level == high(net, *previous(period, half)) and not (net == "strobe" and half == 1):
                     begin = start
                 elif half == 1 and net in SELECTS:
                     begin = start + BIT_DELAY_NS - 1
@@ -201,7 +208,7 @@ def crossings(period_ns):
         event("start", "phi1", period, early)
         event("start", "phi2d", period, late)
         event("start", "phi2dd", period, late)
-        add(f"strobe_{period}", "phi2b", "half", "rise", late)
+        add(f"strobe_{period}", "strobe", "half", "rise", late)
 
     # VDD/2 edges of the phases in one period, for the duty, the skew and the hand gap
     base = SHOWN * period_ns
@@ -492,9 +499,9 @@ def misses(rows):
                 found.append(f"{what} {entry[f'{name}_ns']:.3f} ns in period {entry[f'{name}_period']} at {corner}, "
                              f"under {LEAST_GAP_NS:g} ns")
         for name, what in ORDERS.items():
-            if not entry[f"{name}_ns"] >= LEAST_ORDER_NS:
+            if not entry[f"{name}_ns"] >= ORDER_LEAST_NS[name]:
                 found.append(f"{what} {entry[f'{name}_ns']:.3f} ns in period {entry[f'{name}_period']} at {corner}, "
-                             f"under {LEAST_ORDER_NS:g} ns")
+                             f"under {ORDER_LEAST_NS[name]:g} ns")
 
         if not entry["ra_op_v"] >= SWITCH_HIGH * vdd:
             found.append(f"RA is {entry['ra_op_v']:.3f} V at the operating point with CLK and RST high at {corner}, "

@@ -15,15 +15,14 @@ CELL = "cmp"
 HAND_CORNER = "tt_27"
 SEEDS = tuple(range(1, 41))
 
-# The bench's strobe is high for half a period less the non-overlap gap, at least 1 ns, as phi2 is
-# low in idsm.
+# The bench's strobe is high for half a period less the non-overlap gap of 1 ns, longer than idsm's,
+# so that a slow decision is timed in full.
 GAP_NS = 1.0
-# idsm holds OUT2, the comparator's INN, on VB from the strobe until phi2dd starts to open sbamp's R2I
-# and R2O, and T22 until phi1 starts to close S22 and S1. Its bench checks both against this window at
-# each corner it runs, and the clkgen bench gives at least 0.871 ns to PHI2D and 0.684 ns more to PHI2DD,
-# at ff -40 C (doc/cells/clkgen.md).
+# In idsm the latch resets where PHI2D falls, before S2 and sbamp's R2I and R2O open on PHI2DD and
+# before S22 and S1 close on PHI1, so a decision must be over within the strobe. The clkgen bench and
+# idsm's bench check at each corner they run that the strobe lasts this window.
 HOLD_NS = 1.5
-# idsm compares T22 with OUT2, which sbamp holds on VB while phi2 lasts. The bench takes VB from the
+# idsm compares T22 with OUT2, which sbamp holds on VB until phi2dd. The bench takes VB from the
 # cmp_vb deck, an sbamp trimmed at 27 C with the code held, as in idsm, at the same corner or sample.
 # While idsm converts, OUT2 at every decision lies within CM_SPAN_V of that VB (its bench checks this),
 # and the input where a decision is close lies a few tens of mV from OUT2. A pfet pair decides slowest

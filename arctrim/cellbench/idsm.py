@@ -1,5 +1,6 @@
-"""Bench of idsm at schematic level: conversions against the behavioural loop, the frame, the reset, the
-phases inside the modulator, the integrators' swing and the cost of a conversion."""
+"""Bench of idsm: conversions against the behavioural loop, the frame, the reset, the phases inside the
+modulator, the integrators' swing and the cost of a conversion. sbamp is the cell that signoff extracts
+from its layout, and the cells around it are their schematics until part 7 draws them."""
 
 import math
 from concurrent.futures import ProcessPoolExecutor
@@ -33,9 +34,10 @@ FINAL_STATE_SHARE = 0.01
 
 CORNER = "tt_27"
 RUN_CONVERSIONS = 3
-# A schematic conversion costs minutes of one core, and the fine step ten times more, so a run has
-# an hour before it counts as hung.
-RUN_TIMEOUT_S = 3600
+# On the extracted sbamp a conversion costs about 850 core-s with its share of the trim search and the
+# reset, so the run of four conversions about an hour of one core, and the fine step's one conversion
+# about 2200 core-s (doc/cells/idsm.md). A run has two hours before it counts as hung.
+RUN_TIMEOUT_S = 2 * 3600
 PHASE_CORNERS = ("ss_m40", "ff_85")
 # Inputs converted at other corners, each a run of its own so that the runs go side by side. fs -40 C
 # and the crossing of ss -40 C at 1.62 V (signoff/crossings.toml) are where the comparator's decision
@@ -56,7 +58,7 @@ PHASES = ("phi1", "phi1e", "phi2", "phi2d", "phi2dd")
 # the nets written each step, in the columns of samples.txt
 SAMPLED = ("dout", "out1", "out2", "t22", "vcs", "vcm", "vrefp", "vrefn", "clr")
 FIGURES = ["code", "trim_ok", "vrefp_v", "vrefn_v", "vcm_v", "vcs_v", "vb_v", "gap12_ns", "gap21_ns", "lead1e_ns",
-           "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns", "idd_ua", "idda_ua", "samples"]
+           "lag2d_ns", "lag2dd_ns", "strobe_2d_ns", "idd_ua", "idda_ua", "samples"]
 
 
 class IdsmError(CellBenchError):
@@ -147,7 +149,7 @@ def context(sizing, inputs, levels=None, step_ns=STEP_NS):
         "level_pwl": pwl(level_points(plan)),
         "sampled": [f"v({net})" if net == "dout" else f"v(xdut.{net})" for net in SAMPLED],
         "saved": ["v(vdd)"] + [f"v({net})" if net == "dout" else f"v(xdut.{net})" for net in SAMPLED]
-                 + [f"v(xdut.{net}{tail})" for net in PHASES for tail in ("", "b")],
+                 + [f"v(xdut.{net}{tail})" for net in PHASES for tail in ("", "b")] + ["v(xdut.strobe)"],
         "phases": PHASES,
         "phase_period": PHASE_PERIOD,
         "phase_from_ns": netlist.number(plan.time_ns(PHASE_PERIOD) + period_ns / 4),
@@ -159,8 +161,10 @@ def context(sizing, inputs, levels=None, step_ns=STEP_NS):
     }
 
 
-def header(sizing, corner, root=ROOT):
-    cells = [netlist.render_cell(name, sizing, "numbers", root) for name in CELLS]
+def header(sizing, corner, root=ROOT, sbamp=None):
+    """The models and the cells, with sbamp's netlist in place of its schematic where one is given."""
+    cells = [sbamp if name == "sbamp" and sbamp is not None else netlist.render_cell(name, sizing, "numbers", root)
+             for name in CELLS]
     return [*kit.model_lines(corner), *cells]
 
 
@@ -427,12 +431,12 @@ def phase_misses(figures, corner):
                               ("gap21_ns", LEAST_GAP_NS, "phi2, phi2d and phi2dd off to phi1 and phi1e on"),
                               ("lead1e_ns", LEAST_ORDER_NS, "phi1e off to phi1 starting to open"),
                               ("lag2d_ns", LEAST_ORDER_NS, "phi2 off to phi2d starting to open"),
-                              ("lag2dd_ns", LEAST_ORDER_NS, "phi2d off to phi2dd starting to open"),
-                              ("strobe_s2_ns", max(LEAST_ORDER_NS, cmp.HOLD_NS),
-                               "strobe to phi2dd starting to open S2 and sbamp's R2I and R2O, which hold OUT2 on VB, "
-                               "the window that the comparator's bench decides in,"),
-                              ("hold_ns", cmp.HOLD_NS, "strobe to phi1 starting to close S22 and S1, the window "
-                                                       "that the comparator's bench decides in,")):
+                              ("lag2dd_ns", LEAST_ORDER_NS, "phi2d off, and with it the comparator's reset, to phi2dd "
+                                                            "starting to open"),
+                              ("strobe_2d_ns", max(LEAST_ORDER_NS, cmp.HOLD_NS),
+                               "strobe to phi2d starting to open, where the comparator resets while S2 and sbamp's "
+                               "R2I and R2O still hold B22 and OUT2, the window that the comparator's bench decides "
+                               "in,")):
         value = figure(figures, name, corner)
         if not value >= least:
             found.append(f"{what} {value:.3f} ns at {corner} inside idsm, under {least:g} ns")
@@ -473,11 +477,11 @@ class Job:
     step_ns: float
 
 
-def run_job(job, sizing, inputs, run, root):
+def run_job(job, sizing, inputs, run, root, sbamp=None):
     text = netlist.render_bench(CELL, sizing, inputs, root, **context(sizing, inputs, job.levels, job.step_ns))
     folder = Path(root, "build/runs", run, f"{CELL}-{job.label}")
-    result = ngspice.run(CELL, text, job.corner, FIGURES, header=header(sizing, job.corner, root), folder=folder,
-                         timeout=RUN_TIMEOUT_S)
+    result = ngspice.run(CELL, text, job.corner, FIGURES, header=header(sizing, job.corner, root, sbamp),
+                         folder=folder, timeout=RUN_TIMEOUT_S)
     plan = Plan(job.levels, job.step_ns, 1e9 / inputs.clock.fs_hz)
     samples = read_samples(folder)
     check_start(samples, figure(result.figures, "vcm_v", job.corner.name))
@@ -520,11 +524,15 @@ def bench(run=None, root=ROOT):
     planned = jobs(limits, inputs, spec.load_crossings(Path(root, "signoff/crossings.toml")))
     for job in planned:
         context(sizing, inputs, job.levels, job.step_ns)
+    try:
+        extracted = settle.extracted_cell(root)
+    except settle.SettleError as error:
+        raise IdsmError(f"the conversions run on the extracted sbamp: {error}") from None
     run = run or run_name("cell-idsm")
     caps = hand.capacitors(sizing)
 
     with ProcessPoolExecutor(min(workers(), len(planned))) as pool:
-        futures = [pool.submit(_run, (job, sizing, inputs, run, root)) for job in planned]
+        futures = [pool.submit(_run, (job, sizing, inputs, run, root, extracted)) for job in planned]
         swings = settle.swing([CORNER], run=f"{run}-swing", root=root, sizing=sizing, inputs=inputs)
         outcomes = [future.result() for future in futures]
     results = dict(zip((job.label for job in planned), outcomes))
@@ -550,7 +558,8 @@ def report(run, planned, results, swing, caps, limits, bits):
 
     low, high = thresholds([entry for conversions in tt_runs for entry in conversions])
     threshold_v = (low + high) / 2
-    print(f"idsm bench, run {run}, at {corner} with code {figure(first_result.figures, 'code', corner):.0f} held")
+    print(f"idsm bench, run {run}, on the extracted sbamp, at {corner} with code "
+          f"{figure(first_result.figures, 'code', corner):.0f} held")
     print("| input | code | behavioural code | ideal | bits in agreement | circuit mV | behavioural mV | why |")
     print("|---|---|---|---|---|---|---|---|")
     for entry in nine:
@@ -599,13 +608,13 @@ def report(run, planned, results, swing, caps, limits, bits):
           f"{figure(first_result.figures, 'idda_ua', corner):.3f} uA over the conversions of {nine_labels[0]}")
 
     corner_labels = [label for label in labels if label.startswith("corner-")]
-    print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to S2 ns | hold ns | "
+    print("| corner | gap12 ns | gap21 ns | phi1e lead ns | phi2d lag ns | phi2dd lag ns | strobe to phi2d ns | "
           "code |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|---|")
     for label in (nine_labels[0], *PHASE_CORNERS, *corner_labels):
         result, conversions = results[label]
         values = [figure(result.figures, name, result.corner)
-                  for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns")]
+                  for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_2d_ns")]
         print(f"| {result.corner} | " + " | ".join(f"{value:.3f}" for value in values)
               + f" | {conversions[0].code:.0f} |")
         found += phase_misses(result.figures, result.corner)
@@ -618,6 +627,7 @@ def report(run, planned, results, swing, caps, limits, bits):
         result, conversions = results[label]
         found += common_mode_misses(conversions, figure(result.figures, "vb_v", result.corner), label)
 
+    print()
     print("| corner | input | code | ideal | ones of 64 |")
     print("|---|---|---|---|---|")
     by_corner = {}

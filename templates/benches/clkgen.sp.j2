@@ -28,6 +28,11 @@ XN y a 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.delay_n_w }} L={{ sizes.delay_n_l 
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W={{ sizes.delay_p_w }} L={{ sizes.delay_p_l }}
 XN y a 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
 .ends
+* H2_0, the slow stage of PHI2D
+.subckt hwindow a y vdd
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W={{ sizes.delay_p_w }} L={{ sizes.window_p_l }}
+XN y a 0 0 sky130_fd_pr__nfet_01v8 W={{ sizes.logic_n_w }} L={{ sizes.logic_l }}
+.ends
 * NOR2 with its clock input low, switching on the fed-back input
 .subckt hnor a y vdd
 XPA m 0 vdd vdd sky130_fd_pr__pfet_01v8 W={{ sizes.logic_p_w }} L={{ sizes.logic_l }}

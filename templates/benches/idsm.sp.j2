@@ -35,6 +35,10 @@ xdut vdd vdda 0 vin clk rst {{ trim_ports }} dout idsm
 .nodeset {% for net, ratio in taps %}v(xdut.{{ net }})={{ '{' }}{{ ratio }}*vdd{{ '}' }} {% endfor %}
 
 .control
+* Every operating point goes straight to gmin stepping. With the extracted sbamp, Newton's first
+* iteration at code 204 at tt 27 C settled on a point with the ladder's string at 1e15 V and -2.8 mA
+* from VDDA, and the trim search went on from it.
+option noopiter
 {{ trim_loop }}
 option {{ tolerances }}
 
@@ -58,7 +62,7 @@ save {{ saved | join(" ") }} i(vdd) i(vdda)
 tran {{ step_ns }}n {{ stop_ns }}n 0 {{ step_ns }}n
 
 * phases inside idsm in period {{ phase_period }}, from the earlier device of each switch to turn on or the later to turn off,
-* and the hold of the comparator's input, from the strobe to phi1 starting to close S22 and S1 on C22
+* and the comparator's window, from the strobe to phi2d starting to open, where the comparator resets
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * {{ switch_low }}
 let high = v(vdd)[0] * {{ switch_high }}
@@ -70,15 +74,14 @@ meas tran {{ net }}_bstart when v(xdut.{{ net }}b)=low rise=1 td={{ phase_from_n
 meas tran {{ net }}_on when v(xdut.{{ net }})=low rise=1 td={{ phase_from_ns }}n
 meas tran {{ net }}_bon when v(xdut.{{ net }}b)=high fall=1 td={{ phase_from_ns }}n
 {%- endfor %}
-meas tran strobe when v(xdut.phi2b)=half rise=1 td={{ phase_from_ns }}n
+meas tran strobe when v(xdut.strobe)=half rise=1 td={{ phase_from_ns }}n
 let gap12_ns = (min(phi2_on, phi2_bon) - max(max(phi1_off, phi1_boff), max(phi1e_off, phi1e_boff))) * 1e9
 let gap21_ns = (min(min(phi1_on, phi1_bon), min(phi1e_on, phi1e_bon)) - max(max(max(phi2_off, phi2_boff), max(phi2d_off, phi2d_boff)), max(phi2dd_off, phi2dd_boff))) * 1e9
 let lead1e_ns = (min(phi1_start, phi1_bstart) - max(phi1e_off, phi1e_boff)) * 1e9
 let lag2d_ns = (min(phi2d_start, phi2d_bstart) - max(phi2_off, phi2_boff)) * 1e9
 let lag2dd_ns = (min(phi2dd_start, phi2dd_bstart) - max(phi2d_off, phi2d_boff)) * 1e9
-let strobe_s2_ns = (min(phi2dd_start, phi2dd_bstart) - strobe) * 1e9
-let hold_ns = (min(phi1_on, phi1_bon) - strobe) * 1e9
-{%- for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_s2_ns", "hold_ns") %}
+let strobe_2d_ns = (min(phi2d_start, phi2d_bstart) - strobe) * 1e9
+{%- for name in ("gap12_ns", "gap21_ns", "lead1e_ns", "lag2d_ns", "lag2dd_ns", "strobe_2d_ns") %}
 echo "{{ name }} = $&{{ name }}"
 {%- endfor %}
 

@@ -2,7 +2,7 @@
 {#- the table is named in every value() so that a deck with sbamp in parameters keeps the two cells apart -#}
 * {{ header }}
 .subckt clkgen VDD VSS CLK RST BIT PHI1 PHI1B PHI2 PHI2B PHI1E PHI1EB PHI2D PHI2DB PHI2DD PHI2DDB PHI1C PHI1CB
-+ CLR CLRB PHI2H PHI2HB PHI2L PHI2LB CMPRST
++ CLR CLRB PHI2H PHI2HB PHI2L PHI2LB CMPRST STROBE
 {%- macro nfet(name, d, g, s, w="logic_n_w", l="logic_l") %}
 X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_01v8 W={{ value("clkgen." ~ w) }} L={{ value("clkgen." ~ l) }}
 {%- endmacro %}
@@ -25,8 +25,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ value("clkg
 {{- pfet(name ~ "P", y, a, "VDD") }}
 {{- nfet(name ~ "N", y, a, "VSS") }}
 {%- endmacro %}
-{%- macro slow_rise(name, a, y) %}
-{{- pfet(name ~ "P", y, a, "VDD", "delay_p_w", "delay_p_l") }}
+{%- macro slow_rise(name, a, y, l="delay_p_l") %}
+{{- pfet(name ~ "P", y, a, "VDD", "delay_p_w", l) }}
 {{- nfet(name ~ "N", y, a, "VSS") }}
 {%- endmacro %}
 {%- macro switch(name, a, b, on, off) %}
@@ -46,13 +46,14 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ value("clkg
 {%- set early = "PHI1E" if k == 1 else "PHI2" %}
 
 * drivers of {{ early }}, and {{ lates | join(" and ") }} each behind one more slow stage that delays its fall only.
-* The slow stage hangs on the driven line, so that its gate does not load the loop's slow edge.
+* The slow stage hangs on the driven line, so that its gate does not load the loop's slow edge. PHI2D's
+* stage is the longer, as it sets the comparator's decision window.
 {{- inverter("B" ~ k, "E" ~ k, early ~ "B") }}
 {{- inverter("F" ~ k, early ~ "B", early) }}
 {%- for late in lates %}
 {%- set tag = k ~ "_" ~ loop.index0 %}
 {%- set source = early if loop.first else ("K" ~ k ~ "_" ~ (loop.index0 - 1)) %}
-{{- slow_rise("H" ~ tag, source, "H" ~ tag) }}
+{{- slow_rise("H" ~ tag, source, "H" ~ tag, "window_p_l" if late == "PHI2D" else "delay_p_l") }}
 {{- inverter("K" ~ tag, "H" ~ tag, "K" ~ tag) }}
 {{- inverter("BL" ~ tag, "K" ~ tag, late ~ "B") }}
 {{- inverter("FL" ~ tag, late ~ "B", late) }}
@@ -84,4 +85,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VDD sky130_fd_pr__pfet_01v8 W={{ value("clkg
 
 * comparator reset
 {{- inverter("RI", "RAB", "CMPRST") }}
+
+* the comparator's strobe, high from PHI2's fall to PHI2D's, so that the latch decides and resets
+* while S2 still holds C22's lower plate
+{{- nor2("SZ", "PHI2", "PHI2DB", "STROBE") }}
 .ends clkgen

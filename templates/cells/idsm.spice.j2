@@ -13,7 +13,7 @@ XLAD VDD VSS VREFP VCM VREFN VCS ladder
 
 * phases, reset gating and feedback select
 XCLK VDD VSS CLK RST DOUT PHI1 PHI1B PHI2 PHI2B PHI1E PHI1EB PHI2D PHI2DB PHI2DD PHI2DDB PHI1C PHI1CB
-+ CLR CLRB PHI2H PHI2HB PHI2L PHI2LB CMPRST clkgen
++ CLR CLRB PHI2H PHI2HB PHI2L PHI2LB CMPRST STROBE clkgen
 
 * shared amplifier, INV1 on IN1 and OUT1 (Vo1), INV2 on IN2 and OUT2 (Vo2). INV2 sets the bias until
 * phi2dd, so that OUT2 holds VB while the comparator decides and sbamp keeps its bias while C12 is on.
@@ -56,6 +56,7 @@ XCAP C11S C11I C12I C12O C21S C21O T22 B22 R1 R2 VSS capbank
 {{- switch("2", "B22", "OUT1", "PHI2DD") }}
 {{- switch("22R", "B22", "T22", "CLR") }}
 
-* comparator on T22 against OUT2, which sits on VB until phi2dd, deciding where phi2 falls
-XCMP VDD VSS T22 OUT2 PHI2B CMPRST DOUT cmp
+* comparator on T22 against OUT2, which sits on VB until phi2dd. It decides where phi2 falls and resets
+* where phi2d falls, while S2 holds B22, so that its input pair gives back to T22 the charge that it took.
+XCMP VDD VSS T22 OUT2 STROBE CMPRST DOUT cmp
 .ends idsm

@@ -105,7 +105,7 @@ Where a time names fewer cores, the step ran held to them while other work share
 | `hand-check` | prints the hand gain, UGF and gate capacitance against simulation at tt 27 C, and exits non-zero outside the bounds in `doc/study.md` | 13 s, 21 s on 2 cores |
 | `rest-current` | prints the current of the ladder's two strings, the clock and switch drivers and the comparator at every corner and at the resistor's low and high corners, with each string's V/R by hand at tt 27 C and a driver pair's transient against C V f, and exits non-zero where either leaves its bound (see `doc/budget.md`) | 2.6 min on 2 cores, 34 s on 8 |
 | `window` | runs `rest-current` and adds sbamp's held I(VDDA) from the amp runs of `make signoff` (`build/signoff/idsm`) at every corner, and exits non-zero where the total leaves under 0.5 uA to either end of supply_current or where that sign-off is older than the sizing (see `doc/budget.md`) | 35 s on 8 cores |
-| `cell [NAME ...]` | runs the bench of each cell (`tgate`, `ladder`, `capbank`, `clkgen`, `cmp`, `idsm`, or those named) with its hand comparisons, and exits non-zero with one line naming each miss (see `doc/cells/`); the cells around sbamp run at every corner, and `idsm` converts at schematic level at tt 27 C, ss -40 C, ff 85 C, fs -40 C, fs 27 C, fs 85 C and at ss -40 C with 1.62 V (`doc/cells/idsm.md`) | 36 s (capbank) on 2 cores, about 18 min on 8 cores for cmp with its 40 mismatch samples, which shared them with the idsm bench (run cell-cmp-2026-12-24-0347), and about 47 min on 8 cores for idsm (run cell-idsm-2026-12-24-0429) |
+| `cell [NAME ...]` | runs the bench of each cell (`tgate`, `ladder`, `capbank`, `clkgen`, `cmp`, `idsm`, or those named) with its hand comparisons, and exits non-zero with one line naming each miss (see `doc/cells/`); the cells around sbamp run at every corner, and `idsm` converts with sbamp as `signoff extract` gives it (after `make views`) and its other cells at schematic level at tt 27 C, ss -40 C, ff 85 C, fs -40 C, fs 27 C, fs 85 C and at ss -40 C with 1.62 V (`doc/cells/idsm.md`) | 36 s (capbank) on 2 cores, about 18 min on 8 cores for cmp with its 40 mismatch samples, which shared them with the idsm bench (run cell-cmp-2026-12-24-0347), and 62 min on 8 cores for idsm, two of them shared with the clkgen bench for 24 min (run i36-idsm) |
 | `bench-trim` | prints the operating points of the trim search at three corners | 7 s |
 | `bench-accuracy` | prints the bench's currents against tight-tolerance ones, and exits non-zero past 0.1% | 10 s |
 

@@ -34,25 +34,27 @@ most of it the model load, and 45 points run in CI (15 corners, and the 30 point
 
 ## A conversion of idsm
 
-`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-24-0429, measured the cost of the schematic's conversions with
-one ngspice thread a run (`doc/cells/idsm.md`), with nothing else on the machine's 8 cores.
+`python3 -m arctrim cell idsm`, run i36-idsm, measured the cost of the conversions on the extracted
+sbamp, with the other cells at schematic level, with one ngspice thread a run
+(`doc/cells/idsm.md`), on the machine's 8 cores, two of them shared with the clkgen bench for the
+first 24 of its 62 minutes.
 
 | what | core-s |
 |---|---|
-| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 8629.7 |
-| one conversion at 0.5 ns, with its share of those | 663.8 |
-| one conversion at 0.05 ns, with its own trim search and reset | 1714.6 |
+| 13 conversions at 0.5 ns in four runs, with their trim searches and eight reset periods each | 11079.3 |
+| one conversion at 0.5 ns, with its share of those | 852.3 |
+| one conversion at 0.05 ns, with its own trim search and reset | 2200.1 |
 
 The architecture's budget takes at most 1.5 core-s for one extracted conversion, so that the 115
-conv points of 11 conversions fit in 32 core-min. The schematic alone costs over 100 times that,
+conv points of 11 conversions fit in 32 core-min. The modulator costs over 500 times that,
 so the conv bench of part 3 cannot run on this netlist within the CI limit as it stands, and
 `arctrim:budget:conversion` in `signoff/pending` holds the gap until `make bench-conv` measures the
 extracted cost and the cost per point comes down. CI runs one schematic conversion at 0.5 ns
 (`tests/test_cell_idsm.py`), 541 s above.
 
-The modulator drew 13.791 uA from VDD and 7.965 uA from VDDA over the conversions of the first run
-at tt 27 C, 21.756 uA in all, with the code held at 136. The clock generator draws 5.07 to 6.94 uA
-on its own bench (run cell-clkgen-2026-12-24-0314) and the comparator 1.08 to 1.89 uA over the 15 corners (run
+The modulator drew 14.652 uA from VDD and 7.900 uA from VDDA over the conversions of the first run
+at tt 27 C, 22.552 uA in all, with the code held at 136. The clock generator draws 5.58 to 8.16 uA
+on its own bench (run i36-clkgen) and the comparator 1.08 to 1.89 uA over the 15 corners (run
 cell-cmp-2026-12-24-0347), against the 2.56 to 2.88 uA and 0.64 to 0.71 uA that the estimate below
 counts for them, which is where the modulator leaves supply_current's 20 uA
 (`arctrim:window:cells`).

@@ -37,15 +37,16 @@ at least 1 ns at every corner, and the derived lines keep edges apart where the 
 |---|---|---|
 | phi1 | high in the first half period | sampling of C11, precharge of the reference capacitor, the second integrator's transfer |
 | phi1e | falls one slow stage before phi1 | the switch on C11's summing side opens first, so the charge it injects does not depend on VIN (bottom-plate sampling) |
-| phi2 | high in the second half period | the first integrator's inputs, the comparator's strobe where it falls |
-| phi2d | falls one slow stage after phi2 | C21's sample of Vo1, which ends after the strobe |
+| phi2 | high in the second half period | the first integrator's inputs; the comparator's strobe rises where it falls |
+| phi2d | falls one slow stage after phi2 | C21's sample of Vo1; the comparator resets where it falls |
 | phi2dd | falls one slow stage after phi2d, and phi1 waits for it | C12, INV1's feedback, the level shift S2 and INV2's role switches, which open last |
 
-The order at the end of phi2 matters twice. The comparator strobes where phi2 falls, while S2 and
-INV2's role switches open on phi2dd, so T22 still holds Vo1 + Vo2 - VCM and OUT2 still sits on VB
-while the latch regenerates. OUT2 leaves VB once phi2dd starts to open R2I and R2O, and T22 moves
-once phi1 starts to close S22 and S1, so the comparator must decide within the shorter of the two,
-which the comparator's bench takes as 1.5 ns at every corner (`doc/cells/cmp.md`). C12 opens on
+The order at the end of phi2 matters twice. The comparator's strobe is high from phi2's fall to
+phi2d's, while S2 and INV2's role switches open only on phi2dd, so T22 still holds Vo1 + Vo2 - VCM
+and OUT2 still sits on VB while the latch regenerates, and the latch resets while S2 still holds
+B22. The charge that the comparator's input pair takes from the floating T22 at the strobe then
+goes back to T22 at the reset, and C22 keeps its charge. The comparator must decide within the
+strobe, which the clkgen bench holds to the 1.5 ns of the comparator's bench (`doc/cells/cmp.md`). C12 opens on
 phi2dd, after C21 and S2 have taken Vo1, because INV1 without its feedback would move OUT1 while C21
 still samples it, and INV2 keeps VB until then, so INV1 amplifies on a held bias while C12 is on.
 
@@ -93,7 +94,7 @@ second integrator.
 |---|---|---|
 | INV1 | sets the bias (IN1 on VCM, OUT1 on VB); C12 floats and holds Vo1 | amplifies: C11 and the reference capacitor into C12 |
 | INV2 | amplifies: C21 into C22 | sets the bias (IN2 on VCM, OUT2 on VB); C22 floats on S1 and is shifted by S2 |
-| comparator | holds D | strobes at the falling edge of phi2 on T22 against OUT2 |
+| comparator | holds D | decides on T22 against OUT2 from the fall of phi2, resets at the fall of phi2d |
 
 ## How the loop runs
 

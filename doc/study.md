@@ -824,45 +824,45 @@ role switch in that phase, so VCM would give C11 (VIN - V) each period. Over the
 that would move VCM by 36 mV. C11 must therefore sample against a node of its own, and the phase
 table of part 2 has to provide one.
 
-## The modulator at schematic level
+## The modulator with the extracted amplifier
 
 Part 2 assembles `idsm` from its cells (`doc/circuit.md`, `doc/cells/idsm.md`), and
-`python3 -m arctrim cell idsm`, run cell-idsm-2026-12-24-0429, converts with it on the schematic at the code that the
-trim search picks at 27 C and holds. Each check below is printed by that run, and
-`doc/cells/idsm.md` gives its tables.
+`python3 -m arctrim cell idsm`, run i36-idsm, converts with it, sbamp as `signoff extract` gives
+it and the other cells on the schematic, at the code that the trim search picks at 27 C and
+holds. Each check below is printed by that run, and `doc/cells/idsm.md` gives its tables.
 
 - **Nine inputs against the input fraction and the behavioural loop.** The codes of the nine
-  inputs rise from 551 (0.1) to 1773 (0.9), a gain of 0.7368 against the ideal and an offset of
-  +397.7 counts, and they leave that line by up to 2.67 LSB of the fitted span. The circuit parts
-  from `arctrim.hand`'s loop, fed the same input with the first bit at 1, within the first four
-  periods, with the circuit's comparator input past the comparator's own threshold of about
-  -48 mV, whose band is 4.5 mV. Neither the compression, the residue nor the threshold is in the
-  hand equations of part 1, which took VCS as stiff, the integrators as centred on their rest
-  level and the comparator as ideal.
+  inputs rise from 356 (0.1) to 1600 (0.9), a gain of 0.7470 against the ideal and an offset of
+  +202.9 counts, and they leave that line by up to 3.86 LSB of the fitted span. The circuit parts
+  from `arctrim.hand`'s loop, fed the same input with the first bit at 1, in the first decision
+  after the forced bit, with the circuit's comparator input past the comparator's own threshold
+  of about -101 mV, where decided 0s and 1s overlap by 19.7 mV. Neither the compression, the
+  residue nor the threshold is in the hand equations of part 1, which took VCS as stiff, the
+  integrators as centred on their rest level and the comparator as ideal.
 - **The frame (D8).** Every conversion fed back exactly 64 bits, with CLR high in period 0 only and
   the first bit forced to 1, at every corner run.
-- **The other corners.** The codes rise with the input and stay below the frame's top: 494, 1122
-  and 1770 for 0.1, 0.5 and 0.9 at fs -40 C, 329 and 928 for 0.1 and 0.5 at ss -40 C and 1.62 V,
-  797, 1816, 1879 and 1950 for 0.1, 0.8, 0.85 and 0.9 at fs 85 C, and 664 for 0.1 at fs 27 C, with
-  the comparator's inputs held at least 1.851 ns after the strobe. At ss -40 C and 1.62 V OUT2 is
-  not on VB at the decisions, which is a miss.
+- **The other corners.** The codes rise with the input and stay below the frame's top: 581, 1260
+  and 1932 for 0.1, 0.5 and 0.9 at fs -40 C, 682 and 1169 for 0.1 and 0.5 at ss -40 C and 1.62 V,
+  584, 1631, 1705 and 1779 for 0.1, 0.8, 0.85 and 0.9 at fs 85 C, and 528 for 0.1 at fs 27 C, with
+  the strobe at least 2.185 ns before the comparator's reset. At ss -40 C and 1.62 V OUT2 is not on
+  VB at the decisions, which is a miss.
 - **The same input after a high and a low one (D6).** Missed with one reset period between
-  conversions: 0.5 after 0.9 and after 0.1 gave 1156 and 1177 against 1164 after 0.4, and 0.1 after
-  RST and after 0.5 gave 551 and 529. The bit and both integrators start from the same point, but
+  conversions: 0.5 after 0.9 and after 0.1 gave 967 and 988 against 975 after 0.4, and 0.1 after
+  RST and after 0.5 gave 356 and 352. The bit and both integrators start from the same point, but
   VCS, whose charge follows the bit density, settles with about 208 ns and keeps what the previous
   conversion left. Design review R2 asks for a pause before conv converts; with eight reset periods
   VCS is within e^-2 of its reset level.
 - **The phases inside idsm.** At every corner run, with the modulator's own switches on the
-  lines, the gaps are at least 1.713 ns, phi1e leads phi1 by at least 0.736 ns, phi2d and phi2dd
-  lag by at least 0.730 ns, and S2 and INV2's role switches open at least 1.851 ns after the
-  strobe.
+  lines, the gaps are at least 1.709 ns, phi1e leads phi1 by at least 0.751 ns, phi2d and phi2dd
+  lag by at least 2.116 and 0.830 ns, and the comparator resets, where phi2d starts to open, at
+  least 2.185 ns after the strobe.
 - **Integrators against the swing room.** Over the conversions of 0.1 and 0.9, Vo1 stays within
-  0.7153 to 0.8690 V and Vo2 within 0.6486 to 0.7265 V, and INV2's gain holds 38 dB from 0.3302 to
-  1.0916 V (swing run cell-idsm-2026-12-24-0429-swing), so both keep over 220 mV against the 30 mV
-  of room that part 1 set.
-- **Cost and the fine step.** A conversion at 0.5 ns cost 663.8 core-s with its share of the trim
-  search and the reset, and the conversion of 0.1 at 0.05 ns 1714.6 core-s. The fine step parted
-  from the 0.5 ns one in period 11 (14 bits, codes 554 and 551), so the same-bits check misses:
+  0.6783 to 0.8610 V and Vo2 within 0.5661 to 0.7044 V, and INV2's gain on sbamp's schematic holds
+  38 dB from 0.3302 to 1.0916 V (swing run i36-idsm-swing), so both keep over 230 mV against the
+  30 mV of room that part 1 set. The swing deck does not run on the extracted cell.
+- **Cost and the fine step.** A conversion at 0.5 ns cost 852.3 core-s with its share of the trim
+  search and the reset, and the conversion of 0.1 at 0.05 ns 2200.1 core-s. The fine step parted
+  from the 0.5 ns one in period 31 (8 bits, codes 360 and 356), so the same-bits check misses:
   decisions that lie within millivolts of the threshold turn the small difference of the
   integration into another bitstream.
 

@@ -1,12 +1,13 @@
 # Comparator
 
 `cmp` is the modulator's clocked comparator. A StrongARM latch decides while STROBE is high, and
-an SR hold keeps the bit on DOUT while the latch is reset. The strobe rises at the falling edge of
-phi2. In idsm the comparator compares T22, which holds Vo1 + Vo2 - VCM until phi1 starts to close
-S22 and S1, with OUT2, which sbamp holds on VB until phi2dd starts to open R2I and R2O. Every
-decision must be over within the shorter hold. The clkgen bench gives at least 0.871 ns from the
-strobe to PHI2D and 0.684 ns more to PHI2DD, at ff -40 C (`doc/cells/clkgen.md`), and the bench
-here takes 1.5 ns, which `idsm`'s bench checks at the corners it runs (`doc/cells/idsm.md`).
+an SR hold keeps the bit on DOUT while the latch is reset. In idsm STROBE rises one gate after
+phi2 falls and falls one gate after phi2d starts to fall (`doc/cells/clkgen.md`). The comparator
+compares T22, which holds Vo1 + Vo2 - VCM until phi1 starts to close S22 and S1, with OUT2, which
+sbamp holds on VB until phi2dd starts to open R2I and R2O, so the latch resets before either input
+moves. Every decision must be over before the reset. The bench here judges the decision time
+against a window of 1.5 ns, and the clkgen bench and `idsm`'s bench check that the strobe lasts it
+(`doc/cells/idsm.md`).
 
 ## Ports
 
@@ -40,7 +41,7 @@ Sizes are in `[cmp]` of `design/sizing.toml`.
 
 | device | W/L um | why |
 |---|---|---|
-| input pair, pfet_01v8_lvt | 1.5 / 0.35 | the lvt device's least length, and a small gate, because T22 floats in phi2 and the charge that the pair takes at the strobe moves it (see Forming Vo1 + Vo2) |
+| input pair, pfet_01v8_lvt | 1.5 / 0.35 | the lvt device's least length, and a small gate, because T22 floats while the latch decides and the charge that the pair takes at the strobe moves it (see Forming Vo1 + Vo2) |
 | tail, pfet_01v8 | 4 / 0.15 | a switch, so the pair sets the current |
 | latch pfets, pfet_01v8_lvt | 1 / 0.35 | the inner nodes reach the outputs through them, at a Vsg that starts from zero, so a low threshold speeds the slow corners |
 | latch nfets, nfet_01v8 | 0.42 / 0.15 | |
@@ -55,13 +56,16 @@ summing node's level, with INN on OUT2, which sits on VB. The alternative is a s
 offset and the input capacitance twice. Either way the comparator's gate loads the summing node.
 The pair's gate of 0.53 um2 a side is small against C22's 148 fF, but the charge that it takes when
 the tail turns on still moves the floating T22 while the latch decides (`doc/cells/idsm.md`,
-Decisions). The strobe must not share an edge with the opening of S2.
+Decisions). The latch resets while S2 still holds B22, so the pair gives that charge back to T22
+and C22 keeps its own. A reset after S2 opens would leave the charge on C22, a little every
+period.
 
 ## Bench
 
 `templates/benches/cmp.sp.j2`, rendered into `benches/cmp.sp`, drives INP - INN = +-1 LSB of the
 corner's VDD (0.703 mV at 1.8 V, the 0.40 VDD span over 1024 codes) around a common mode with ideal
-sources, and a strobe that is high for 24 ns of each 50 ns period. STROBE and RST swing to the
+sources, and a strobe that is high for 24 ns of each 50 ns period, longer than idsm's, so that a
+slow decision is timed in full rather than cut by the reset. STROBE and RST swing to the
 corner's VDD. The common mode is VB. Before the comparator's deck, `templates/benches/cmp_vb.sp.j2`
 (rendered into `benches/cmp_vb.sp`) runs at the same corner or sample: sbamp in phi1 with its DC
 loop closed, whose code the search of `arctrim.trim.Loop` picks at 27 C and 1.8 V and holds, as in
@@ -89,7 +93,7 @@ header as `.param vb` and runs these, in one ngspice a corner:
    every decision, `doc/cells/idsm.md`). A pfet pair decides slowest at the top of it.
 6. The offset, by 19 bisection steps over +-120 mV on the first decision after RST.
 
-The slowest of the six decision times at a corner is judged against the 1.5 ns hold, and the trim
+The slowest of the six decision times at a corner is judged against the 1.5 ns window, and the trim
 search of every corner and sample must have bracketed its target. `python3 -m
 arctrim cell cmp` runs the 15 corners, the three crossings of `signoff/crossings.toml` whose
 supply is not 1.8 V (the comparator has no resistor or capacitor, so the passives' crossings are
@@ -125,7 +129,7 @@ decision and of the one after it.
 
 VB runs from 0.662 V (sf -40 C) to 0.963 V (fs 85 C) at 1.8 V, and is 0.718 and 0.763 V at the
 crossings of 1.62 V and 0.882 V at 1.98 V. The slowest decision is the fall at the top of the common
-modes at ss -40 C and 1.62 V, 1.29 ns, against the 1.5 ns hold. At 1.8 V every decision is over
+modes at ss -40 C and 1.62 V, 1.29 ns, against the 1.5 ns window. At 1.8 V every decision is over
 within 0.84 ns (ss -40 C). The fall is the slower sense because QB rises through the NOR3's three
 pfets in series. RST forces DOUT high at every corner, and DOUT follows the input again in the next
 decision.
@@ -187,5 +191,5 @@ the greatest of the 40 samples.
 The comparator's noise enters at the same place, so it is shaped as well and no limit is set on it
 here. The noise bench of part 3 refers it to VIN through the loop.
 
-The decision time is judged against the 1.5 ns in which idsm holds both inputs, at every corner
+The decision time is judged against the 1.5 ns for which idsm's strobe lasts at least, at every corner
 and at the crossings of another supply.
